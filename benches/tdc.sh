@@ -1,0 +1,107 @@
+#!/bin/bash
+# ------------------------------------------------------------------------------
+# tdc.sh   Transfer, trim and hold bench of the TDC
+# ------------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+pdk=${PDK_ROOT:-/opt/pdk}
+vdd=${SIGNOFF_VDD:?}
+cd "${SIGNOFF_DIR:?}"
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+# One reference cycle per point at 50 MHz: an ascending sweep of the fb delay
+# with trim low, then 16 cycles at zero delay with trim high. A mismatch sample
+# sweeps only the centre of the range, which is all the offsets need, and
+# leaves the range flags unmeasured.
+period=20
+if grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
+  mode=offset
+  sweep=$(awk 'BEGIN { for (t = -33; t <= 33.01; t += 11) printf "%g ", t }')
+else
+  mode=full
+  sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 11) printf "%g ", t }')
+fi
+trim_cycles=16
+sweep_cycles=$(echo $sweep | wc -w)
+cycles=$((sweep_cycles + trim_cycles))
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+# Edges of 100 ps from 200 ohm, as a clock buffer of the logic would give.
+awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v ns=$sweep_cycles -v nt=$trim_cycles -v list="$sweep" 'BEGIN {
+  n = split(list, d, " ")
+  for (k = 0; k < n + nt; k++) delay[k] = (k < n) ? d[k + 1] : 0
+  printf "vref ref_src 0 pwl(0 0"
+  for (k = 0; k < n + nt; k++) {
+    r = 2 + k * p
+    printf " %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", r, r + 0.1, v, r + p / 2, v, r + p / 2 + 0.1
+  }
+  printf ")\n"
+  printf "vfb fb_src 0 pwl(0 0"
+  for (k = 0; k < n + nt; k++) {
+    f = 2 + k * p + delay[k] / 1000
+    printf " %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", f, f + 0.1, v, f + p / 2, v, f + p / 2 + 0.1
+  }
+  printf ")\n"
+  t = 2 + n * p - p / 4
+  printf "vtrim trim_src 0 pwl(0 0 %.4fn 0 %.4fn %g)\n", t, t + 0.1, v
+  printf ".csparam period=%gn\n.csparam sweep_cycles=%d\n.csparam cycles=%d\n", p, n, n + nt
+  printf ".csparam vhalf=%g\n.csparam supply_volts=%g\n.csparam flags=%d\n", v / 2, v, flags
+}' > sources.sp
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# tdc_core reads ta.sp and arbiter_line.sp from its own folder. Include them
+# here only where the cell netlist does not already hold them.
+parts=""
+for part in ta arbiter_line; do
+  grep -qi "^\.subckt  *$part " "$SIGNOFF_NETLIST" || parts="$parts.include $root/circuits/$part.sp
+"
+done
+
+cat > tdc_bench.sp <<DECK
+* TDC transfer, trim and hold bench
+.include $SIGNOFF_HEADER
+.include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $SIGNOFF_NETLIST
+$parts.include $root/circuits/tdc.sp
+.include sources.sp
+.include $root/benches/tdc_sweep.sp
+.end
+DECK
+
+# ------------------------------------------------------------------------------
+# Run and report
+# ------------------------------------------------------------------------------
+status=0
+ngspice -b tdc_bench.sp > tdc_bench.log 2>&1 || status=$?
+if [ $status -ne 0 ]; then
+  echo "tdc: ngspice exited with $status" >&2
+  exit 1
+fi
+if tr '\r' '\n' < tdc_bench.log | grep -qi "too small\|aborted\|fatal\|no such\|unknown subckt\|could not find"; then
+  echo "tdc: simulation failed, see tdc_bench.log" >&2
+  exit 1
+fi
+if grep -q "^bench_fail" tdc_bench.log; then
+  grep "^bench_fail" tdc_bench.log >&2
+  exit 1
+fi
+
+figures="step_ps offset_raw_ps offset_trimmed_lsb trim_code latency_ns gain held_ok power_mw"
+if [ $mode = full ]; then
+  figures="$figures early_ps late_ps"
+fi
+for name in $figures; do
+  line=$(grep -E "^$name = " tdc_bench.log | tail -1 || true)
+  if [ -z "$line" ]; then
+    echo "tdc: no value for $name" >&2
+    exit 1
+  fi
+  echo "$line"
+done

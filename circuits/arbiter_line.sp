@@ -1,0 +1,173 @@
+* ------------------------------------------------------------------------------
+* arbiter_line.sp   Counter-running buffer lines, arbiters and output register
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Inverter and line buffer
+* ------------------------------------------------------------------------------
+.subckt arbiter_line_inverter a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the line taps
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
+.ends arbiter_line_inverter
+
+.subckt arbiter_line_buffer a y vdd vss
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the previous tap
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal rise and fall
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the next stage and one arbiter
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
+cm  m vss 0.3f $ wire load estimate
+.ends arbiter_line_buffer
+
+* ------------------------------------------------------------------------------
+* Arbiter, NAND latch with balanced output loads
+* ------------------------------------------------------------------------------
+* Both inputs see the same delay to the decision, and t goes high when s
+* arrives first.
+.subckt arbiter_line_arbiter s r t vdd vss
+xns  ns  s  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input device, light load on the line tap
+xnf  q   qb ns  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ feedback device, wide for a short tau
+xps  q   s  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset pull-up, minimum
+xpf  q   qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback pull-up, minimum
+xrs  nr  r  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of the s side
+xrf  qb  q  nr  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror of the s side
+xpr  qb  r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the s side
+xpg  qb  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the s side
+xnt  t   q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output inverter, minimum load on q
+xpt  t   q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, minimum load on q
+xnd  td  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, balances the load on qb
+xpd  td  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy, balances the load on qb
+cq   q   vss 0.3f $ wire load estimate
+cqb  qb  vss 0.3f $ wire load estimate
+.ends arbiter_line_arbiter
+
+* ------------------------------------------------------------------------------
+* Register bit, true single-phase, captures on the rising clock
+* ------------------------------------------------------------------------------
+* The bit is held on node hold while the clock is low (up to 13 ns of a
+* 20 ns cycle), which leakage does not disturb in that time.
+.subckt arbiter_line_flop d clk q vdd vss
+xp1 n1   d    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input stage, stacked p at twice n
+xp2 x    clk  n1  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input stage, open while clk is low
+xn1 x    d    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input stage, minimum
+xp3 y    clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge while clk is low
+xn2 y    x    n2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate, stacked n at twice minimum
+xn3 n2   clk  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate, stacked n at twice minimum
+xp4 hold y    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage pull-up
+xn4 hold clk  n3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage, stacked n at twice minimum
+xn5 n3   y    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage, stacked n at twice minimum
+xn6 q    hold vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter for one buf_1 and its wire
+xp6 q    hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
+cx  x    vss 0.3f $ wire load estimate
+cy  y    vss 0.3f $ wire load estimate
+ch  hold vss 0.5f $ wire load estimate
+cq  q    vss 3f   $ wire load estimate, route to the logic
+.ends arbiter_line_flop
+
+* ------------------------------------------------------------------------------
+* Arbiter line
+* ------------------------------------------------------------------------------
+* Arbiter i compares tap i of the early line with the late edge, which is
+* delayed by about 8.5 stages, so its threshold sits at (i-7.5) stage delays
+* of amplified time.
+.subckt arbiter_line early late start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
+
+* early line
+xa0  early a0  vdd vss arbiter_line_buffer
+xa1  a0  a1  vdd vss arbiter_line_buffer
+xa2  a1  a2  vdd vss arbiter_line_buffer
+xa3  a2  a3  vdd vss arbiter_line_buffer
+xa4  a3  a4  vdd vss arbiter_line_buffer
+xa5  a4  a5  vdd vss arbiter_line_buffer
+xa6  a5  a6  vdd vss arbiter_line_buffer
+xa7  a6  a7  vdd vss arbiter_line_buffer
+xa8  a7  a8  vdd vss arbiter_line_buffer
+xa9  a8  a9  vdd vss arbiter_line_buffer
+xa10 a9  a10 vdd vss arbiter_line_buffer
+xa11 a10 a11 vdd vss arbiter_line_buffer
+xa12 a11 a12 vdd vss arbiter_line_buffer
+xa13 a12 a13 vdd vss arbiter_line_buffer
+xa14 a13 a14 vdd vss arbiter_line_buffer
+xa15 a14 a15 vdd vss arbiter_line_buffer
+
+* late edge, same buffers, then a driver for the 16 arbiters
+xb0  late b0  vdd vss arbiter_line_buffer
+xb1  b0  b1  vdd vss arbiter_line_buffer
+xb2  b1  b2  vdd vss arbiter_line_buffer
+xb3  b2  b3  vdd vss arbiter_line_buffer
+xb4  b3  b4  vdd vss arbiter_line_buffer
+xb5  b4  b5  vdd vss arbiter_line_buffer
+xb6  b5  b6  vdd vss arbiter_line_buffer
+xb7  b6  b7  vdd vss arbiter_line_buffer
+xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 3
+xdp1 bx  b7  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
+xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 16 arbiter inputs, fan-out 5
+xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+
+* arbiters
+xr0  a0  br d0  vdd vss arbiter_line_arbiter
+xr1  a1  br d1  vdd vss arbiter_line_arbiter
+xr2  a2  br d2  vdd vss arbiter_line_arbiter
+xr3  a3  br d3  vdd vss arbiter_line_arbiter
+xr4  a4  br d4  vdd vss arbiter_line_arbiter
+xr5  a5  br d5  vdd vss arbiter_line_arbiter
+xr6  a6  br d6  vdd vss arbiter_line_arbiter
+xr7  a7  br d7  vdd vss arbiter_line_arbiter
+xr8  a8  br d8  vdd vss arbiter_line_arbiter
+xr9  a9  br d9  vdd vss arbiter_line_arbiter
+xr10 a10 br d10 vdd vss arbiter_line_arbiter
+xr11 a11 br d11 vdd vss arbiter_line_arbiter
+xr12 a12 br d12 vdd vss arbiter_line_arbiter
+xr13 a13 br d13 vdd vss arbiter_line_arbiter
+xr14 a14 br d14 vdd vss arbiter_line_arbiter
+xr15 a15 br d15 vdd vss arbiter_line_arbiter
+
+* register strobe
+* The strobe needs the line end, the late edge and both inputs high, so it
+* fires once per conversion and ignores the glitches of the latches falling
+* back when the inputs drop. The gates and clock drivers behind the last tap
+* leave the last arbiter about 150 ps to decide.
+xsn1 ne   a15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
+xsn2 ends br  ne  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
+xsp1 ends a15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
+xsp2 ends br  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
+xin1 ni  start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
+xin2 ins stop  ni  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
+xip1 ins start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
+xip2 ins stop  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
+xon1 go  ends vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
+xon2 go  ins  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
+xop1 no  ends vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
+xop2 go  ins  no  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
+
+* register clock drivers
+xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 4 into the last driver
+xcp1 clkb go  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
+xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 64 gates of the register
+xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+
+* output register
+xf0  d0  clk t0  vdd vss arbiter_line_flop
+xf1  d1  clk t1  vdd vss arbiter_line_flop
+xf2  d2  clk t2  vdd vss arbiter_line_flop
+xf3  d3  clk t3  vdd vss arbiter_line_flop
+xf4  d4  clk t4  vdd vss arbiter_line_flop
+xf5  d5  clk t5  vdd vss arbiter_line_flop
+xf6  d6  clk t6  vdd vss arbiter_line_flop
+xf7  d7  clk t7  vdd vss arbiter_line_flop
+xf8  d8  clk t8  vdd vss arbiter_line_flop
+xf9  d9  clk t9  vdd vss arbiter_line_flop
+xf10 d10 clk t10 vdd vss arbiter_line_flop
+xf11 d11 clk t11 vdd vss arbiter_line_flop
+xf12 d12 clk t12 vdd vss arbiter_line_flop
+xf13 d13 clk t13 vdd vss arbiter_line_flop
+xf14 d14 clk t14 vdd vss arbiter_line_flop
+xf15 d15 clk t15 vdd vss arbiter_line_flop
+
+* wire loads
+cbr   br   vss 15f $ wire load estimate, late edge spine over 16 arbiters
+cends ends vss 1f  $ wire load estimate
+cins  ins  vss 1f  $ wire load estimate
+cgo   go   vss 1f  $ wire load estimate
+cclk  clk  vss 10f $ wire load estimate, clock spine over 16 bits
+cclkb clkb vss 1f  $ wire load estimate
+.ends arbiter_line

@@ -1,0 +1,148 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst   Design failures of bhiclk, cause and fix
+.. ------------------------------------------------------------------------------
+
+=======================
+bhiclk design failures
+=======================
+
+Each entry gives what failed, why, and what was changed. Entries are grouped
+by block, in the order the loop was brought up.
+
+1 Oscillator
+============
+
+1.1 Per-stage starving did not tune
+   With each stage starved by its own device, 150 to 400 uA of control
+   current moved the ring only from 732 to 800 MHz. The drain capacitance of
+   the starving PMOS was about equal to the stage load and recharged the output
+   by charge sharing. The three starving devices now feed one shared rail with a
+   MIM reservoir, and the frequency follows Ictl (about Ictl^0.75).
+
+1.2 Control node too low
+   A regular pfet diode sat at 0.6 V for 280 uA, which left the DAC and V2I
+   sinks no headroom. The diode is now an lvt device at L = 0.7 um, and ictl
+   sits near 1.1 V (0.81 V at ss, -40 C, code 255).
+
+1.3 Output taps stuck
+   The starved ring swings from 0 to about 1.1 V, so each tap is an inverter
+   AC-coupled and biased at its own threshold. An NMOS bias resistor rectified
+   the swing, pushed the input to 1.17 V and stopped osc. The bias element is
+   now a res_high_po resistor of 65 kohm (5 ns with the coupling MIM).
+
+1.4 Full-scale code steps read 10 % high
+   In the first, switched-sink DAC a code step kicked the shared unit gate by
+   29 mV, which recovered over about 30 ns, so fmax read 1636 MHz instead of
+   1481 MHz. The DAC now steers each unit between ictl and vdd, with four times
+   the unit reference current, and the gate moves 0.35 mV.
+
+1.5 Binary band weights stepped too far
+   With a capacitance ratio of 2.2, three binary weights gave a largest step
+   of 1.155, over the 1.15 hop window. The band code is now decoded to a
+   thermometer driving seven graded MIM loads per stage, with steps of 1.119
+   to 1.122.
+
+1.6 Bias leaked with en low
+   The CTAT follower leaked 2.6 uA through the clamp on cp. A clamp on cd was
+   added, and the off current is now leakage alone (5 nA at tt).
+
+2 Proportional path
+===================
+
+2.1 V2I offset and lopsided gm
+   The V2I showed 16.5 mV of offset and a gm of 94 and 122 uS on the two
+   sides, because a long-channel PMOS mirror put its diode at 0.43 V, far from
+   ictl. The mirror is now an lvt device (W = 4 um, L = 0.5 um) whose diode
+   sits at 0.99 V, near ictl.
+
+2.2 V2I gm rose at the low end of vprop
+   gm reached 139 uS at vcm - 0.2 V because the tail sources, biased at the
+   vbn unit density, left saturation. The tails now run in weak inversion
+   from a local branch at one tenth of the reference density.
+
+2.3 Reset pulse of 300 ps
+   The reset gate also carried the enable, followed by two long-channel delay
+   inverters. The reset is now a plain NOR, the enable acts on the arming node
+   directly, and the pulse is 133 ps at typical (103 to 194 ps over corners).
+
+2.4 Charge at zero offset
+   On the down side the output switch turned on before the steering switch
+   turned off, the reverse of the up side, which left 4 fC at zero offset. The
+   PFD now drives dnb one inverter ahead of dn, and the residue is -0.14 to
+   -0.58 fC.
+
+2.5 Pump mismatch from the vbp reference
+   In the bias block the copy that feeds the vbp diode runs at a drain voltage
+   of 0.3 to 0.45 V, while the vbn diode sits at 0.85 V, so vbp carried 2.6 to
+   11 % less current and the pump mismatch reached 14 % at ff, 125 C. The up
+   current now comes from vbn through a local copy and an lvt diode whose drain
+   sits near vbn, and vbp is left unconnected in the pump. The mismatch is 1.6
+   to 3.2 % over corners. The vbp copy in the bias block itself is not
+   corrected yet.
+
+2.6 Crowbar current in the PFD at ss, -40 C
+   The arming-node keeper (L = 1 um) held the node at 0.75 V against its
+   pull-up and drew about 100 uA. The pull-up was widened and the keeper made
+   weak. A first cure with L = 4 um made the keeper too slow to flip in a short
+   reset and left up stuck high at -300 ps, so the keeper is now a minimum
+   length switch with long always-on limiters in series.
+
+2.7 Gain peaking near zero (open)
+   Within +-50 ps the charge per ps is 1.2 to 1.4 times Icp, because the
+   reset NOR rises faster when one input is already low and the later side's
+   pulse is 4 to 11 ps shorter. A NOR whose delay does not depend on input
+   order would remove it. This is not done yet.
+
+3 Divider and output buffer
+===========================
+
+3.1 Dynamic node leaked at fast and hot
+   The fb-loaded TSPC stage failed at 20 MHz input at ff, 125 C, because the
+   precharged node latch2 leaked down and left state at mid-rail. Keepers were
+   added.
+
+3.2 Keeper driven from the wrong node
+   The latch2 keeper was first driven from state, which still holds the old
+   value when evaluation starts, so it fought every evaluation and the stage
+   failed at 1.9 GHz at ss. Each dynamic node's keeper is now driven by that
+   node's own small inverter, and the NMOS keepers act only while clk is high.
+
+3.3 latch1 leaked while clk was high
+   latch1 crept up through the leakage of its PMOS and discharged latch2 below
+   10 MHz input. A weak keeper that acts while clk is high was added.
+
+3.4 Keepers cost speed
+   At ss, 1.71 V, -40 C the keepers made the divider divide by 3 at 1.9 GHz.
+   The main devices were widened by about 1.5 times, and the stage now toggles
+   to 3 GHz there.
+
+4 Logic and co-simulation
+=========================
+
+4.1 vlnggen mis-maps vectors wider than 32 bits
+   The shim that ngspice's vlnggen compiles builds its bit masks from a plain
+   int, so input bit 40 drove output bit 8 in a 44-bit passthrough. The
+   co-simulation library is now built from the project's own shim, which maps
+   d_cosim node k to vector bit k and is checked against the generated header.
+
+4.2 Two-state start hid the reset
+   Verilator starts every flop at zero, and an asynchronous reset acts on its
+   falling edge, so the reset synchronisers never fired and the outputs stayed
+   at zero until the first ref edge. In the first loop run the ring spent 24 ns
+   at code 0 and band 0, and the loop was entered with an error of -6.5 ns in
+   place of +400 ps. The co-simulation now starts every flop at one, so a
+   reset asserted after t = 0 is an edge. The loop bench does not pulse rst_n
+   at all, because bias_en follows it and a pulse would restart the bias, and
+   writes CTRL, PRESET and PRELOAD before entering track.
+
+5 Loop bench
+============
+
+5.1 Fit points read the previous code
+   A PRESET write reaches dac and band one reference edge after the edge that
+   samples it, so 20 ns fit segments measured the code before. The fit now
+   drives the codes directly into the kit buffers of the oscillator part.
+
+5.2 Register strobe with repeated time points
+   Two writes on consecutive edges gave the strobe's PWL source equal time
+   points. The strobe now falls a quarter cycle after its sampling edge.

@@ -1,0 +1,12 @@
+// ------------------------------------------------------------------------------
+// main.cpp   Entry point of bhiclk_meas
+// ------------------------------------------------------------------------------
+#include "cli.h"
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    return meas::run(args, std::cout, std::cerr);
+}

@@ -1,0 +1,357 @@
+// ------------------------------------------------------------------------------
+// bhiclk_ctrl_tb.sv   Self-checking testbench of the first-cut logic
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module bhiclk_ctrl_tb;
+
+  // ----------------------------------------------------------------------------
+  // Stimulus and DUT
+  // ----------------------------------------------------------------------------
+  localparam logic [3:0] CTRL    = 4'd0;
+  localparam logic [3:0] PRESET  = 4'd1;
+  localparam logic [3:0] PRELOAD = 4'd2;
+  localparam logic [3:0] STATUS  = 4'd3;
+
+  localparam logic [1:0] BYPASS = 2'd0;
+  localparam logic [1:0] TRACK  = 2'd1;
+  localparam logic [1:0] HOLD   = 2'd2;
+
+  logic        ref_clk   = 1'b0;
+  logic        fb_clk    = 1'b0;
+  logic        div4_clk  = 1'b0;
+  logic        div8_clk  = 1'b0;
+  logic        rst_n     = 1'b1;
+  logic [15:0] tdc_t     = 16'h00FF;
+  logic        tdc_early = 1'b0;
+  logic        tdc_late  = 1'b0;
+  logic [3:0]  reg_addr  = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_we    = 1'b0;
+
+  logic [7:0]  dac;
+  logic        dith;
+  logic [2:0]  band;
+  logic        tdc_trim;
+  logic        pfd_en;
+  logic        bias_en;
+  logic        lock;
+  logic        lol;
+  logic        cal_done;
+  logic        cal_fail;
+  logic [15:0] reg_rdata;
+
+  bhiclk_ctrl dut (.*);
+
+  // ref 50 MHz, div4 slightly off 4x ref so the capture phase drifts
+  real div4_half = 2.45;
+
+  always #10.0 ref_clk = ~ref_clk;
+  initial begin
+    #0.2;
+    forever #10.0 fb_clk = ~fb_clk;
+  end
+  initial begin
+    #1.3;
+    forever #(div4_half) div4_clk = ~div4_clk;
+  end
+  always @(posedge div4_clk) div8_clk <= ~div8_clk;
+
+  // ----------------------------------------------------------------------------
+  // Checking
+  // ----------------------------------------------------------------------------
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input bit condition);
+    if (condition) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s (t = %0t)", name, $time);
+    end
+  endtask
+
+  wire [34:0] outputs = {dac, dith, band, tdc_trim, pfd_en, bias_en, lock, lol,
+                         cal_done, cal_fail, reg_rdata};
+
+  // Unknown outputs are counted at every clock edge once reset has been applied
+  bit watch_unknown = 1'b0;
+  int unknown_events = 0;
+
+  always @(posedge ref_clk or negedge ref_clk or posedge div4_clk)
+    if (watch_unknown && $isunknown(outputs)) unknown_events++;
+
+  realtime last_ref_fall = 0.0;
+
+  always @(negedge ref_clk) last_ref_fall = $realtime;
+
+  // ----------------------------------------------------------------------------
+  // Helpers
+  // ----------------------------------------------------------------------------
+  function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input int ki_track,
+                                            input int ki_acq, input bit gear,
+                                            input bit trim, input bit dsm);
+    return {3'b000, dsm, trim, gear, 4'(ki_acq), 4'(ki_track), mode};
+  endfunction
+
+  task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+    @(negedge ref_clk);
+    #1;
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(posedge ref_clk);
+    #1;
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    #1;
+    reg_addr = addr;
+    @(posedge ref_clk);
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // Thermometer of count ones, changed after the rising edge like the held TDC
+  task automatic set_tdc(input int code, input bit early, input bit late);
+    tdc_t     = 16'((32'd1 << (code + 8)) - 1);
+    tdc_early = early;
+    tdc_late  = late;
+  endtask
+
+  task automatic next_cycle();
+    @(negedge ref_clk);
+    #1;
+  endtask
+
+  function automatic logic [17:0] accumulator();
+    return dut.integrator.accumulator;
+  endfunction
+
+  // Ones of dith over count div4 cycles
+  task automatic count_dith(input int count, output int ones);
+    ones = 0;
+    repeat (count) begin
+      @(posedge div4_clk);
+      #0.5;
+      ones += int'(dith);
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Tests
+  // ----------------------------------------------------------------------------
+  real         div4_halves[2] = '{3.125, 2.083};
+  int          fraction_cases[4] = '{'h2A4, 'h000, 'h3FF, 'h005};
+  logic [15:0] data;
+  logic [17:0] previous;
+  int          ones;
+  bit          ok;
+
+  initial begin
+    // Reset without clocks must already define every output
+    #1 rst_n = 1'b0;
+    #1;
+    check("reset defines every output without a clock", !$isunknown(outputs));
+    watch_unknown = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    #3 rst_n = 1'b1;
+    repeat (4) next_cycle();
+
+    // Reset values
+    check("reset dac 128",    dac == 8'd128);
+    check("reset band 4",     band == 3'd4);
+    check("reset pfd_en low", pfd_en == 1'b0 && dith == 1'b0 && tdc_trim == 1'b0);
+    check("bias_en high out of reset", bias_en == 1'b1);
+    check("status outputs tied low", {lock, lol, cal_done, cal_fail} == 4'b0000);
+    read_reg(CTRL, data);
+    check("CTRL reads 0x14E4",    data == 16'h14E4);
+    read_reg(PRESET, data);
+    check("PRESET reads 0x0480",  data == 16'h0480);
+    read_reg(PRELOAD, data);
+    check("PRELOAD reads 0x0200", data == 16'h0200);
+
+    // Bypass takes dac and band from PRESET
+    write_reg(PRESET, 16'h0625);
+    repeat (2) next_cycle();
+    check("bypass dac from PRESET",  dac == 8'd37);
+    check("bypass band from PRESET", band == 3'd6);
+    ok = 1'b1;
+    repeat (40) begin
+      @(posedge div4_clk);
+      #0.5;
+      ok &= (dith == 1'b0) && (pfd_en == 1'b0);
+    end
+    check("bypass holds dith and pfd_en low", ok);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 1, 1));
+    next_cycle();
+    check("tdc_trim follows CTRL", tdc_trim == 1'b1);
+    read_reg(STATUS, data);
+    check("STATUS reads code and band", data == {5'b00000, 3'd6, 8'd37});
+    read_reg(4'd9, data);
+    check("unmapped address reads 0", data == 16'h0000);
+
+    // Range flags ignored during the offset trim
+    set_tdc(2, 0, 1);
+    #1 check("trim ignores a late flag", dut.code == 5'sd2 && !dut.range_flag);
+    set_tdc(-1, 1, 0);
+    #1 check("trim ignores an early flag", dut.code == -5'sd1 && !dut.range_flag);
+    set_tdc(0, 0, 0);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
+    next_cycle();
+    check("tdc_trim clears with CTRL", tdc_trim == 1'b0);
+
+    // Decode, bubble and range flags
+    tdc_t = 16'b0000_0010_1111_1111;
+    #1 check("bubble counts ones (+1)", dut.code == 5'sd1);
+    set_tdc(-8, 0, 0);
+    #1 check("empty thermometer gives -8", dut.code == -5'sd8);
+    set_tdc(3, 1, 0);
+    #1 check("early forces -8", dut.code == -5'sd8 && dut.range_flag);
+    set_tdc(-3, 0, 1);
+    #1 check("late forces +8", dut.code == 5'sd8 && dut.range_flag);
+
+    // KI = 9, no gear: code +4 moves one LSB in 128 cycles
+    write_reg(PRESET, 16'h0464);
+    write_reg(PRELOAD, 16'h0000);
+    set_tdc(4, 0, 0);
+    next_cycle();
+    check("bypass loads {PRESET, PRELOAD}", accumulator() == {8'd100, 10'd0});
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    repeat (127) next_cycle();
+    check("KI 9 after 127 cycles", accumulator() == 18'(100 * 1024 + 127 * 8) && dac == 8'd100);
+    check("pfd_en high in track", pfd_en == 1'b1);
+    next_cycle();
+    check("KI 9 one LSB after 128 cycles", accumulator() == 18'(101 * 1024) && dac == 8'd101);
+    set_tdc(-3, 0, 0);
+    @(posedge ref_clk);
+    previous = accumulator();
+    next_cycle();
+    check("KI 9 code -3 steps -6", accumulator() == previous - 18'd6);
+
+    // KI = 3 at saturation: one LSB a cycle
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 3, 3, 0, 0, 1));
+    previous = accumulator();
+    set_tdc(8, 0, 0);
+    repeat (10) next_cycle();
+    check("KI 3 full code +8 gives 10 LSB in 10 cycles", accumulator() == previous + 18'(10 * 1024));
+
+    // Hold freezes the accumulator and lowers pfd_en
+    write_reg(CTRL, ctrl_word(HOLD, 3, 3, 0, 0, 1));
+    previous = accumulator();
+    repeat (10) next_cycle();
+    check("hold freezes the accumulator", accumulator() == previous && pfd_en == 1'b0);
+    write_reg(CTRL, ctrl_word(TRACK, 3, 3, 0, 0, 1));
+    next_cycle();
+    check("relock continues from the held value", accumulator() == previous + 18'd1024);
+
+    // Saturation at both ends
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+    write_reg(PRESET, 16'h04FD);
+    write_reg(PRELOAD, 16'h03F0);
+    set_tdc(0, 0, 1);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    repeat (6) next_cycle();
+    check("saturates at 255 and all-ones fraction", accumulator() == 18'h3FFFF && dac == 8'd255);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+    write_reg(PRESET, 16'h0402);
+    write_reg(PRELOAD, 16'h0010);
+    set_tdc(0, 1, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    repeat (6) next_cycle();
+    check("saturates at 0", accumulator() == 18'h00000 && dac == 8'd0);
+
+    // Gear: ki_acq with flags, then 16 flag-free cycles, then ki_track
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
+    write_reg(PRESET, 16'h0450);
+    write_reg(PRELOAD, 16'h0000);
+    set_tdc(0, 0, 1);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    ok = 1'b1;
+    repeat (5) begin
+      previous = accumulator();
+      next_cycle();
+      ok &= (accumulator() == previous + 18'd1024);
+    end
+    check("late flag held: one LSB a cycle (geared slew)", ok && dac == 8'd85);
+    @(posedge ref_clk);
+    #2 set_tdc(2, 0, 0);
+    ok = 1'b1;
+    for (int cycle = 1; cycle <= 16; cycle++) begin
+      previous = accumulator();
+      next_cycle();
+      ok &= (accumulator() == previous + 18'd256);
+      if (cycle < 16) ok &= dut.geared;
+    end
+    check("16 flag-free cycles at ki_acq", ok);
+    check("gear released after 16 flag-free cycles", !dut.geared);
+    previous = accumulator();
+    next_cycle();
+    check("17th cycle at ki_track (code +2 steps 4)", accumulator() == previous + 18'd4);
+    @(posedge ref_clk);
+    #2 set_tdc(0, 0, 1);
+    previous = accumulator();
+    next_cycle();
+    check("late flag after release steps at ki_track", accumulator() == previous + 18'd16 && !dut.geared);
+
+    // A flag inside the 16 cycles restarts the count
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
+    set_tdc(1, 0, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    repeat (10) next_cycle();
+    @(posedge ref_clk);
+    #2 set_tdc(0, 1, 0);
+    next_cycle();
+    @(posedge ref_clk);
+    #2 set_tdc(1, 0, 0);
+    repeat (15) next_cycle();
+    check("flag restarts the flag-free count", dut.geared);
+    next_cycle();
+    check("released 16 cycles after the last flag", !dut.geared);
+
+    // Delta-sigma average equals the top fraction bits
+    foreach (fraction_cases[i]) begin
+      write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+      write_reg(PRELOAD, 16'(fraction_cases[i]));
+      set_tdc(0, 0, 0);
+      write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+      repeat (2) next_cycle();
+      count_dith(512, ones);
+      check($sformatf("dither mean of fraction 0x%03h is %0d/256", 10'(fraction_cases[i]),
+                      fraction_cases[i] >> 2),
+            ones == 2 * (fraction_cases[i] >> 2));
+    end
+
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 0));
+    repeat (2) next_cycle();
+    count_dith(256, ones);
+    check("dsm enable clear holds dith low", ones == 0);
+
+    // The fraction is taken well clear of its update at the extremes of div4
+    foreach (div4_halves[i]) begin
+      div4_half = div4_halves[i];
+      write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+      set_tdc(8, 0, 0);
+      write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+      ok = 1'b1;
+      repeat (400) begin
+        @(posedge div4_clk);
+        if (dut.dsm.sample) ok &= ($realtime - last_ref_fall > 1.0) && ($realtime - last_ref_fall < 19.0);
+      end
+      check($sformatf("fraction capture at div4 %0.0f MHz is 1 ns clear of its update",
+                      500.0 / div4_halves[i]), ok);
+    end
+
+    check("no unknown output after reset", unknown_events == 0);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "bhiclk_ctrl_tb failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# cosim.mk   Logic co-simulation library and logic testbench
+# ------------------------------------------------------------------------------
+
+COSIM_LIB     := build/logic/bhiclk_cosim.so
+COSIM_SOURCES := $(wildcard rtl/*.sv) tb/bhiclk_cosim.sv tb/cosim_shim.cpp tb/build_cosim.sh
+
+.PHONY: logic-test cosim-smoke
+
+$(COSIM_LIB): $(COSIM_SOURCES)
+	bash tb/build_cosim.sh build/logic
+
+logic-test:
+	bash tb/run_tb.sh build/logic/tb
+
+# Run from the project root, where the deck finds the library
+cosim-smoke: $(COSIM_LIB)
+	ngspice -b benches/cosim_smoke.sp > build/logic/cosim_smoke.log 2>&1; \
+	  status=$$?; grep -E '^(PASS|FAIL|[0-9]+ passed)' build/logic/cosim_smoke.log; exit $$status
