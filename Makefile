@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic lock behav test unit signoff pending clean
+.PHONY: all meas logic lock behav plots blocks test unit signoff pending clean
 
 all: meas logic
 
@@ -31,6 +31,23 @@ lock: all
 
 behav: all
 	bash benches/behav.sh
+
+plots:
+	bash doc/plots.sh
+
+# ------------------------------------------------------------------------------
+# Block benches at tt, outside sign-off
+# ------------------------------------------------------------------------------
+
+BLOCK_DECKS := div_range div_cell outbuf_duty tdc_front_freq
+
+blocks:
+	mkdir -p build/blocks
+	bash benches/prop.sh tt
+	cd benches && for deck in $(BLOCK_DECKS); do \
+	  ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
+	  echo "$$deck: build/blocks/$$deck.log"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -141,4 +141,62 @@ taken into the design and its coverage.
 3 Runs behind the findings
 ==========================
 
-RESULTS_PLACEHOLDER
+The figures below come from schematic runs of the block benches named with
+them, with the kit's combined models.
+
+**Six-point ring-and-bias run (DR1).** Before the band bank was sized, a
+placeholder bank was run at code 0 and code 255 with the ring current from
+vbr, at tt, ss and ff and at both temperature ends. The table gives the fixed-code
+frequency in MHz from -40 to 125 C and the drift D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - D
+     - Code 255
+     - D
+   * - tt
+     - 469 to 534
+     - 1.14
+     - 810 to 878
+     - 1.08
+   * - ss
+     - 344 to 397
+     - 1.15
+     - 596 to 659
+     - 1.11
+   * - ff
+     - 664 to 739
+     - 1.11
+     - 1134 to 1196
+     - 1.05
+
+The six-point spread was 2.15 : 1 at code 0 and 2.01 : 1 at code 255. A first
+mix of four beta-multiplier units to four CTAT units gave D = 1.42, so the mix
+was moved to one unit to seven. D is kept below the 1.20 to 1.30 of the plan
+because the DAC tunes each band by only 1.65 to 1.8 : 1, and R >= D^2 W then
+needs D <= 1.21. These scratch decks are not kept in the project, and the osc
+bench repeats the measurement over every band at the same six points.
+
+**Range flags under a frequency error (DR4).** benches/tdc_front_freq.sp at
+tt: with fb 10 % slow, late was set in 23 of 23 cycles and early never, and
+the reverse with fb 10 % fast. It was not run at ss or ff.
+
+**Stopped reference (DR6).** benches/prop_dr6.sp at tt, ss, ff, ss at -40 C
+and ff at 125 C and 1.71 V: with ref stopped and pfd_en high, vprop fell 455
+to 657 mV below vcm. After pfd_en fell, vprop returned within 5 mV of vcm in
+23 to 40 ns, and up and dn stayed below 0.35 mV.
+
+**TDC at the corners (DR8, DR9).** The tdc bench gave a step of 9.0, 10.1 and
+8.2 ps at tt, ss and ff, and read the held code unchanged at 6 to 11 ns after
+the edge at each of them.
+
+**Divider range (DR12).** benches/div_range.sp toggled from 320 MHz to
+1.9 GHz input (40 MHz at stage 4) at tt, ss, ff, ss at -40 C and ff at 125 C
+and 1.71 V. It was not run at ff, 125 C and 1.89 V.
+
+**vcm buffer (DR13).** A scratch run of the bias block moved vcm by -1.0 and
++1.2 mV for a steady 60 uA sink and source, and by 62 mV for a 60 uA step,
+recovering without ringing.

@@ -146,3 +146,11 @@ by block, in the order the loop was brought up.
 5.2 Register strobe with repeated time points
    Two writes on consecutive edges gave the strobe's PWL source equal time
    points. The strobe now falls a quarter cycle after its sampling edge.
+
+5.3 Behavioural TDC stuck in the bring-up deck
+   The behavioural TDC of the bring-up deck, a digital tristate detector
+   charging a hold capacitor, locked with its down flop set and its up flop
+   clear, so every code read -8 and the integral path ran away from lock while
+   the proportional path held the error near +120 ps. The bring-up went on
+   with the transistor TDC and behavioural blocks around it, and the
+   behavioural TDC is not used.
