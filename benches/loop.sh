@@ -2,11 +2,16 @@
 # ------------------------------------------------------------------------------
 # loop.sh   Closed-loop transistor run of bhiclk
 # ------------------------------------------------------------------------------
-# Runs at the corner that signoff sets. The oscillator part of the loop
-# (loop_osc.sp) gives the bias operating point, the frequency over bands and
-# codes, and the divider's phase at the preset. The closed loop is then run on
-# every block's transistors with the logic co-simulated, entered in bypass at
-# the preset and switched to track with a phase error of +300 to +450 ps.
+# Runs at the corner that signoff sets, in the two-run form. The oscillator
+# part of the loop (loop_osc.sp) gives the bias operating point, the ring
+# frequency against its control current in every band, and the divider's
+# phase at the preset. The settling run then closes the loop with every block
+# on transistors except the ring, divider and output buffer, which are
+# behavioural and fitted to those runs (loop_settle.sp), from a phase error of
+# +300 to +550 ps until it has settled. The transistor run closes the loop on
+# every block's transistors for ten reference cycles, started near lock, and
+# shows the output count and the sign of the correction. Both closed-loop runs
+# co-simulate the logic and run side by side.
 set -euo pipefail
 
 root=$(pwd)
@@ -31,17 +36,18 @@ half_vdd=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
 # Timing
 # ------------------------------------------------------------------------------
 ref_period=20                            # ns
-track_cycle=${LOOP_TRACK_CYCLE:-6}       # CTRL track written for this edge or the next
-closed_cycles=${LOOP_CLOSED_CYCLES:-32}  # reference cycles after the first compare
-entry_error_ps=${LOOP_ENTRY_ERROR_PS:-550}  # at the ref pin, before the receiver delay
+track_cycle=${LOOP_TRACK_CYCLE:-6}       # transistor run, CTRL track written for this edge or the next
+settle_cycles=${LOOP_SETTLE_CYCLES:-56}  # settling run, cycles after the first compare
+settle_error_ps=700                      # settling run, entry error at the ref pin, before the receiver delay
+transistor_cycles=10                     # transistor run, cycles after the first compare
+entry_error_ps=${LOOP_ENTRY_ERROR_PS:-400}  # transistor run, at the ref pin, before the receiver delay
 fit_start=40                             # ns
 fit_segment=16                           # ns a fit point
 fit_codes="75 107 139"
 logic_latency=0.2                        # ns from a ref edge to the logic's outputs
 
-# Register words
-ctrl_bypass=$(( (1 << 12) | (3 << 6) | (9 << 2) ))
-ctrl_track=$(( ctrl_bypass | 1 ))
+# CTRL for track: delta-sigma on, KI 3 and 9, no acquisition gear, no trim
+ctrl_track=$(( (1 << 12) | (3 << 6) | (9 << 2) | 1 ))
 
 # ------------------------------------------------------------------------------
 # Stimulus pieces
@@ -99,10 +105,11 @@ register_stimulus() {
 
 # Codes into the kit buffers as the logic drives them, "time band code" each.
 # The co-simulated logic starts with every flop at one, so its outputs go from
-# zero at the operating point to band 7 and code 255 within 0.1 ns.
+# zero at the operating point to band 7 and code 255, and then to the reset
+# values (band 4, code 128) when rst_n falls at 0.15 ns. bias_en follows rst_n.
 code_stimulus() {
     local bit_index entry time band code
-    local -a entries=("0.1 7 255" "$@")
+    local -a entries=("0.06 7 255" "0.14 4 128" "$@")
     for bit_index in 0 1 2 3 4 5 6 7; do
         local pairs=()
         for entry in "${entries[@]}"; do
@@ -120,7 +127,7 @@ code_stimulus() {
         level_source "vband$bit_index" "l_b$bit_index" 0 ${pairs[*]}
     done
     echo "vdith l_dith 0 0"
-    echo "vbiasen l_biasen 0 pwl(0 0 0.05n 0 0.1n $vdd)"
+    echo "vbiasen l_biasen 0 pwl(0 0 0.01n 0 0.06n $vdd 0.13n $vdd 0.18n 0 1.03n 0 1.08n $vdd)"
 }
 
 osc_head() {
@@ -223,8 +230,10 @@ fit_stop=$time
     for entry in "${fit_entries[@]}"; do
         read -r time band code <<<"$entry"
         echo "let period = -1"
+        echo "let current = -1"
         echo "meas tran period trig v(osc) val=$half_vdd td=$(( time + 3 ))n rise=1 targ v(osc) val=$half_vdd td=$(( time + 3 ))n rise=5"
-        echo "echo fit $band $code \$&period"
+        echo "meas tran current avg i(vsense_ictl) from=$(( time + 3 ))n to=$(( time + fit_segment ))n"
+        echo "echo fit $band $code \$&period \$&current"
     done
     echo ".endc"
     echo ".end"
@@ -235,7 +244,7 @@ run_spice fit.sp fit.log
 # from the parabola through its three points, and the local gain
 read -r preset_band fit_code fit_kdac < <(awk '
     $1 == "fit" {
-        if ($4 <= 0) { print "loop: failed fit point " $0 > "/dev/stderr"; bad = 1; next }
+        if ($4 <= 0 || $5 <= 0) { print "loop: failed fit point " $0 > "/dev/stderr"; bad = 1; next }
         f[$2, $3] = 4 / $4 / 1e6
     }
     END {
@@ -267,7 +276,7 @@ read -r preset_band fit_code fit_kdac < <(awk '
 # ------------------------------------------------------------------------------
 # 2  Phase: the oscillator part at the preset, to place ref against fb
 # ------------------------------------------------------------------------------
-# A PRESET write sampled at edge 2 drives band at that edge and the code at
+# A PRESET write sampled at edge 3 drives band at that edge and the code at
 # the falling edge after it, as the logic does. Delaying ref also delays that
 # write while the ring runs at the power-up code, so fb moves with the delay.
 # Runs at delays of 0 and 10 ns give that dependence. The first run also
@@ -277,8 +286,8 @@ phase_stop=$(( (track_cycle + 4) * ref_period ))
 phase_runs() {
     local delay band_time code_time
     for delay in 0 10; do
-        band_time=$(edge_time "$delay" 2 "$logic_latency")
-        code_time=$(edge_time "$delay" 2.5 "$logic_latency")
+        band_time=$(edge_time "$delay" 3 "$logic_latency")
+        code_time=$(edge_time "$delay" 3.5 "$logic_latency")
         {
             osc_head "bhiclk loop phase run, oscillator at the preset"
             code_stimulus "$band_time $preset_band 255" "$code_time $preset_band $preset_integer"
@@ -339,19 +348,75 @@ read -r ref_delay compare_cycle < <(awk -v tc="$compare_nominal" -v e="$entry_er
     }' phase0.edges phase10.edges) || { echo "loop: fb edges of the two phase runs do not pair" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
-# 3  Closed loop
+# 3  Settling run, behavioural ring, divider and buffer
 # ------------------------------------------------------------------------------
-# rst_n stays high: bias_en follows it, and a reset pulse would restart the
-# bias. The registers are written instead, CTRL first.
-write_cycle=$(( compare_cycle - 1 ))
-[ "$write_cycle" -gt 3 ] || { echo "loop: track would start before the preset is written" >&2; exit 1; }
-loop_stop=$(( (compare_cycle + closed_cycles) * ref_period + 5 ))
+# The ring's phase starts when the preset code reaches the DAC, at the value
+# that puts fb settle_error_ps behind ref at the first compare, for the
+# frequency that the fit gives at the integer code.
+read -r fit_i0 fit_i1 fit_i2 fit_f0 fit_f1 fit_f2 < <(awk -v b="$preset_band" '
+    $1 == "fit" && $2 == b { i[$3] = $5; f[$3] = 4 / $4 / 1e6 }
+    END { printf "%.6e %.6e %.6e %.4f %.4f %.4f\n", i[75], i[107], i[139], f[75], f[107], f[139] }' fit.log)
+ictl_volts=$(awk -F'=' '$1 ~ /v\(ictl\)/ {print $2}' osc.ic)
+[ -n "$ictl_volts" ] || { echo "loop: no ictl operating point" >&2; exit 1; }
+settle_write=5
+start_time=$(edge_time 0 3.5 "$logic_latency")
+start_phase=$(awk -v c="$(( settle_write + 1 ))" -v p="$ref_period" -v e="$settle_error_ps" -v s="$start_time" \
+    -v f="$preset_integer_mhz" '
+    BEGIN {
+        cycles = f * 1e-3 * (c * p + e / 1000 - s)
+        phase = -cycles - 16 * int(-cycles / 16)
+        while (phase < 0) phase += 16
+        printf "%.6f\n", phase
+    }')
+settle_stop=$(( (settle_write + 1 + settle_cycles) * ref_period + 5 ))
+
+awk '
+    /^\.subckt (ring|tspc_div2|outbuf)( |$)/ { skip = 1 }
+    !skip { print }
+    /^\.ends/ { skip = 0 }' "$netlist" > settle_cells.spice
 {
-    loop_head "bhiclk closed loop on transistors"
+    echo "bhiclk settling run, behavioural ring, divider and buffer"
+    echo ".include $header"
+    echo ".include settle_cells.spice"
+    echo ".include $root/circuits/tdc.sp"
+    echo ".include $root/circuits/bhiclk_analog.sp"
+    echo ".include $kitcells"
+    echo ".options method=trap"
+    echo ".model loop_logic d_cosim simulation=\"$cosim\" delay=1p"
+    echo ".param ictl_volts=$ictl_volts start_time=${start_time}n start_phase=$start_phase"
+    echo ".param fit_i0=$fit_i0 fit_i1=$fit_i1 fit_i2=$fit_i2 fit_f0=$fit_f0 fit_f1=$fit_f1 fit_f2=$fit_f2"
+    echo ".include $root/benches/loop_settle.sp"
+    echo ".ic v(xana.osc)=$start_phase"
+    echo ".param ref_delay=0"
+    echo "vrstn rstn 0 pwl(0 $vdd 0.1n $vdd 0.15n 0 1n 0 1.05n $vdd)"
+    register_stimulus 0 "3 1 $preset_word" "4 2 $preset_fraction" "$settle_write 0 $ctrl_track"
+    grep -v 'xring\.' loop.ic
+    echo ".include $root/benches/loop_body.sp"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran 25p ${settle_stop}n 0 100p"
+    echo "wrdata settle.dat v(ref) v(fb) v(code) v(xana.vprop) v(xana.vcm) v(pfd_en) v(dith)"
+    echo ".endc"
+    echo ".end"
+} > settle.sp
+
+# ------------------------------------------------------------------------------
+# 4  Transistor run, every block on transistors
+# ------------------------------------------------------------------------------
+# rst_n is pulsed low from 0.15 to 1 ns. The reset values are bypass, band 4
+# and code 128, and bias_en, which follows rst_n, drops for that nanosecond in
+# every run alike. PRESET and PRELOAD are written on edges 3 and 4, after the
+# reset synchroniser has released.
+write_cycle=$(( compare_cycle - 1 ))
+[ "$write_cycle" -gt 4 ] || { echo "loop: track would start before the preset is written" >&2; exit 1; }
+transistor_stop=$(( (compare_cycle + transistor_cycles) * ref_period + 5 ))
+{
+    loop_head "bhiclk transistor run, every block on transistors"
     echo ".param ref_delay=${ref_delay}n"
-    echo "vrstn rstn 0 $vdd"
-    register_stimulus "$ref_delay" "1 0 $ctrl_bypass" "2 1 $preset_word" "3 2 $preset_fraction" \
-        "$write_cycle 0 $ctrl_track"
+    echo "vrstn rstn 0 pwl(0 $vdd 0.1n $vdd 0.15n 0 1n 0 1.05n $vdd)"
+    register_stimulus "$ref_delay" "3 1 $preset_word" "4 2 $preset_fraction" "$write_cycle 0 $ctrl_track"
     cat loop.ic
     echo ".ic v(xana.xring.n1)=0"
     echo ".include $root/benches/loop_body.sp"
@@ -359,26 +424,64 @@ loop_stop=$(( (compare_cycle + closed_cycles) * ref_period + 5 ))
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran 25p ${loop_stop}n 0 25p"
-    echo "wrdata loop.dat v(ref) v(fb) v(clk_out) i(vana) v(code) v(xana.vprop) v(xana.vcm) v(pfd_en) v(r_t0) v(r_t8) v(r_t15) v(r_early) v(r_late) v(dith)"
+    echo "tran 25p ${transistor_stop}n 0 25p"
+    echo "wrdata transistor.dat v(ref) v(fb) v(clk_out) i(vana) v(code) v(xana.vprop) v(xana.vcm) v(pfd_en)"
     echo ".endc"
     echo ".end"
-} > loop.sp
-run_spice loop.sp loop.log
+} > transistor.sp
+
+run_spice settle.sp settle.log &
+settle_job=$!
+run_spice transistor.sp transistor.log &
+transistor_job=$!
+wait "$settle_job" || { echo "loop: the settling run failed" >&2; exit 1; }
+wait "$transistor_job" || { echo "loop: the transistor run failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# meas exits 1 when it leaves out a figure that it could not make; the rows of
+# a missing figure fail in sign-off. Each run's figures carry its name.
+measure() {
+    local status=0
+    "$meas" loop "$@" || status=$?
+    [ "$status" -le 1 ] || exit 1
+}
+measure settle.dat --ref 'v(ref)' --fb 'v(fb)' --out 'v(fb)' --ratio 1 --vth "$half_vdd" \
+    --series settle_error.txt | sed 's/^/settle_/' > settle_figures.txt
+measure transistor.dat --ref 'v(ref)' --fb 'v(fb)' --out 'v(clk_out)' --vth "$half_vdd" \
+    --cycles 8 --supply-current 'i(vana)' --vdd "$vdd" --series transistor_error.txt |
+    sed 's/^/transistor_/' > transistor_figures.txt
+cat settle_figures.txt transistor_figures.txt
+
+figure() { awk -v n="$1" '$1 == n {print $3}' "$2"; }
+settle_locked=$(figure settle_locked settle_figures.txt)
+transistor_count=$(figure transistor_out_cycles transistor_figures.txt)
+
+# Correction sign: from the first compare to the next, the error must shrink
+# without changing sign
+correction=$(awk -v c="$compare_cycle" 'NR > 1 { err[$1] = $3 }
+    END {
+        if (!((c in err) && ((c + 1) in err))) { print "none"; exit }
+        a = err[c]; b = err[c + 1]
+        if (a < 0) { a = -a; b = -b }
+        if (a <= 40) { print "none"; exit }
+        print (b < a && b > -40) ? 1 : 0
+    }' transistor_error.txt)
+echo "transistor_correction_sign = ${correction/none/0}"
+
+echo "compare_cycle = $compare_cycle"
 echo "preset_band = $preset_band"
 echo "preset_code = $preset_code"
 echo "fit_kdac_mhz = $fit_kdac"
 echo "preset_integer_mhz = $preset_integer_mhz"
-echo "compare_cycle = $compare_cycle"
-
-# Exit 1 leaves out the figures that could not be made, and their rows fail
-status=0
-"$meas" loop loop.dat --ref 'v(ref)' --fb 'v(fb)' --out 'v(clk_out)' \
-    --vth "$half_vdd" --supply-current 'i(vana)' --vdd "$vdd" \
-    --series phase_error.txt || status=$?
-[ "$status" -le 1 ] || exit 1
+if [ -n "$settle_locked" ] && [ -n "$transistor_count" ] && [ "$correction" != none ]; then
+    echo "locked = $(( settle_locked == 1 && transistor_count == 128 && correction == 1 ? 1 : 0 ))"
+fi
+value=$(figure settle_static_phase_error_ps settle_figures.txt)
+[ -n "$value" ] && echo "static_phase_error_ps = $value"
+for name in ref_spur_dbc power_mw; do
+    value=$(figure "transistor_$name" transistor_figures.txt)
+    [ -n "$value" ] && echo "$name = $value"
+done
 echo "run_s = $(( $(date +%s) - started ))"

@@ -2,7 +2,8 @@
 * loop_osc.sp   Oscillator part of the loop for the fit and phase runs
 * ------------------------------------------------------------------------------
 * The blocks and wire loads of bhiclk_analog that set fb, with the PFD held
-* off and the TDC left out. The codes come from kit buffers driven by the
+* off and the TDC left out. vsense_ictl carries the DAC and V2I current into
+* the ring, which the fit records for the behavioural ring of the settling run. The codes come from kit buffers driven by the
 * stimulus file, at the times the logic would drive them.
 
 vana  vdd  0 {vdd}
@@ -10,8 +11,9 @@ vdig  vddd 0 {vdd}
 
 xbias  bias_en vbn vbp vcm vbr vdd 0 bias
 xpump  0 vdd 0 vdd vbn vbp vcm vprop vdd 0 chargepump
-xv2i   vprop vcm vbn ictl vdd 0 v2i
-xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd 0 dac8
+xv2i   vprop vcm vbn ictl_ext vdd 0 v2i
+xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl_ext vdd 0 dac8
+vsense_ictl ictl ictl_ext 0
 xring  ictl vbr b0 b1 b2 osc oscb vdd 0 ring
 xdiv   osc div4 div8 fb vdd 0 divider16
 xout   oscb clk_out vdd 0 outbuf

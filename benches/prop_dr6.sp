@@ -17,7 +17,7 @@ reference stopped, pfd disabled, vprop returns to vcm
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 vss     vss    0      0
-* contract bias block, enabled through a kit buffer
+* bias block, enabled through a kit buffer
 venbias biasin 0      {vdd}
 xbufbias biasin vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbias   bias_en vbn vbp vcm vbr vdd vss bias

@@ -35,7 +35,7 @@ xsink   ictl   vbn    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 mult=28 ad=
 * ------------------------------------------------------------------------------
 vdd     vdd    0      {vdd}
 vss     vss    0      0
-* contract bias block, enabled through a kit buffer
+* bias block, enabled through a kit buffer
 venbias biasin 0      {vdd}
 xbufbias biasin vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbias   bias_en vbn vbp vcm vbr vdd vss bias

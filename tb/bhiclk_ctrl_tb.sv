@@ -88,7 +88,7 @@ module bhiclk_ctrl_tb;
   always @(negedge ref_clk) last_ref_fall = $realtime;
 
   // ----------------------------------------------------------------------------
-  // Helpers
+  // Register and TDC tasks
   // ----------------------------------------------------------------------------
   function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input int ki_track,
                                             input int ki_acq, input bit gear,

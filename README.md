@@ -28,7 +28,35 @@ bias: beta multiplier with start-up (vbn, vbp, vcm) and a temperature-flattened 
 
 RESULTS_TABLE
 
-## 2 Use
+## 2 Loop bench
+
+The closed loop is run by benches/loop.sh at every sign-off corner in the
+two-run form, because the whole loop on transistors from a 300 ps error to a
+settled lock took over 45 minutes a corner on this machine (the time-amplifier
+TDC and the 25 ps step of an 800 MHz ring set the cost). Both runs co-simulate
+the Verilated logic through d_cosim and drive the analog blocks through kit
+buffer cells.
+
+- The settling run has every block on transistors except the ring, the
+  divider and the output buffer, which are behavioural (benches/loop_settle.sp).
+  The ring is a phase integrator whose frequency follows the DAC and V2I
+  current through a parabola fitted at the corner, in the preset band, from
+  the transistor ring (the fit run). The loop is entered in bypass at the
+  fitted preset and switched to track with fb 300 to 550 ps behind ref, and runs
+  56 reference cycles. It gives locked (phase part), static_phase_error_ps and
+  the settling series.
+- The transistor run has every block on transistors and runs ten reference
+  cycles from a preset and a phase error of about +250 ps. It gives the output
+  count over eight cycles (128 for lock), the sign of the first correction,
+  the reference spur and the supply power.
+
+locked is 1 when the settling run holds every fb edge within 40 ps of its ref
+edge over its last 16 cycles, the transistor run completes exactly 128 output
+cycles in its last eight, and the transistor run's error shrinks without
+changing sign from its first compared cycle to the next. Each
+figure is printed under its run's name as well (settle_, transistor_).
+
+## 3 Use
 
 Two commands cover the work. `make lock` builds the logic and the
 measurement code and runs the closed loop at the typical corner. `make test`
@@ -45,7 +73,7 @@ The project needs `signoff`, the sign-off tool installed on this machine
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list, signoff/pending, which CI prints.
 
-## 3 Layout of the project
+## 4 Layout of the project
 
 The table lists where each part of the design is kept.
 
