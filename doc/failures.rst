@@ -154,3 +154,30 @@ by block, in the order the loop was brought up.
    the proportional path held the error near +120 ps. The bring-up went on
    with the transistor TDC and behavioural blocks around it, and the
    behavioural TDC is not used.
+
+5.4 Whole loop on transistors too slow for a corner
+   The first loop bench ran the whole loop on transistors from a 400 ps error
+   for 48 reference cycles. At tt it had not finished after 45 minutes (about
+   40 minutes of it in the closed-loop run), against 20 minutes a corner. The
+   cost is set by the 1,050 transistors of the analog blocks (the TDC alone has
+   about 720) and 180 in the kit interface cells, evaluated at 25 ps steps for
+   the ring. The bench now uses the two-run form: a settling run with a
+   behavioural ring, divider and output buffer fitted at the corner, and ten
+   reference cycles with every block on transistors. Both still take 20 to 30
+   minutes a corner, so the runtime stays on the pending list.
+
+5.5 Power-up state pumped the ring before the preset
+   With every flop of the co-simulated logic starting at one and no reset,
+   pfd_en was high until the first register write, and the PFD pumped vprop to
+   +0.31 V for about 30 ns. The fb phase then no longer matched the oscillator
+   runs that place ref, and the ten-cycle transistor run at tt was entered 4.3
+   ns early instead of about 250 ps late. The bench now pulses rst_n from 0.15
+   to 1 ns, so the logic starts in bypass with pfd_en low, and the oscillator
+   runs copy the resulting drop of bias_en.
+
+5.6 Settling runs entered below 300 ps
+   The settling run placed fb 450 ps behind the ref source, but the reference
+   receiver and the bypass frequency error took 220 to 360 ps of that, and the
+   first compares saw 94 to 229 ps. The target at the source is now 700 ps,
+   and the settling run is 56 cycles long, because the slowest corner (ff)
+   removed only about 7 % of the error a cycle.

@@ -26,7 +26,26 @@ bias: beta multiplier with start-up (vbn, vbp, vcm) and a temperature-flattened 
 
 ## 1 Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its best figure so far.
+Every figure is from the schematic (no layout is drawn yet) with the kit's
+models and estimated wire loads, and names the bench and corner that made it.
+A row marked pending is listed in signoff/pending.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| osc_low_end | 640 MHz or less | 583.5 MHz (ff, 125 °C) worst | osc bench, every corner, both ends | met |
+| osc_high_end | 960 MHz or more | 1041 MHz (ss, -40 °C) worst | osc bench, every corner, both ends | met |
+| band_overlap | 30 % or more | 79.9 % (ss, 125 °C) worst | osc bench, every corner, both ends | met |
+| tdc_step | 20 ps or less | 8.9, 10.1, 8.2 ps (tt, ss, ff) | tdc bench | met |
+| ta_offset_trimmed | under 1 LSB | up to 1.7 LSB in valid samples | tdc bench, mismatch samples | pending |
+| lock_typical | locked | LOCK_TT | loop bench, tt, both runs | LOCK_TT_STATUS |
+| lock_every_corner | locked | LOCK_ALL | loop bench, both runs | LOCK_ALL_STATUS |
+| static_phase_error | 60 ps or less | SPE | loop bench, settling run, untrimmed | SPE_STATUS |
+| ref_spur | -35 dBc or less | SPUR | loop bench, transistor run | SPUR_STATUS |
+| power | 22 mW or less | POWER | loop bench, transistor run, tt (analog blocks and interface cells, logic not included) | POWER_STATUS |
+| model_agreement | 20 % or less | none | the model is not written yet | pending |
+| jitter, ramp rows, cold_start | see the specification | none | the model bench is not written yet | pending |
+| logic and flow rows | see the specification | none | not written yet | pending |
 
 ## 2 Loop bench
 
