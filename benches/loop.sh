@@ -69,15 +69,29 @@ bit() { echo $(( ($1 >> $2) & 1 )); }
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN {print b * v}'; }
 edge_time() { awk -v d="$1" -v c="$2" -v p="$ref_period" -v l="${3:-0}" 'BEGIN {printf "%.4f", d + c * p + l}'; }
 
+# Level sources for the bits of a value over time: source prefix, node
+# prefix, bit count, value at t = 0, then "time value" entries
+bit_sources() {
+    local prefix=$1 nodes=$2 width=$3 initial=$4; shift 4
+    local index entry time value
+    for index in $(seq 0 $(( width - 1 ))); do
+        local pairs=()
+        for entry in "$@"; do
+            read -r time value <<<"$entry"
+            pairs+=("$time $(level "$(bit "$value" "$index")")")
+        done
+        level_source "$prefix$index" "$nodes$index" "$(level "$(bit "$initial" "$index")")" ${pairs[*]}
+    done
+}
+
 # Register writes, "cycle address data" each: data change at the falling edge
 # before the sampling edge, and the strobe falls a quarter cycle after it.
 register_stimulus() {
     local delay=$1; shift
-    local a w point t value
+    local entry cycle address data t_set t_clear
     local we_points=() addr_points=() data_points=()
     for entry in "$@"; do
         read -r cycle address data <<<"$entry"
-        local t_set t_clear
         t_set=$(edge_time "$delay" "$cycle" -$(( ref_period / 2 )))
         t_clear=$(edge_time "$delay" "$cycle" $(( ref_period / 4 )))
         we_points+=("$t_set $vdd $t_clear 0")
@@ -85,22 +99,8 @@ register_stimulus() {
         data_points+=("$t_set $data")
     done
     level_source vwe we 0 ${we_points[*]}
-    for a in 0 1 2 3; do
-        local pairs=()
-        for point in "${addr_points[@]}"; do
-            read -r t value <<<"$point"
-            pairs+=("$t $(level "$(bit "$value" "$a")")")
-        done
-        level_source "va$a" "a$a" 0 ${pairs[*]}
-    done
-    for w in $(seq 0 15); do
-        local pairs=()
-        for point in "${data_points[@]}"; do
-            read -r t value <<<"$point"
-            pairs+=("$t $(level "$(bit "$value" "$w")")")
-        done
-        level_source "vw$w" "w$w" 0 ${pairs[*]}
-    done
+    bit_sources va a 4 0 "${addr_points[@]}"
+    bit_sources vw w 16 0 "${data_points[@]}"
 }
 
 # Codes into the kit buffers as the logic drives them, "time band code" each.
@@ -108,24 +108,15 @@ register_stimulus() {
 # zero at the operating point to band 7 and code 255, and then to the reset
 # values (band 4, code 128) when rst_n falls at 0.15 ns. bias_en follows rst_n.
 code_stimulus() {
-    local bit_index entry time band code
-    local -a entries=("0.06 7 255" "0.14 4 128" "$@")
-    for bit_index in 0 1 2 3 4 5 6 7; do
-        local pairs=()
-        for entry in "${entries[@]}"; do
-            read -r time band code <<<"$entry"
-            pairs+=("$time $(level "$(bit "$code" "$bit_index")")")
-        done
-        level_source "vdac$bit_index" "l_dac$bit_index" 0 ${pairs[*]}
+    local entry time band code
+    local codes=() bands=()
+    for entry in "0.06 7 255" "0.14 4 128" "$@"; do
+        read -r time band code <<<"$entry"
+        codes+=("$time $code")
+        bands+=("$time $band")
     done
-    for bit_index in 0 1 2; do
-        local pairs=()
-        for entry in "${entries[@]}"; do
-            read -r time band code <<<"$entry"
-            pairs+=("$time $(level "$(bit "$band" "$bit_index")")")
-        done
-        level_source "vband$bit_index" "l_b$bit_index" 0 ${pairs[*]}
-    done
+    bit_sources vdac l_dac 8 0 "${codes[@]}"
+    bit_sources vband l_b 3 0 "${bands[@]}"
     echo "vdith l_dith 0 0"
     echo "vbiasen l_biasen 0 pwl(0 0 0.01n 0 0.06n $vdd 0.13n $vdd 0.18n 0 1.03n 0 1.08n $vdd)"
 }
