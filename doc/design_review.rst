@@ -74,8 +74,8 @@ taken into the design and its coverage.
        -38 dBc.
      - Serious
      - Delta-sigma on div4 into a separate one-LSB dither cell.
-     - Dither cell and div4 delta-sigma active in the loop bench; the jitter
-       run is pending (model).
+     - Dither cell and div4 delta-sigma active in both closed-loop runs of the
+       loop bench; the jitter run is pending (model).
    * - DR8
      - A 12 ps step becomes 19 to 23 ps at ss, and damping falls to 0.48.
      - Serious
@@ -98,7 +98,9 @@ taken into the design and its coverage.
      - The transistor loop leaves no room in the CI time.
      - Minor
      - Corners in parallel, 20 minutes a corner, start near lock.
-     - The loop bench prints its own run time (loop.run_s).
+     - The loop bench prints its own run time (loop.run_s). It takes 20 to 30
+       minutes a corner even in the two-run form, so the aim is missed and
+       listed (loop_runtime).
    * - DR12
      - Divider stages rated from 400 MHz fail at their own lower range with
        leakage.

@@ -181,3 +181,11 @@ by block, in the order the loop was brought up.
    first compares saw 94 to 229 ps. The target at the source is now 700 ps,
    and the settling run is 56 cycles long, because the slowest corner (ff)
    removed only about 7 % of the error a cycle.
+
+5.7 Transistor run still entered far from its planned phase (open)
+   After the reset fix, the ten-cycle transistor run was entered with fb
+   2.4 ns late at tt and 1.1 ns early at ss, against a planned few hundred
+   picoseconds, so it was still pulling in when its eight counted cycles began
+   and read 129 and 131 output cycles in place of 128. The oscillator-part runs
+   that place ref do not yet reproduce the fb phase of the whole loop. The
+   cause is not found yet, so lock_typical is not met.

@@ -37,15 +37,20 @@ A row marked pending is listed in signoff/pending.
 | osc_high_end | 960 MHz or more | 1041 MHz (ss, -40 °C) worst | osc bench, every corner, both ends | met |
 | band_overlap | 30 % or more | 79.9 % (ss, 125 °C) worst | osc bench, every corner, both ends | met |
 | tdc_step | 20 ps or less | 8.9, 10.1, 8.2 ps (tt, ss, ff) | tdc bench | met |
-| ta_offset_trimmed | under 1 LSB | up to 1.7 LSB in valid samples | tdc bench, mismatch samples | pending |
-| lock_typical | locked | LOCK_TT | loop bench, tt, both runs | LOCK_TT_STATUS |
-| lock_every_corner | locked | LOCK_ALL | loop bench, both runs | LOCK_ALL_STATUS |
-| static_phase_error | 60 ps or less | SPE | loop bench, settling run, untrimmed | SPE_STATUS |
-| ref_spur | -35 dBc or less | SPUR | loop bench, transistor run | SPUR_STATUS |
-| power | 22 mW or less | POWER | loop bench, transistor run, tt (analog blocks and interface cells, logic not included) | POWER_STATUS |
+| ta_offset_trimmed | under 1 LSB | 9 of 20 samples at 1 LSB or more, worst 1.70 LSB (raw offset -54 to +44 ps) | tdc bench, 20 mismatch samples at tt | pending |
+| lock_typical | locked | settling run locked; transistor run counted 129 of 128 output cycles (entered 2.4 ns off) | loop bench, tt, both runs | pending |
+| lock_every_corner | locked | not locked at tt and ss; ff not read yet | loop bench, both runs | pending |
+| static_phase_error | 60 ps or less | 8.2 ps (tt), 315 ps (ss, not settled) | loop bench, settling run, untrimmed | pending |
+| ref_spur | -35 dBc or less | -24.1 dBc (tt), -20.9 dBc (ss), during the entry transient | loop bench, transistor run | pending |
+| power | 22 mW or less | 3.20 mW | loop bench, transistor run, tt (analog blocks, logic not included) | met |
 | model_agreement | 20 % or less | none | the model is not written yet | pending |
 | jitter, ramp rows, cold_start | see the specification | none | the model bench is not written yet | pending |
 | logic and flow rows | see the specification | none | not written yet | pending |
+
+Figure 1 (doc/lock_transient.png) shows the settling run and the transistor
+run at tt from the sign-off run of this version, and figure 2
+(doc/tuning_tt.png) the ring frequency over bands and codes from the same
+run's fit. Both are written by doc/plots.sh.
 
 ## 2 Loop bench
 
@@ -65,7 +70,8 @@ buffer cells.
   56 reference cycles. It gives locked (phase part), static_phase_error_ps and
   the settling series.
 - The transistor run has every block on transistors and runs ten reference
-  cycles from a preset and a phase error of about +250 ps. It gives the output
+  cycles from the same preset, entered with a phase error of a few hundred
+  picoseconds so that the first correction can be seen. It gives the output
   count over eight cycles (128 for lock), the sign of the first correction,
   the reference spur and the supply power.
 
