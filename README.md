@@ -39,9 +39,9 @@ A row marked pending is listed in signoff/pending.
 | tdc_step | 20 ps or less | 8.9, 10.1, 8.2 ps (tt, ss, ff) | tdc bench | met |
 | ta_offset_trimmed | under 1 LSB | 9 of 20 samples at 1 LSB or more, worst 1.70 LSB (raw offset -54 to +44 ps) | tdc bench, 20 mismatch samples at tt | pending |
 | lock_typical | locked | settling run locked; transistor run counted 129 of 128 output cycles (entered 2.4 ns off) | loop bench, tt, both runs | pending |
-| lock_every_corner | locked | not locked at tt and ss; ff not read yet | loop bench, both runs | pending |
-| static_phase_error | 60 ps or less | 8.2 ps (tt), 315 ps (ss, not settled) | loop bench, settling run, untrimmed | pending |
-| ref_spur | -35 dBc or less | -24.1 dBc (tt), -20.9 dBc (ss), during the entry transient | loop bench, transistor run | pending |
+| lock_every_corner | locked | not locked at tt, ss or ff | loop bench, both runs | pending |
+| static_phase_error | 60 ps or less | 8.2 ps (tt), 315 ps (ss, not settled), 10.0 ps (ff) | loop bench, settling run, untrimmed | pending |
+| ref_spur | -35 dBc or less | -24.1, -20.9, -21.1 dBc (tt, ss, ff), during the entry transient | loop bench, transistor run | pending |
 | power | 22 mW or less | 3.20 mW | loop bench, transistor run, tt (analog blocks, logic not included) | met |
 | model_agreement | 20 % or less | none | the model is not written yet | pending |
 | jitter, ramp rows, cold_start | see the specification | none | the model bench is not written yet | pending |
