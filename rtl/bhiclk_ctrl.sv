@@ -49,9 +49,15 @@ module bhiclk_ctrl (
 
   logic signed [4:0] code;
   logic              range_flag;
+  logic signed [9:0] code16;
+  logic              trim_load;
+  logic signed [8:0] trim_average;
+  logic signed [8:0] trim_offset;
+  logic              trim_done;
   logic              track;
   logic              hold;
-  logic [17:0]       accumulator;
+  logic [21:0]       accumulator;
+  logic [2:0]        loop_band;
   logic              geared;
   logic              dsm_run;
 
@@ -74,32 +80,37 @@ module bhiclk_ctrl (
   // Registers
   // ----------------------------------------------------------------------------
   bhiclk_regs regs (
-    .clk             (ref_clk),
-    .rst_n           (ref_rst_n),
-    .addr            (reg_addr),
-    .wdata           (reg_wdata),
-    .we              (reg_we),
-    .rdata           (reg_rdata),
-    .mode            (mode),
-    .ki_track        (ki_track),
-    .ki_acq          (ki_acq),
-    .acq_gear        (acq_gear),
-    .trim            (tdc_trim),
-    .dsm_enable      (dsm_enable),
-    .preset_code     (preset_code),
-    .preset_band     (preset_band),
-    .preload         (preload),
-    .status_code     (dac),
-    .status_band     (band),
-    .status_geared   (geared),
-    .status_lock     (lock),
-    .status_lol      (lol),
-    .status_cal_done (cal_done),
-    .status_cal_fail (cal_fail)
+    .clk              (ref_clk),
+    .rst_n            (ref_rst_n),
+    .addr             (reg_addr),
+    .wdata            (reg_wdata),
+    .we               (reg_we),
+    .rdata            (reg_rdata),
+    .mode             (mode),
+    .ki_track         (ki_track),
+    .ki_acq           (ki_acq),
+    .acq_gear         (acq_gear),
+    .trim             (tdc_trim),
+    .dsm_enable       (dsm_enable),
+    .preset_code      (preset_code),
+    .preset_band      (preset_band),
+    .preload          (preload),
+    .trim_load        (trim_load),
+    .trim_average     (trim_average),
+    .trim_offset      (trim_offset),
+    .status_code      (accumulator[21:14]),
+    .status_band      (loop_band),
+    .status_geared    (geared),
+    .status_lock      (lock),
+    .status_lol       (lol),
+    .status_cal_done  (cal_done),
+    .status_cal_fail  (cal_fail),
+    .status_trim_done (trim_done)
   );
 
-  assign track = (mode == MODE_TRACK);
-  assign hold  = (mode == MODE_HOLD);
+  // The accumulator stands still while the offset is trimmed
+  assign track = (mode == MODE_TRACK) && !tdc_trim;
+  assign hold  = (mode == MODE_HOLD) || ((mode == MODE_TRACK) && tdc_trim);
 
   // ----------------------------------------------------------------------------
   // Integral path
@@ -113,20 +124,35 @@ module bhiclk_ctrl (
     .range_flag  (range_flag)
   );
 
+  bhiclk_trim offset_trim (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .trim       (tdc_trim),
+    .code       (code),
+    .range_flag (range_flag),
+    .offset     (trim_offset),
+    .load       (trim_load),
+    .average    (trim_average),
+    .done       (trim_done),
+    .code16     (code16)
+  );
+
   bhiclk_integrator integrator (
-    .clk          (ref_clk),
-    .rst_n        (ref_rst_n),
-    .track        (track),
-    .hold         (hold),
-    .code         (code),
-    .range_flag   (range_flag),
-    .ki_track     (ki_track),
-    .ki_acq       (ki_acq),
-    .acq_gear     (acq_gear),
-    .preset_code  (preset_code),
-    .preload      (preload),
-    .accumulator  (accumulator),
-    .geared       (geared)
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .track         (track),
+    .hold          (hold),
+    .code16        (code16),
+    .range_flag    (range_flag),
+    .ki_track      (ki_track),
+    .ki_acq        (ki_acq),
+    .acq_gear      (acq_gear),
+    .load_code     (preset_code),
+    .load_fraction (preload),
+    .load_band     (preset_band),
+    .accumulator   (accumulator),
+    .band          (loop_band),
+    .geared        (geared)
   );
 
   // Loop enables, on the same falling edge as the accumulator
@@ -141,24 +167,23 @@ module bhiclk_ctrl (
   end
 
   // ----------------------------------------------------------------------------
-  // Dither
+  // Code, dither and band into the div4 domain
   // ----------------------------------------------------------------------------
-  bhiclk_dsm #(
+  bhiclk_dac_drive #(
     .BITS (DSM_BITS)
-  ) dsm (
+  ) drive (
     .clk      (div4_clk),
     .rst_n    (div4_rst_n),
     .ref_clk  (ref_clk),
-    .fraction (accumulator[9 -: DSM_BITS]),
+    .code     (accumulator[21:14]),
+    .fraction (accumulator[13 -: DSM_BITS]),
+    .band_in  (loop_band),
     .run      (dsm_run),
-    .dith     (dith)
+    .dac      (dac),
+    .dith     (dith),
+    .band     (band)
   );
 
-  // ----------------------------------------------------------------------------
-  // Outputs
-  // ----------------------------------------------------------------------------
-  assign dac     = accumulator[17:10];
-  assign band    = preset_band;
   assign bias_en = rst_n;
 
   // Tied low, as sequencer, calibration, lock detection and watchdog are not implemented

@@ -8,21 +8,24 @@ module bhiclk_integrator (
 
   input  logic              track,
   input  logic              hold,
-  input  logic signed [4:0] code,
+  input  logic signed [9:0] code16,
   input  logic              range_flag,
 
   input  logic [3:0]        ki_track,
   input  logic [3:0]        ki_acq,
   input  logic              acq_gear,
-  input  logic [7:0]        preset_code,
-  input  logic [9:0]        preload,
 
-  output logic [17:0]       accumulator,
+  input  logic [7:0]        load_code,
+  input  logic [9:0]        load_fraction,
+  input  logic [2:0]        load_band,
+
+  output logic [21:0]       accumulator,
+  output logic [2:0]        band,
   output logic              geared
 );
 
   localparam int          CLEAN_CYCLES = 16;
-  localparam logic [17:0] FULL_SCALE   = '1;
+  localparam logic [21:0] FULL_SCALE   = '1;
 
   logic [4:0]         clean_count;
   logic               was_tracking;
@@ -30,14 +33,16 @@ module bhiclk_integrator (
   logic               gear_now;
   logic [3:0]         ki;
   logic [3:0]         shift;
-  logic signed [19:0] step;
-  logic signed [19:0] sum;
-  logic [17:0]        integrated;
+  logic signed [23:0] step;
+  logic signed [23:0] sum;
+  logic [21:0]        integrated;
   logic [4:0]         clean_next;
 
   // ----------------------------------------------------------------------------
   // Gain
   // ----------------------------------------------------------------------------
+  // The accumulator holds 8 code bits and 14 fraction bits, and code16 is in
+  // sixteenths of a TDC step, so KI = 10 moves one TDC step by 1/1024 LSB.
   assign entering = track && !was_tracking;
   assign gear_now = entering ? acq_gear : geared;
   assign ki       = gear_now ? ki_acq : ki_track;
@@ -45,16 +50,16 @@ module bhiclk_integrator (
   // KI above 10 would shift below the fraction LSB, so it is clamped to 10
   // rather than letting an arithmetic shift round every step towards -inf.
   assign shift = (ki > 4'd10) ? 4'd0 : 4'd10 - ki;
-  assign step  = 20'(code) <<< shift;
+  assign step  = 24'(code16) <<< shift;
 
   // ----------------------------------------------------------------------------
   // Saturating update
   // ----------------------------------------------------------------------------
   assign sum = $signed({2'b00, accumulator}) + step;
 
-  assign integrated = sum[19] ? '0 :
-                      sum[18] ? FULL_SCALE :
-                                sum[17:0];
+  assign integrated = sum[23] ? '0 :
+                      sum[22] ? FULL_SCALE :
+                                sum[21:0];
 
   // ----------------------------------------------------------------------------
   // Gear release after flag-free cycles
@@ -69,11 +74,12 @@ module bhiclk_integrator (
   // ----------------------------------------------------------------------------
   // State, updated on the falling edge of ref
   // ----------------------------------------------------------------------------
-  // Bypass keeps loading {PRESET code, PRELOAD}, so the first tracking edge
-  // integrates from the preset. A return from hold keeps the held value.
+  // Bypass keeps loading the preset, so the first tracking edge integrates
+  // from it. A return from hold keeps the held value.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator  <= {8'd128, 10'd512};
+      accumulator  <= {8'd128, 14'd8192};
+      band         <= 3'd4;
       geared       <= 1'b0;
       clean_count  <= '0;
       was_tracking <= 1'b0;
@@ -84,7 +90,8 @@ module bhiclk_integrator (
         clean_count <= clean_next;
         geared      <= gear_now && (clean_next != 5'(CLEAN_CYCLES));
       end else if (!hold) begin
-        accumulator <= {preset_code, preload};
+        accumulator <= {load_code, load_fraction, 4'd0};
+        band        <= load_band;
         geared      <= 1'b0;
         clean_count <= '0;
       end

@@ -12,6 +12,7 @@ module bhiclk_ctrl_tb;
   localparam logic [3:0] PRESET  = 4'd1;
   localparam logic [3:0] PRELOAD = 4'd2;
   localparam logic [3:0] STATUS  = 4'd3;
+  localparam logic [3:0] TRIM    = 4'd4;
 
   localparam logic [1:0] BYPASS = 2'd0;
   localparam logic [1:0] TRACK  = 2'd1;
@@ -87,6 +88,37 @@ module bhiclk_ctrl_tb;
 
   always @(negedge ref_clk) last_ref_fall = $realtime;
 
+
+  // ----------------------------------------------------------------------------
+  // DAC sum against its div4 target
+  // ----------------------------------------------------------------------------
+  // The target is the accumulator as the div4 strobe takes it. The sum of dac
+  // and dith must stay within one LSB of it, and dac, dith and band may move
+  // only on a strobe edge.
+  logic [21:0] dac_target = '0;
+  logic [7:0]  last_dac = '0;
+  logic [2:0]  last_band = '0;
+  bit          strobe_before = 1'b0;
+  int          off_run = 0;
+  int          off_run_max = 0;
+  int          off_strobe_changes = 0;
+
+  always @(posedge div4_clk) begin
+    strobe_before = dut.drive.strobe;
+    if (strobe_before) dac_target = dut.integrator.accumulator;
+    #0.5;
+    if (!strobe_before && (dac != last_dac || band != last_band)) off_strobe_changes++;
+    last_dac  = dac;
+    last_band = band;
+    if ((23'(dac) + 23'(dith)) * 16384 >= 23'(dac_target) + 23'd16384 ||
+        (23'(dac) + 23'(dith)) * 16384 + 23'd16384 <= 23'(dac_target)) begin
+      off_run++;
+      if (off_run > off_run_max) off_run_max = off_run;
+    end else begin
+      off_run = 0;
+    end
+  end
+
   // ----------------------------------------------------------------------------
   // Register and TDC tasks
   // ----------------------------------------------------------------------------
@@ -128,7 +160,7 @@ module bhiclk_ctrl_tb;
     #1;
   endtask
 
-  function automatic logic [17:0] accumulator();
+  function automatic logic [21:0] accumulator();
     return dut.integrator.accumulator;
   endfunction
 
@@ -148,7 +180,7 @@ module bhiclk_ctrl_tb;
   real         div4_halves[2] = '{3.125, 2.083};
   int          fraction_cases[4] = '{'h2A4, 'h000, 'h3FF, 'h005};
   logic [15:0] data;
-  logic [17:0] previous;
+  logic [21:0] previous;
   int          ones;
   bit          ok;
 
@@ -220,18 +252,18 @@ module bhiclk_ctrl_tb;
     write_reg(PRELOAD, 16'h0000);
     set_tdc(4, 0, 0);
     next_cycle();
-    check("bypass loads {PRESET, PRELOAD}", accumulator() == {8'd100, 10'd0});
+    check("bypass loads {PRESET, PRELOAD}", accumulator() == {8'd100, 14'd0});
     write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
     repeat (127) next_cycle();
-    check("KI 9 after 127 cycles", accumulator() == 18'(100 * 1024 + 127 * 8) && dac == 8'd100);
+    check("KI 9 after 127 cycles", accumulator() == 22'(100 * 16384 + 127 * 128) && dac == 8'd100);
     check("pfd_en high in track", pfd_en == 1'b1);
     next_cycle();
-    check("KI 9 one LSB after 128 cycles", accumulator() == 18'(101 * 1024) && dac == 8'd101);
+    check("KI 9 one LSB after 128 cycles", accumulator() == 22'(101 * 16384));
     set_tdc(-3, 0, 0);
     @(posedge ref_clk);
     previous = accumulator();
     next_cycle();
-    check("KI 9 code -3 steps -6", accumulator() == previous - 18'd6);
+    check("KI 9 code -3 steps -6", accumulator() == previous - 22'd96);
 
     // KI = 3 at saturation: one LSB a cycle
     write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
@@ -239,7 +271,7 @@ module bhiclk_ctrl_tb;
     previous = accumulator();
     set_tdc(8, 0, 0);
     repeat (10) next_cycle();
-    check("KI 3 full code +8 gives 10 LSB in 10 cycles", accumulator() == previous + 18'(10 * 1024));
+    check("KI 3 full code +8 gives 10 LSB in 10 cycles", accumulator() == previous + 22'(10 * 16384));
 
     // Hold freezes the accumulator and lowers pfd_en
     write_reg(CTRL, ctrl_word(HOLD, 3, 3, 0, 0, 1));
@@ -248,7 +280,7 @@ module bhiclk_ctrl_tb;
     check("hold freezes the accumulator", accumulator() == previous && pfd_en == 1'b0);
     write_reg(CTRL, ctrl_word(TRACK, 3, 3, 0, 0, 1));
     next_cycle();
-    check("relock continues from the held value", accumulator() == previous + 18'd1024);
+    check("relock continues from the held value", accumulator() == previous + 22'd16384);
 
     // Saturation at both ends
     write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
@@ -257,14 +289,14 @@ module bhiclk_ctrl_tb;
     set_tdc(0, 0, 1);
     write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
     repeat (6) next_cycle();
-    check("saturates at 255 and all-ones fraction", accumulator() == 18'h3FFFF && dac == 8'd255);
+    check("saturates at 255 and all-ones fraction", accumulator() == 22'h3FFFFF && dac == 8'd255);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
     write_reg(PRESET, 16'h0402);
     write_reg(PRELOAD, 16'h0010);
     set_tdc(0, 1, 0);
     write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
     repeat (6) next_cycle();
-    check("saturates at 0", accumulator() == 18'h00000 && dac == 8'd0);
+    check("saturates at 0", accumulator() == 22'h000000 && dac == 8'd0);
 
     // Gear: ki_acq with flags, then 16 flag-free cycles, then ki_track
     write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
@@ -276,28 +308,28 @@ module bhiclk_ctrl_tb;
     repeat (5) begin
       previous = accumulator();
       next_cycle();
-      ok &= (accumulator() == previous + 18'd1024);
+      ok &= (accumulator() == previous + 22'd16384);
     end
-    check("late flag held: one LSB a cycle (geared slew)", ok && dac == 8'd85);
+    check("late flag held: one LSB a cycle (geared slew)", ok && accumulator() == 22'(85 * 16384));
     @(posedge ref_clk);
     #2 set_tdc(2, 0, 0);
     ok = 1'b1;
     for (int cycle = 1; cycle <= 16; cycle++) begin
       previous = accumulator();
       next_cycle();
-      ok &= (accumulator() == previous + 18'd256);
+      ok &= (accumulator() == previous + 22'd4096);
       if (cycle < 16) ok &= dut.geared;
     end
     check("16 flag-free cycles at ki_acq", ok);
     check("gear released after 16 flag-free cycles", !dut.geared);
     previous = accumulator();
     next_cycle();
-    check("17th cycle at ki_track (code +2 steps 4)", accumulator() == previous + 18'd4);
+    check("17th cycle at ki_track (code +2 steps 4)", accumulator() == previous + 22'd64);
     @(posedge ref_clk);
     #2 set_tdc(0, 0, 1);
     previous = accumulator();
     next_cycle();
-    check("late flag after release steps at ki_track", accumulator() == previous + 18'd16 && !dut.geared);
+    check("late flag after release steps at ki_track", accumulator() == previous + 22'd256 && !dut.geared);
 
     // A flag inside the 16 cycles restarts the count
     write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
@@ -313,6 +345,68 @@ module bhiclk_ctrl_tb;
     check("flag restarts the flag-free count", dut.geared);
     next_cycle();
     check("released 16 cycles after the last flag", !dut.geared);
+
+
+    // Carry and borrow: no extra LSB for more than one div4 cycle
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+    write_reg(PRESET, 16'h0464);
+    write_reg(PRELOAD, 16'h03F8);
+    set_tdc(1, 0, 0);
+    repeat (2) next_cycle();
+    off_run_max = 0;
+    off_strobe_changes = 0;
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    repeat (40) next_cycle();
+    check("carry reaches code 101", dac == 8'd101);
+    @(posedge ref_clk);
+    #2 set_tdc(-1, 0, 0);
+    repeat (100) next_cycle();
+    check("borrow returns to code 100", dac == 8'd100);
+    check("dac sum within one LSB of its target across carry and borrow", off_run_max <= 1);
+    $display("     longest run one LSB off: %0d div4 cycles", off_run_max);
+    check("dac, dith and band change only on the div4 strobe", off_strobe_changes == 0);
+
+    // Offset trim: 8 codes of +2 and 8 of +3 average to 2.5 (40 sixteenths)
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
+    write_reg(PRESET, 16'h0480);
+    write_reg(PRELOAD, 16'h0000);
+    @(posedge ref_clk);
+    #2 set_tdc(2, 1, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 1, 1));
+    previous = accumulator();
+    for (int cycle = 0; cycle < 24; cycle++) begin
+      @(posedge ref_clk);
+      #2 set_tdc((cycle % 2 == 0) ? 3 : 2, cycle % 3 == 0, cycle % 5 == 0);
+    end
+    next_cycle();
+    read_reg(TRIM, data);
+    check("trim average of 2 and 3 with flags set is 40/16", data == {1'b1, 6'd0, 9'sd40});
+    check("accumulator frozen and pfd_en low while trimming", accumulator() == previous && !pfd_en);
+    set_tdc(3, 0, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    next_cycle();
+    @(posedge ref_clk);
+    previous = accumulator();
+    next_cycle();
+    check("trimmed code +3 steps (48 - 40) << 1", accumulator() == previous + 22'd16);
+    set_tdc(0, 0, 1);
+    @(posedge ref_clk);
+    previous = accumulator();
+    next_cycle();
+    check("flagged code keeps full scale", accumulator() == previous + 22'd256);
+
+    // Negative average and a port write
+    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 0, 1));
+    set_tdc(-5, 0, 0);
+    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 1, 1));
+    repeat (20) next_cycle();
+    read_reg(TRIM, data);
+    check("trim average of -5 is -80/16", data == {1'b1, 6'd0, 9'h1B0});
+    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 0, 1));
+    write_reg(TRIM, 16'h0123);
+    read_reg(TRIM, data);
+    check("TRIM reads back a write", data == 16'h0123);
+    write_reg(TRIM, 16'h0000);
 
     // Delta-sigma average equals the top fraction bits
     foreach (fraction_cases[i]) begin
@@ -341,7 +435,7 @@ module bhiclk_ctrl_tb;
       ok = 1'b1;
       repeat (400) begin
         @(posedge div4_clk);
-        if (dut.dsm.sample) ok &= ($realtime - last_ref_fall > 1.0) && ($realtime - last_ref_fall < 19.0);
+        if (dut.drive.strobe) ok &= ($realtime - last_ref_fall > 1.0) && ($realtime - last_ref_fall < 19.0);
       end
       check($sformatf("fraction capture at div4 %0.0f MHz is 1 ns clear of its update",
                       500.0 / div4_halves[i]), ok);
