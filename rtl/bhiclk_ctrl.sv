@@ -31,21 +31,25 @@ module bhiclk_ctrl (
   output logic [15:0] reg_rdata
 );
 
-  localparam logic [1:0] MODE_TRACK = 2'd1;
-  localparam logic [1:0] MODE_HOLD  = 2'd2;
-  localparam int         DSM_BITS   = 8;
+  localparam logic [1:0] MODE_BYPASS = 2'd0;
+  localparam logic [1:0] MODE_TRACK  = 2'd1;
+  localparam logic [1:0] MODE_RELOCK = 2'd3;
+  localparam int         DSM_BITS    = 8;
 
   logic              ref_rst_n;
   logic              div4_rst_n;
+  logic              fb_rst_n;
 
   logic [1:0]        mode;
-  logic [3:0]        ki_track;
-  logic [3:0]        ki_acq;
+  logic [3:0]        ki;
   logic              acq_gear;
   logic              dsm_enable;
+  logic              lol_clear;
   logic [7:0]        preset_code;
   logic [2:0]        preset_band;
   logic [9:0]        preload;
+  logic [9:0]        slew;
+  logic [8:0]        lock_window;
 
   logic signed [4:0] code;
   logic              range_flag;
@@ -54,11 +58,17 @@ module bhiclk_ctrl (
   logic signed [8:0] trim_average;
   logic signed [8:0] trim_offset;
   logic              trim_done;
+  logic              loop_mode;
   logic              track;
-  logic              hold;
+  logic              bypass;
   logic [21:0]       accumulator;
   logic [2:0]        loop_band;
   logic              geared;
+  logic              loop_lock;
+  logic              lol_armed;
+  logic              lol_flags;
+  logic              ref_lost;
+  logic              pfd_enable;
   logic              dsm_run;
 
   // ----------------------------------------------------------------------------
@@ -76,6 +86,12 @@ module bhiclk_ctrl (
     .sync_rst_n (div4_rst_n)
   );
 
+  bhiclk_reset_sync fb_reset (
+    .clk        (fb_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (fb_rst_n)
+  );
+
   // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
@@ -87,14 +103,16 @@ module bhiclk_ctrl (
     .we               (reg_we),
     .rdata            (reg_rdata),
     .mode             (mode),
-    .ki_track         (ki_track),
-    .ki_acq           (ki_acq),
+    .ki               (ki),
     .acq_gear         (acq_gear),
     .trim             (tdc_trim),
     .dsm_enable       (dsm_enable),
+    .lol_clear        (lol_clear),
     .preset_code      (preset_code),
     .preset_band      (preset_band),
     .preload          (preload),
+    .slew             (slew),
+    .lock_window      (lock_window),
     .trim_load        (trim_load),
     .trim_average     (trim_average),
     .trim_offset      (trim_offset),
@@ -108,9 +126,11 @@ module bhiclk_ctrl (
     .status_trim_done (trim_done)
   );
 
-  // The accumulator stands still while the offset is trimmed
-  assign track = (mode == MODE_TRACK) && !tdc_trim;
-  assign hold  = (mode == MODE_HOLD) || ((mode == MODE_TRACK) && tdc_trim);
+  // Relock tracks like track but always enters geared. The accumulator
+  // stands still while the offset is trimmed.
+  assign loop_mode = (mode == MODE_TRACK) || (mode == MODE_RELOCK);
+  assign track     = loop_mode && !tdc_trim;
+  assign bypass    = (mode == MODE_BYPASS);
 
   // ----------------------------------------------------------------------------
   // Integral path
@@ -138,33 +158,67 @@ module bhiclk_ctrl (
   );
 
   bhiclk_integrator integrator (
-    .clk           (ref_clk),
-    .rst_n         (ref_rst_n),
-    .track         (track),
-    .hold          (hold),
-    .code16        (code16),
-    .range_flag    (range_flag),
-    .ki_track      (ki_track),
-    .ki_acq        (ki_acq),
-    .acq_gear      (acq_gear),
-    .load_code     (preset_code),
-    .load_fraction (preload),
-    .load_band     (preset_band),
-    .accumulator   (accumulator),
-    .band          (loop_band),
-    .geared        (geared)
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .track       (track),
+    .gear_entry  (acq_gear || (mode == MODE_RELOCK)),
+    .lock        (loop_lock),
+    .code16      (code16),
+    .range_flag  (range_flag),
+    .ki          (ki),
+    .slew        (slew),
+    .load        (bypass),
+    .load_value  ({preset_code, preload, 4'd0}),
+    .load_band   (preset_band),
+    .load_gear   (1'b0),
+    .accumulator (accumulator),
+    .band        (loop_band),
+    .geared      (geared)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Lock, loss of lock and reference watchdog
+  // ----------------------------------------------------------------------------
+  bhiclk_lock lock_detect (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .track      (track),
+    .restart    (1'b0),
+    .arm_enable (1'b1),
+    .clear      (lol_clear),
+    .code16     (code16),
+    .range_flag (range_flag),
+    .window     (lock_window),
+    .lock       (loop_lock),
+    .armed      (lol_armed),
+    .lol        (lol_flags)
+  );
+
+  bhiclk_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .clear     (lol_clear),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .ref_lost  (ref_lost)
   );
 
   // Loop enables, on the same falling edge as the accumulator
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      pfd_en  <= 1'b0;
-      dsm_run <= 1'b0;
+      pfd_enable <= 1'b0;
+      dsm_run    <= 1'b0;
     end else begin
-      pfd_en  <= track;
-      dsm_run <= (track || hold) && dsm_enable;
+      pfd_enable <= track;
+      dsm_run    <= !bypass && dsm_enable;
     end
   end
+
+  // With ref stopped the ref-domain flops hold their last state, so the
+  // watchdog gates lock and pfd_en directly.
+  assign pfd_en = pfd_enable && !ref_lost;
+  assign lock   = loop_lock && !ref_lost;
+  assign lol    = lol_flags || ref_lost;
 
   // ----------------------------------------------------------------------------
   // Code, dither and band into the div4 domain
@@ -186,9 +240,7 @@ module bhiclk_ctrl (
 
   assign bias_en = rst_n;
 
-  // Tied low, as sequencer, calibration, lock detection and watchdog are not implemented
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
+  // Tied low until the start-up sequencer and band calibration exist
   assign cal_done = 1'b0;
   assign cal_fail = 1'b0;
 

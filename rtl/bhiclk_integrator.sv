@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// bhiclk_integrator.sv   Integral accumulator with acquisition gear
+// bhiclk_integrator.sv   Integral accumulator with slew gear
 // ------------------------------------------------------------------------------
 
 module bhiclk_integrator (
@@ -7,50 +7,53 @@ module bhiclk_integrator (
   input  logic              rst_n,
 
   input  logic              track,
-  input  logic              hold,
+  input  logic              gear_entry,
+  input  logic              lock,
   input  logic signed [9:0] code16,
   input  logic              range_flag,
+  input  logic [3:0]        ki,
+  input  logic [9:0]        slew,
 
-  input  logic [3:0]        ki_track,
-  input  logic [3:0]        ki_acq,
-  input  logic              acq_gear,
-
-  input  logic [7:0]        load_code,
-  input  logic [9:0]        load_fraction,
+  input  logic              load,
+  input  logic [21:0]       load_value,
   input  logic [2:0]        load_band,
+  input  logic              load_gear,
 
   output logic [21:0]       accumulator,
   output logic [2:0]        band,
   output logic              geared
 );
 
-  localparam int          CLEAN_CYCLES = 16;
-  localparam logic [21:0] FULL_SCALE   = '1;
+  localparam logic [21:0] FULL_SCALE = '1;
 
-  logic [4:0]         clean_count;
   logic               was_tracking;
-  logic               entering;
   logic               gear_now;
-  logic [3:0]         ki;
   logic [3:0]         shift;
+  logic signed [23:0] slew_step;
   logic signed [23:0] step;
   logic signed [23:0] sum;
   logic [21:0]        integrated;
-  logic [4:0]         clean_next;
 
   // ----------------------------------------------------------------------------
-  // Gain
+  // Step
   // ----------------------------------------------------------------------------
   // The accumulator holds 8 code bits and 14 fraction bits, and code16 is in
   // sixteenths of a TDC step, so KI = 10 moves one TDC step by 1/1024 LSB.
-  assign entering = track && !was_tracking;
-  assign gear_now = entering ? acq_gear : geared;
-  assign ki       = gear_now ? ki_acq : ki_track;
+  // While geared, a flagged cycle moves the code by the SLEW step (in 1/1024
+  // LSB) with the flag's sign, whatever KI is. In range, KI applies.
+  assign gear_now = (track && !was_tracking) ? gear_entry : geared;
 
   // KI above 10 would shift below the fraction LSB, so it is clamped to 10
   // rather than letting an arithmetic shift round every step towards -inf.
-  assign shift = (ki > 4'd10) ? 4'd0 : 4'd10 - ki;
-  assign step  = 24'(code16) <<< shift;
+  assign shift     = (ki > 4'd10) ? 4'd0 : 4'd10 - ki;
+  assign slew_step = {10'd0, slew, 4'd0};
+
+  always_comb begin
+    if (gear_now && range_flag)
+      step = (code16 < 0) ? -slew_step : (code16 == 0) ? 24'sd0 : slew_step;
+    else
+      step = 24'(code16) <<< shift;
+  end
 
   // ----------------------------------------------------------------------------
   // Saturating update
@@ -62,38 +65,27 @@ module bhiclk_integrator (
                                 sum[21:0];
 
   // ----------------------------------------------------------------------------
-  // Gear release after flag-free cycles
-  // ----------------------------------------------------------------------------
-  always_comb begin
-    if (range_flag)                           clean_next = '0;
-    else if (entering)                        clean_next = 5'd1;
-    else if (clean_count < 5'(CLEAN_CYCLES))  clean_next = clean_count + 5'd1;
-    else                                      clean_next = clean_count;
-  end
-
-  // ----------------------------------------------------------------------------
   // State, updated on the falling edge of ref
   // ----------------------------------------------------------------------------
-  // Bypass keeps loading the preset, so the first tracking edge integrates
-  // from it. A return from hold keeps the held value.
+  // Bypass loads the preset every cycle, so the first tracking edge
+  // integrates from it. Hold neither tracks nor loads, so it keeps the value.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       accumulator  <= {8'd128, 14'd8192};
       band         <= 3'd4;
       geared       <= 1'b0;
-      clean_count  <= '0;
       was_tracking <= 1'b0;
     end else begin
       was_tracking <= track;
-      if (track) begin
-        accumulator <= integrated;
-        clean_count <= clean_next;
-        geared      <= gear_now && (clean_next != 5'(CLEAN_CYCLES));
-      end else if (!hold) begin
-        accumulator <= {load_code, load_fraction, 4'd0};
+      if (load) begin
+        accumulator <= load_value;
         band        <= load_band;
+        geared      <= load_gear;
+      end else if (track) begin
+        accumulator <= integrated;
+        geared      <= gear_now && !lock;
+      end else begin
         geared      <= 1'b0;
-        clean_count <= '0;
       end
     end
   end

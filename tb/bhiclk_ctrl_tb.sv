@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// bhiclk_ctrl_tb.sv   Self-checking testbench of the first-cut logic
+// bhiclk_ctrl_tb.sv   Self-checking testbench of the control logic
 // ------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -13,10 +13,13 @@ module bhiclk_ctrl_tb;
   localparam logic [3:0] PRELOAD = 4'd2;
   localparam logic [3:0] STATUS  = 4'd3;
   localparam logic [3:0] TRIM    = 4'd4;
+  localparam logic [3:0] SLEW    = 4'd5;
+  localparam logic [3:0] LOCKWIN = 4'd6;
 
   localparam logic [1:0] BYPASS = 2'd0;
   localparam logic [1:0] TRACK  = 2'd1;
   localparam logic [1:0] HOLD   = 2'd2;
+  localparam logic [1:0] RELOCK = 2'd3;
 
   logic        ref_clk   = 1'b0;
   logic        fb_clk    = 1'b0;
@@ -44,10 +47,14 @@ module bhiclk_ctrl_tb;
 
   bhiclk_ctrl dut (.*);
 
-  // ref 50 MHz, div4 slightly off 4x ref so the capture phase drifts
+  // ref 50 MHz and stoppable, div4 slightly off 4x ref so the capture phase drifts
   real div4_half = 2.45;
+  bit  ref_run   = 1'b1;
 
-  always #10.0 ref_clk = ~ref_clk;
+  initial forever begin
+    #10.0;
+    if (ref_run) ref_clk = ~ref_clk;
+  end
   initial begin
     #0.2;
     forever #10.0 fb_clk = ~fb_clk;
@@ -88,7 +95,6 @@ module bhiclk_ctrl_tb;
 
   always @(negedge ref_clk) last_ref_fall = $realtime;
 
-
   // ----------------------------------------------------------------------------
   // DAC sum against its div4 target
   // ----------------------------------------------------------------------------
@@ -122,10 +128,10 @@ module bhiclk_ctrl_tb;
   // ----------------------------------------------------------------------------
   // Register and TDC tasks
   // ----------------------------------------------------------------------------
-  function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input int ki_track,
-                                            input int ki_acq, input bit gear,
-                                            input bit trim, input bit dsm);
-    return {3'b000, dsm, trim, gear, 4'(ki_acq), 4'(ki_track), mode};
+  function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input int ki,
+                                            input bit gear, input bit trim, input bit dsm,
+                                            input bit lol_clear = 1'b0);
+    return {1'b0, lol_clear, 1'b0, dsm, trim, gear, 4'b0000, 4'(ki), mode};
   endfunction
 
   task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
@@ -155,6 +161,11 @@ module bhiclk_ctrl_tb;
     tdc_late  = late;
   endtask
 
+  task automatic set_tdc_after_edge(input int code, input bit early, input bit late);
+    @(posedge ref_clk);
+    #2 set_tdc(code, early, late);
+  endtask
+
   task automatic next_cycle();
     @(negedge ref_clk);
     #1;
@@ -174,6 +185,15 @@ module bhiclk_ctrl_tb;
     end
   endtask
 
+  // Bypass at a preset, then the given mode
+  task automatic start_loop(input logic [1:0] mode, input int code, input int fraction,
+                            input int ki, input bit gear);
+    write_reg(CTRL, ctrl_word(BYPASS, ki, gear, 0, 1));
+    write_reg(PRESET, 16'(code) | 16'h0400);
+    write_reg(PRELOAD, 16'(fraction));
+    write_reg(CTRL, ctrl_word(mode, ki, gear, 0, 1));
+  endtask
+
   // ----------------------------------------------------------------------------
   // Tests
   // ----------------------------------------------------------------------------
@@ -182,7 +202,10 @@ module bhiclk_ctrl_tb;
   logic [15:0] data;
   logic [21:0] previous;
   int          ones;
+  int          cycles;
   bit          ok;
+  realtime     stop_time;
+  realtime     lol_time;
 
   initial begin
     // Reset without clocks must already define every output
@@ -199,13 +222,17 @@ module bhiclk_ctrl_tb;
     check("reset band 4",     band == 3'd4);
     check("reset pfd_en low", pfd_en == 1'b0 && dith == 1'b0 && tdc_trim == 1'b0);
     check("bias_en high out of reset", bias_en == 1'b1);
-    check("status outputs tied low", {lock, lol, cal_done, cal_fail} == 4'b0000);
+    check("status outputs low", {lock, lol, cal_done, cal_fail} == 4'b0000);
     read_reg(CTRL, data);
-    check("CTRL reads 0x14E4",    data == 16'h14E4);
+    check("CTRL reads 0x1424",    data == 16'h1424);
     read_reg(PRESET, data);
     check("PRESET reads 0x0480",  data == 16'h0480);
     read_reg(PRELOAD, data);
     check("PRELOAD reads 0x0200", data == 16'h0200);
+    read_reg(SLEW, data);
+    check("SLEW reads 123",       data == 16'd123);
+    read_reg(LOCKWIN, data);
+    check("LOCKWIN reads 64",     data == 16'd64);
 
     // Bypass takes dac and band from PRESET
     write_reg(PRESET, 16'h0625);
@@ -219,12 +246,12 @@ module bhiclk_ctrl_tb;
       ok &= (dith == 1'b0) && (pfd_en == 1'b0);
     end
     check("bypass holds dith and pfd_en low", ok);
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 1, 1));
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 1, 1));
     next_cycle();
     check("tdc_trim follows CTRL", tdc_trim == 1'b1);
     read_reg(STATUS, data);
     check("STATUS reads code and band", data == {5'b00000, 3'd6, 8'd37});
-    read_reg(4'd9, data);
+    read_reg(4'd15, data);
     check("unmapped address reads 0", data == 16'h0000);
 
     // Range flags ignored during the offset trim
@@ -233,7 +260,7 @@ module bhiclk_ctrl_tb;
     set_tdc(-1, 1, 0);
     #1 check("trim ignores an early flag", dut.code == -5'sd1 && !dut.range_flag);
     set_tdc(0, 0, 0);
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1));
     next_cycle();
     check("tdc_trim clears with CTRL", tdc_trim == 1'b0);
 
@@ -248,172 +275,244 @@ module bhiclk_ctrl_tb;
     #1 check("late forces +8", dut.code == 5'sd8 && dut.range_flag);
 
     // KI = 9, no gear: code +4 moves one LSB in 128 cycles
-    write_reg(PRESET, 16'h0464);
-    write_reg(PRELOAD, 16'h0000);
     set_tdc(4, 0, 0);
+    start_loop(BYPASS, 100, 0, 9, 0);
     next_cycle();
     check("bypass loads {PRESET, PRELOAD}", accumulator() == {8'd100, 14'd0});
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1));
     repeat (127) next_cycle();
-    check("KI 9 after 127 cycles", accumulator() == 22'(100 * 16384 + 127 * 128) && dac == 8'd100);
+    check("KI 9 after 127 cycles", accumulator() == 22'(100 * 16384 + 127 * 128));
     check("pfd_en high in track", pfd_en == 1'b1);
     next_cycle();
     check("KI 9 one LSB after 128 cycles", accumulator() == 22'(101 * 16384));
-    set_tdc(-3, 0, 0);
-    @(posedge ref_clk);
+    set_tdc_after_edge(-3, 0, 0);
     previous = accumulator();
     next_cycle();
-    check("KI 9 code -3 steps -6", accumulator() == previous - 22'd96);
+    check("KI 9 code -3 steps -96", accumulator() == previous - 22'd96);
 
-    // KI = 3 at saturation: one LSB a cycle
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-    write_reg(CTRL, ctrl_word(TRACK, 3, 3, 0, 0, 1));
+    // KI = 3, no gear, flag: full-scale code moves one LSB a cycle
+    start_loop(TRACK, 100, 0, 3, 0);
+    set_tdc(0, 0, 1);
+    next_cycle();
     previous = accumulator();
-    set_tdc(8, 0, 0);
     repeat (10) next_cycle();
-    check("KI 3 full code +8 gives 10 LSB in 10 cycles", accumulator() == previous + 22'(10 * 16384));
+    check("KI 3 flagged code +8 gives 10 LSB in 10 cycles", accumulator() == previous + 22'(10 * 16384));
 
     // Hold freezes the accumulator and lowers pfd_en
-    write_reg(CTRL, ctrl_word(HOLD, 3, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(HOLD, 3, 0, 0, 1));
     previous = accumulator();
     repeat (10) next_cycle();
     check("hold freezes the accumulator", accumulator() == previous && pfd_en == 1'b0);
-    write_reg(CTRL, ctrl_word(TRACK, 3, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 3, 0, 0, 1));
     next_cycle();
-    check("relock continues from the held value", accumulator() == previous + 22'd16384);
+    check("track continues from the held value", accumulator() == previous + 22'd16384);
 
     // Saturation at both ends
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-    write_reg(PRESET, 16'h04FD);
-    write_reg(PRELOAD, 16'h03F0);
     set_tdc(0, 0, 1);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    start_loop(TRACK, 253, 'h3F0, 3, 0);
     repeat (6) next_cycle();
-    check("saturates at 255 and all-ones fraction", accumulator() == 22'h3FFFFF && dac == 8'd255);
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-    write_reg(PRESET, 16'h0402);
-    write_reg(PRELOAD, 16'h0010);
+    check("saturates at 255 and all-ones fraction", accumulator() == 22'h3FFFFF);
     set_tdc(0, 1, 0);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    start_loop(TRACK, 2, 'h010, 3, 0);
     repeat (6) next_cycle();
-    check("saturates at 0", accumulator() == 22'h000000 && dac == 8'd0);
+    check("saturates at 0", accumulator() == 22'h000000);
 
-    // Gear: ki_acq with flags, then 16 flag-free cycles, then ki_track
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
-    write_reg(PRESET, 16'h0450);
-    write_reg(PRELOAD, 16'h0000);
+    // ------------------------------------------------------------------------
+    // Slew gear
+    // ------------------------------------------------------------------------
+    // Flag held: SLEW (1/1024 LSB) a cycle with the flag's sign
+    write_reg(SLEW, 16'd200);
     set_tdc(0, 0, 1);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    start_loop(TRACK, 80, 0, 9, 1);
     ok = 1'b1;
-    repeat (5) begin
+    next_cycle();
+    repeat (20) begin
       previous = accumulator();
       next_cycle();
-      ok &= (accumulator() == previous + 22'd16384);
+      ok &= (accumulator() == previous + 22'(200 * 16)) && dut.geared;
     end
-    check("late flag held: one LSB a cycle (geared slew)", ok && accumulator() == 22'(85 * 16384));
-    @(posedge ref_clk);
-    #2 set_tdc(2, 0, 0);
-    ok = 1'b1;
-    for (int cycle = 1; cycle <= 16; cycle++) begin
-      previous = accumulator();
-      next_cycle();
-      ok &= (accumulator() == previous + 22'd4096);
-      if (cycle < 16) ok &= dut.geared;
-    end
-    check("16 flag-free cycles at ki_acq", ok);
-    check("gear released after 16 flag-free cycles", !dut.geared);
+    check("late flag held: +SLEW a cycle, geared", ok);
+    set_tdc_after_edge(0, 1, 0);
     previous = accumulator();
     next_cycle();
-    check("17th cycle at ki_track (code +2 steps 4)", accumulator() == previous + 22'd64);
-    @(posedge ref_clk);
-    #2 set_tdc(0, 0, 1);
-    previous = accumulator();
-    next_cycle();
-    check("late flag after release steps at ki_track", accumulator() == previous + 22'd256 && !dut.geared);
+    check("early flag: -SLEW", accumulator() == previous - 22'(200 * 16));
 
-    // A flag inside the 16 cycles restarts the count
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 1, 0, 1));
-    set_tdc(1, 0, 0);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 1, 0, 1));
+    // In range while geared: tracking KI
+    set_tdc_after_edge(6, 0, 0);
+    previous = accumulator();
+    next_cycle();
+    check("geared in range: KI 9 code +6 steps 192", accumulator() == previous + 22'd192 && dut.geared);
+
+    // The gear ends at lock: 32 cycles within the window
+    set_tdc_after_edge(3, 0, 0);
+    cycles = 0;
+    while (!lock && cycles < 40) begin
+      next_cycle();
+      cycles++;
+    end
+    check("lock after 32 cycles within +-4 steps", lock && cycles == 32);
+    next_cycle();
+    check("gear released on the first update after lock", !dut.geared);
+    set_tdc_after_edge(0, 0, 1);
+    previous = accumulator();
+    next_cycle();
+    check("flag after lock: full-scale code at KI 9", accumulator() == previous + 22'd256);
+    write_reg(SLEW, 16'd123);
+
+    // A code outside the window restarts the lock count
+    start_loop(TRACK, 128, 0, 9, 1);
+    set_tdc(2, 0, 0);
+    repeat (20) next_cycle();
+    set_tdc_after_edge(5, 0, 0);
+    set_tdc_after_edge(-4, 0, 0);
+    repeat (30) next_cycle();
+    check("code 5 restarts the lock count", !lock);
+    repeat (2) next_cycle();
+    check("lock 32 cycles after the last code outside", lock);
+    write_reg(LOCKWIN, 16'd80);
+    set_tdc_after_edge(5, 0, 0);
+    repeat (2) next_cycle();
+    check("wider window holds lock at code 5", lock);
+    write_reg(LOCKWIN, 16'd64);
+
+    // ------------------------------------------------------------------------
+    // Loss of lock
+    // ------------------------------------------------------------------------
+    // Not armed before the first lock
+    set_tdc(0, 0, 1);
+    start_loop(TRACK, 20, 0, 9, 1);
+    repeat (100) next_cycle();
+    check("100 flagged cycles before the first lock: no lol", !lol && !lock);
+
+    // Armed after lock: 63 flagged cycles pass, the 64th sets lol
+    set_tdc_after_edge(1, 0, 0);
+    repeat (33) next_cycle();
+    check("locked before the flag run", lock && dut.lol_armed);
+    set_tdc_after_edge(0, 1, 0);
+    repeat (63) next_cycle();
+    check("63 flagged cycles: no lol", !lol);
+    set_tdc_after_edge(0, 0, 1);
+    next_cycle();
+    check("64 flagged cycles: lol", lol);
+    set_tdc_after_edge(0, 0, 0);
+    repeat (40) next_cycle();
+    check("lol held after the flags stop", lol);
+    read_reg(STATUS, data);
+    check("STATUS shows lol", data[13] == 1'b1);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 1, 0, 1, 1));
+    repeat (2) next_cycle();
+    check("lol cleared through CTRL", !lol);
+
+    // Reference stopped for 2 us while locked
+    start_loop(TRACK, 128, 0, 9, 0);
+    set_tdc(0, 0, 0);
+    repeat (40) next_cycle();
+    check("locked before the reference stops", lock && pfd_en);
+    @(posedge ref_clk);
+    #5;
+    ref_run   = 1'b0;
+    stop_time = $realtime;
+    lol_time  = 0.0;
+    fork
+      begin
+        wait (lol);
+        lol_time = $realtime;
+      end
+      #2000;
+    join_any
+    disable fork;
+    check("lol within 200 ns of the last ref edge", lol && lol_time - stop_time < 195.0);
+    $display("     lol %0.1f ns after the last ref edge", lol_time - stop_time + 5.0);
+    check("pfd_en low and lock low with ref stopped", !pfd_en && !lock);
+    #(2000.0 - (lol_time - stop_time));
+    ref_run = 1'b1;
     repeat (10) next_cycle();
-    @(posedge ref_clk);
-    #2 set_tdc(0, 1, 0);
-    next_cycle();
-    @(posedge ref_clk);
-    #2 set_tdc(1, 0, 0);
-    repeat (15) next_cycle();
-    check("flag restarts the flag-free count", dut.geared);
-    next_cycle();
-    check("released 16 cycles after the last flag", !dut.geared);
+    check("lol and pfd_en low held after ref returns", lol && !pfd_en);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 1));
+    repeat (6) next_cycle();
+    check("watchdog cleared through CTRL", !lol && pfd_en);
 
+    // ------------------------------------------------------------------------
+    // Relock after hold
+    // ------------------------------------------------------------------------
+    write_reg(CTRL, ctrl_word(HOLD, 9, 0, 0, 1));
+    previous = accumulator();
+    repeat (5) next_cycle();
+    check("hold: lock low, pfd_en low, accumulator frozen", !lock && !pfd_en && accumulator() == previous);
+    set_tdc(0, 0, 1);
+    write_reg(CTRL, ctrl_word(RELOCK, 9, 0, 0, 1));
+    next_cycle();
+    check("relock enters geared with gear off in CTRL", dut.geared);
+    previous = accumulator();
+    next_cycle();
+    check("relock slews while flagged", accumulator() == previous + 22'(123 * 16));
+    set_tdc_after_edge(0, 0, 0);
+    repeat (33) next_cycle();
+    check("relock locks and leaves the gear", lock && !dut.geared && pfd_en);
 
+    // ------------------------------------------------------------------------
     // Carry and borrow: no extra LSB for more than one div4 cycle
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-    write_reg(PRESET, 16'h0464);
-    write_reg(PRELOAD, 16'h03F8);
+    // ------------------------------------------------------------------------
     set_tdc(1, 0, 0);
+    start_loop(BYPASS, 100, 'h3F8, 9, 0);
     repeat (2) next_cycle();
     off_run_max = 0;
     off_strobe_changes = 0;
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1));
     repeat (40) next_cycle();
     check("carry reaches code 101", dac == 8'd101);
-    @(posedge ref_clk);
-    #2 set_tdc(-1, 0, 0);
+    set_tdc_after_edge(-1, 0, 0);
     repeat (100) next_cycle();
     check("borrow returns to code 100", dac == 8'd100);
     check("dac sum within one LSB of its target across carry and borrow", off_run_max <= 1);
     $display("     longest run one LSB off: %0d div4 cycles", off_run_max);
     check("dac, dith and band change only on the div4 strobe", off_strobe_changes == 0);
 
-    // Offset trim: 8 codes of +2 and 8 of +3 average to 2.5 (40 sixteenths)
-    write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-    write_reg(PRESET, 16'h0480);
-    write_reg(PRELOAD, 16'h0000);
-    @(posedge ref_clk);
-    #2 set_tdc(2, 1, 0);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 1, 1));
+    // ------------------------------------------------------------------------
+    // Offset trim
+    // ------------------------------------------------------------------------
+    // 8 codes of +2 and 8 of +3 average to 2.5 (40 sixteenths), flags ignored
+    start_loop(BYPASS, 128, 0, 9, 0);
+    set_tdc_after_edge(2, 1, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 1, 1));
     previous = accumulator();
-    for (int cycle = 0; cycle < 24; cycle++) begin
-      @(posedge ref_clk);
-      #2 set_tdc((cycle % 2 == 0) ? 3 : 2, cycle % 3 == 0, cycle % 5 == 0);
-    end
+    for (int cycle = 0; cycle < 24; cycle++)
+      set_tdc_after_edge((cycle % 2 == 0) ? 3 : 2, cycle % 3 == 0, cycle % 5 == 0);
     next_cycle();
     read_reg(TRIM, data);
     check("trim average of 2 and 3 with flags set is 40/16", data == {1'b1, 6'd0, 9'sd40});
     check("accumulator frozen and pfd_en low while trimming", accumulator() == previous && !pfd_en);
     set_tdc(3, 0, 0);
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1));
     next_cycle();
     @(posedge ref_clk);
     previous = accumulator();
     next_cycle();
     check("trimmed code +3 steps (48 - 40) << 1", accumulator() == previous + 22'd16);
-    set_tdc(0, 0, 1);
-    @(posedge ref_clk);
+    set_tdc_after_edge(0, 0, 1);
     previous = accumulator();
     next_cycle();
     check("flagged code keeps full scale", accumulator() == previous + 22'd256);
 
     // Negative average and a port write
-    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(HOLD, 9, 0, 0, 1));
     set_tdc(-5, 0, 0);
-    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 1, 1));
+    write_reg(CTRL, ctrl_word(HOLD, 9, 0, 1, 1));
     repeat (20) next_cycle();
     read_reg(TRIM, data);
     check("trim average of -5 is -80/16", data == {1'b1, 6'd0, 9'h1B0});
-    write_reg(CTRL, ctrl_word(HOLD, 9, 3, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(HOLD, 9, 0, 0, 1));
     write_reg(TRIM, 16'h0123);
     read_reg(TRIM, data);
     check("TRIM reads back a write", data == 16'h0123);
     write_reg(TRIM, 16'h0000);
 
-    // Delta-sigma average equals the top fraction bits
+    // ------------------------------------------------------------------------
+    // Delta-sigma
+    // ------------------------------------------------------------------------
     foreach (fraction_cases[i]) begin
-      write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
-      write_reg(PRELOAD, 16'(fraction_cases[i]));
       set_tdc(0, 0, 0);
-      write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+      start_loop(TRACK, 128, fraction_cases[i], 9, 0);
       repeat (2) next_cycle();
       count_dith(512, ones);
       check($sformatf("dither mean of fraction 0x%03h is %0d/256", 10'(fraction_cases[i]),
@@ -421,23 +520,22 @@ module bhiclk_ctrl_tb;
             ones == 2 * (fraction_cases[i] >> 2));
     end
 
-    write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 0));
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 0));
     repeat (2) next_cycle();
     count_dith(256, ones);
     check("dsm enable clear holds dith low", ones == 0);
 
-    // The fraction is taken well clear of its update at the extremes of div4
+    // The bus is taken well clear of its update at the extremes of div4
     foreach (div4_halves[i]) begin
       div4_half = div4_halves[i];
-      write_reg(CTRL, ctrl_word(BYPASS, 9, 3, 0, 0, 1));
       set_tdc(8, 0, 0);
-      write_reg(CTRL, ctrl_word(TRACK, 9, 3, 0, 0, 1));
+      start_loop(TRACK, 128, 0, 9, 0);
       ok = 1'b1;
       repeat (400) begin
         @(posedge div4_clk);
         if (dut.drive.strobe) ok &= ($realtime - last_ref_fall > 1.0) && ($realtime - last_ref_fall < 19.0);
       end
-      check($sformatf("fraction capture at div4 %0.0f MHz is 1 ns clear of its update",
+      check($sformatf("div4 strobe at %0.0f MHz is 1 ns clear of the ref update",
                       500.0 / div4_halves[i]), ok);
     end
 

@@ -1,0 +1,68 @@
+// ------------------------------------------------------------------------------
+// bhiclk_lock.sv   Lock and flag-count loss-of-lock detection
+// ------------------------------------------------------------------------------
+
+module bhiclk_lock (
+  input  logic              clk,
+  input  logic              rst_n,
+
+  input  logic              track,
+  input  logic              restart,
+  input  logic              arm_enable,
+  input  logic              clear,
+  input  logic signed [9:0] code16,
+  input  logic              range_flag,
+  input  logic [8:0]        window,
+
+  output logic              lock,
+  output logic              armed,
+  output logic              lol
+);
+
+  localparam int LOCK_CYCLES = 32;
+  localparam int LOL_CYCLES  = 64;
+
+  logic [5:0] in_count;
+  logic [6:0] flag_count;
+  logic [9:0] magnitude;
+  logic       in_window;
+
+  assign magnitude = code16[9] ? 10'(-code16) : 10'(code16);
+  assign in_window = !range_flag && (magnitude <= {1'b0, window});
+
+  // ----------------------------------------------------------------------------
+  // Counters, on the falling edge of ref with the accumulator
+  // ----------------------------------------------------------------------------
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      in_count   <= '0;
+      flag_count <= '0;
+      lock       <= 1'b0;
+      armed      <= 1'b0;
+      lol        <= 1'b0;
+    end else begin
+      if (!track || restart) begin
+        in_count   <= '0;
+        flag_count <= '0;
+        lock       <= 1'b0;
+        armed      <= 1'b0;
+      end else begin
+        if (!in_window)                         in_count <= '0;
+        else if (in_count < 6'(LOCK_CYCLES))    in_count <= in_count + 6'd1;
+
+        if (!range_flag)                        flag_count <= '0;
+        else if (flag_count < 7'(LOL_CYCLES))   flag_count <= flag_count + 7'd1;
+
+        if (in_window && in_count == 6'(LOCK_CYCLES - 1)) lock <= 1'b1;
+        if (lock && arm_enable)                           armed <= 1'b1;
+      end
+
+      // Held until cleared through CTRL
+      if (clear)
+        lol <= 1'b0;
+      else if (track && armed && range_flag && flag_count == 7'(LOL_CYCLES - 1))
+        lol <= 1'b1;
+    end
+  end
+
+endmodule
