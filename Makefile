@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench lock behav plots blocks test unit signoff pending clean
 
 all: meas logic
 
@@ -21,6 +21,15 @@ include tb/cosim.mk
 meas: $(MEAS_TOOL) $(MEAS_TEST)
 
 logic: $(COSIM_LIB)
+
+# Yosys reads the logic with no error and infers no latch
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -s tb/synth_check.ys
+	@grep -E '^ +[0-9]+ cells$$' build/logic/synth.log | tail -1
+
+logic-bench:
+	bash tb/logic_bench.sh
 
 # ------------------------------------------------------------------------------
 # Loop runs
@@ -56,6 +65,7 @@ blocks:
 unit: all
 	$(MEAS_TEST)
 	$(MAKE) -s logic-test
+	$(MAKE) -s logic-synth
 
 signoff: all
 	signoff run $(CONFIG) | tee build/signoff.log
