@@ -39,17 +39,29 @@ module bhiclk_ctrl (
   logic              ref_rst_n;
   logic              div4_rst_n;
   logic              fb_rst_n;
+  logic              div8_rst_n;
 
   logic [1:0]        mode;
   logic [3:0]        ki;
   logic              acq_gear;
   logic              dsm_enable;
   logic              lol_clear;
+  logic              cal_start;
+  logic              hop_enable;
   logic [7:0]        preset_code;
   logic [2:0]        preset_band;
   logic [9:0]        preload;
   logic [9:0]        slew;
   logic [8:0]        lock_window;
+  logic [9:0]        hop_k;
+  logic [7:0]        hop_low;
+  logic [7:0]        hop_high;
+  logic [13:0]       nominal_up;
+  logic [13:0]       nominal_down;
+  logic [3:0]        ratio_select;
+  logic              ratio_write;
+  logic              bands_write;
+  logic [15:0]       write_data;
 
   logic signed [4:0] code;
   logic              range_flag;
@@ -58,9 +70,15 @@ module bhiclk_ctrl (
   logic signed [8:0] trim_average;
   logic signed [8:0] trim_offset;
   logic              trim_done;
+  logic              trim_request;
   logic              loop_mode;
+  logic              loop_track;
   logic              track;
   logic              bypass;
+  logic              load;
+  logic [21:0]       load_value;
+  logic [2:0]        load_band;
+  logic              load_gear;
   logic [21:0]       accumulator;
   logic [2:0]        loop_band;
   logic              geared;
@@ -70,6 +88,20 @@ module bhiclk_ctrl (
   logic              ref_lost;
   logic              pfd_enable;
   logic              dsm_run;
+
+  logic [11:0]       frequency_count;
+  logic [13:0]       ratio_read;
+  logic [7:0]        usable;
+  logic              cal_active;
+  logic              cal_trim;
+  logic              cal_track;
+  logic              cal_load;
+  logic [21:0]       cal_load_value;
+  logic [2:0]        cal_load_band;
+  logic              cal_load_gear;
+  logic              cal_finished;
+  logic [3:0]        cal_state;
+  logic [11:0]       cal_count;
 
   // ----------------------------------------------------------------------------
   // Resets
@@ -92,6 +124,12 @@ module bhiclk_ctrl (
     .sync_rst_n (fb_rst_n)
   );
 
+  bhiclk_reset_sync div8_reset (
+    .clk        (div8_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (div8_rst_n)
+  );
+
   // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
@@ -105,14 +143,30 @@ module bhiclk_ctrl (
     .mode             (mode),
     .ki               (ki),
     .acq_gear         (acq_gear),
-    .trim             (tdc_trim),
+    .trim             (trim_request),
     .dsm_enable       (dsm_enable),
     .lol_clear        (lol_clear),
+    .cal_start        (cal_start),
+    .hop_enable       (hop_enable),
+    .cal_finished     (cal_finished),
     .preset_code      (preset_code),
     .preset_band      (preset_band),
     .preload          (preload),
     .slew             (slew),
     .lock_window      (lock_window),
+    .hop_k            (hop_k),
+    .hop_low          (hop_low),
+    .hop_high         (hop_high),
+    .nominal_up       (nominal_up),
+    .nominal_down     (nominal_down),
+    .ratio_select     (ratio_select),
+    .ratio_write      (ratio_write),
+    .bands_write      (bands_write),
+    .write_data       (write_data),
+    .ratio_read       (ratio_read),
+    .usable           (usable),
+    .cal_state        (cal_state),
+    .cal_count        (cal_count),
     .trim_load        (trim_load),
     .trim_average     (trim_average),
     .trim_offset      (trim_offset),
@@ -126,11 +180,38 @@ module bhiclk_ctrl (
     .status_trim_done (trim_done)
   );
 
-  // Relock tracks like track but always enters geared. The accumulator
-  // stands still while the offset is trimmed.
-  assign loop_mode = (mode == MODE_TRACK) || (mode == MODE_RELOCK);
-  assign track     = loop_mode && !tdc_trim;
-  assign bypass    = (mode == MODE_BYPASS);
+  // ----------------------------------------------------------------------------
+  // Loop control
+  // ----------------------------------------------------------------------------
+  // The sequencer owns the loop while it runs. Otherwise relock tracks like
+  // track but always enters geared, and the accumulator stands still while
+  // the offset is trimmed.
+  assign tdc_trim   = trim_request || cal_trim;
+  assign loop_mode  = (mode == MODE_TRACK) || (mode == MODE_RELOCK);
+  assign loop_track = loop_mode && !tdc_trim;
+  assign bypass     = (mode == MODE_BYPASS);
+
+  always_comb begin
+    if (cal_active) begin
+      track      = cal_track;
+      load       = cal_load;
+      load_value = cal_load_value;
+      load_band  = cal_load_band;
+      load_gear  = cal_load_gear;
+    end else if (cal_load) begin
+      track      = loop_track;
+      load       = 1'b1;
+      load_value = cal_load_value;
+      load_band  = cal_load_band;
+      load_gear  = cal_load_gear;
+    end else begin
+      track      = loop_track;
+      load       = bypass;
+      load_value = {preset_code, preload, 4'd0};
+      load_band  = preset_band;
+      load_gear  = 1'b0;
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Integral path
@@ -167,10 +248,10 @@ module bhiclk_ctrl (
     .range_flag  (range_flag),
     .ki          (ki),
     .slew        (slew),
-    .load        (bypass),
-    .load_value  ({preset_code, preload, 4'd0}),
-    .load_band   (preset_band),
-    .load_gear   (1'b0),
+    .load        (load),
+    .load_value  (load_value),
+    .load_band   (load_band),
+    .load_gear   (load_gear),
     .accumulator (accumulator),
     .band        (loop_band),
     .geared      (geared)
@@ -183,8 +264,8 @@ module bhiclk_ctrl (
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
     .track      (track),
-    .restart    (1'b0),
-    .arm_enable (1'b1),
+    .restart    (cal_active && cal_load),
+    .arm_enable (!cal_active),
     .clear      (lol_clear),
     .code16     (code16),
     .range_flag (range_flag),
@@ -240,8 +321,53 @@ module bhiclk_ctrl (
 
   assign bias_en = rst_n;
 
-  // Tied low until the start-up sequencer and band calibration exist
-  assign cal_done = 1'b0;
-  assign cal_fail = 1'b0;
+  // ----------------------------------------------------------------------------
+  // Start-up sequencer, band calibration and hops
+  // ----------------------------------------------------------------------------
+  bhiclk_freq_count frequency (
+    .div8_clk   (div8_clk),
+    .div8_rst_n (div8_rst_n),
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .count      (frequency_count)
+  );
+
+  bhiclk_band_cal band_cal (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .start        (cal_start),
+    .hop_enable   (hop_enable),
+    .tracking     (loop_track),
+    .accumulator  (accumulator),
+    .band         (loop_band),
+    .lock         (loop_lock),
+    .range_flag   (range_flag),
+    .code16       (code16),
+    .trim_done    (trim_done),
+    .count        (frequency_count),
+    .k            (hop_k),
+    .hop_low      (hop_low),
+    .hop_high     (hop_high),
+    .nominal_up   (nominal_up),
+    .nominal_down (nominal_down),
+    .ratio_write  (ratio_write),
+    .ratio_select (ratio_select),
+    .bands_write  (bands_write),
+    .write_data   (write_data),
+    .ratio_read   (ratio_read),
+    .usable       (usable),
+    .active       (cal_active),
+    .trim         (cal_trim),
+    .track        (cal_track),
+    .load         (cal_load),
+    .load_value   (cal_load_value),
+    .load_band    (cal_load_band),
+    .load_gear    (cal_load_gear),
+    .done         (cal_finished),
+    .cal_done     (cal_done),
+    .cal_fail     (cal_fail),
+    .state        (cal_state),
+    .last_count   (cal_count)
+  );
 
 endmodule

@@ -19,6 +19,9 @@ module bhiclk_regs (
   output logic              trim,
   output logic              dsm_enable,
   output logic              lol_clear,
+  output logic              cal_start,
+  output logic              hop_enable,
+  input  logic              cal_finished,
 
   // PRESET, PRELOAD, SLEW, LOCKWIN
   output logic [7:0]        preset_code,
@@ -26,6 +29,21 @@ module bhiclk_regs (
   output logic [9:0]        preload,
   output logic [9:0]        slew,
   output logic [8:0]        lock_window,
+
+  // Band calibration values, ratio table and usable bands
+  output logic [9:0]        hop_k,
+  output logic [7:0]        hop_low,
+  output logic [7:0]        hop_high,
+  output logic [13:0]       nominal_up,
+  output logic [13:0]       nominal_down,
+  output logic [3:0]        ratio_select,
+  output logic              ratio_write,
+  output logic              bands_write,
+  output logic [15:0]       write_data,
+  input  logic [13:0]       ratio_read,
+  input  logic [7:0]        usable,
+  input  logic [3:0]        cal_state,
+  input  logic [11:0]       cal_count,
 
   // TRIM, written by the offset average too
   input  logic              trim_load,
@@ -53,27 +71,59 @@ module bhiclk_regs (
   localparam logic [3:0] ADDR_TRIM    = 4'd4;
   localparam logic [3:0] ADDR_SLEW    = 4'd5;
   localparam logic [3:0] ADDR_LOCKWIN = 4'd6;
+  localparam logic [3:0] ADDR_HOPK    = 4'd7;
+  localparam logic [3:0] ADDR_HOPWIN  = 4'd8;
+  localparam logic [3:0] ADDR_RSEL    = 4'd9;
+  localparam logic [3:0] ADDR_RATIO   = 4'd10;
+  localparam logic [3:0] ADDR_NOMUP   = 4'd11;
+  localparam logic [3:0] ADDR_NOMDOWN = 4'd12;
+  localparam logic [3:0] ADDR_BANDS   = 4'd13;
+  localparam logic [3:0] ADDR_COUNT   = 4'd14;
 
   // ----------------------------------------------------------------------------
   // Writes
   // ----------------------------------------------------------------------------
-  // SLEW resets to 0.12 LSB a cycle (0.24 MHz at a 2.0 MHz LSB) and LOCKWIN
-  // to 4 TDC steps in sixteenths (40 ps at 10 ps a step).
+  // SLEW resets to 0.12 LSB a cycle (0.24 MHz at a 2.0 MHz LSB), LOCKWIN to
+  // 4 TDC steps in sixteenths (40 ps at 10 ps a step), K to 180, the window
+  // to codes 98 to 161 (1.15 in frequency at a ring sensitivity of 0.69 about
+  // code 128) and the nominal ratios to 1.12 and 1 / 1.12 in Q2.12.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode        <= 2'd0;
-      ki          <= 4'd9;
-      acq_gear    <= 1'b1;
-      trim        <= 1'b0;
-      dsm_enable  <= 1'b1;
-      lol_clear   <= 1'b0;
-      preset_code <= 8'd128;
-      preset_band <= 3'd4;
-      preload     <= 10'd512;
-      slew        <= 10'd123;
-      lock_window <= 9'd64;
+      mode         <= 2'd0;
+      ki           <= 4'd9;
+      acq_gear     <= 1'b1;
+      trim         <= 1'b0;
+      dsm_enable   <= 1'b1;
+      lol_clear    <= 1'b0;
+      cal_start    <= 1'b0;
+      hop_enable   <= 1'b0;
+      preset_code  <= 8'd128;
+      preset_band  <= 3'd4;
+      preload      <= 10'd512;
+      slew         <= 10'd123;
+      lock_window  <= 9'd64;
+      hop_k        <= 10'd180;
+      hop_low      <= 8'd98;
+      hop_high     <= 8'd161;
+      nominal_up   <= 14'd4588;
+      nominal_down <= 14'd3657;
+      ratio_select <= 4'd0;
+      ratio_write  <= 1'b0;
+      bands_write  <= 1'b0;
+      write_data   <= '0;
     end else begin
-      lol_clear <= 1'b0;
+      lol_clear    <= 1'b0;
+      cal_start    <= 1'b0;
+      ratio_write  <= 1'b0;
+      bands_write  <= 1'b0;
+      write_data   <= wdata;
+
+      // A finished calibration hands the loop to track with hops on
+      if (cal_finished) begin
+        mode       <= 2'd1;
+        hop_enable <= 1'b1;
+      end
+
       if (we) begin
         case (addr)
           ADDR_CTRL: begin
@@ -82,7 +132,9 @@ module bhiclk_regs (
             acq_gear   <= wdata[10];
             trim       <= wdata[11];
             dsm_enable <= wdata[12];
+            cal_start  <= wdata[13];
             lol_clear  <= wdata[14];
+            hop_enable <= wdata[15];
           end
           ADDR_PRESET: begin
             preset_code <= wdata[7:0];
@@ -91,6 +143,16 @@ module bhiclk_regs (
           ADDR_PRELOAD: preload     <= wdata[9:0];
           ADDR_SLEW:    slew        <= wdata[9:0];
           ADDR_LOCKWIN: lock_window <= wdata[8:0];
+          ADDR_HOPK:    hop_k       <= wdata[9:0];
+          ADDR_HOPWIN: begin
+            hop_low  <= wdata[7:0];
+            hop_high <= wdata[15:8];
+          end
+          ADDR_RSEL:    ratio_select <= wdata[3:0];
+          ADDR_RATIO:   ratio_write  <= 1'b1;
+          ADDR_NOMUP:   nominal_up   <= wdata[13:0];
+          ADDR_NOMDOWN: nominal_down <= wdata[13:0];
+          ADDR_BANDS:   bands_write  <= 1'b1;
           default:      ;
         endcase
       end
@@ -110,10 +172,10 @@ module bhiclk_regs (
   // ----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rdata <= '0;
+      rdata        <= '0;
     end else begin
       case (addr)
-        ADDR_CTRL:    rdata <= {3'b000, dsm_enable, trim, acq_gear, 4'b0000, ki, mode};
+        ADDR_CTRL:    rdata <= {hop_enable, 2'b00, dsm_enable, trim, acq_gear, 4'b0000, ki, mode};
         ADDR_PRESET:  rdata <= {5'b00000, preset_band, preset_code};
         ADDR_PRELOAD: rdata <= {6'b000000, preload};
         ADDR_STATUS:  rdata <= {status_cal_fail, status_cal_done, status_lol, status_lock,
@@ -121,6 +183,14 @@ module bhiclk_regs (
         ADDR_TRIM:    rdata <= {status_trim_done, 6'b000000, trim_offset};
         ADDR_SLEW:    rdata <= {6'b000000, slew};
         ADDR_LOCKWIN: rdata <= {7'b0000000, lock_window};
+        ADDR_HOPK:    rdata <= {6'b000000, hop_k};
+        ADDR_HOPWIN:  rdata <= {hop_high, hop_low};
+        ADDR_RSEL:    rdata <= {12'd0, ratio_select};
+        ADDR_RATIO:   rdata <= {2'b00, ratio_read};
+        ADDR_NOMUP:   rdata <= {2'b00, nominal_up};
+        ADDR_NOMDOWN: rdata <= {2'b00, nominal_down};
+        ADDR_BANDS:   rdata <= {4'b0000, cal_state, usable};
+        ADDR_COUNT:   rdata <= {4'b0000, cal_count};
         default:      rdata <= '0;
       endcase
     end

@@ -15,6 +15,14 @@ module bhiclk_ctrl_tb;
   localparam logic [3:0] TRIM    = 4'd4;
   localparam logic [3:0] SLEW    = 4'd5;
   localparam logic [3:0] LOCKWIN = 4'd6;
+  localparam logic [3:0] HOPK    = 4'd7;
+  localparam logic [3:0] HOPWIN  = 4'd8;
+  localparam logic [3:0] RSEL    = 4'd9;
+  localparam logic [3:0] RATIO   = 4'd10;
+  localparam logic [3:0] NOMUP   = 4'd11;
+  localparam logic [3:0] NOMDOWN = 4'd12;
+  localparam logic [3:0] BANDS   = 4'd13;
+  localparam logic [3:0] COUNT   = 4'd14;
 
   localparam logic [1:0] BYPASS = 2'd0;
   localparam logic [1:0] TRACK  = 2'd1;
@@ -47,6 +55,23 @@ module bhiclk_ctrl_tb;
 
   bhiclk_ctrl dut (.*);
 
+  // Divider alone, for known quotients
+  logic        divide_start = 1'b0;
+  logic [24:0] divide_numerator = '0;
+  logic [24:0] divide_denominator = '0;
+  logic        divide_busy;
+  logic [13:0] divide_quotient;
+
+  bhiclk_divide divider (
+    .clk         (ref_clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .busy        (divide_busy),
+    .quotient    (divide_quotient)
+  );
+
   // ref 50 MHz and stoppable, div4 slightly off 4x ref so the capture phase drifts
   real div4_half = 2.45;
   bit  ref_run   = 1'b1;
@@ -63,7 +88,20 @@ module bhiclk_ctrl_tb;
     #1.3;
     forever #(div4_half) div4_clk = ~div4_clk;
   end
-  always @(posedge div4_clk) div8_clk <= ~div8_clk;
+  // div8 follows div4, or runs alone at a frequency set by band (a ring of
+  // 1070 - 60 * band MHz), or stops
+  localparam int DIV8_FROM_DIV4 = 0;
+  localparam int DIV8_BY_BAND   = 1;
+  localparam int DIV8_STOPPED   = 2;
+
+  int div8_mode = DIV8_FROM_DIV4;
+
+  always @(posedge div4_clk) if (div8_mode == DIV8_FROM_DIV4) div8_clk <= ~div8_clk;
+
+  initial forever begin
+    if (div8_mode == DIV8_BY_BAND) #(4000.0 / (1070.0 - 60.0 * band)) div8_clk = ~div8_clk;
+    else #1.0;
+  end
 
   // ----------------------------------------------------------------------------
   // Checking
@@ -130,9 +168,49 @@ module bhiclk_ctrl_tb;
   // ----------------------------------------------------------------------------
   function automatic logic [15:0] ctrl_word(input logic [1:0] mode, input int ki,
                                             input bit gear, input bit trim, input bit dsm,
-                                            input bit lol_clear = 1'b0);
-    return {1'b0, lol_clear, 1'b0, dsm, trim, gear, 4'b0000, 4'(ki), mode};
+                                            input bit lol_clear = 1'b0, input bit start = 1'b0,
+                                            input bit hops = 1'b0);
+    return {hops, lol_clear, start, dsm, trim, gear, 4'b0000, 4'(ki), mode};
   endfunction
+
+  // (K + c) * r - K in accumulator units, r in Q2.12, as the logic rounds it
+  function automatic longint landing(input longint k, input longint value, input longint ratio);
+    longint result;
+    result = (((k << 14) + value) * ratio >> 12) - (k << 14);
+    return (result < 0) ? 0 : (result > 64'h3FFFFF) ? 64'h3FFFFF : result;
+  endfunction
+
+  function automatic longint ratio_of(input longint k, input longint to, input longint from);
+    longint quotient;
+    quotient = (((k << 14) + to) << 12) / ((k << 14) + from);
+    return (quotient > 16383) ? 16383 : quotient;
+  endfunction
+
+  task automatic divide(input int numerator, input int denominator, output int quotient);
+    @(posedge ref_clk);
+    divide_numerator   = 25'(numerator);
+    divide_denominator = 25'(denominator);
+    divide_start       = 1'b1;
+    @(posedge ref_clk);
+    divide_start = 1'b0;
+    @(negedge ref_clk);
+    #1;
+    while (divide_busy) begin
+      @(negedge ref_clk);
+      #1;
+    end
+    quotient = int'(divide_quotient);
+  endtask
+
+  task automatic write_ratio(input int pair, input bit down, input int value);
+    write_reg(RSEL, 16'(pair) | (down ? 16'h8 : 16'h0));
+    write_reg(RATIO, 16'(value));
+  endtask
+
+  task automatic read_ratio(input int pair, input bit down, output logic [15:0] value);
+    write_reg(RSEL, 16'(pair) | (down ? 16'h8 : 16'h0));
+    read_reg(RATIO, value);
+  endtask
 
   task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
     @(negedge ref_clk);
@@ -538,6 +616,168 @@ module bhiclk_ctrl_tb;
       check($sformatf("div4 strobe at %0.0f MHz is 1 ns clear of the ref update",
                       500.0 / div4_halves[i]), ok);
     end
+
+
+    // ------------------------------------------------------------------------
+    // Divider
+    // ------------------------------------------------------------------------
+    divide(300 * 16384, 308 * 16384, ones);
+    check("300 / 308 gives 3989/4096", ones == 3989);
+    divide(308 * 16384, 300 * 16384, ones);
+    check("308 / 300 gives 4205/4096", ones == 4205);
+    divide(4587, 4096, ones);
+    check("4587 / 4096 gives 4587/4096", ones == 4587);
+    divide(1300, 300, ones);
+    check("1300 / 300 saturates at 16383", ones == 16383);
+    divide(5, 0, ones);
+    check("division by zero saturates", ones == 16383);
+    divide(0, 300, ones);
+    check("0 / 300 gives 0", ones == 0);
+
+    // ------------------------------------------------------------------------
+    // Calibration registers
+    // ------------------------------------------------------------------------
+    read_reg(HOPK, data);
+    check("HOPK reads 180", data == 16'd180);
+    read_reg(HOPWIN, data);
+    check("HOPWIN reads 161 and 98", data == {8'd161, 8'd98});
+    read_reg(NOMUP, data);
+    check("NOMUP reads 1.12 (4588)", data == 16'd4588);
+    read_reg(NOMDOWN, data);
+    check("NOMDOWN reads 1/1.12 (3657)", data == 16'd3657);
+    read_ratio(2, 0, data);
+    check("ratio up of pair 2 resets to 1.12", data == 16'd4588);
+    write_ratio(5, 1, 'h1234);
+    read_ratio(5, 1, data);
+    check("ratio down of pair 5 reads back a write", data == 16'h1234);
+    read_ratio(5, 0, data);
+    check("ratio up of pair 5 kept", data == 16'd4588);
+    read_ratio(7, 0, data);
+    check("pair 7 reads 0", data == 16'd0);
+    write_reg(BANDS, 16'h00A5);
+    read_reg(BANDS, data);
+    check("BANDS reads back the usable bands", data[7:0] == 8'hA5 && data[11:8] == 4'd0);
+
+    // ------------------------------------------------------------------------
+    // Hops from both window edges
+    // ------------------------------------------------------------------------
+    write_reg(BANDS, 16'h00FF);
+    write_ratio(3, 0, 4588);
+    write_ratio(2, 1, 3657);
+    set_tdc(0, 0, 0);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(PRESET, 16'h0361);
+    write_reg(PRELOAD, 16'h0000);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
+    repeat (4) next_cycle();
+    check("hop up from code 97 in band 3 lands in band 4",
+          dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 97 * 16384, 4588)));
+    $display("     landed at %0.3f (code 97 * 1.12 about K = 180 gives %0.3f)",
+             real'(accumulator()) / 16384.0, (180.0 + 97.0) * 4588.0 / 4096.0 - 180.0);
+    repeat (4) next_cycle();
+    previous = accumulator();
+    check("band and code reach the DAC together", band == 3'd4 && dac == previous[21:14]);
+
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    repeat (16) next_cycle();
+    write_reg(PRESET, 16'h03A2);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
+    repeat (4) next_cycle();
+    check("hop down from code 162 in band 3 lands in band 2",
+          dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 162 * 16384, 3657)));
+
+    // Refinement: the code moves after the hop, and 128 cycles later the
+    // ratio of the pair becomes (K + c) / (K + c before the hop)
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(PRESET, 16'h0361);
+    set_tdc(4, 0, 0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
+    repeat (200) next_cycle();
+    read_ratio(3, 0, data);
+    check("ratio up of pair 3 refined after the hop",
+          data > 16'd4588 && data < 16'd4700 &&
+          data == 16'(ratio_of(0, dut.band_cal.divide_numerator, dut.band_cal.divide_denominator)));
+    $display("     refined ratio %0d/4096", data);
+    read_ratio(3, 1, data);
+    check("ratio down of pair 3 untouched by an up hop", data == 16'd4588 || data == 16'd3657);
+
+    // End bands and unusable neighbours saturate instead of hopping
+    set_tdc(0, 0, 0);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(PRESET, 16'h0750);
+    write_reg(CTRL, ctrl_word(TRACK, 3, 0, 0, 1, 0, 0, 1));
+    repeat (4) next_cycle();
+    check("band 7 below the window stays", dut.loop_band == 3'd7 && accumulator() >> 14 == 80);
+    set_tdc(0, 1, 0);
+    repeat (100) next_cycle();
+    check("band 7 saturates at code 0", dut.loop_band == 3'd7 && accumulator() == 0);
+    set_tdc(0, 0, 0);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(PRESET, 16'h00B0);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
+    repeat (4) next_cycle();
+    check("band 0 above the window stays", dut.loop_band == 3'd0);
+    write_reg(BANDS, 16'h00F7);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(PRESET, 16'h0261);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
+    repeat (4) next_cycle();
+    check("no hop into an unusable band", dut.loop_band == 3'd2);
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 0));
+    write_reg(PRESET, 16'h0461);
+    write_reg(BANDS, 16'h00FF);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 0));
+    repeat (4) next_cycle();
+    check("no hop with hops off", dut.loop_band == 3'd4);
+
+    // ------------------------------------------------------------------------
+    // Start-up sequence with div8 set by band and the TDC at zero
+    // ------------------------------------------------------------------------
+    // A ring of 1070 - 60 * band MHz is above 800 MHz up to band 4, so the
+    // search ends at band 4. The TDC reads zero, so every band locks.
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1));
+    div8_mode = DIV8_BY_BAND;
+    set_tdc(1, 0, 0);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1, 0, 1, 0));
+    cycles = 0;
+    while (!cal_done && !cal_fail && cycles < 3000) begin
+      next_cycle();
+      cycles++;
+      if (dut.band_cal.state == 4'd5 && dut.band_cal.phase == 2'd0 && dut.band_cal.timer == 11'd2)
+        check("search ends at band 4", dut.band_cal.target_band == 3'd4);
+    end
+    check("calibration done, no cal_fail", cal_done && !cal_fail);
+    $display("     calibration took %0d reference cycles", cycles);
+    read_reg(BANDS, data);
+    check("every band usable", data[7:0] == 8'hFF);
+    read_reg(CTRL, data);
+    check("calibration leaves track with hops on", data[1:0] == TRACK && data[15]);
+    check("calibration returns to band 4, locked", dut.loop_band == 3'd4 && lock);
+    read_reg(COUNT, data);
+    check("last count, of band 5, is 61 or 62 (770 MHz)", data == 16'd61 || data == 16'd62);
+    read_ratio(4, 0, data);
+    check("ratio up of pair 4 measured near nominal", data >= 16'd4584 && data <= 16'd4592);
+    read_ratio(0, 1, data);
+    check("ratio down of pair 0 measured near 1 / 1.12", data >= 16'd3653 && data <= 16'd3661);
+
+    // Dead ring: the count is zero, the search ends at band 0, and band 0
+    // never reaches 800 MHz
+    div8_mode = DIV8_STOPPED;
+    set_tdc(0, 0, 1);
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1, 0, 1, 0));
+    next_cycle();
+    cycles = 1;
+    while (!cal_done && !cal_fail && cycles < 3000) begin
+      next_cycle();
+      cycles++;
+    end
+    check("dead ring raises cal_fail", cal_fail && !cal_done);
+    $display("     cal_fail after %0d reference cycles", cycles);
+    next_cycle();
+    check("cal_fail leaves the loop open", !pfd_en);
+    div8_mode = DIV8_FROM_DIV4;
+    write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
 
     check("no unknown output after reset", unknown_events == 0);
 
