@@ -9,7 +9,9 @@ out=${SIGNOFF_DIR:-$root/build/logic/bench}
 mkdir -p "$out"
 status=0
 
+# ------------------------------------------------------------------------------
 # Reset test, Icarus
+# ------------------------------------------------------------------------------
 if iverilog -g2012 -o "$out/reset.vvp" "$root/tb/bhiclk_reset_tb.sv" "$root"/rtl/*.sv \
    && vvp -n "$out/reset.vvp" > "$out/reset.log" 2>&1 \
    && grep -E '^reset_unknown_outputs = [0-9]+$' "$out/reset.log"; then
@@ -17,6 +19,24 @@ if iverilog -g2012 -o "$out/reset.vvp" "$root/tb/bhiclk_reset_tb.sv" "$root"/rtl
 else
   echo "logic_bench: reset test did not run, see $out/reset.log" >&2
   status=1
+fi
+
+# ------------------------------------------------------------------------------
+# Register-level testbench, Icarus
+# ------------------------------------------------------------------------------
+# Its failed checks count towards the bench's failures. A run that ends
+# without its summary line gives no figure at all.
+rtl_failed=
+if iverilog -g2012 -o "$out/ctrl_tb.vvp" "$root/tb/bhiclk_ctrl_tb.sv" "$root"/rtl/*.sv; then
+  vvp -n "$out/ctrl_tb.vvp" > "$out/ctrl_tb.log" 2>&1
+  rtl_failed=$(sed -nE 's/^[0-9]+ passed, ([0-9]+) failed$/\1/p' "$out/ctrl_tb.log")
+fi
+if [ -z "$rtl_failed" ]; then
+  echo "logic_bench: register-level testbench gave no result, see $out/ctrl_tb.log" >&2
+  status=1
+else
+  grep -E '^FAIL ' "$out/ctrl_tb.log" >&2
+  echo "failures = $rtl_failed"
 fi
 
 exit $status
