@@ -7,9 +7,9 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic model lock behav plots blocks test unit signoff pending clean
 
-all: meas logic
+all: meas logic model-build
 
 # ------------------------------------------------------------------------------
 # Measurement code and logic
@@ -17,6 +17,7 @@ all: meas logic
 
 include meas/meas.mk
 include tb/cosim.mk
+include model/model.mk
 
 meas: $(MEAS_TOOL) $(MEAS_TEST)
 
@@ -31,6 +32,9 @@ lock: all
 
 behav: all
 	bash benches/behav.sh
+
+model: all
+	signoff sim $(CONFIG) model --corner tt
 
 plots:
 	bash doc/plots.sh
@@ -55,6 +59,7 @@ blocks:
 
 unit: all
 	$(MEAS_TEST)
+	$(MODEL_TEST)
 	$(MAKE) -s logic-test
 
 signoff: all

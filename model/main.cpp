@@ -1,0 +1,234 @@
+// ------------------------------------------------------------------------------
+// main.cpp   bhiclk_model command line
+// ------------------------------------------------------------------------------
+
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analysis.h"
+#include "equations.h"
+#include "loop.h"
+#include "scenarios.h"
+#include "tables.h"
+
+using namespace bhiclk;
+
+namespace {
+
+// ------------------------------------------------------------------------------
+// Options
+// ------------------------------------------------------------------------------
+
+class Arguments {
+public:
+    Arguments(int argc, char** argv, int first) {
+        for (int i = first; i < argc; ++i) {
+            const std::string key = argv[i];
+            if (key.rfind("--", 0) != 0) throw std::runtime_error("unexpected argument " + key);
+            if (i + 1 >= argc) throw std::runtime_error("no value for " + key);
+            values_[key.substr(2)] = argv[++i];
+        }
+    }
+
+    std::string text(const std::string& name) {
+        used_[name] = true;
+        const auto found = values_.find(name);
+        if (found == values_.end()) throw std::runtime_error("missing --" + name);
+        return found->second;
+    }
+    std::string text(const std::string& name, const std::string& fallback) {
+        return values_.count(name) ? text(name) : fallback;
+    }
+    double number(const std::string& name) {
+        const std::string value = text(name);
+        char* end = nullptr;
+        const double result = std::strtod(value.c_str(), &end);
+        if (*end != '\0' || value.empty()) throw std::runtime_error("--" + name + " needs a number");
+        return result;
+    }
+    double number(const std::string& name, double fallback) { return values_.count(name) ? number(name) : fallback; }
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    void check_all_used() const {
+        for (const auto& [name, value] : values_)
+            if (!used_.count(name)) throw std::runtime_error("unknown option --" + name);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+    std::map<std::string, bool> used_;
+};
+
+void figure(const std::string& name, double value) {
+    if (!std::isfinite(value)) throw std::runtime_error("figure " + name + " is not finite");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+// Lock state from the options, each one defaulting to the table's own
+LockState lock_state_from(Arguments& arguments, const Loop& probe) {
+    LockState state = probe.lock_state(static_cast<int>(arguments.number("ki", 9)));
+    if (arguments.has("band")) state.band = static_cast<int>(arguments.number("band"));
+    if (arguments.has("code")) state.code = static_cast<int>(arguments.number("code"));
+    if (arguments.has("fraction")) state.fraction = static_cast<int>(arguments.number("fraction"));
+    if (arguments.has("trim")) state.trim = static_cast<int>(arguments.number("trim"));
+    return state;
+}
+
+// ------------------------------------------------------------------------------
+// Commands
+// ------------------------------------------------------------------------------
+
+int step_command(Arguments& arguments, bool frequency) {
+    const Tables tables = Tables::load(arguments.text("tables"));
+    const std::string preload = arguments.text("preload", "tb/lock_state.preload");
+    Loop probe(tables);
+    const LockState state = lock_state_from(arguments, probe);
+    const int cycles = static_cast<int>(arguments.number("cycles", frequency ? 40 : 12));
+    const std::string series_path = arguments.text("series");
+
+    StepResult result;
+    if (frequency) {
+        const double lsb = arguments.number("lsb", 0.3);
+        result = frequency_step(tables, preload, state, lsb, cycles);
+        figure("step_lsb", lsb);
+    } else {
+        const double step_ps = arguments.number("step-ps", 300);
+        result = phase_step(tables, preload, state, step_ps * 1e-12, cycles);
+        figure("step_ps", step_ps);
+    }
+    arguments.check_all_used();
+
+    write_series(series_path, result.error_ps,
+                 std::string(frequency ? "frequency" : "phase") + " step, model, band " + std::to_string(state.band) +
+                     " code " + std::to_string(state.code) + " fraction " + std::to_string(state.fraction));
+    figure("band", state.band);
+    figure("code", state.code);
+    figure("fraction", state.fraction);
+    figure("ring_offset_mhz", result.ring_offset * 1e-6);
+    figure("first_error_ps", result.error_ps.front());
+    return 0;
+}
+
+int compare_command(Arguments& arguments) {
+    const auto model = read_series(arguments.text("model"));
+    const auto transistor = read_series(arguments.text("transistor"));
+    const size_t cycles = static_cast<size_t>(arguments.number("cycles", 12));
+    arguments.check_all_used();
+    figure("model_error_pct", model_error_pct(model, transistor, cycles));
+    return 0;
+}
+
+int nominal_command(Arguments& arguments) {
+    const std::string folder = arguments.text("out");
+    arguments.check_all_used();
+    Tables::nominal().save(folder);
+    return 0;
+}
+
+// Figures of the model bench
+int run_command(Arguments& arguments) {
+    const std::clock_t started = std::clock();
+    const Tables tables = Tables::load(arguments.text("tables"));
+    const std::string preload = arguments.text("preload", "tb/lock_state.preload");
+    const int ki = static_cast<int>(arguments.number("ki", 9));
+    arguments.check_all_used();
+
+    // loop parameters at the lock state
+    Loop probe(tables);
+    const LockState state = probe.lock_state(ki);
+    const double T = tables.corner_temp();
+    const double code = state.code + state.fraction / 1024.0;
+    const double beta = tables.kick.beta(code, T);
+    const double Kdac = tables.ring.dac_step(state.band, code, T);
+    const double Delta = tables.tdc.step();
+    const double alpha = equations::integral_gain(ki, Kdac, Loop::T_ref, Delta, Loop::f_out);
+    figure("lock_band", state.band);
+    figure("lock_code", code);
+    figure("beta", beta);
+    figure("beta_cold", tables.kick.beta(code, -40));
+    figure("beta_hot", tables.kick.beta(code, 125));
+    figure("eps", tables.ring.sensitivity(state.band, code, T));
+    figure("kdac_mhz", Kdac * 1e-6);
+    figure("tdc_step_ps", Delta * 1e12);
+    figure("tdc_offset_ps", tables.tdc.offset() * 1e12);
+    figure("alpha_inverse", 1 / alpha);
+    figure("damping", equations::damping(beta, alpha));
+    figure("bandwidth_mhz", equations::bandwidth(beta, Loop::f_ref) * 1e-6);
+    figure("dsm_quantum_ps", equations::phase_quantum(Kdac, 5e-9, Loop::f_out) * 1e12);
+
+    // deterministic jitter over the fraction
+    const JitterResult jitter = deterministic_jitter(tables, preload, state);
+    figure("jitter_deterministic_ps", jitter.worst * 1e12);
+    figure("jitter_deterministic_fraction", jitter.worst_fraction);
+    figure("jitter_static_error_ps", jitter.mean_error * 1e12);
+
+    // temperature ramp from each end
+    RampResult worst;
+    bool lol_known = true;
+    for (double start : {-40.0, 125.0}) {
+        const RampResult ramp = temperature_ramp(tables, preload, ki, start);
+        const std::string name = start < 0 ? "cold" : "hot";
+        figure("ramp_" + name + "_peak_error_ps", ramp.peak_error * 1e12);
+        figure("ramp_" + name + "_band_hops", ramp.hops);
+        figure("ramp_" + name + "_cycles_flagged", ramp.flagged_cycles);
+        if (ramp.lock_seen) figure("ramp_" + name + "_lol_flags", ramp.lol_flags);
+        lol_known = lol_known && ramp.lock_seen;
+        if (start < 0 || ramp.peak_error > worst.peak_error) worst.peak_error = ramp.peak_error;
+        if (start < 0 || ramp.hops < worst.hops) worst.hops = ramp.hops;
+        if (start < 0 || ramp.lol_flags > worst.lol_flags) worst.lol_flags = ramp.lol_flags;
+    }
+    figure("ramp_peak_error_ps", worst.peak_error * 1e12);
+    figure("ramp_band_hops", worst.hops);
+    if (lol_known) figure("ramp_lol_flags", worst.lol_flags);
+    else std::printf("note: ramp_lol_flags not printed, the logic never asserted lock before a ramp\n");
+
+    // cold start, when the logic has its sequencer
+    const ColdStartResult cold = cold_start(tables);
+    if (cold.calibrated && cold.locked) figure("lock_time_us", cold.lock_time * 1e6);
+    else if (!cold.calibrated)
+        std::printf("note: lock_time_us not printed, cal_done never rose in %.0f us\n", cold.limit * 1e6);
+    else
+        std::printf("note: lock_time_us not printed, no lock within %.0f us of start\n", cold.limit * 1e6);
+
+    figure("model_cpu_s", double(std::clock() - started) / CLOCKS_PER_SEC);
+    return 0;
+}
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: bhiclk_model run --tables DIR [--preload FILE] [--ki N]\n"
+                 "       bhiclk_model step --tables DIR --series FILE [--step-ps 300] [--cycles 12]\n"
+                 "                    [--preload FILE] [--band B --code C --fraction F --trim T --ki N]\n"
+                 "       bhiclk_model freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [same lock options]\n"
+                 "       bhiclk_model compare --model FILE --transistor FILE [--cycles 12]\n"
+                 "       bhiclk_model nominal --out DIR\n");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        usage();
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        Arguments arguments(argc, argv, 2);
+        if (command == "run") return run_command(arguments);
+        if (command == "step") return step_command(arguments, false);
+        if (command == "freqstep") return step_command(arguments, true);
+        if (command == "compare") return compare_command(arguments);
+        if (command == "nominal") return nominal_command(arguments);
+        usage();
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "bhiclk_model %s: %s\n", command.c_str(), error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,60 @@
+// ------------------------------------------------------------------------------
+// test_main.cpp   Runs every model test
+// ------------------------------------------------------------------------------
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <stdexcept>
+
+#include "test_support.h"
+
+namespace bhiclk::test {
+
+std::vector<Case>& registry() {
+    static std::vector<Case> cases;
+    return cases;
+}
+
+void check(bool condition, const std::string& what) {
+    if (!condition) throw std::logic_error(what);
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+    if (!(std::abs(value - expected) <= tolerance)) {
+        char text[256];
+        std::snprintf(text, sizeof text, "%s: %.6g, expected %.6g within %.3g", what.c_str(), value, expected,
+                      tolerance);
+        throw std::logic_error(text);
+    }
+}
+
+std::string scratch(const std::string& name) {
+    const std::filesystem::path folder = std::filesystem::path("build/model/test_files") / name;
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder.string();
+}
+
+std::string preload_template() {
+    const char* logic = "tb/lock_state.preload";
+    return std::filesystem::exists(logic) ? logic : "tests/cases/model/lock_state_first_cut.preload";
+}
+
+}  // namespace bhiclk::test
+
+int main() {
+    int failed = 0;
+    for (const auto& test : bhiclk::test::registry()) {
+        try {
+            test.body();
+            std::printf("pass  %s\n", test.name.c_str());
+            std::fflush(stdout);
+        } catch (const std::exception& error) {
+            std::printf("FAIL  %s: %s\n", test.name.c_str(), error.what());
+            ++failed;
+        }
+    }
+    std::printf("%zu passed, %d failed\n", bhiclk::test::registry().size() - failed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,47 @@
+// ------------------------------------------------------------------------------
+// test_support.h   Minimal test registry of the model tests
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace bhiclk::test {
+
+struct Case {
+    std::string name;
+    std::function<void()> body;
+};
+
+std::vector<Case>& registry();
+
+struct Register {
+    Register(const std::string& name, std::function<void()> body) { registry().push_back({name, body}); }
+};
+
+void check(bool condition, const std::string& what);
+void near(double value, double expected, double tolerance, const std::string& what);
+
+template <typename Function>
+void throws(Function function, const std::string& what) {
+    try {
+        function();
+    } catch (const std::exception&) {
+        return;
+    }
+    check(false, what + " did not throw");
+}
+
+// Folder for files that a test writes, emptied at start
+std::string scratch(const std::string& name);
+
+// Preload template of the logic, or the first-cut one before it exists
+std::string preload_template();
+
+}  // namespace bhiclk::test
+
+#define MODEL_TEST(name)                                                   \
+    static void name();                                                    \
+    static bhiclk::test::Register register_##name(#name, name);            \
+    static void name()
