@@ -7,9 +7,9 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench model lock behav plots blocks test unit signoff pending clean
 
-all: meas logic
+all: meas logic model-build
 
 # ------------------------------------------------------------------------------
 # Measurement code and logic
@@ -17,6 +17,7 @@ all: meas logic
 
 include meas/meas.mk
 include tb/cosim.mk
+include model/model.mk
 
 meas: $(MEAS_TOOL) $(MEAS_TEST)
 
@@ -41,6 +42,9 @@ lock: all
 behav: all
 	bash benches/behav.sh
 
+model: all
+	signoff sim $(CONFIG) model --corner tt
+
 plots:
 	bash doc/plots.sh
 
@@ -64,6 +68,7 @@ blocks:
 
 unit: all
 	$(MEAS_TEST)
+	$(MODEL_TEST)
 	$(MAKE) -s logic-test
 	$(MAKE) -s logic-synth
 
