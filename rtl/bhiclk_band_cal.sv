@@ -81,8 +81,8 @@ module bhiclk_band_cal (
   localparam int          HOLDOFF_CYCLES = 16;
   localparam int          REFINE_CYCLES  = 128;
 
-  localparam logic [13:0] RATIO_UP_RESET   = 14'd4588;
-  localparam logic [13:0] RATIO_DOWN_RESET = 14'd3657;
+  localparam logic [13:0] RATIO_UP_RESET   = 14'd3657;
+  localparam logic [13:0] RATIO_DOWN_RESET = 14'd4588;
   localparam logic [21:0] FULL_SCALE       = '1;
 
   // ----------------------------------------------------------------------------
@@ -105,8 +105,8 @@ module bhiclk_band_cal (
   // ----------------------------------------------------------------------------
   // Ratio table
   // ----------------------------------------------------------------------------
-  // Pair p joins band p and band p + 1. ratio_up[p] takes a code from band p
-  // to band p + 1 and ratio_down[p] takes it back.
+  // Pair p joins band p and band p + 1, the faster one. ratio_up[p] takes a
+  // code from band p to band p + 1 and ratio_down[p] takes it back.
   logic [6:0][13:0] ratio_up;
   logic [6:0][13:0] ratio_down;
 
@@ -187,8 +187,8 @@ module bhiclk_band_cal (
   assign band_below    = band - 3'd1;
   assign landing_from  = (state == MEASURE) ? previous_value : accumulator;
   assign landing_ratio = (state == MEASURE) ? (going_down ? nominal_down : nominal_up) :
-                         (code < hop_low)   ? ((band == 3'd7) ? nominal_up : ratio_up[band]) :
-                         (band == 3'd0)     ? nominal_down : ratio_down[band_below];
+                         (code < hop_low)   ? ((band == 3'd0) ? nominal_down : ratio_down[band_below]) :
+                         (band == 3'd7)     ? nominal_up : ratio_up[band];
   assign landed        = landing(k, landing_from, landing_ratio);
 
   // ----------------------------------------------------------------------------
@@ -309,16 +309,17 @@ module bhiclk_band_cal (
           if (timer == 11'(COUNT_CYCLES - 1)) begin
             last_count <= counted;
             timer      <= '0;
-            // Faster than 800 MHz keeps the bit, towards more capacitance
-            if (counted > COUNT_TARGET) search_result <= search_result | search_bit;
+            // Slower than 800 MHz keeps the bit, towards less capacitance, so
+            // the search ends in the fastest band still below 800 MHz
+            if (counted < COUNT_TARGET) search_result <= search_result | search_bit;
             if (search_bit == 3'b001) begin
               state       <= ACQUIRE;
               phase       <= PHASE_FIRST;
               moved_up    <= 1'b0;
               moved_down  <= 1'b0;
               stuck_count <= '0;
-              target_band <= (counted > COUNT_TARGET) ? (search_result | search_bit) : search_result;
-              load_band   <= (counted > COUNT_TARGET) ? (search_result | search_bit) : search_result;
+              target_band <= (counted < COUNT_TARGET) ? (search_result | search_bit) : search_result;
+              load_band   <= (counted < COUNT_TARGET) ? (search_result | search_bit) : search_result;
               load_value  <= {centre, 14'd0};
               load_gear   <= 1'b1;
               track       <= 1'b1;
@@ -368,21 +369,22 @@ module bhiclk_band_cal (
             timer       <= '0;
             stuck_count <= '0;
             case (phase)
-              // Too slow at full code moves to a faster band, too fast at
-              // zero to a slower one, never back the way it came
+              // Too slow at full code moves to the faster band above, too
+              // fast at zero to the slower one below, never back the way
+              // it came
               PHASE_FIRST: begin
-                if (stuck_high && target_band != 3'd0 && !moved_up) begin
-                  moved_down  <= 1'b1;
-                  target_band <= target_band - 3'd1;
-                  load        <= 1'b1;
-                  load_band   <= target_band - 3'd1;
-                  load_value  <= {centre, 14'd0};
-                  load_gear   <= 1'b1;
-                end else if (stuck_low && target_band != 3'd7 && !moved_down) begin
+                if (stuck_high && target_band != 3'd7 && !moved_down) begin
                   moved_up    <= 1'b1;
                   target_band <= target_band + 3'd1;
                   load        <= 1'b1;
                   load_band   <= target_band + 3'd1;
+                  load_value  <= {centre, 14'd0};
+                  load_gear   <= 1'b1;
+                end else if (stuck_low && target_band != 3'd0 && !moved_up) begin
+                  moved_down  <= 1'b1;
+                  target_band <= target_band - 3'd1;
+                  load        <= 1'b1;
+                  load_band   <= target_band - 3'd1;
                   load_value  <= {centre, 14'd0};
                   load_gear   <= 1'b1;
                 end else begin
@@ -479,26 +481,30 @@ module bhiclk_band_cal (
       if (!active && !start) begin
         if (holdoff != '0) holdoff <= holdoff - 5'd1;
 
+        // Below the window the ring is too fast for its band, so the code
+        // moves to the slower band below, and above the window to the band
+        // above. An end band or an unusable neighbour keeps the band and
+        // lets the code saturate.
         if (tracking && hop_enable && holdoff == '0 && code < hop_low &&
-            band != 3'd7 && usable[band + 3'd1]) begin
-          load         <= 1'b1;
-          load_band    <= band + 3'd1;
-          load_value   <= landed;
-          load_gear    <= 1'b0;
-          hop_pair     <= band;
-          hop_down     <= 1'b0;
-          hop_from     <= accumulator;
-          holdoff      <= 5'(HOLDOFF_CYCLES);
-          refine_timer <= 8'(REFINE_CYCLES);
-          refining     <= 1'b0;
-        end else if (tracking && hop_enable && holdoff == '0 && code > hop_high &&
-                     band != 3'd0 && usable[band_below]) begin
+            band != 3'd0 && usable[band_below]) begin
           load         <= 1'b1;
           load_band    <= band_below;
           load_value   <= landed;
           load_gear    <= 1'b0;
           hop_pair     <= band_below;
           hop_down     <= 1'b1;
+          hop_from     <= accumulator;
+          holdoff      <= 5'(HOLDOFF_CYCLES);
+          refine_timer <= 8'(REFINE_CYCLES);
+          refining     <= 1'b0;
+        end else if (tracking && hop_enable && holdoff == '0 && code > hop_high &&
+                     band != 3'd7 && usable[band + 3'd1]) begin
+          load         <= 1'b1;
+          load_band    <= band + 3'd1;
+          load_value   <= landed;
+          load_gear    <= 1'b0;
+          hop_pair     <= band;
+          hop_down     <= 1'b0;
           hop_from     <= accumulator;
           holdoff      <= 5'(HOLDOFF_CYCLES);
           refine_timer <= 8'(REFINE_CYCLES);

@@ -86,7 +86,8 @@ module bhiclk_regs (
   // SLEW resets to 0.12 LSB a cycle (0.24 MHz at a 2.0 MHz LSB), LOCKWIN to
   // 4 TDC steps in sixteenths (40 ps at 10 ps a step), K to 180, the window
   // to codes 98 to 161 (1.15 in frequency at a ring sensitivity of 0.69 about
-  // code 128) and the nominal ratios to 1.12 and 1 / 1.12 in Q2.12.
+  // code 128) and the nominal ratios to 1 / 1.12 up (towards the faster band)
+  // and 1.12 down, in Q2.12.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode         <= 2'd0;
@@ -105,8 +106,8 @@ module bhiclk_regs (
       hop_k        <= 10'd180;
       hop_low      <= 8'd98;
       hop_high     <= 8'd161;
-      nominal_up   <= 14'd4588;
-      nominal_down <= 14'd3657;
+      nominal_up   <= 14'd3657;
+      nominal_down <= 14'd4588;
       ratio_select <= 4'd0;
       ratio_write  <= 1'b0;
       bands_write  <= 1'b0;

@@ -89,7 +89,7 @@ module bhiclk_ctrl_tb;
     forever #(div4_half) div4_clk = ~div4_clk;
   end
   // div8 follows div4, or runs alone at a frequency set by band (a ring of
-  // 1070 - 60 * band MHz), or stops
+  // 590 + 60 * band MHz), or stops
   localparam int DIV8_FROM_DIV4 = 0;
   localparam int DIV8_BY_BAND   = 1;
   localparam int DIV8_STOPPED   = 2;
@@ -99,7 +99,7 @@ module bhiclk_ctrl_tb;
   always @(posedge div4_clk) if (div8_mode == DIV8_FROM_DIV4) div8_clk <= ~div8_clk;
 
   initial forever begin
-    if (div8_mode == DIV8_BY_BAND) #(4000.0 / (1070.0 - 60.0 * band)) div8_clk = ~div8_clk;
+    if (div8_mode == DIV8_BY_BAND) #(4000.0 / (590.0 + 60.0 * band)) div8_clk = ~div8_clk;
     else #1.0;
   end
 
@@ -642,16 +642,16 @@ module bhiclk_ctrl_tb;
     read_reg(HOPWIN, data);
     check("HOPWIN reads 161 and 98", data == {8'd161, 8'd98});
     read_reg(NOMUP, data);
-    check("NOMUP reads 1.12 (4588)", data == 16'd4588);
+    check("NOMUP reads 1/1.12 (3657)", data == 16'd3657);
     read_reg(NOMDOWN, data);
-    check("NOMDOWN reads 1/1.12 (3657)", data == 16'd3657);
+    check("NOMDOWN reads 1.12 (4588)", data == 16'd4588);
     read_ratio(2, 0, data);
-    check("ratio up of pair 2 resets to 1.12", data == 16'd4588);
+    check("ratio up of pair 2 resets to 1/1.12", data == 16'd3657);
     write_ratio(5, 1, 'h1234);
     read_ratio(5, 1, data);
     check("ratio down of pair 5 reads back a write", data == 16'h1234);
     read_ratio(5, 0, data);
-    check("ratio up of pair 5 kept", data == 16'd4588);
+    check("ratio up of pair 5 kept", data == 16'd3657);
     read_ratio(7, 0, data);
     check("pair 7 reads 0", data == 16'd0);
     write_reg(BANDS, 16'h00A5);
@@ -662,62 +662,63 @@ module bhiclk_ctrl_tb;
     // Hops from both window edges
     // ------------------------------------------------------------------------
     write_reg(BANDS, 16'h00FF);
-    write_ratio(3, 0, 4588);
-    write_ratio(2, 1, 3657);
+    write_ratio(2, 1, 4588);
+    write_ratio(3, 0, 3657);
     set_tdc(0, 0, 0);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
     write_reg(PRESET, 16'h0361);
     write_reg(PRELOAD, 16'h0000);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
-    check("hop up from code 97 in band 3 lands in band 4",
-          dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 97 * 16384, 4588)));
+    check("hop down from code 97 in band 3 lands in band 2",
+          dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 97 * 16384, 4588)));
     $display("     landed at %0.3f (code 97 * 1.12 about K = 180 gives %0.3f)",
              real'(accumulator()) / 16384.0, (180.0 + 97.0) * 4588.0 / 4096.0 - 180.0);
     repeat (4) next_cycle();
     previous = accumulator();
-    check("band and code reach the DAC together", band == 3'd4 && dac == previous[21:14]);
+    check("band and code reach the DAC together", band == 3'd2 && dac == previous[21:14]);
 
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
     repeat (16) next_cycle();
     write_reg(PRESET, 16'h03A2);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
-    check("hop down from code 162 in band 3 lands in band 2",
-          dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 162 * 16384, 3657)));
+    check("hop up from code 162 in band 3 lands in band 4",
+          dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 162 * 16384, 3657)));
 
     // Refinement: the code moves after the hop, and 128 cycles later the
     // ratio of the pair becomes (K + c) / (K + c before the hop)
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
+    repeat (16) next_cycle();
     write_reg(PRESET, 16'h0361);
     set_tdc(4, 0, 0);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (200) next_cycle();
-    read_ratio(3, 0, data);
-    check("ratio up of pair 3 refined after the hop",
+    read_ratio(2, 1, data);
+    check("ratio down of pair 2 refined after the hop",
           data > 16'd4588 && data < 16'd4700 &&
           data == 16'(ratio_of(0, dut.band_cal.divide_numerator, dut.band_cal.divide_denominator)));
     $display("     refined ratio %0d/4096", data);
-    read_ratio(3, 1, data);
-    check("ratio down of pair 3 untouched by an up hop", data == 16'd4588 || data == 16'd3657);
+    read_ratio(2, 0, data);
+    check("ratio up of pair 2 untouched by a down hop", data == 16'd3657);
 
     // End bands and unusable neighbours saturate instead of hopping
     set_tdc(0, 0, 0);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
-    write_reg(PRESET, 16'h0750);
+    write_reg(PRESET, 16'h0050);
     write_reg(CTRL, ctrl_word(TRACK, 3, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
-    check("band 7 below the window stays", dut.loop_band == 3'd7 && accumulator() >> 14 == 80);
+    check("band 0 below the window stays", dut.loop_band == 3'd0 && accumulator() >> 14 == 80);
     set_tdc(0, 1, 0);
     repeat (100) next_cycle();
-    check("band 7 saturates at code 0", dut.loop_band == 3'd7 && accumulator() == 0);
+    check("band 0 saturates at code 0", dut.loop_band == 3'd0 && accumulator() == 0);
     set_tdc(0, 0, 0);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
-    write_reg(PRESET, 16'h00B0);
+    write_reg(PRESET, 16'h07B0);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
-    check("band 0 above the window stays", dut.loop_band == 3'd0);
-    write_reg(BANDS, 16'h00F7);
+    check("band 7 above the window stays", dut.loop_band == 3'd7);
+    write_reg(BANDS, 16'h00FD);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 0, 0, 1));
     write_reg(PRESET, 16'h0261);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
@@ -734,8 +735,8 @@ module bhiclk_ctrl_tb;
     // ------------------------------------------------------------------------
     // Start-up sequence with div8 set by band and the TDC at zero
     // ------------------------------------------------------------------------
-    // A ring of 1070 - 60 * band MHz is above 800 MHz up to band 4, so the
-    // search ends at band 4. The TDC reads zero, so every band locks.
+    // A ring of 590 + 60 * band MHz is below 800 MHz up to band 3, so the
+    // search ends at band 3. The TDC reads one, so every band locks.
     write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1));
     div8_mode = DIV8_BY_BAND;
     set_tdc(1, 0, 0);
@@ -745,7 +746,7 @@ module bhiclk_ctrl_tb;
       next_cycle();
       cycles++;
       if (dut.band_cal.state == 4'd5 && dut.band_cal.phase == 2'd0 && dut.band_cal.timer == 11'd2)
-        check("search ends at band 4", dut.band_cal.target_band == 3'd4);
+        check("search ends at band 3", dut.band_cal.target_band == 3'd3);
     end
     check("calibration done, no cal_fail", cal_done && !cal_fail);
     $display("     calibration took %0d reference cycles", cycles);
@@ -753,15 +754,15 @@ module bhiclk_ctrl_tb;
     check("every band usable", data[7:0] == 8'hFF);
     read_reg(CTRL, data);
     check("calibration leaves track with hops on", data[1:0] == TRACK && data[15]);
-    check("calibration returns to band 4, locked", dut.loop_band == 3'd4 && lock);
+    check("calibration returns to band 3, locked", dut.loop_band == 3'd3 && lock);
     read_reg(COUNT, data);
-    check("last count, of band 5, is 61 or 62 (770 MHz)", data == 16'd61 || data == 16'd62);
+    check("last count, of band 3, is 61 or 62 (770 MHz)", data == 16'd61 || data == 16'd62);
     read_ratio(4, 0, data);
-    check("ratio up of pair 4 measured near nominal", data >= 16'd4584 && data <= 16'd4592);
+    check("ratio up of pair 4 measured near 1 / 1.12", data >= 16'd3650 && data <= 16'd3664);
     read_ratio(0, 1, data);
-    check("ratio down of pair 0 measured near 1 / 1.12", data >= 16'd3653 && data <= 16'd3661);
+    check("ratio down of pair 0 measured near 1.12", data >= 16'd4580 && data <= 16'd4596);
 
-    // Dead ring: the count is zero, the search ends at band 0, and band 0
+    // Dead ring: the count is zero, the search ends at band 7, and band 7
     // never reaches 800 MHz
     div8_mode = DIV8_STOPPED;
     set_tdc(0, 0, 1);
