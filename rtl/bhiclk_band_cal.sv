@@ -71,18 +71,20 @@ module bhiclk_band_cal (
   localparam logic [1:0] PHASE_RETURN  = 2'd2;
 
   // Bias settling 1.3 us, band settling before a count, count window, and
-  // the 800 MHz count of div8 over that window
+  // the div8 count over that window at 800 MHz times the square root of the
+  // largest band step (1.12), so that the band found puts 800 MHz nearest
+  // the window centre
   localparam int          BIAS_CYCLES    = 64;
   localparam int          SETTLE_CYCLES  = 4;
   localparam int          COUNT_CYCLES   = 32;
-  localparam logic [11:0] COUNT_TARGET   = 12'd64;
+  localparam logic [11:0] COUNT_TARGET   = 12'd68;
   localparam int          ACQUIRE_LIMIT  = 1023;
   localparam int          STUCK_CYCLES   = 32;
   localparam int          HOLDOFF_CYCLES = 16;
   localparam int          REFINE_CYCLES  = 128;
 
-  localparam logic [13:0] RATIO_UP_RESET   = 14'd3657;
-  localparam logic [13:0] RATIO_DOWN_RESET = 14'd4588;
+  localparam logic [13:0] RATIO_UP_RESET   = 14'd3476;
+  localparam logic [13:0] RATIO_DOWN_RESET = 14'd4827;
   localparam logic [21:0] FULL_SCALE       = '1;
 
   // ----------------------------------------------------------------------------
@@ -309,8 +311,8 @@ module bhiclk_band_cal (
           if (timer == 11'(COUNT_CYCLES - 1)) begin
             last_count <= counted;
             timer      <= '0;
-            // Slower than 800 MHz keeps the bit, towards less capacitance, so
-            // the search ends in the fastest band still below 800 MHz
+            // A slow band keeps the bit, towards less capacitance, so the
+            // search ends in the fastest band still below the target
             if (counted < COUNT_TARGET) search_result <= search_result | search_bit;
             if (search_bit == 3'b001) begin
               state       <= ACQUIRE;

@@ -291,7 +291,7 @@ module bhiclk_ctrl (
       dsm_run    <= 1'b0;
     end else begin
       pfd_enable <= track;
-      dsm_run    <= !bypass && dsm_enable;
+      dsm_run    <= (cal_active ? cal_track : !bypass) && dsm_enable;
     end
   end
 

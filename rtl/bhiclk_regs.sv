@@ -86,8 +86,9 @@ module bhiclk_regs (
   // SLEW resets to 0.12 LSB a cycle (0.24 MHz at a 2.0 MHz LSB), LOCKWIN to
   // 4 TDC steps in sixteenths (40 ps at 10 ps a step), K to 180, the window
   // to codes 98 to 161 (1.15 in frequency at a ring sensitivity of 0.69 about
-  // code 128) and the nominal ratios to 1 / 1.12 up (towards the faster band)
-  // and 1.12 down, in Q2.12.
+  // code 128) and the nominal current ratios to 1 / 1.178 up (towards the
+  // faster band) and 1.178 down in Q2.12, which is a band step of 1.12 in
+  // frequency at the same sensitivity.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode         <= 2'd0;
@@ -106,8 +107,8 @@ module bhiclk_regs (
       hop_k        <= 10'd180;
       hop_low      <= 8'd98;
       hop_high     <= 8'd161;
-      nominal_up   <= 14'd3657;
-      nominal_down <= 14'd4588;
+      nominal_up   <= 14'd3476;
+      nominal_down <= 14'd4827;
       ratio_select <= 4'd0;
       ratio_write  <= 1'b0;
       bands_write  <= 1'b0;

@@ -642,16 +642,16 @@ module bhiclk_ctrl_tb;
     read_reg(HOPWIN, data);
     check("HOPWIN reads 161 and 98", data == {8'd161, 8'd98});
     read_reg(NOMUP, data);
-    check("NOMUP reads 1/1.12 (3657)", data == 16'd3657);
+    check("NOMUP reads 1/1.178 (3476)", data == 16'd3476);
     read_reg(NOMDOWN, data);
-    check("NOMDOWN reads 1.12 (4588)", data == 16'd4588);
+    check("NOMDOWN reads 1.178 (4827)", data == 16'd4827);
     read_ratio(2, 0, data);
-    check("ratio up of pair 2 resets to 1/1.12", data == 16'd3657);
+    check("ratio up of pair 2 resets to 1/1.178", data == 16'd3476);
     write_ratio(5, 1, 'h1234);
     read_ratio(5, 1, data);
     check("ratio down of pair 5 reads back a write", data == 16'h1234);
     read_ratio(5, 0, data);
-    check("ratio up of pair 5 kept", data == 16'd3657);
+    check("ratio up of pair 5 kept", data == 16'd3476);
     read_ratio(7, 0, data);
     check("pair 7 reads 0", data == 16'd0);
     write_reg(BANDS, 16'h00A5);
@@ -700,7 +700,7 @@ module bhiclk_ctrl_tb;
           data == 16'(ratio_of(0, dut.band_cal.divide_numerator, dut.band_cal.divide_denominator)));
     $display("     refined ratio %0d/4096", data);
     read_ratio(2, 0, data);
-    check("ratio up of pair 2 untouched by a down hop", data == 16'd3657);
+    check("ratio up of pair 2 untouched by a down hop", data == 16'd3476);
 
     // End bands and unusable neighbours saturate instead of hopping
     set_tdc(0, 0, 0);
@@ -735,8 +735,9 @@ module bhiclk_ctrl_tb;
     // ------------------------------------------------------------------------
     // Start-up sequence with div8 set by band and the TDC at zero
     // ------------------------------------------------------------------------
-    // A ring of 590 + 60 * band MHz is below 800 MHz up to band 3, so the
-    // search ends at band 3. The TDC reads one, so every band locks.
+    // A ring of 590 + 60 * band MHz is below 847 MHz (800 MHz times the
+    // square root of 1.12) up to band 4, so the search ends at band 4. The
+    // TDC reads one, so every band locks.
     write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1));
     div8_mode = DIV8_BY_BAND;
     set_tdc(1, 0, 0);
@@ -746,7 +747,7 @@ module bhiclk_ctrl_tb;
       next_cycle();
       cycles++;
       if (dut.band_cal.state == 4'd5 && dut.band_cal.phase == 2'd0 && dut.band_cal.timer == 11'd2)
-        check("search ends at band 3", dut.band_cal.target_band == 3'd3);
+        check("search ends at band 4", dut.band_cal.target_band == 3'd4);
     end
     check("calibration done, no cal_fail", cal_done && !cal_fail);
     $display("     calibration took %0d reference cycles", cycles);
@@ -754,13 +755,13 @@ module bhiclk_ctrl_tb;
     check("every band usable", data[7:0] == 8'hFF);
     read_reg(CTRL, data);
     check("calibration leaves track with hops on", data[1:0] == TRACK && data[15]);
-    check("calibration returns to band 3, locked", dut.loop_band == 3'd3 && lock);
+    check("calibration returns to band 4, locked", dut.loop_band == 3'd4 && lock);
     read_reg(COUNT, data);
-    check("last count, of band 3, is 61 or 62 (770 MHz)", data == 16'd61 || data == 16'd62);
+    check("last count, of band 5, is 71 or 72 (890 MHz)", data == 16'd71 || data == 16'd72);
     read_ratio(4, 0, data);
-    check("ratio up of pair 4 measured near 1 / 1.12", data >= 16'd3650 && data <= 16'd3664);
-    read_ratio(0, 1, data);
-    check("ratio down of pair 0 measured near 1.12", data >= 16'd4580 && data <= 16'd4596);
+    check("ratio up of pair 4 measured near 1 / 1.178", data >= 16'd3469 && data <= 16'd3483);
+    read_ratio(3, 1, data);
+    check("ratio down of pair 3 measured near 1.178", data >= 16'd4819 && data <= 16'd4835);
 
     // Dead ring: the count is zero, the search ends at band 7, and band 7
     // never reaches 800 MHz

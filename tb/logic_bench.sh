@@ -34,9 +34,35 @@ fi
 if [ -z "$rtl_failed" ]; then
   echo "logic_bench: register-level testbench gave no result, see $out/ctrl_tb.log" >&2
   status=1
-else
-  grep -E '^FAIL ' "$out/ctrl_tb.log" >&2
-  echo "failures = $rtl_failed"
+fi
+grep -E '^FAIL ' "$out/ctrl_tb.log" 2>/dev/null
+
+# ------------------------------------------------------------------------------
+# Cases closed around the loop model, nominal tables
+# ------------------------------------------------------------------------------
+# The bench binary is rebuilt here, so a change to rtl/ reaches the
+# Verilated logic inside the model.
+model_failed=
+cal_fail_caught=
+if make -s -C "$root" build/logic/logic_bench > "$out/model_build.log" 2>&1; then
+  (cd "$root" && build/logic/logic_bench tests/cases/logic/nominal) > "$out/model_cases.log" 2>&1
+  model_failed=$(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$out/model_cases.log")
+  cal_fail_caught=$(sed -nE 's/^cal_fail_caught = ([01])$/\1/p' "$out/model_cases.log")
+fi
+if [ -z "$model_failed" ] || [ -z "$cal_fail_caught" ]; then
+  echo "logic_bench: model cases gave no result, see $out/model_build.log and $out/model_cases.log" >&2
+  status=1
+fi
+grep -E '^(PASS|FAIL) ' "$out/model_cases.log" 2>/dev/null
+
+# ------------------------------------------------------------------------------
+# Figures, only when both parts ran
+# ------------------------------------------------------------------------------
+if [ -n "$rtl_failed" ] && [ -n "$model_failed" ]; then
+  echo "failures = $((rtl_failed + model_failed))"
+fi
+if [ -n "$cal_fail_caught" ]; then
+  echo "cal_fail_caught = $cal_fail_caught"
 fi
 
 exit $status

@@ -1,0 +1,556 @@
+// ------------------------------------------------------------------------------
+// logic_bench.cpp   bhiclk_ctrl closed around the loop model
+// ------------------------------------------------------------------------------
+
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+#include "scenarios.h"
+#include "tables.h"
+
+using namespace bhiclk;
+
+namespace {
+
+// ------------------------------------------------------------------------------
+// Register map
+// ------------------------------------------------------------------------------
+enum Address {
+    CTRL    = 0,
+    PRESET  = 1,
+    PRELOAD = 2,
+    STATUS  = 3,
+    TRIM    = 4,
+    SLEW    = 5,
+    LOCKWIN = 6,
+    HOPK    = 7,
+    HOPWIN  = 8,
+    RSEL    = 9,
+    RATIO   = 10,
+    BANDS   = 13,
+};
+
+enum Mode { BYPASS = 0, TRACK = 1, HOLD = 2, RELOCK = 3 };
+
+constexpr double kLsbUnits = 16384;   // accumulator units of one DAC LSB
+constexpr double T_ref     = Loop::T_ref;
+
+struct Control {
+    int  mode      = BYPASS;
+    int  ki        = 9;
+    bool gear      = true;
+    bool trim      = false;
+    bool dsm       = true;
+    bool start     = false;
+    bool lol_clear = false;
+    bool hops      = false;
+};
+
+uint16_t ctrl_word(const Control& c) {
+    return static_cast<uint16_t>(c.mode | c.ki << 2 | c.gear << 10 | c.trim << 11 | c.dsm << 12 |
+                                 c.start << 13 | c.lol_clear << 14 | c.hops << 15);
+}
+
+// ------------------------------------------------------------------------------
+// Bench setup
+// ------------------------------------------------------------------------------
+// Calibration registers from the tables, as the start-up code of the product
+// would set them from the measured DAC and TDC steps.
+
+struct Bench {
+    const Tables& tables;
+    Loop loop;
+    double temp;
+
+    explicit Bench(const Tables& t) : tables(t), loop(t), temp(t.corner_temp()) {}
+
+    double dac_step() const { return tables.ring.dac_step(3, 128, temp); }
+
+    void configure(int ki = 9) {
+        const double slew = std::lround(0.24e6 / dac_step() * 1024);
+        const double window = std::lround(40e-12 / tables.tdc.step() * 16);
+        loop.write_register(HOPK, static_cast<uint16_t>(std::lround(tables.scalars.get("dac_k"))));
+        loop.write_register(SLEW, static_cast<uint16_t>(slew));
+        loop.write_register(LOCKWIN, static_cast<uint16_t>(window));
+        Control control;
+        control.ki = ki;
+        loop.write_register(CTRL, ctrl_word(control));
+    }
+
+    // Reset released at 100 ns, registers set, calibration started
+    void cold_start() {
+        loop.start_cold(100e-9);
+        loop.run_until(300e-9);
+        configure();
+        Control control;
+        control.start = true;
+        loop.write_register(CTRL, ctrl_word(control));
+    }
+
+    // Preloaded lock state, the ring offset so that it is exactly 800 MHz
+    void start_locked(const LockState& state, double extra_offset = 0) {
+        loop.add_frequency_offset(lock_offset(tables, state, temp) + extra_offset);
+        loop.start_locked("tb/lock_state.preload", state);
+    }
+
+    double code() const { return loop.peek("integrator.accumulator") / kLsbUnits; }
+    int band() const { return static_cast<int>(loop.peek("integrator.band")); }
+    Outputs out() const { return loop.outputs(); }
+
+    // Runs until the condition holds, a cycle at a time, or the limit passes
+    bool run_until(const std::function<bool()>& condition, double limit) {
+        while (loop.now() < limit) {
+            loop.run_cycles(1);
+            if (condition()) return true;
+        }
+        return false;
+    }
+};
+
+// ------------------------------------------------------------------------------
+// Cases
+// ------------------------------------------------------------------------------
+struct Result {
+    bool passed = false;
+    std::string detail;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+Result cold_start_to_lock(const Tables& tables) {
+    Bench bench(tables);
+    bench.cold_start();
+    const bool locked = bench.run_until([&] { return bench.out().cal_done && bench.out().lock; }, 60e-6);
+    const double time = bench.loop.now() - 100e-9;
+    const int usable = bench.loop.read_register(BANDS) & 0xFF;
+    Result result;
+    result.passed = locked && !bench.out().cal_fail && time <= 30e-6;
+    result.detail = format("locked %.0f, %.2f us from reset, band %.0f, usable bands ", locked, time * 1e6, bench.band());
+    for (int band = 7; band >= 0; --band) result.detail += (usable >> band) & 1 ? '1' : '0';
+    return result;
+}
+
+// A ring at 0.45 of nominal tops out near 750 MHz, so no band reaches 800 MHz
+Result search_cannot_succeed(const Tables& nominal, bool& caught) {
+    Tables tables = nominal;
+    for (auto& [t, bands] : tables.ring.points)
+        for (auto& [band, points] : bands)
+            for (auto& point : points) point.f *= 0.45;
+    Bench bench(tables);
+    bench.cold_start();
+    const bool ended = bench.run_until([&] { return bench.out().cal_fail || bench.out().cal_done; }, 80e-6);
+    caught = ended && bench.out().cal_fail && !bench.out().cal_done;
+    bench.loop.run_cycles(2);
+    Result result;
+    result.passed = caught && !bench.out().pfd_en;
+    result.detail = format("cal_fail %.0f, cal_done %.0f after %.2f us, pfd_en %.0f", bench.out().cal_fail,
+                           bench.out().cal_done, bench.loop.now() * 1e6, bench.out().pfd_en);
+    return result;
+}
+
+// Calibrated ratios, then a slow ring drift each way until the code leaves the
+// hop window. The landing is compared with the code that gives the old band's
+// frequency in the new band, so the loop's own lag does not count.
+Result hops_from_both_edges(const Tables& tables, double landing_error_hz, bool& lol_seen) {
+    Bench bench(tables);
+    bench.cold_start();
+    Result result;
+    if (!bench.run_until([&] { return bench.out().cal_done && bench.out().lock; }, 60e-6)) {
+        result.detail = "calibration did not lock";
+        return result;
+    }
+    bench.loop.run_cycles(100);
+
+    double worst = 0;
+    int hops = 0;
+    lol_seen = false;
+    for (double drift : {+0.01e6, -0.01e6}) {
+        const int start_band = bench.band();
+        double before = bench.code();
+        double elapsed = 0;
+        if (landing_error_hz != 0) bench.loop.inject_landing_error(drift > 0 ? landing_error_hz : -landing_error_hz);
+        while (bench.band() == start_band && elapsed < 2e-3) {
+            before = bench.code();
+            bench.loop.add_frequency_offset(drift);
+            bench.loop.run_cycles(1);
+            elapsed += T_ref;
+            lol_seen = lol_seen || bench.out().lol;
+        }
+        if (bench.band() == start_band) {
+            result.detail = format("no hop with drift %+.2f MHz a cycle", drift * 1e-6);
+            return result;
+        }
+        const int new_band = bench.band();
+        const double landed = bench.code();
+        const double f_before = tables.ring.frequency(start_band, before, bench.temp);
+        const double ideal = bench.loop.code_for(new_band, f_before, bench.temp);
+        worst = std::max(worst, std::abs(landed - ideal));
+        ++hops;
+        result.detail += format("band %.0f code %.2f to band %.0f code %.3f, ", start_band, before, new_band, landed);
+        result.detail += format("ideal %.3f; ", ideal);
+
+        // Hold the drift and let the loop settle in the new band
+        for (int cycle = 0; cycle < 2000; ++cycle) {
+            bench.loop.run_cycles(1);
+            lol_seen = lol_seen || bench.out().lol;
+        }
+    }
+    result.passed = hops == 2 && worst <= 0.7 && !lol_seen;
+    result.detail += format("worst landing %.3f LSB, lol %.0f", worst, lol_seen);
+    return result;
+}
+
+// Relock from 25 LSB above the lock code with flags held: the code slews by
+// SLEW a cycle, about 0.24 MHz, then the loop closes in range and the gear
+// ends at lock.
+Result geared_slew(const Tables& tables) {
+    Bench bench(tables);
+    const LockState lock = bench.loop.lock_state(9);
+    LockState start = lock;
+    start.code += 25;
+    bench.start_locked(start, tables.ring.frequency(lock.band, start.code + start.fraction / 1024.0, bench.temp) -
+                                  tables.ring.frequency(lock.band, lock.code + lock.fraction / 1024.0, bench.temp));
+    bench.configure();
+    Control control;
+    control.mode = RELOCK;
+    bench.loop.write_register(CTRL, ctrl_word(control));
+
+    std::vector<double> slopes;
+    double previous = bench.code();
+    bool flagged_all = true;
+    for (int cycle = 0; cycle < 40; ++cycle) {
+        bench.loop.run_cycles(1);
+        const Cycle& record = bench.loop.cycles().back();
+        flagged_all = flagged_all && (record.early || record.late);
+        const double now = bench.code();
+        slopes.push_back((now - previous) * bench.dac_step());
+        previous = now;
+    }
+    double mean = 0;
+    for (size_t i = 5; i < slopes.size(); ++i) mean += slopes[i];
+    mean /= static_cast<double>(slopes.size() - 5);
+
+    const double target = lock.code + lock.fraction / 1024.0;
+    double lowest = bench.code();
+    const bool locked = bench.run_until([&] {
+        lowest = std::min(lowest, bench.code());
+        return bench.out().lock;
+    }, bench.loop.now() + 40e-6);
+    bench.loop.run_cycles(2);
+    const bool geared = bench.loop.peek("integrator.geared") != 0;
+    for (int cycle = 0; cycle < 500; ++cycle) {
+        bench.loop.run_cycles(1);
+        lowest = std::min(lowest, bench.code());
+    }
+    const double overshoot = target - lowest;
+
+    Result result;
+    result.passed = flagged_all && mean < 0 && std::abs(std::abs(mean) - 0.24e6) <= 0.05e6 && locked && !geared &&
+                    overshoot < 2.0 && !bench.out().lol;
+    result.detail = format("slope %.3f MHz a cycle with flags held, locked %.0f, geared after lock %.0f, ",
+                           mean * 1e-6, locked, geared);
+    result.detail += format("overshoot %.2f LSB", overshoot);
+    return result;
+}
+
+// After lock, a 20 LSB frequency step keeps the flags set, and lol follows
+Result step_sets_lol(const Tables& tables) {
+    Bench bench(tables);
+    bench.start_locked(bench.loop.lock_state(9));
+    bench.configure();
+    Control control;
+    control.mode = TRACK;
+    control.gear = false;
+    bench.loop.write_register(CTRL, ctrl_word(control));
+    bench.loop.run_cycles(50);
+    const bool quiet = !bench.out().lol;
+    bench.loop.add_frequency_offset(-20 * bench.dac_step());
+    const double at = bench.loop.now();
+    const bool lol = bench.run_until([&] { return bench.out().lol; }, at + 20e-6);
+    Result result;
+    result.passed = quiet && lol && bench.loop.now() - at < 10e-6;
+    result.detail = format("lol %.0f, %.2f us after the step", lol, (bench.loop.now() - at) * 1e6);
+    return result;
+}
+
+// ref stopped for 2 us in lock: lol within 200 ns, pfd_en low
+Result reference_stopped(const Tables& tables) {
+    Bench bench(tables);
+    bench.start_locked(bench.loop.lock_state(9));
+    bench.configure();
+    Control control;
+    control.mode = TRACK;
+    control.gear = false;
+    bench.loop.write_register(CTRL, ctrl_word(control));
+    bench.loop.run_cycles(40);
+    const bool locked = bench.out().lock;
+
+    const double last_edge = bench.loop.cycles().back().time;
+    bench.loop.run_until(last_edge + T_ref * 1.01);
+    const double stop = bench.loop.now();
+    bench.loop.stop_reference(2e-6);
+    double lol_at = -1;
+    while (bench.loop.now() < stop + 2e-6) {
+        bench.loop.run_until(bench.loop.now() + 1e-9);
+        if (lol_at < 0 && bench.out().lol) lol_at = bench.loop.now();
+        if (lol_at > 0) break;
+    }
+    const double delay = lol_at - (stop - T_ref * 0.01);
+    const bool pfd_low = !bench.out().pfd_en;
+    const bool lock_low = !bench.out().lock;
+    bench.loop.run_until(stop + 2.2e-6);
+    const bool held = bench.out().lol && !bench.out().pfd_en;
+
+    Result result;
+    result.passed = locked && lol_at > 0 && delay <= 200e-9 && pfd_low && lock_low && held;
+    result.detail = format("lol %.1f ns after the last ref edge, pfd_en low %.0f, lock low %.0f, held after ref returns %.0f",
+                           delay * 1e9, pfd_low, lock_low, held);
+    return result;
+}
+
+// Hold, the reference moved by a fraction of its period, then relock
+Result relock_after_hold(const Tables& tables) {
+    Result result;
+    result.passed = true;
+    for (double shift : {0.0, 2.5e-9, 5e-9, 10e-9, 15e-9}) {
+        Bench bench(tables);
+        bench.start_locked(bench.loop.lock_state(9));
+        bench.configure();
+        Control control;
+        control.mode = TRACK;
+        control.gear = false;
+        bench.loop.write_register(CTRL, ctrl_word(control));
+        bench.loop.run_cycles(40);
+
+        control.mode = HOLD;
+        bench.loop.write_register(CTRL, ctrl_word(control));
+        bench.loop.run_cycles(10);
+        if (shift > 0) bench.loop.delay_reference(shift);
+        bench.loop.run_cycles(10);
+        const bool held_low = !bench.out().pfd_en && !bench.out().lock;
+
+        control.mode = RELOCK;
+        bench.loop.write_register(CTRL, ctrl_word(control));
+        const double at = bench.loop.now();
+        const bool locked = bench.run_until([&] { return bench.out().lock; }, at + 30e-6);
+        bench.loop.run_cycles(100);
+        const double error = std::abs(bench.loop.phase_error());
+        const bool ok = held_low && locked && !bench.out().lol && error < 40e-12;
+        result.passed = result.passed && ok;
+        result.detail += format("%.1f ns: lock %.2f us, error %.0f ps; ", shift * 1e9, (bench.loop.now() - at) * 1e6 - 2,
+                                error * 1e12);
+    }
+    return result;
+}
+
+// TA offset trim with the ring far off 800 MHz: the TDC reads 10 with both
+// inputs on ref, so the trim is +2 steps (32 sixteenths)
+Result trim_off_frequency(const Tables& nominal) {
+    Tables tables = nominal;
+    tables.scalars.values["tdc_trim_count"] = 10;
+    Bench bench(tables);
+    bench.loop.start_cold(100e-9);
+    bench.loop.run_until(300e-9);
+    bench.configure();
+    bench.loop.write_register(PRESET, 0x0000);   // band 0, code 0
+    bench.loop.run_cycles(60);
+    const double f = bench.loop.ring_frequency();
+    Control control;
+    control.trim = true;
+    bench.loop.write_register(CTRL, ctrl_word(control));
+    bench.loop.run_cycles(24);
+    const uint16_t trim = bench.loop.read_register(TRIM);
+    Result result;
+    result.passed = trim == (0x8000 | 32) && std::abs(f - 800e6) > 100e6;
+    result.detail = format("ring %.0f MHz, TRIM done %.0f, offset %.0f/16 of a step (32 expected)", f * 1e-6,
+                           trim >> 15, trim & 0x1FF);
+    return result;
+}
+
+// Carry and borrow in lock: the DAC sum may be one LSB off its target for at
+// most one div4 period. The target at time t is the accumulator three div4
+// periods earlier, the latest the div4 strobe can take it.
+Result carry_and_borrow(const Tables& tables) {
+    Bench bench(tables);
+    LockState state = bench.loop.lock_state(9);
+    state.fraction = 1000;
+    bench.start_locked(state);
+    bench.loop.run_cycles(20);
+
+    const double period4 = 4 / bench.loop.ring_frequency();
+    const double step = 0.25e-9;
+    std::vector<std::pair<double, double>> history;
+    double off_since = -1, longest = 0;
+    int carries = 0, borrows = 0;
+    int last_dac = bench.out().dac;
+    auto sample = [&] {
+        bench.loop.run_until(bench.loop.now() + step);
+        const double now = bench.loop.now();
+        history.push_back({now, static_cast<double>(bench.loop.peek("integrator.accumulator")) / kLsbUnits});
+        double target = history.front().second;
+        for (auto it = history.rbegin(); it != history.rend(); ++it)
+            if (it->first <= now - 3 * period4) {
+                target = it->second;
+                break;
+            }
+        if (history.size() > 400) history.erase(history.begin(), history.begin() + 200);
+        const Outputs out = bench.out();
+        if (out.dac > last_dac) ++carries;
+        if (out.dac < last_dac) ++borrows;
+        last_dac = out.dac;
+        if (std::abs(out.dac + out.dith - target) >= 1.0) {
+            if (off_since < 0) off_since = now;
+            longest = std::max(longest, now - off_since + step);
+        } else {
+            off_since = -1;
+        }
+    };
+
+    bench.loop.add_frequency_offset(-0.8e6);
+    for (int i = 0; i < 800 * 80 && carries == 0; ++i) sample();
+    for (int i = 0; i < 80 * 20; ++i) sample();
+    bench.loop.add_frequency_offset(+1.6e6);
+    for (int i = 0; i < 800 * 80 && borrows == 0; ++i) sample();
+    for (int i = 0; i < 80 * 20; ++i) sample();
+
+    Result result;
+    result.passed = carries > 0 && borrows > 0 && longest <= period4 + step;
+    result.detail = format("%.0f carries, %.0f borrows, longest %.2f ns one LSB off (div4 period %.2f ns)", carries,
+                           borrows, longest * 1e9, period4 * 1e9);
+    return result;
+}
+
+// The div8 Gray count over 32 reference cycles in bypass at the top of the
+// ring, and beyond it to 1.25 times the top
+Result count_at_top(const Tables& tables) {
+    Result result;
+    result.passed = true;
+    for (double extra : {0.0, 700e6}) {
+        Bench bench(tables);
+        bench.loop.start_cold(100e-9);
+        bench.loop.run_until(300e-9);
+        bench.loop.add_frequency_offset(extra);
+        bench.loop.write_register(PRESET, 0x07FF);   // band 7, code 255
+        bench.run_until([&] { return bench.loop.ring_frequency() > 0; }, 10e-6);
+        bench.loop.run_cycles(10);
+        auto count = [&] {
+            const uint64_t gray = bench.loop.peek("frequency.gray_sync");
+            uint64_t binary = 0;
+            for (int i = 11; i >= 0; --i) binary |= (((binary >> (i + 1)) ^ (gray >> i)) & 1) << i;
+            return static_cast<double>(binary);
+        };
+        const double first = count();
+        bench.loop.run_cycles(32);
+        const double counted = std::fmod(count() - first + 4096, 4096);
+        const double expected = bench.loop.ring_frequency() / 8 * 32 * T_ref;
+        result.passed = result.passed && std::abs(counted - expected) <= 1.0;
+        result.detail += format("ring %.0f MHz: counted %.0f, expected %.1f; ", bench.loop.ring_frequency() * 1e-6,
+                                counted, expected);
+    }
+    return result;
+}
+
+// Band 7 with the ring drifting slow: the code leaves the window upwards but
+// there is no faster band, so it saturates at 255, and lol follows
+Result end_band_saturates(const Tables& tables) {
+    Bench bench(tables);
+    LockState state = bench.loop.lock_state(9);
+    state.band = 7;
+    state.code = 120;
+    state.fraction = 0;
+    bench.start_locked(state);
+    bench.configure();
+    bench.loop.write_register(BANDS, 0xFF);
+    Control control;
+    control.mode = TRACK;
+    control.gear = false;
+    control.hops = true;
+    bench.loop.write_register(CTRL, ctrl_word(control));
+    bench.loop.run_cycles(50);
+
+    bool hopped = false;
+    double highest = 0;
+    while (bench.loop.now() < 4e-3 && !bench.out().lol) {
+        bench.loop.add_frequency_offset(-0.02e6);
+        bench.loop.run_cycles(1);
+        hopped = hopped || bench.band() != 7;
+        highest = std::max(highest, bench.code());
+    }
+    Result result;
+    result.passed = !hopped && highest >= 255.99 && bench.out().lol;
+    result.detail = format("hopped %.0f, highest code %.3f, lol %.0f at %.1f us", hopped, highest, bench.out().lol,
+                           bench.loop.now() * 1e6);
+    return result;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Main
+// ------------------------------------------------------------------------------
+// Usage: logic_bench TABLE_FOLDER, from the project root. Prints one line a
+// case, then the bench figures. logic_bench --write-nominal FOLDER writes the
+// model's nominal tables, which the bench's own case folder holds.
+
+int main(int argc, char** argv) {
+    if (argc == 3 && std::string(argv[1]) == "--write-nominal") {
+        Tables::nominal().save(argv[2]);
+        return 0;
+    }
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench TABLE_FOLDER | --write-nominal FOLDER\n");
+        return 2;
+    }
+    Tables tables;
+    try {
+        tables = Tables::load(argv[1]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+
+    bool cal_fail_caught = false;
+    bool lol_on_landing = false;
+    bool lol_unused = false;
+    const std::vector<std::pair<std::string, std::function<Result()>>> cases = {
+        {"cold start to lock",                 [&] { return cold_start_to_lock(tables); }},
+        {"band search that cannot succeed",    [&] { return search_cannot_succeed(tables, cal_fail_caught); }},
+        {"hops from both window edges",        [&] { return hops_from_both_edges(tables, 0, lol_unused); }},
+        {"hops with 1.1 MHz landing error",    [&] { return hops_from_both_edges(tables, 1.1e6, lol_on_landing); }},
+        {"geared slew and lock",               [&] { return geared_slew(tables); }},
+        {"20 LSB step sets lol",               [&] { return step_sets_lol(tables); }},
+        {"reference stopped 2 us",             [&] { return reference_stopped(tables); }},
+        {"relock after hold",                  [&] { return relock_after_hold(tables); }},
+        {"trim with the ring off frequency",   [&] { return trim_off_frequency(tables); }},
+        {"carry and borrow",                   [&] { return carry_and_borrow(tables); }},
+        {"frequency count at the top",         [&] { return count_at_top(tables); }},
+        {"end band saturates",                 [&] { return end_band_saturates(tables); }},
+    };
+
+    int failures = 0;
+    for (const auto& [name, run] : cases) {
+        Result result;
+        try {
+            result = run();
+        } catch (const std::exception& error) {
+            result.passed = false;
+            result.detail = std::string("threw: ") + error.what();
+        }
+        if (!result.passed) ++failures;
+        std::printf("%s %s: %s\n", result.passed ? "PASS" : "FAIL", name.c_str(), result.detail.c_str());
+    }
+
+    std::printf("failures = %d\n", failures);
+    std::printf("cal_fail_caught = %d\n", cal_fail_caught ? 1 : 0);
+    return 0;
+}
