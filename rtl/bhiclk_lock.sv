@@ -57,11 +57,13 @@ module bhiclk_lock (
         if (lock && arm_enable)                           armed <= 1'b1;
       end
 
-      // Held until cleared through CTRL
-      if (clear)
+      // lol is held until cleared through CTRL, and lock drops with it
+      if (clear) begin
         lol <= 1'b0;
-      else if (track && armed && range_flag && flag_count == 7'(LOL_CYCLES - 1))
-        lol <= 1'b1;
+      end else if (track && !restart && armed && range_flag && flag_count == 7'(LOL_CYCLES - 1)) begin
+        lol  <= 1'b1;
+        lock <= 1'b0;
+      end
     end
   end
 

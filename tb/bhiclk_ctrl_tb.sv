@@ -471,7 +471,7 @@ module bhiclk_ctrl_tb;
     check("63 flagged cycles: no lol", !lol);
     set_tdc_after_edge(0, 0, 1);
     next_cycle();
-    check("64 flagged cycles: lol", lol);
+    check("64 flagged cycles: lol, and lock drops", lol && !lock);
     set_tdc_after_edge(0, 0, 0);
     repeat (40) next_cycle();
     check("lol held after the flags stop", lol);
