@@ -58,6 +58,39 @@ uint16_t ctrl_word(const Control& c) {
 }
 
 // ------------------------------------------------------------------------------
+// Measurement helpers
+// ------------------------------------------------------------------------------
+uint32_t gray_to_binary(uint32_t gray, int bits) {
+    uint32_t binary = 0;
+    for (int i = bits - 1; i >= 0; --i) binary |= (((binary >> (i + 1)) ^ (gray >> i)) & 1u) << i;
+    return binary;
+}
+
+// Longest stretch of consecutive samples that are off, in time
+struct OffRun {
+    double since = -1;
+    double longest = 0;
+
+    void add(double time, double step, bool off) {
+        if (!off) {
+            since = -1;
+            return;
+        }
+        if (since < 0) since = time;
+        longest = std::max(longest, time - since + step);
+    }
+};
+
+// Ring with the band step set to `step` in frequency about band 3
+Tables with_band_step(const Tables& nominal, double step) {
+    Tables tables = nominal;
+    for (auto& [t, bands] : tables.ring.points)
+        for (auto& [band, points] : bands)
+            for (auto& point : points) point.f *= std::pow(step / 1.12, band - 3);
+    return tables;
+}
+
+// ------------------------------------------------------------------------------
 // Bench setup
 // ------------------------------------------------------------------------------
 // Calibration registers from the tables, as the start-up code of the product
@@ -390,7 +423,7 @@ Result carry_and_borrow(const Tables& tables) {
     const double period4 = 4 / bench.loop.ring_frequency();
     const double step = 0.25e-9;
     std::vector<std::pair<double, double>> history;
-    double off_since = -1, longest = 0;
+    OffRun run;
     int carries = 0, borrows = 0;
     int last_dac = bench.out().dac;
     auto sample = [&] {
@@ -408,12 +441,7 @@ Result carry_and_borrow(const Tables& tables) {
         if (out.dac > last_dac) ++carries;
         if (out.dac < last_dac) ++borrows;
         last_dac = out.dac;
-        if (std::abs(out.dac + out.dith - target) >= 1.0) {
-            if (off_since < 0) off_since = now;
-            longest = std::max(longest, now - off_since + step);
-        } else {
-            off_since = -1;
-        }
+        run.add(now, step, std::abs(out.dac + out.dith - target) >= 1.0);
     };
 
     bench.loop.add_frequency_offset(-0.8e6);
@@ -424,9 +452,9 @@ Result carry_and_borrow(const Tables& tables) {
     for (int i = 0; i < 80 * 20; ++i) sample();
 
     Result result;
-    result.passed = carries > 0 && borrows > 0 && longest <= period4 + step;
+    result.passed = carries > 0 && borrows > 0 && run.longest <= period4 + step;
     result.detail = format("%.0f carries, %.0f borrows, longest %.2f ns one LSB off (div4 period %.2f ns)", carries,
-                           borrows, longest * 1e9, period4 * 1e9);
+                           borrows, run.longest * 1e9, period4 * 1e9);
     return result;
 }
 
@@ -444,10 +472,7 @@ Result count_at_top(const Tables& tables) {
         bench.run_until([&] { return bench.loop.ring_frequency() > 0; }, 10e-6);
         bench.loop.run_cycles(10);
         auto count = [&] {
-            const uint64_t gray = bench.loop.peek("frequency.gray_sync");
-            uint64_t binary = 0;
-            for (int i = 11; i >= 0; --i) binary |= (((binary >> (i + 1)) ^ (gray >> i)) & 1) << i;
-            return static_cast<double>(binary);
+            return static_cast<double>(gray_to_binary(static_cast<uint32_t>(bench.loop.peek("frequency.gray_sync")), 12));
         };
         const double first = count();
         bench.loop.run_cycles(32);
@@ -493,6 +518,43 @@ Result end_band_saturates(const Tables& tables) {
     return result;
 }
 
+// ------------------------------------------------------------------------------
+// Tests of the helpers, known answers
+// ------------------------------------------------------------------------------
+int self_test() {
+    int failed = 0;
+    auto expect = [&](const char* name, bool condition) {
+        if (!condition) ++failed;
+        std::printf("%s helper: %s\n", condition ? "PASS" : "FAIL", name);
+    };
+
+    bool gray_ok = true;
+    for (uint32_t n : {0u, 1u, 2u, 3u, 100u, 2047u, 2048u, 4095u})
+        gray_ok = gray_ok && gray_to_binary(n ^ (n >> 1), 12) == n;
+    expect("Gray code of n decodes to n", gray_ok);
+    expect("Gray 0b110 decodes to 4, not 6", gray_to_binary(6, 12) == 4);
+
+    OffRun first, second, isolated;
+    for (int i = 0; i < 4; ++i) first.add(i, 1, i != 2);    // off off on off
+    for (int i = 0; i < 4; ++i) second.add(i, 1, i != 1);   // off on off off
+    for (int i = 0; i < 4; ++i) isolated.add(i, 1, i == 3);
+    expect("longest off run of 2 samples, either order", first.longest == 2 && second.longest == 2);
+    expect("one off sample is one step", isolated.longest == 1);
+
+    bool threw = false;
+    try {
+        Tables::load("tests/cases/logic/missing");
+    } catch (const std::exception&) {
+        threw = true;
+    }
+    expect("a missing table folder fails", threw);
+
+    const Tables step = with_band_step(Tables::nominal(), 1.05);
+    const double ratio = step.ring.frequency(4, 100, 27) / step.ring.frequency(3, 100, 27);
+    expect("band step set to 1.05", std::abs(ratio - 1.05) < 1e-9);
+    return failed;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -519,6 +581,7 @@ int main(int argc, char** argv) {
         return 1;
     }
 
+    const Tables step_112 = with_band_step(tables, std::pow(1.12, 0.69));
     bool cal_fail_caught = false;
     bool lol_on_landing = false;
     bool lol_unused = false;
@@ -526,6 +589,7 @@ int main(int argc, char** argv) {
         {"cold start to lock",                 [&] { return cold_start_to_lock(tables); }},
         {"band search that cannot succeed",    [&] { return search_cannot_succeed(tables, cal_fail_caught); }},
         {"hops from both window edges",        [&] { return hops_from_both_edges(tables, 0, lol_unused); }},
+        {"hops, r = 1.12",                     [&] { return hops_from_both_edges(step_112, 0, lol_unused); }},
         {"hops with 1.1 MHz landing error",    [&] { return hops_from_both_edges(tables, 1.1e6, lol_on_landing); }},
         {"geared slew and lock",               [&] { return geared_slew(tables); }},
         {"20 LSB step sets lol",               [&] { return step_sets_lol(tables); }},
@@ -537,7 +601,7 @@ int main(int argc, char** argv) {
         {"end band saturates",                 [&] { return end_band_saturates(tables); }},
     };
 
-    int failures = 0;
+    int failures = self_test();
     for (const auto& [name, run] : cases) {
         Result result;
         try {
