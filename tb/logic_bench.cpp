@@ -160,6 +160,25 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
     return text;
 }
 
+// Cold start with the whole ring scaled, as process and temperature move it
+Result cold_start_over_spread(const Tables& nominal) {
+    Result result;
+    result.passed = true;
+    for (double scale : {0.7, 0.85, 1.15, 1.4}) {
+        Tables tables = nominal;
+        for (auto& [t, bands] : tables.ring.points)
+            for (auto& [band, points] : bands)
+                for (auto& point : points) point.f *= scale;
+        Bench bench(tables);
+        bench.cold_start();
+        const bool locked = bench.run_until([&] { return bench.out().cal_done && bench.out().lock; }, 60e-6);
+        const double time = bench.loop.now() - 100e-9;
+        result.passed = result.passed && locked && time <= 30e-6;
+        result.detail += format("x%.2f: band %.0f in %.2f us; ", scale, bench.band(), time * 1e6);
+    }
+    return result;
+}
+
 Result cold_start_to_lock(const Tables& tables) {
     Bench bench(tables);
     bench.cold_start();
@@ -587,6 +606,7 @@ int main(int argc, char** argv) {
     bool lol_unused = false;
     const std::vector<std::pair<std::string, std::function<Result()>>> cases = {
         {"cold start to lock",                 [&] { return cold_start_to_lock(tables); }},
+        {"cold start, ring 0.7 to 1.4 times",  [&] { return cold_start_over_spread(tables); }},
         {"band search that cannot succeed",    [&] { return search_cannot_succeed(tables, cal_fail_caught); }},
         {"hops from both window edges",        [&] { return hops_from_both_edges(tables, 0, lol_unused); }},
         {"hops, r = 1.12",                     [&] { return hops_from_both_edges(step_112, 0, lol_unused); }},
