@@ -124,6 +124,47 @@ int compare_command(Arguments& arguments) {
     return 0;
 }
 
+// Code that gives a frequency in a band, NaN where the band cannot reach it
+double ring_code(const RingTable& ring, int band, double frequency, double temp) {
+    double low = 0, high = 255;
+    if (ring.frequency(band, low, temp) > frequency || ring.frequency(band, high, temp) < frequency)
+        return std::nan("");
+    for (int i = 0; i < 60; ++i) {
+        const double middle = (low + high) / 2;
+        (ring.frequency(band, middle, temp) < frequency ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+// Lock band and code from the ring table alone, and the neighbour band that
+// a hop from there lands in, for the hop and kick decks
+int ringinfo_command(Arguments& arguments) {
+    const RingTable ring = load_ring(arguments.text("ring"));
+    const double temp = arguments.number("temp");
+    const double centre = arguments.number("centre", 110);
+    arguments.check_all_used();
+
+    int band = -1;
+    double code = 0;
+    for (int candidate = 0; candidate < 8; ++candidate) {
+        if (!ring.has_band(candidate)) continue;
+        const double at = ring_code(ring, candidate, Loop::f_out, temp);
+        if (std::isnan(at)) continue;
+        if (band < 0 || std::abs(at - centre) < std::abs(code - centre)) {
+            band = candidate;
+            code = at;
+        }
+    }
+    if (band < 0) throw std::runtime_error("no band reaches 800 MHz");
+
+    int neighbour = band < 7 && ring.has_band(band + 1) ? band + 1 : band - 1;
+    double landing = ring_code(ring, neighbour, Loop::f_out, temp);
+    if (std::isnan(landing)) landing = neighbour > band ? 0 : 255;
+    std::printf("lock_band = %d\nlock_code = %d\nhop_band = %d\nhop_code = %d\n", band,
+                static_cast<int>(std::lround(code)), neighbour, static_cast<int>(std::lround(landing)));
+    return 0;
+}
+
 int nominal_command(Arguments& arguments) {
     const std::string folder = arguments.text("out");
     arguments.check_all_used();
@@ -207,7 +248,8 @@ void usage() {
                  "                    [--preload FILE] [--band B --code C --fraction F --trim T --ki N]\n"
                  "       bhiclk_model freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [same lock options]\n"
                  "       bhiclk_model compare --model FILE --transistor FILE [--cycles 12]\n"
-                 "       bhiclk_model nominal --out DIR\n");
+                 "       bhiclk_model nominal --out DIR\n"
+                 "       bhiclk_model ringinfo --ring FILE --temp T [--centre 110]\n");
 }
 
 }  // namespace
@@ -225,6 +267,7 @@ int main(int argc, char** argv) {
         if (command == "freqstep") return step_command(arguments, true);
         if (command == "compare") return compare_command(arguments);
         if (command == "nominal") return nominal_command(arguments);
+        if (command == "ringinfo") return ringinfo_command(arguments);
         usage();
         return 2;
     } catch (const std::exception& error) {

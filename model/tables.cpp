@@ -268,38 +268,40 @@ double Scalars::get(const std::string& name) const {
 // Loading a corner
 // ------------------------------------------------------------------------------
 
+RingTable load_ring(const std::string& path) {
+    RingTable ring;
+    const Rows rows = read_rows(path, {"temp_c", "band", "code", "iring_ua", "f_mhz"});
+    std::vector<double> temps;
+    for (const auto& row : rows) temps.push_back(row[0]);
+    ring.temps = sorted_unique(temps);
+    for (const auto& row : rows) {
+        if (row[3] <= 0 || row[4] <= 0) throw TableError(path + ": current and frequency must be positive");
+        const int t = static_cast<int>(index_of(ring.temps, row[0]));
+        ring.points[t][static_cast<int>(row[1])].push_back({row[2], row[3] * 1e-6, row[4] * 1e6});
+    }
+    for (auto& by_temp : ring.points)
+        for (auto& by_band : by_temp.second) {
+            auto& points = by_band.second;
+            std::sort(points.begin(), points.end(),
+                      [](const auto& a, const auto& b) { return a.code < b.code; });
+            if (points.size() < 2) throw TableError(path + ": a band needs two codes or more");
+            for (size_t i = 1; i < points.size(); ++i)
+                if (points[i].code == points[i - 1].code || points[i].ictl <= points[i - 1].ictl)
+                    throw TableError(path + ": codes must be distinct with rising current");
+        }
+    std::set<int> bands;
+    for (const auto& by_temp : ring.points)
+        for (const auto& by_band : by_temp.second) bands.insert(by_band.first);
+    for (int band : bands)
+        if (!ring.has_band(band))
+            throw TableError(path + ": band " + std::to_string(band) + " missing at one temperature");
+    return ring;
+}
+
 Tables Tables::load(const std::string& folder) {
     Tables tables;
 
-    // ring
-    {
-        const std::string path = folder + "/ring.tbl";
-        const Rows rows = read_rows(path, {"temp_c", "band", "code", "ictl_ua", "f_mhz"});
-        std::vector<double> temps;
-        for (const auto& row : rows) temps.push_back(row[0]);
-        tables.ring.temps = sorted_unique(temps);
-        for (const auto& row : rows) {
-            if (row[3] <= 0 || row[4] <= 0) throw TableError(path + ": current and frequency must be positive");
-            const int t = static_cast<int>(index_of(tables.ring.temps, row[0]));
-            tables.ring.points[t][static_cast<int>(row[1])].push_back({row[2], row[3] * 1e-6, row[4] * 1e6});
-        }
-        for (auto& by_temp : tables.ring.points)
-            for (auto& by_band : by_temp.second) {
-                auto& points = by_band.second;
-                std::sort(points.begin(), points.end(),
-                          [](const auto& a, const auto& b) { return a.code < b.code; });
-                if (points.size() < 2) throw TableError(path + ": a band needs two codes or more");
-                for (size_t i = 1; i < points.size(); ++i)
-                    if (points[i].code == points[i - 1].code || points[i].ictl <= points[i - 1].ictl)
-                        throw TableError(path + ": codes must be distinct with rising current");
-            }
-        std::set<int> bands;
-        for (const auto& by_temp : tables.ring.points)
-            for (const auto& by_band : by_temp.second) bands.insert(by_band.first);
-        for (int band : bands)
-            if (!tables.ring.has_band(band))
-                throw TableError(path + ": band " + std::to_string(band) + " missing at one temperature");
-    }
+    tables.ring = load_ring(folder + "/ring.tbl");
 
     // kick
     {
@@ -388,7 +390,7 @@ void Tables::save(const std::string& folder) const {
     };
 
     auto ring_file = open("ring.tbl");
-    ring_file << "temp_c band code ictl_ua f_mhz\n";
+    ring_file << "temp_c band code iring_ua f_mhz\n";
     for (const auto& [t, by_band] : ring.points)
         for (const auto& [band, points] : by_band)
             for (const auto& point : points)

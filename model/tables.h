@@ -28,16 +28,17 @@ using Rows = std::vector<std::vector<double>>;
 Rows read_rows(const std::string& path, const std::vector<std::string>& columns);
 
 // ------------------------------------------------------------------------------
-// Ring and DAC: ring.tbl (temp_c band code ictl_ua f_mhz)
+// Ring and DAC: ring.tbl (temp_c band code iring_ua f_mhz)
 // ------------------------------------------------------------------------------
-// Frequency against the control current that the DAC code gives, in each band
-// at each temperature. Between codes the current is linear in code, and ln f
-// is linear in ln Ictl, which is exact for the ring law f = g_band Ictl^eps.
+// Frequency against the ring's supply current, which is proportional to the
+// control current Ictl that the DAC code gives, in each band at each
+// temperature. Between codes the current is linear in code, and ln f is
+// linear in ln Ictl, which is exact for the ring law f = g_band Ictl^eps.
 
 struct RingTable {
     struct Point {
         double code;
-        double ictl;   // A
+        double ictl;   // A, or any fixed multiple of it
         double f;      // Hz
     };
     std::vector<double> temps;                         // ascending, C
@@ -49,6 +50,8 @@ struct RingTable {
     double dac_step(int band, double code, double temp) const;      // Kdac, Hz a code
     bool has_band(int band) const;
 };
+
+RingTable load_ring(const std::string& path);
 
 // ------------------------------------------------------------------------------
 // Proportional path: kick.tbl (temp_c code error_ps moved_ps)

@@ -1,0 +1,244 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# model.sh   Block tables at the corner, then the loop model
+# ------------------------------------------------------------------------------
+# bash benches/model.sh [--tables-only DIR]
+set -euo pipefail
+
+started=$(date +%s)
+root=$(pwd)
+tool=$root/build/model/bhiclk_model
+kitcells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+corner_temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
+jobs=2
+
+tables=$dir/tables
+if [ "${1:-}" = "--tables-only" ]; then
+    tables=${2:?--tables-only needs a folder}
+elif [ $# -gt 0 ]; then
+    echo "model: unknown argument $1" >&2
+    exit 2
+fi
+
+# The logic's own lock-state template, or the first-cut one until it exists
+preload=$root/tb/lock_state.preload
+[ -f "$preload" ] || preload=$root/tests/cases/model/lock_state_first_cut.preload
+
+for file in "$tool" "$kitcells" "$header" "$netlist" "$preload"; do
+    [ -f "$file" ] || { echo "model: missing $file (run make first)" >&2; exit 1; }
+done
+mkdir -p "$tables" "$dir/runs"
+work=$dir/runs
+cd "$work"
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+# deck NAME BODY TEMP [PARAM=VALUE ...]: the corner header, a .temp that
+# overrides the header's own, the cells, and the body with its .param lines
+# replaced
+deck() {
+    local name=$1 body=$2 temp=$3; shift 3
+    local edits=()
+    for assignment in "$@"; do
+        edits+=(-e "s/^\.param ${assignment%%=*} *=.*/.param ${assignment%%=*} = ${assignment#*=}/")
+    done
+    {
+        echo "* bhiclk model bench, $name, corner ${SIGNOFF_CORNER:-unknown}, $temp C"
+        echo ".include $header"
+        echo ".temp $temp"
+        echo ".include $netlist"
+        echo ".include $root/circuits/divider16.sp"
+        echo ".include $kitcells"
+        if [ ${#edits[@]} -gt 0 ]; then sed "${edits[@]}" "$root/benches/$body"; else cat "$root/benches/$body"; fi |
+            sed -n '/^\.end$/!p'
+        echo ".end"
+    } > "$name.sp"
+}
+
+run() {
+    local name=$1
+    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "model: ngspice failed on $name, see $work/$name.log" >&2
+        tail -n 5 "$name.log" >&2
+        return 1
+    fi
+    if grep -qiE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log"; then
+        echo "model: $name reported a failure, see $work/$name.log" >&2
+        grep -iE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log" | head -n 5 >&2
+        return 1
+    fi
+}
+
+# run_all NAME...: at most $jobs at once, failing if any one fails
+run_all() {
+    local pids=() status=0 name
+    for name in "$@"; do
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || status=1; done
+        run "$name" &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    return $status
+}
+
+# value NAME LOG: the number printed as "NAME = number", failing without one
+value() {
+    local line
+    line=$(grep -E "^$1 = -?[0-9.]" "$2" | tail -n 1) || { echo "model: no $1 in $2" >&2; return 1; }
+    echo "${line#*= }"
+}
+
+# ------------------------------------------------------------------------------
+# Temperature check
+# ------------------------------------------------------------------------------
+# A .temp after the header must win over the header's own, or the tables of
+# both temperature ends would be taken at the corner temperature.
+for temp in -40 125; do
+    cat > "temp_$temp.sp" <<DECK
+* bhiclk model bench, temperature check at $temp C
+.include $header
+.temp $temp
+i1 0 a 10u
+x1 a 0 0 sky130_fd_pr__res_high_po_0p35 l=10
+.control
+set num_threads=1
+op
+let vr = v(a)
+echo "resistor_v = \$&vr"
+.endc
+.end
+DECK
+    ngspice -b "temp_$temp.sp" > "temp_$temp.log" 2>&1 || { echo "model: temperature check failed" >&2; exit 1; }
+done
+cold_v=$(value resistor_v temp_-40.log)
+hot_v=$(value resistor_v temp_125.log)
+awk -v c="$cold_v" -v h="$hot_v" 'BEGIN { exit !(h > 1.05 * c) }' || {
+    echo "model: .temp after the header does not take effect ($cold_v V cold, $hot_v V hot)" >&2
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# 1  Ring over bands and codes at both ends and the corner temperature
+# ------------------------------------------------------------------------------
+temps=$(printf "%s\n" -40 "$corner_temp" 125 | sort -gu)
+ring_runs=()
+for temp in $temps; do
+    divider=0
+    [ "$temp" = "$corner_temp" ] && divider=1
+    deck "ring_$temp" model_ring.sp "$temp" "divider=$divider"
+    ring_runs+=("ring_$temp")
+done
+run_all "${ring_runs[@]}"
+
+{
+    echo "# ring frequency against ring supply current, model bench, corner ${SIGNOFF_CORNER:-unknown}"
+    echo "temp_c band code iring_ua f_mhz"
+    for temp in $temps; do
+        grep -q "^ring_failures 0" "ring_$temp.log" || { echo "model: ring sweep failed at $temp C" >&2; exit 1; }
+        awk -v t="$temp" '$1 == "ring" && NF == 5 { print t, $2, $3, $4, $5 }' "ring_$temp.log"
+    done
+} > "$tables/ring.tbl"
+read -r _ div4_s div8_s fb_s < <(grep "^divider " "ring_$corner_temp.log") || { echo "model: no divider delays" >&2; exit 1; }
+
+"$tool" ringinfo --ring "$tables/ring.tbl" --temp "$corner_temp" > ringinfo.txt
+lock_band=$(value lock_band ringinfo.txt)
+lock_code=$(value lock_code ringinfo.txt)
+hop_band=$(value hop_band ringinfo.txt)
+hop_code=$(value hop_code ringinfo.txt)
+
+# ------------------------------------------------------------------------------
+# 2  Kick at both window edges and both ends, hop at the corner, TDC
+# ------------------------------------------------------------------------------
+# The window edges are the codes that span the 1.15 : 1 hop window around the
+# centre at K = 180 and eps = 0.69.
+window_codes="82 141"
+kick_runs=()
+for temp in -40 125; do
+    for code in $window_codes; do
+        deck "kick_${temp}_$code" model_kick.sp "$temp" "code=$code" "band=$lock_band"
+        kick_runs+=("kick_${temp}_$code")
+    done
+done
+pump_ports=$(awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; print }' "$netlist")
+[ -n "$pump_ports" ] || { echo "model: no chargepump in the netlist" >&2; exit 1; }
+echo "xpump $pump_ports chargepump" > model_kick_pump.sp
+
+deck hop model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
+
+mkdir -p tdc
+(
+    cd "$root"
+    SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"
+) &
+tdc_pid=$!
+jobs=1
+run_all "${kick_runs[@]}" hop
+jobs=2
+wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$work/tdc/errors.txt" >&2; exit 1; }
+
+{
+    echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"
+    echo "temp_c code error_ps moved_ps"
+    for temp in -40 125; do
+        for code in $window_codes; do
+            awk -v t="$temp" -v c="$code" '
+                $1 == "kick" && NF == 3 {
+                    error = $2; sub("m", "-", error); sub("p", "", error)
+                    print t, c, error, $3
+                }' "kick_${temp}_$code.log"
+        done
+    done
+} > "$tables/kick.tbl"
+
+{
+    echo "# fb moved by a hop beyond the ideal step, model bench, corner ${SIGNOFF_CORNER:-unknown}"
+    echo "temp_c from_band to_band from_code to_code moved_ps"
+    awk -v t="$corner_temp" -v a="$lock_band" -v ca="$lock_code" -v b="$hop_band" -v cb="$hop_code" '
+        $1 == "hop_way" && $2 == 0 { print t, a, b, ca, cb, $3 }
+        $1 == "hop_way" && $2 == 1 { print t, b, a, cb, ca, $3 }' hop.log
+} > "$tables/hop.tbl"
+
+# TDC transfer from the sweep points of the TDC bench, the trim cycles left out
+trim_count=$(value trim_code tdc/figures.txt)
+latency_ns=$(value latency_ns tdc/figures.txt)
+{
+    echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner ${SIGNOFF_CORNER:-unknown}"
+    echo "error_ps count early late"
+    awk '$1 == "point" && NF == 7 { n++; line[n] = $3 " " $4 " " $6 " " $7 }
+         END { for (i = 1; i <= n - 16; i++) print line[i] }' tdc/tdc_bench.log
+} > "$tables/tdc.tbl"
+
+cat > "$tables/blocks.tbl" <<SCALARS
+# Scalars of the model, corner ${SIGNOFF_CORNER:-unknown}. Divider delays, TDC
+# latency and trim count are measured here; kick and hop spreading times and
+# the bias settling time are model settings (the bias budget), not measured.
+corner_temp_c    $corner_temp
+divider_div4_s   $div4_s
+divider_div8_s   $div8_s
+divider_fb_s     $fb_s
+tdc_latency_s    $(awk -v l="$latency_ns" 'BEGIN { print l * 1e-9 }')
+tdc_trim_count   $trim_count
+kick_duration_s  5e-9
+hop_duration_s   10e-9
+bias_settle_s    1.3e-6
+SCALARS
+
+# ------------------------------------------------------------------------------
+# 3  Model
+# ------------------------------------------------------------------------------
+if [ "$tables" != "$dir/tables" ]; then
+    echo "model: tables written to $tables"
+    exit 0
+fi
+cd "$root"
+"$tool" run --tables "$tables" --preload "$preload" > "$work/model.log" 2> "$work/model.err" || {
+    echo "model: the loop model failed" >&2
+    cat "$work/model.err" >&2
+    exit 1
+}
+cat "$work/model.log"
+echo "run_s = $(( $(date +%s) - started ))"
