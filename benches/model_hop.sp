@@ -52,7 +52,7 @@
 * ------------------------------------------------------------------------------
 vdda   vdda 0 {vdd}
 vddl   vddl 0 {vdd}
-vsen   sen  0 pwl(0 0 0.1n {vdd})
+vsen   sen  0 {vdd}
 vsd0   sd0 0 pwl(0 {vdd*bit_1_0} {switch} {vdd*bit_1_0} {switch+100p} {vdd*bit_2_0})
 vsd1   sd1 0 pwl(0 {vdd*bit_1_1} {switch} {vdd*bit_1_1} {switch+100p} {vdd*bit_2_1})
 vsd2   sd2 0 pwl(0 {vdd*bit_1_2} {switch} {vdd*bit_1_2} {switch+100p} {vdd*bit_2_2})

@@ -50,7 +50,7 @@ cw_div2 div2  vss 1f
 * ------------------------------------------------------------------------------
 vdda   vdda 0 {vdd}
 vddl   vddl 0 {vdd}
-vsen   sen  0 pwl(0 0 0.1n {vdd})
+vsen   sen  0 {vdd}
 rsen   sen  aen 1k
 xqen   aen  0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 xbias  en vbn vbp vcm vbr vdda 0 bias

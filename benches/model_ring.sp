@@ -51,7 +51,7 @@ vsb0   sb0 0 {vdd*b0v}
 vsb1   sb1 0 {vdd*b1v}
 vsb2   sb2 0 {vdd*b2v}
 vsdi   sdi 0 0
-vsen   sen 0 pwl(0 0 0.1n {vdd})
+vsen   sen 0 {vdd}
 
 rsd0   sd0 ad0 1k
 rsd1   sd1 ad1 1k
