@@ -31,29 +31,77 @@ module bhiclk_ctrl (
   output logic [15:0] reg_rdata
 );
 
-  localparam logic [1:0] MODE_TRACK = 2'd1;
-  localparam logic [1:0] MODE_HOLD  = 2'd2;
-  localparam int         DSM_BITS   = 8;
+  localparam logic [1:0] MODE_BYPASS = 2'd0;
+  localparam logic [1:0] MODE_TRACK  = 2'd1;
+  localparam logic [1:0] MODE_RELOCK = 2'd3;
+  localparam int         DSM_BITS    = 8;
 
   logic              ref_rst_n;
   logic              div4_rst_n;
+  logic              fb_rst_n;
+  logic              div8_rst_n;
 
   logic [1:0]        mode;
-  logic [3:0]        ki_track;
-  logic [3:0]        ki_acq;
+  logic [3:0]        ki;
   logic              acq_gear;
   logic              dsm_enable;
+  logic              lol_clear;
+  logic              cal_start;
+  logic              hop_enable;
   logic [7:0]        preset_code;
   logic [2:0]        preset_band;
   logic [9:0]        preload;
+  logic [9:0]        slew;
+  logic [8:0]        lock_window;
+  logic [9:0]        hop_k;
+  logic [7:0]        hop_low;
+  logic [7:0]        hop_high;
+  logic [13:0]       nominal_up;
+  logic [13:0]       nominal_down;
+  logic [3:0]        ratio_select;
+  logic              ratio_write;
+  logic              bands_write;
+  logic [15:0]       write_data;
 
   logic signed [4:0] code;
   logic              range_flag;
+  logic signed [9:0] code16;
+  logic              trim_load;
+  logic signed [8:0] trim_average;
+  logic signed [8:0] trim_offset;
+  logic              trim_done;
+  logic              trim_request;
+  logic              loop_mode;
+  logic              loop_track;
   logic              track;
-  logic              hold;
-  logic [17:0]       accumulator;
+  logic              bypass;
+  logic              load;
+  logic [21:0]       load_value;
+  logic [2:0]        load_band;
+  logic              load_gear;
+  logic [21:0]       accumulator;
+  logic [2:0]        loop_band;
   logic              geared;
+  logic              loop_lock;
+  logic              lol_armed;
+  logic              lol_flags;
+  logic              ref_lost;
+  logic              pfd_enable;
   logic              dsm_run;
+
+  logic [11:0]       frequency_count;
+  logic [13:0]       ratio_read;
+  logic [7:0]        usable;
+  logic              cal_active;
+  logic              cal_trim;
+  logic              cal_track;
+  logic              cal_load;
+  logic [21:0]       cal_load_value;
+  logic [2:0]        cal_load_band;
+  logic              cal_load_gear;
+  logic              cal_finished;
+  logic [3:0]        cal_state;
+  logic [11:0]       cal_count;
 
   // ----------------------------------------------------------------------------
   // Resets
@@ -70,36 +118,100 @@ module bhiclk_ctrl (
     .sync_rst_n (div4_rst_n)
   );
 
+  bhiclk_reset_sync fb_reset (
+    .clk        (fb_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (fb_rst_n)
+  );
+
+  bhiclk_reset_sync div8_reset (
+    .clk        (div8_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (div8_rst_n)
+  );
+
   // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
   bhiclk_regs regs (
-    .clk             (ref_clk),
-    .rst_n           (ref_rst_n),
-    .addr            (reg_addr),
-    .wdata           (reg_wdata),
-    .we              (reg_we),
-    .rdata           (reg_rdata),
-    .mode            (mode),
-    .ki_track        (ki_track),
-    .ki_acq          (ki_acq),
-    .acq_gear        (acq_gear),
-    .trim            (tdc_trim),
-    .dsm_enable      (dsm_enable),
-    .preset_code     (preset_code),
-    .preset_band     (preset_band),
-    .preload         (preload),
-    .status_code     (dac),
-    .status_band     (band),
-    .status_geared   (geared),
-    .status_lock     (lock),
-    .status_lol      (lol),
-    .status_cal_done (cal_done),
-    .status_cal_fail (cal_fail)
+    .clk              (ref_clk),
+    .rst_n            (ref_rst_n),
+    .addr             (reg_addr),
+    .wdata            (reg_wdata),
+    .we               (reg_we),
+    .rdata            (reg_rdata),
+    .mode             (mode),
+    .ki               (ki),
+    .acq_gear         (acq_gear),
+    .trim             (trim_request),
+    .dsm_enable       (dsm_enable),
+    .lol_clear        (lol_clear),
+    .cal_start        (cal_start),
+    .hop_enable       (hop_enable),
+    .cal_finished     (cal_finished),
+    .preset_code      (preset_code),
+    .preset_band      (preset_band),
+    .preload          (preload),
+    .slew             (slew),
+    .lock_window      (lock_window),
+    .hop_k            (hop_k),
+    .hop_low          (hop_low),
+    .hop_high         (hop_high),
+    .nominal_up       (nominal_up),
+    .nominal_down     (nominal_down),
+    .ratio_select     (ratio_select),
+    .ratio_write      (ratio_write),
+    .bands_write      (bands_write),
+    .write_data       (write_data),
+    .ratio_read       (ratio_read),
+    .usable           (usable),
+    .cal_state        (cal_state),
+    .cal_count        (cal_count),
+    .trim_load        (trim_load),
+    .trim_average     (trim_average),
+    .trim_offset      (trim_offset),
+    .status_code      (accumulator[21:14]),
+    .status_band      (loop_band),
+    .status_geared    (geared),
+    .status_lock      (lock),
+    .status_lol       (lol),
+    .status_cal_done  (cal_done),
+    .status_cal_fail  (cal_fail),
+    .status_trim_done (trim_done)
   );
 
-  assign track = (mode == MODE_TRACK);
-  assign hold  = (mode == MODE_HOLD);
+  // ----------------------------------------------------------------------------
+  // Loop control
+  // ----------------------------------------------------------------------------
+  // The sequencer owns the loop while it runs. Otherwise relock tracks like
+  // track but always enters geared, and the accumulator stands still while
+  // the offset is trimmed.
+  assign tdc_trim   = trim_request || cal_trim;
+  assign loop_mode  = (mode == MODE_TRACK) || (mode == MODE_RELOCK);
+  assign loop_track = loop_mode && !tdc_trim;
+  assign bypass     = (mode == MODE_BYPASS);
+
+  always_comb begin
+    if (cal_active) begin
+      track      = cal_track;
+      load       = cal_load;
+      load_value = cal_load_value;
+      load_band  = cal_load_band;
+      load_gear  = cal_load_gear;
+    end else if (cal_load) begin
+      track      = loop_track;
+      load       = 1'b1;
+      load_value = cal_load_value;
+      load_band  = cal_load_band;
+      load_gear  = cal_load_gear;
+    end else begin
+      track      = loop_track;
+      load       = bypass;
+      load_value = {preset_code, preload, 4'd0};
+      load_band  = preset_band;
+      load_gear  = 1'b0;
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Integral path
@@ -113,58 +225,149 @@ module bhiclk_ctrl (
     .range_flag  (range_flag)
   );
 
+  bhiclk_trim offset_trim (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .trim       (tdc_trim),
+    .code       (code),
+    .range_flag (range_flag),
+    .offset     (trim_offset),
+    .load       (trim_load),
+    .average    (trim_average),
+    .done       (trim_done),
+    .code16     (code16)
+  );
+
   bhiclk_integrator integrator (
-    .clk          (ref_clk),
-    .rst_n        (ref_rst_n),
-    .track        (track),
-    .hold         (hold),
-    .code         (code),
-    .range_flag   (range_flag),
-    .ki_track     (ki_track),
-    .ki_acq       (ki_acq),
-    .acq_gear     (acq_gear),
-    .preset_code  (preset_code),
-    .preload      (preload),
-    .accumulator  (accumulator),
-    .geared       (geared)
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .track       (track),
+    .gear_entry  (acq_gear || (mode == MODE_RELOCK)),
+    .lock        (loop_lock),
+    .code16      (code16),
+    .range_flag  (range_flag),
+    .ki          (ki),
+    .slew        (slew),
+    .load        (load),
+    .load_value  (load_value),
+    .load_band   (load_band),
+    .load_gear   (load_gear),
+    .accumulator (accumulator),
+    .band        (loop_band),
+    .geared      (geared)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Lock, loss of lock and reference watchdog
+  // ----------------------------------------------------------------------------
+  bhiclk_lock lock_detect (
+    .clk        (ref_clk),
+    .rst_n      (ref_rst_n),
+    .track      (track),
+    .restart    (cal_active && cal_load),
+    .arm_enable (!cal_active),
+    .clear      (lol_clear),
+    .code16     (code16),
+    .range_flag (range_flag),
+    .window     (lock_window),
+    .lock       (loop_lock),
+    .armed      (lol_armed),
+    .lol        (lol_flags)
+  );
+
+  bhiclk_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .clear     (lol_clear),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .ref_lost  (ref_lost)
   );
 
   // Loop enables, on the same falling edge as the accumulator
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      pfd_en  <= 1'b0;
-      dsm_run <= 1'b0;
+      pfd_enable <= 1'b0;
+      dsm_run    <= 1'b0;
     end else begin
-      pfd_en  <= track;
-      dsm_run <= (track || hold) && dsm_enable;
+      pfd_enable <= track;
+      dsm_run    <= !bypass && dsm_enable;
     end
   end
 
+  // With ref stopped the ref-domain flops hold their last state, so the
+  // watchdog gates lock and pfd_en directly.
+  assign pfd_en = pfd_enable && !ref_lost;
+  assign lock   = loop_lock && !ref_lost;
+  assign lol    = lol_flags || ref_lost;
+
   // ----------------------------------------------------------------------------
-  // Dither
+  // Code, dither and band into the div4 domain
   // ----------------------------------------------------------------------------
-  bhiclk_dsm #(
+  bhiclk_dac_drive #(
     .BITS (DSM_BITS)
-  ) dsm (
+  ) drive (
     .clk      (div4_clk),
     .rst_n    (div4_rst_n),
     .ref_clk  (ref_clk),
-    .fraction (accumulator[9 -: DSM_BITS]),
+    .code     (accumulator[21:14]),
+    .fraction (accumulator[13 -: DSM_BITS]),
+    .band_in  (loop_band),
     .run      (dsm_run),
-    .dith     (dith)
+    .dac      (dac),
+    .dith     (dith),
+    .band     (band)
   );
 
-  // ----------------------------------------------------------------------------
-  // Outputs
-  // ----------------------------------------------------------------------------
-  assign dac     = accumulator[17:10];
-  assign band    = preset_band;
   assign bias_en = rst_n;
 
-  // Tied low, as sequencer, calibration, lock detection and watchdog are not implemented
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
-  assign cal_done = 1'b0;
-  assign cal_fail = 1'b0;
+  // ----------------------------------------------------------------------------
+  // Start-up sequencer, band calibration and hops
+  // ----------------------------------------------------------------------------
+  bhiclk_freq_count frequency (
+    .div8_clk   (div8_clk),
+    .div8_rst_n (div8_rst_n),
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .count      (frequency_count)
+  );
+
+  bhiclk_band_cal band_cal (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .start        (cal_start),
+    .hop_enable   (hop_enable),
+    .tracking     (loop_track),
+    .accumulator  (accumulator),
+    .band         (loop_band),
+    .lock         (loop_lock),
+    .range_flag   (range_flag),
+    .code16       (code16),
+    .trim_done    (trim_done),
+    .count        (frequency_count),
+    .k            (hop_k),
+    .hop_low      (hop_low),
+    .hop_high     (hop_high),
+    .nominal_up   (nominal_up),
+    .nominal_down (nominal_down),
+    .ratio_write  (ratio_write),
+    .ratio_select (ratio_select),
+    .bands_write  (bands_write),
+    .write_data   (write_data),
+    .ratio_read   (ratio_read),
+    .usable       (usable),
+    .active       (cal_active),
+    .trim         (cal_trim),
+    .track        (cal_track),
+    .load         (cal_load),
+    .load_value   (cal_load_value),
+    .load_band    (cal_load_band),
+    .load_gear    (cal_load_gear),
+    .done         (cal_finished),
+    .cal_done     (cal_done),
+    .cal_fail     (cal_fail),
+    .state        (cal_state),
+    .last_count   (cal_count)
+  );
 
 endmodule
