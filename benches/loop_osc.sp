@@ -10,7 +10,7 @@ vana  vdd  0 {vdd}
 vdig  vddd 0 {vdd}
 
 xbias  bias_en vbn vbp vcm vbr vdd 0 bias
-xpump  0 vdd 0 vdd vbn vbp vcm vprop vdd 0 chargepump
+xpump  0 vdd 0 vdd vbr vcm vprop vdd 0 chargepump
 xv2i   vprop vcm vbn ictl_ext vdd 0 v2i
 xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl_ext vdd 0 dac8
 vsense_ictl ictl ictl_ext 0

@@ -46,7 +46,7 @@ vddpfd  vddpfd 0      {vdd}
 vddcp   vddcp  0      {vdd}
 vddv2i  vddv2i 0      {vdd}
 xpfd    ref fb pfd_en up upb dn dnb vddpfd vss pfd
-xcp     up upb dn dnb vbn vbp vcm vprop vddcp vss chargepump
+xcp     up upb dn dnb vbr vcm vprop vddcp vss chargepump
 xv2i    vprop vcm vbn ictl vddv2i vss v2i
 xdiode  ictl   ictl   vdd  vdd  sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ ring-like diode
 xsink   ictl   vbn    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 280 uA ring sink

@@ -36,9 +36,9 @@ vdelta  force  vcm    0
 vmup    force  pup    0
 vmdn    force  pdn    0
 vmidle  force  pidle  0
-xcpup   h1 l2 l1 h2 vbn vbp vcm pup   vdd vss chargepump
-xcpdn   l1 h2 h1 l2 vbn vbp vcm pdn   vdd vss chargepump
-xcpidle l1 h2 l1 h2 vbn vbp vcm pidle vdd vss chargepump
+xcpup   h1 l2 l1 h2 vbr vcm pup   vdd vss chargepump
+xcpdn   l1 h2 h1 l2 vbr vcm pdn   vdd vss chargepump
+xcpidle l1 h2 l1 h2 vbr vcm pidle vdd vss chargepump
 
 .control
 set num_threads=1

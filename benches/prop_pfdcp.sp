@@ -15,7 +15,7 @@ pfd and charge pump, charge per cycle against phase offset
 * ------------------------------------------------------------------------------
 * One proportional path with its drivers and ring load
 * ------------------------------------------------------------------------------
-.subckt lane refsrc fbsrc ensrc vbn vbp vcm vprop up dn vdd vss
+.subckt lane refsrc fbsrc ensrc vbn vbr vcm vprop up dn vdd vss
 rref    refsrc refa   200
 rfb     fbsrc  fba    200
 xbufref refa   vss vss vdd vdd ref    sky130_fd_sc_hd__buf_2
@@ -24,7 +24,7 @@ xbufen  ensrc  vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_2
 cwref   ref    vss    5f
 cwfb    fb     vss    5f
 xpfd    ref fb pfd_en up upb dn dnb vdd vss pfd
-xcp     up upb dn dnb vbn vbp vcm vprop vdd vss chargepump
+xcp     up upb dn dnb vbr vcm vprop vdd vss chargepump
 xv2i    vprop vcm vbn ictl vdd vss v2i
 xdiode  ictl   ictl   vdd  vdd  sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ ring-like diode
 xsink   ictl   vbn    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 280 uA ring sink
@@ -60,13 +60,13 @@ venable ensrc  0      {vdd}
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
-xm300   refsrc fbm300 ensrc vbn vbp vcm pm300 upm300 dnm300 vdd vss lane
-xm50    refsrc fbm50  ensrc vbn vbp vcm pm50  upm50  dnm50  vdd vss lane
-xm20    refsrc fbm20  ensrc vbn vbp vcm pm20  upm20  dnm20  vdd vss lane
-x0      refsrc fb0    ensrc vbn vbp vcm p0    up0    dn0    vdd vss lane
-xp20    refsrc fbp20  ensrc vbn vbp vcm pp20  upp20  dnp20  vdd vss lane
-xp50    refsrc fbp50  ensrc vbn vbp vcm pp50  upp50  dnp50  vdd vss lane
-xp300   refsrc fbp300 ensrc vbn vbp vcm pp300 upp300 dnp300 vdd vss lane
+xm300   refsrc fbm300 ensrc vbn vbr vcm pm300 upm300 dnm300 vdd vss lane
+xm50    refsrc fbm50  ensrc vbn vbr vcm pm50  upm50  dnm50  vdd vss lane
+xm20    refsrc fbm20  ensrc vbn vbr vcm pm20  upm20  dnm20  vdd vss lane
+x0      refsrc fb0    ensrc vbn vbr vcm p0    up0    dn0    vdd vss lane
+xp20    refsrc fbp20  ensrc vbn vbr vcm pp20  upp20  dnp20  vdd vss lane
+xp50    refsrc fbp50  ensrc vbn vbr vcm pp50  upp50  dnp50  vdd vss lane
+xp300   refsrc fbp300 ensrc vbn vbr vcm pp300 upp300 dnp300 vdd vss lane
 
 .control
 set num_threads=1

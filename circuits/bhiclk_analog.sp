@@ -15,7 +15,7 @@ xbias    bias_en vbn vbp vcm vbr vdd vss bias
 * Proportional path
 * ------------------------------------------------------------------------------
 xpfd     ref fb pfd_en up upb dn dnb vdd vss pfd
-xpump    up upb dn dnb vbn vbp vcm vprop vdd vss chargepump
+xpump    up upb dn dnb vbr vcm vprop vdd vss chargepump
 xv2i     vprop vcm vbn ictl vdd vss v2i
 
 * ------------------------------------------------------------------------------
@@ -38,9 +38,9 @@ xout     oscb clk_out vdd vss outbuf
 cw_ictl  ictl  vss 12f   $ DAC, V2I and ring meet here, about 150 um of metal 2
 cw_vprop vprop vss 4f    $ pump to V2I, short
 cw_vcm   vcm   vss 10f   $ shared by pump and V2I, about 120 um
-cw_vbn   vbn   vss 8f    $ bias rail to pump and V2I
-cw_vbp   vbp   vss 6f    $ bias rail to pump
-cw_vbr   vbr   vss 10f   $ bias rail to DAC and ring
+cw_vbn   vbn   vss 8f    $ bias rail to V2I
+cw_vbp   vbp   vss 6f    $ bias rail
+cw_vbr   vbr   vss 10f   $ bias rail to DAC, ring and pump
 cw_osc   osc   vss 5f    $ ring to divider
 cw_oscb  oscb  vss 5f    $ ring to output buffer
 cw_fb    fb    vss 15f   $ divider to PFD, TDC front and logic buffer

@@ -1,18 +1,19 @@
 * ------------------------------------------------------------------------------
 * chargepump.sp   Current-steering proportional pump with Rp and Cp
 * ------------------------------------------------------------------------------
-.subckt chargepump up upb dn dnb vbn vbp vcm vprop vdd vss
+.subckt chargepump up upb dn dnb vbr vcm vprop vdd vss
 
 * up reference
-* The up current is mirrored from vbn through a local PMOS diode, not from
-* vbp, so that both currents share one reference. The lvt diode puts the
-* copy's drain near vbn, so the copy matches the reference device.
-xcopy   pref  vbn  vss   vss  sky130_fd_pr__nfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the vbn reference
+* Both currents are mirrored from vbr, the ring and DAC reference, so that
+* Icp / Ictl holds over temperature. The up side has a local PMOS diode fed
+* by a copy of the vbr device. The lvt diode puts the copy's drain near vbr,
+* so the copy matches the reference device.
+xcopy   pref  vbr  vss   vss  sky130_fd_pr__nfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the vbr reference
 xpref   pref  pref vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, low vdsat
 
 * current sources
 xsrc    src   pref vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 units of xpref
-xsnk    snk   vbn  vss   vss  sky130_fd_pr__nfet_01v8     w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 units of the vbn reference
+xsnk    snk   vbr  vss   vss  sky130_fd_pr__nfet_01v8     w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 units of the vbr reference
 
 * steering switches
 * The idle current is steered into vcm, which stays within 0.2 V of vprop,
