@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic lock behav plots blocks kick test unit signoff pending clean
 
 all: meas logic
 
@@ -48,6 +48,18 @@ blocks:
 	  ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
 	  echo "$$deck: build/blocks/$$deck.log"; \
 	done
+
+# ------------------------------------------------------------------------------
+# Proportional kick at every corner and temperature end, outside sign-off
+# ------------------------------------------------------------------------------
+
+KICK_RUNS := tt:27 tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125
+
+kick:
+	mkdir -p build/prop
+	(status=0; for run in $(KICK_RUNS); do \
+	  bash benches/prop.sh -t $${run#*:} $${run%:*} kick || status=1; \
+	done; exit $$status) | tee build/prop/kick.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
