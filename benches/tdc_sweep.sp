@@ -12,17 +12,20 @@ vlogic vlogic 0 {vdd}
 * ------------------------------------------------------------------------------
 * Inputs through kit buffers
 * ------------------------------------------------------------------------------
-rref  ref_src  ref_in  200
-rfb   fb_src   fb_in   200
-rtrim trim_src trim_in 200
-xbref  ref_in  0 0 vlogic vlogic ref  sky130_fd_sc_hd__buf_2
-xbfb   fb_in   0 0 vlogic vlogic fb   sky130_fd_sc_hd__buf_2
-xbtrim trim_in 0 0 vlogic vlogic trim sky130_fd_sc_hd__buf_2
+venable enable_src 0 {vdd}
+rref    ref_src    ref_in    200
+rfb     fb_src     fb_in     200
+rtrim   trim_src   trim_in   200
+renable enable_src enable_in 200
+xbref    ref_in    0 0 vlogic vlogic ref    sky130_fd_sc_hd__buf_2
+xbfb     fb_in     0 0 vlogic vlogic fb     sky130_fd_sc_hd__buf_2
+xbtrim   trim_in   0 0 vlogic vlogic trim   sky130_fd_sc_hd__buf_2
+xbenable enable_in 0 0 vlogic vlogic enable sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * TDC and its logic loads
 * ------------------------------------------------------------------------------
-xdut ref fb trim t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 early late vdd 0 tdc
+xdut ref fb trim enable t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 early late vdd 0 tdc
 xload0  t0  0 0 vlogic vlogic load0  sky130_fd_sc_hd__buf_1
 xload1  t1  0 0 vlogic vlogic load1  sky130_fd_sc_hd__buf_1
 xload2  t2  0 0 vlogic vlogic load2  sky130_fd_sc_hd__buf_1

@@ -21,7 +21,7 @@ xv2i     vprop vcm vbn ictl vdd vss v2i
 * ------------------------------------------------------------------------------
 * Integral path
 * ------------------------------------------------------------------------------
-xtdc     ref fb tdc_trim t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+xtdc     ref fb tdc_trim pfd_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 +        early late vdd vss tdc
 xdac     d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd vss dac8
 

@@ -22,7 +22,7 @@ xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.5
 * ------------------------------------------------------------------------------
 * Front
 * ------------------------------------------------------------------------------
-.subckt tdc_front ref fb trim start stop early late vdd vss
+.subckt tdc_front ref fb trim pfd_en start stop early late vdd vss
 
 * input buffers
 xri1 ref  refa vdd vss tdc_front_inverter
@@ -48,11 +48,12 @@ xdb fbi  trimi db   vdd vss tdc_front_nand
 
 * phase detector with reset delay
 * The flags follow ref and fb whatever trim is, so they stay valid while the
-* offset trim runs.
+* offset trim runs. The up and dn flops are the frequency memory of the flags,
+* so pfd_en low holds them in reset and a relock starts from no state.
 xup refi vdd rstb vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1 $ kit flop, tristate state for ref
 xdn fbi  vdd rstb vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1 $ kit flop, tristate state for fb
 xrn up dn both vdd vss tdc_front_nand
-xrd1 both rd1 vdd vss tdc_front_inverter
+xrd1 both pfd_en rd1 vdd vss tdc_front_nand
 xrd2 rd1  rstb vdd vss tdc_front_inverter
 
 * threshold delays
@@ -73,8 +74,8 @@ xdd5 dn4 dd5 vdd vss tdc_front_inverter
 xdd6 dd5 dn6 vdd vss tdc_front_inverter
 
 * flags, each sampled on the delayed other edge and held for the cycle
-xlate  dn4 up6 vss vss vdd vdd latef  sky130_fd_sc_hd__dfxtp_1 $ kit flop, holds late for the cycle
-xearly up4 dn6 vss vss vdd vdd earlyf sky130_fd_sc_hd__dfxtp_1 $ kit flop, holds early for the cycle
+xlate  dn4 up6 pfd_en vss vss vdd vdd latef  sky130_fd_sc_hd__dfrtp_1 $ kit flop, holds late for the cycle, cleared by pfd_en
+xearly up4 dn6 pfd_en vss vss vdd vdd earlyf sky130_fd_sc_hd__dfrtp_1 $ kit flop, holds early for the cycle, cleared by pfd_en
 xlo1 latef  lateb  vdd vss tdc_front_inverter
 xlo2 lateb  late   vdd vss tdc_front_inverter
 xeo1 earlyf earlyb vdd vss tdc_front_inverter
@@ -87,6 +88,7 @@ cstart start vss 3f $ wire load estimate, route to the time amplifier
 cstop  stop  vss 3f $ wire load estimate, route to the time amplifier
 cup    up    vss 1f $ wire load estimate
 cdn    dn    vss 1f $ wire load estimate
+cen    pfd_en vss 2f $ wire load estimate, route from the logic
 clate  late  vss 3f $ wire load estimate, route to the logic
 cearly early vss 3f $ wire load estimate, route to the logic
 .ends tdc_front
