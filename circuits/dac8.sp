@@ -4,64 +4,66 @@
 .subckt dac8 d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd vss
 
 * ------------------------------------------------------------------------------
-* Unit reference, 52 units carry four vbr reference currents
+* Unit reference, 36 units carry four vbr reference currents
 * ------------------------------------------------------------------------------
-xr1    pg vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ four copies of the vbr reference
-xr2    pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ lvt turnaround for headroom at 1.71 V
-xr3    ug pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matches xr2
-xr4    ug ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ K = 20 x 52 / 4 = 260, 40 uA for a fast gate node
+xr1    pg vbr vss vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ four copies of the vbr reference
+xr2    pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ lvt turnaround for headroom at 1.71 V
+xr3    ug pg vdd vdd sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ matches xr2
+xr4    ug ug vss vss sky130_fd_pr__nfet_01v8      w=1 l=8 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ K = 20 x 36 / 4 = 180
 
 * ------------------------------------------------------------------------------
 * Binary cells
 * ------------------------------------------------------------------------------
 * Every unit steers between ictl and vdd, so the unit drains stay in saturation
-* and a code change does not kick the shared gate node.
-xu0    s0 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 1 unit
-xw0    ictl d0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ steers to ictl, scaled with its cell
-xz0    vdd d0n s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ dumps to vdd, matches the steering switch
-xip0   d0n d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin0   d0n d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu1    s1 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 2 units
-xw1    ictl d1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ steers to ictl, scaled with its cell
-xz1    vdd d1n s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ dumps to vdd, matches the steering switch
-xip1   d1n d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin1   d1n d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu2    s2 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 4 units
-xw2    ictl d2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ steers to ictl, scaled with its cell
-xz2    vdd d2n s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ dumps to vdd, matches the steering switch
-xip2   d2n d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin2   d2n d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu3    s3 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 8 units
-xw3    ictl d3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ steers to ictl, scaled with its cell
-xz3    vdd d3n s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ dumps to vdd, matches the steering switch
-xip3   d3n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin3   d3n d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu4    s4 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 16 units
-xw4    ictl d4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ steers to ictl, scaled with its cell
-xz4    vdd d4n s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ dumps to vdd, matches the steering switch
-xip4   d4n d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin4   d4n d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu5    s5 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 32 units
-xw5    ictl d5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ steers to ictl, scaled with its cell
-xz5    vdd d5n s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ dumps to vdd, matches the steering switch
-xip5   d5n d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin5   d5n d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu6    s6 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 64 units
-xw6    ictl d6 s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ steers to ictl, scaled with its cell
-xz6    vdd d6n s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ dumps to vdd, matches the steering switch
-xip6   d6n d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin6   d6n d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
-xu7    s7 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 128 units
-xw7    ictl d7 s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ steers to ictl, scaled with its cell
-xz7    vdd d7n s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ dumps to vdd, matches the steering switch
-xip7   d7n d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26        $ complement
-xin7   d7n d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ complement
+* and a code change does not kick the shared gate node. The unit is 8 um long
+* for a current sigma near 0.7 %, so the 127 to 128 step stays monotonic.
+xu0    s0 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ 1 unit
+xw0    ictl d0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ steers to ictl, scaled with its cell
+xz0    vdd d0n s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ dumps to vdd, matches the steering switch
+xip0   d0n d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin0   d0n d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu1    s1 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 2 units
+xw1    ictl d1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ steers to ictl, scaled with its cell
+xz1    vdd d1n s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ dumps to vdd, matches the steering switch
+xip1   d1n d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin1   d1n d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu2    s2 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 4 units
+xw2    ictl d2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ steers to ictl, scaled with its cell
+xz2    vdd d2n s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ dumps to vdd, matches the steering switch
+xip2   d2n d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin2   d2n d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu3    s3 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 8 units
+xw3    ictl d3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ steers to ictl, scaled with its cell
+xz3    vdd d3n s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ dumps to vdd, matches the steering switch
+xip3   d3n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin3   d3n d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu4    s4 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 16 units
+xw4    ictl d4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ steers to ictl, scaled with its cell
+xz4    vdd d4n s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ dumps to vdd, matches the steering switch
+xip4   d4n d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin4   d4n d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu5    s5 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 32 units
+xw5    ictl d5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ steers to ictl, scaled with its cell
+xz5    vdd d5n s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ dumps to vdd, matches the steering switch
+xip5   d5n d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin5   d5n d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu6    s6 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 64 units
+xw6    ictl d6 s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ steers to ictl, scaled with its cell
+xz6    vdd d6n s6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ dumps to vdd, matches the steering switch
+xip6   d6n d6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin6   d6n d6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+xu7    s7 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 128 units
+xw7    ictl d7 s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ steers to ictl, scaled with its cell
+xz7    vdd d7n s7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ dumps to vdd, matches the steering switch
+xip7   d7n d7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26                   $ complement
+xin7   d7n d7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ complement
+
 * dither cell
-xu8    s8 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ 1 unit
-xw8    ictl dith s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ steers to ictl, scaled with its cell
-xz8    vdd dithn s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42      $ dumps to vdd, matches the steering switch
-xip8   dithn dith vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ complement
-xin8   dithn dith vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ complement
+xu8    s8 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ 1 unit
+xw8    ictl dith s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ steers to ictl, scaled with its cell
+xz8    vdd dithn s8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                 $ dumps to vdd, matches the steering switch
+xip8   dithn dith vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26               $ complement
+xin8   dithn dith vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ complement
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
