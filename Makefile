@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic lock behav plots blocks points test unit signoff pending clean
 
 all: meas logic
 
@@ -48,6 +48,10 @@ blocks:
 	  ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
 	  echo "$$deck: build/blocks/$$deck.log"; \
 	done
+
+# Fixed-code frequency of ring and bias at tt, ss and ff, both temperature ends
+points:
+	bash benches/ring_bias_points.sh build/ring_bias_points
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -28,7 +28,7 @@ cw     node vss 3f                                                              
 * Stage: inverter on the starved rail
 * ------------------------------------------------------------------------------
 .subckt ring_stage in out rail ictl vdd vss
-xps    rail ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=7 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ starving device, 2x Lmin, ratio 1/3 of the diode
+xps    rail ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=7 mult=7 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ starving device, 2x Lmin, ratio 1/3 of the diode
 xpi    out in rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6          $ own well on the rail, strong so the rail sits low
 xni    out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6             $ strong, so the rail sits low
 .ends ring_stage
@@ -50,8 +50,8 @@ cw     out vss 2f                                                               
 .subckt ring ictl vbr b0 b1 b2 osc oscb vdd vss
 
 * control current
-xpd    ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=21 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ lvt diode keeps ictl near 1.1 V
-xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, ratio 20 to the vbr reference
+xpd    ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=21 mult=21 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ lvt diode keeps ictl near 1.1 V
+xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, ratio 20 to the vbr reference
 
 * stages
 x1     n3 n1 rail ictl vdd vss ring_stage

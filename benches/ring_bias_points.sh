@@ -1,0 +1,74 @@
+#!/bin/bash
+# ------------------------------------------------------------------------------
+# ring_bias_points.sh   Six-point ring-and-bias run, outside sign-off
+# ------------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+kit=/opt/pdk/sky130A/libs.tech/combined
+cells=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+out=${1:-build/ring_bias_points}
+mkdir -p "$out"
+
+# ------------------------------------------------------------------------------
+# Corner headers, as the sign-off corners set them
+# ------------------------------------------------------------------------------
+header() {
+    local process=$1 vdd=$2 rescap=$3 res=$4 cap=$5
+    cat <<HEADER
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include $kit/continuous/parameters_fet_$process.spice
+.include $kit/continuous/parameters_res_$res.spice
+.include $kit/continuous/parameters_cap_$cap.spice
+.include $kit/continuous/models_global.spice
+.include $kit/continuous/models_fet.spice
+.include $kit/continuous/models_bjt.spice
+.include $kit/continuous/models_diodes.spice
+.include $kit/continuous/models_resistors.spice
+.include $kit/continuous/models_capacitors.spice
+.include $kit/corners/$process.spice
+.include $kit/corners/$process/specialized_cells.spice
+.include $kit/rescap/$rescap.spice
+.include $kit/rescap/${rescap}__lin.spice
+.param vdd=$vdd
+HEADER
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+run() {
+    local corner=$1
+    shift
+    {
+        echo "* ring and bias at $corner, -40 and 125 C"
+        header "$@"
+        echo ".include $cells"
+        for block in bias dac8 ring tspc_div2 outbuf; do
+            echo ".include $root/circuits/$block.sp"
+        done
+        cat "$root/benches/ring_bias_points.sp"
+    } > "$out/$corner.sp"
+    ngspice -b "$out/$corner.sp" > "$out/$corner.log" 2>&1
+    if grep -qE "POINT_FAIL|[Ee]rror|singular|Timestep too small" "$out/$corner.log"; then
+        echo "ring_bias_points.sh: $corner failed, see $out/$corner.log" >&2
+        return 1
+    fi
+    echo "$corner $(grep -E '^(fcold_mhz|fhot_mhz|drift|ifixed_cold_ua|ifixed_hot_ua) = ' "$out/$corner.log" | tr '\n' ' ')"
+}
+
+run tt tt 1.8  res_typical__cap_typical nom  nom  | tee "$out/points.txt"
+run ss ss 1.71 res_high__cap_high       high high | tee -a "$out/points.txt"
+run ff ff 1.89 res_low__cap_low         low  low  | tee -a "$out/points.txt"
+
+# ------------------------------------------------------------------------------
+# Spread over the six points
+# ------------------------------------------------------------------------------
+awk '{ for (k = 1; k < NF; k++) if ($k == "fcold_mhz" || $k == "fhot_mhz") {
+         f = $(k + 2); if (n == 0 || f > high) high = f; if (n == 0 || f < low) low = f; n++ } }
+     END { if (n != 6) { print "ring_bias_points.sh: " n " of 6 points" > "/dev/stderr"; exit 1 }
+           printf "spread = %.4f\n", high / low }' "$out/points.txt"
