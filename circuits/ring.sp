@@ -28,7 +28,7 @@ cw     node vss 3f                                                              
 * Stage: inverter on the starved rail
 * ------------------------------------------------------------------------------
 .subckt ring_stage in out rail ictl vdd vss
-xps    rail ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=7 mult=7 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ starving device, 2x Lmin, ratio 1/3 of the diode
+xps    rail ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=7 mult=7 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ starving device, twice the lvt Lmin of 0.35 um, 1/3 of the diode
 xpi    out in rail rail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6          $ own well on the rail, strong so the rail sits low
 xni    out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6             $ strong, so the rail sits low
 .ends ring_stage
@@ -38,7 +38,7 @@ xni    out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6
 * ------------------------------------------------------------------------------
 .subckt ring_tap node vm out vdd vss
 xcc    node x sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                     $ coupling, ten times the inverter input
-xr     x vm vss sky130_fd_pr__res_high_po_0p35 l=70                                                  $ 65 kohm linear bias, 5 ns with xcc
+xr     x vm vss sky130_fd_pr__res_high_po_0p35 l=70                                                  $ 71 kohm linear bias, 3.7 ns with xcc
 xp     out x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ 2:1 like the replica
 xn     out x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ 2:1 like the replica
 cw     out vss 2f                                                                                    $ wire load, estimated
@@ -51,7 +51,7 @@ cw     out vss 2f                                                               
 
 * control current
 xpd    ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=21 mult=21 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ lvt diode keeps ictl near 1.1 V
-xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, ratio 20 to the vbr reference
+xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, 20 units of the vbr reference
 
 * stages
 x1     n3 n1 rail ictl vdd vss ring_stage
