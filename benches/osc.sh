@@ -54,14 +54,14 @@ fi
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
-if grep -qE "SWEEP_FAIL|PRESET_FAIL|[Ee]rror|singular|Timestep too small" osc_run.log; then
+if grep -qE "SWEEP_FAIL|PRESET_FAIL|DRIFT_FAIL|[Ee]rror|singular|Timestep too small" osc_run.log; then
     echo "osc.sh: simulation reported a failure" >&2
-    grep -E "SWEEP_FAIL|PRESET_FAIL|[Ee]rror|singular|Timestep too small" osc_run.log | head -20 >&2
+    grep -E "SWEEP_FAIL|PRESET_FAIL|DRIFT_FAIL|[Ee]rror|singular|Timestep too small" osc_run.log | head -20 >&2
     exit 1
 fi
 
 figures="fmin_mhz fmax_mhz overlap_pct kdac_mhz_per_lsb f800_band f800_code f800_check_mhz
-         ring_current_ma bias_current_ma dac_current_ma"
+         k_ratio span_r eps drift_d span_over_d2w ring_current_ma bias_current_ma dac_current_ma"
 for name in $figures; do
     if ! grep -qE "^$name = -?[0-9]" osc_run.log; then
         echo "osc.sh: no value for $name" >&2

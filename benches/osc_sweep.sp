@@ -79,7 +79,8 @@ xqen   aen 0 0 vddl vddl en   sky130_fd_sc_hd__buf_2
 * Oscillator chain
 * ------------------------------------------------------------------------------
 xbias  en vbn vbp vcm vbr vddb 0 bias
-xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vddd 0 dac8
+xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl_dac vddd 0 dac8
+vidac  ictl ictl_dac 0
 xring  ictl vbr b0 b1 b2 osc oscb vddr 0 ring
 
 * ------------------------------------------------------------------------------
@@ -124,6 +125,16 @@ let fpre = -1
 let iring = -1
 let ibias = -1
 let idac = -1
+let izero = 0
+let ifull = 0
+let ifixed = -1
+let kratio = -1
+let span = -1
+let eps = -1
+let fcold = -1
+let fhot = -1
+let drift = -1
+let margin = -1
 
 * ------------------------------------------------------------------------------
 * Band and code sweep: code 0 and code 255 in every band
@@ -197,6 +208,10 @@ foreach k 0 1 2 3 4 5 6 7
     end
   end
 end
+if pband < 0
+  let fails = fails + 1
+  echo "PRESET_FAIL no band reaches 800 MHz"
+end
 if pband >= 0
   let lo = flo[$&pband]
   let hi = fhi[$&pband]
@@ -244,6 +259,59 @@ if pband >= 0
 end
 
 * ------------------------------------------------------------------------------
+* K from the DAC and fixed currents, span and sensitivity of the 800 MHz band
+* ------------------------------------------------------------------------------
+if pband >= 0
+  alterparam code=0
+  reset
+  op
+  let izero = i(vidac)
+  let ifixed = @m.xring.xnf.msky130_fd_pr__nfet_01v8[id]
+  alterparam code=255
+  reset
+  op
+  let ifull = i(vidac)
+  let kratio = 255*ifixed/(ifull - izero)
+  let span = fhi[$&pband]/flo[$&pband]
+  let eps = ln(span)/ln(1 + 255/kratio)
+end
+
+* ------------------------------------------------------------------------------
+* Drift: the 800 MHz band and code at both temperature ends
+* ------------------------------------------------------------------------------
+* These runs come last because they leave the circuit at 125 C.
+if pband >= 0
+  alterparam band=$&pband
+  alterparam code=$&pcode
+  reset
+  foreach celsius -40 125
+    option temp=$celsius
+    let fest = 0.7*target
+    let tstop = 2e-9 + 20/fest
+    let tdel = tstop - 12.5/fest
+    let tmax = 1/(50*fest)
+    tran $&tmax $&tstop 0 $&tmax
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
+    meas tran t2 when v(osc)=$&vhalf rise=11 td=$&tdel
+    if t2 < 0
+      let fails = fails + 1
+      echo "DRIFT_FAIL temp=$celsius"
+    end
+    let fnow = 10/(t2 - t1)
+    echo "point band=$&pband code=$&pcode temp=$celsius f_mhz=$&fnow"
+    if $celsius = -40
+      let fcold = fnow
+    else
+      let fhot = fnow
+    end
+  end
+  let drift = fhot/fcold
+  let margin = span/(drift*drift*1.15)
+end
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 let fmin_mhz = fmin/1e6
@@ -263,6 +331,11 @@ echo "f800_check_mhz = $&fpre_mhz"
 echo "ring_current_ma = $&iring_ma"
 echo "bias_current_ma = $&ibias_ma"
 echo "dac_current_ma = $&idac_ma"
+echo "k_ratio = $&kratio"
+echo "span_r = $&span"
+echo "eps = $&eps"
+echo "drift_d = $&drift"
+echo "span_over_d2w = $&margin"
 echo "sweep_failures = $&fails"
 .endc
 .end
