@@ -149,13 +149,13 @@ lock_band=$(value lock_band ringinfo.txt)
 lock_code=$(value lock_code ringinfo.txt)
 hop_band=$(value hop_band ringinfo.txt)
 hop_code=$(value hop_code ringinfo.txt)
+dac_k=$(value dac_k ringinfo.txt)
 
 # ------------------------------------------------------------------------------
 # 2  Kick at both window edges and both ends, hop at the corner, TDC
 # ------------------------------------------------------------------------------
-# The window edges are the codes that span the 1.15 : 1 hop window around the
-# centre at K = 180 and eps = 0.69.
-window_codes="82 141"
+# The window edges are the logic's hop-window limits at reset
+window_codes="98 161"
 kick_runs=()
 for temp in -40 125; do
     for code in $window_codes; do
@@ -213,10 +213,12 @@ latency_ns=$(value latency_ns tdc/figures.txt)
 } > "$tables/tdc.tbl"
 
 cat > "$tables/blocks.tbl" <<SCALARS
-# Scalars of the model, corner ${SIGNOFF_CORNER:-unknown}. Divider delays, TDC
-# latency and trim count are measured here; kick and hop spreading times and
-# the bias settling time are model settings (the bias budget), not measured.
+# Scalars of the model, corner ${SIGNOFF_CORNER:-unknown}. K, the divider
+# delays, TDC latency and trim count are measured here. The kick and hop
+# spreading times and the bias settling time (the start-up budget) are model
+# settings, not measured.
 corner_temp_c    $corner_temp
+dac_k            $dac_k
 divider_div4_s   $div4_s
 divider_div8_s   $div8_s
 divider_fb_s     $fb_s

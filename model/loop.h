@@ -109,6 +109,7 @@ public:
     void run_cycles(int count);
     void run_until(double time);
     double now() const { return time_; }
+    double temperature() const { return temperature_at(time_); }
 
     // results
     const std::vector<Cycle>& cycles() const { return cycles_; }

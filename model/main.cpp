@@ -162,6 +162,11 @@ int ringinfo_command(Arguments& arguments) {
     if (std::isnan(landing)) landing = neighbour > band ? 0 : 255;
     std::printf("lock_band = %d\nlock_code = %d\nhop_band = %d\nhop_code = %d\n", band,
                 static_cast<int>(std::lround(code)), neighbour, static_cast<int>(std::lround(landing)));
+
+    // K = Ifixed / I_LSB, from the control current at the ends of the code range
+    const double bottom = ring.control_current(band, 0, temp);
+    const double top = ring.control_current(band, 255, temp);
+    std::printf("dac_k = %.2f\n", 255 * bottom / (top - bottom));
     return 0;
 }
 
@@ -209,33 +214,34 @@ int run_command(Arguments& arguments) {
     figure("jitter_deterministic_fraction", jitter.worst_fraction);
     figure("jitter_static_error_ps", jitter.mean_error * 1e12);
 
-    // temperature ramp from each end
-    RampResult worst;
-    bool lol_known = true;
+    // cold start at the corner temperature
+    const ColdStartResult cold = cold_start(tables, ki, T);
+    if (cold.locked) figure("lock_time_us", cold.lock_time * 1e6);
+    else std::printf("note: lock_time_us not printed, %s within %.0f us of reset\n",
+                     cold.failed ? "cal_fail and no lock" : cold.calibrated ? "no lock" : "no cal_done",
+                     cold.limit * 1e6);
+
+    // temperature ramp from each end, each start's figures and the worst of both
+    std::vector<RampResult> ramps;
     for (double start : {-40.0, 125.0}) {
-        const RampResult ramp = temperature_ramp(tables, preload, ki, start);
+        const RampResult ramp = temperature_ramp(tables, ki, start);
         const std::string name = start < 0 ? "cold" : "hot";
+        ramps.push_back(ramp);
+        if (!ramp.ran) {
+            std::printf("note: ramp from %s not run, no lock after calibration at %.0f C\n", name.c_str(), start);
+            continue;
+        }
         figure("ramp_" + name + "_peak_error_ps", ramp.peak_error * 1e12);
         figure("ramp_" + name + "_band_hops", ramp.hops);
+        figure("ramp_" + name + "_lol_flags", ramp.lol_flags);
         figure("ramp_" + name + "_cycles_flagged", ramp.flagged_cycles);
-        if (ramp.lock_seen) figure("ramp_" + name + "_lol_flags", ramp.lol_flags);
-        lol_known = lol_known && ramp.lock_seen;
-        if (start < 0 || ramp.peak_error > worst.peak_error) worst.peak_error = ramp.peak_error;
-        if (start < 0 || ramp.hops < worst.hops) worst.hops = ramp.hops;
-        if (start < 0 || ramp.lol_flags > worst.lol_flags) worst.lol_flags = ramp.lol_flags;
     }
-    figure("ramp_peak_error_ps", worst.peak_error * 1e12);
-    figure("ramp_band_hops", worst.hops);
-    if (lol_known) figure("ramp_lol_flags", worst.lol_flags);
-    else std::printf("note: ramp_lol_flags not printed, the logic never asserted lock before a ramp\n");
-
-    // cold start, when the logic has its sequencer
-    const ColdStartResult cold = cold_start(tables);
-    if (cold.calibrated && cold.locked) figure("lock_time_us", cold.lock_time * 1e6);
-    else if (!cold.calibrated)
-        std::printf("note: lock_time_us not printed, cal_done never rose in %.0f us\n", cold.limit * 1e6);
-    else
-        std::printf("note: lock_time_us not printed, no lock within %.0f us of start\n", cold.limit * 1e6);
+    const RampResult worst = worst_of(ramps[0], ramps[1]);
+    if (worst.ran) {
+        figure("ramp_peak_error_ps", worst.peak_error * 1e12);
+        figure("ramp_band_hops", worst.hops);
+        figure("ramp_lol_flags", worst.lol_flags);
+    }
 
     figure("model_cpu_s", double(std::clock() - started) / CLOCKS_PER_SEC);
     return 0;

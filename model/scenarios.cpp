@@ -114,21 +114,75 @@ JitterResult deterministic_jitter(const Tables& tables, const std::string& prelo
 }
 
 // ------------------------------------------------------------------------------
+// Cold start, with the register set-up of the product's start-up code
+// ------------------------------------------------------------------------------
+// Addresses and CTRL fields are those of bhiclk_regs. SLEW, LOCKWIN and HOPK
+// come from the measured DAC step, TDC step and K, and the hop window keeps
+// its reset value. Calibration hands the loop to track with hops on.
+
+namespace {
+
+enum Register { CTRL = 0, SLEW = 5, LOCKWIN = 6, HOPK = 7 };
+
+uint16_t control_word(int mode, int ki, bool start) {
+    const bool gear = true, dsm = true;
+    return static_cast<uint16_t>(mode | ki << 2 | gear << 10 | dsm << 12 | start << 13);
+}
+
+void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double release) {
+    const double T = loop.temperature();
+    const LockState expected = loop.lock_state_at(T, ki);
+    const double Kdac = tables.ring.dac_step(expected.band, expected.code, T);
+    loop.start_cold(release);
+    loop.run_until(release + 200e-9);
+    loop.write_register(HOPK, static_cast<uint16_t>(std::lround(tables.scalars.get("dac_k"))));
+    loop.write_register(SLEW, static_cast<uint16_t>(std::lround(0.24e6 / Kdac * 1024)));
+    loop.write_register(LOCKWIN, static_cast<uint16_t>(std::lround(40e-12 / tables.tdc.step() * 16)));
+    loop.write_register(CTRL, control_word(0, ki, false));
+    loop.write_register(CTRL, control_word(0, ki, true));
+}
+
+}  // namespace
+
+ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit) {
+    Loop loop(tables);
+    loop.set_temperature(temp);
+    const double release = 100e-9;
+    start_and_calibrate(loop, tables, ki, release);
+    ColdStartResult result;
+    result.limit = limit;
+    while (loop.now() < limit && !result.locked) {
+        loop.run_cycles(1);
+        const Outputs out = loop.outputs();
+        result.calibrated = result.calibrated || out.cal_done;
+        result.failed = result.failed || out.cal_fail;
+        if (out.cal_done && out.lock) {
+            result.locked = true;
+            result.lock_time = loop.now() - release;
+        }
+    }
+    return result;
+}
+
+// ------------------------------------------------------------------------------
 // Temperature ramp
 // ------------------------------------------------------------------------------
+// Cold start and calibration at the starting end, 100 cycles in lock, then
+// the ramp to the other end and back.
 
-RampResult temperature_ramp(const Tables& tables, const std::string& preload, int ki, double start_temp,
-                            double duration) {
+RampResult temperature_ramp(const Tables& tables, int ki, double start_temp, double duration) {
     const double other = start_temp < 0 ? 125 : -40;
     Loop loop(tables);
-    const LockState state = loop.lock_state_at(start_temp, ki);
-    loop.add_frequency_offset(lock_offset(tables, state, start_temp));
     loop.set_temperature(start_temp);
-    loop.start_locked(preload, state);
-    loop.run_cycles(64);
+    start_and_calibrate(loop, tables, ki, 100e-9);
 
     RampResult result;
-    for (const Cycle& cycle : loop.cycles()) result.lock_seen = result.lock_seen || cycle.lock;
+    while (loop.now() < 100e-6 && !result.lock_seen) {
+        loop.run_cycles(1);
+        result.lock_seen = loop.outputs().cal_done && loop.outputs().lock;
+    }
+    if (!result.lock_seen) return result;
+    loop.run_cycles(100);
 
     const size_t first = loop.cycles().size();
     const int hops_before = loop.band_hops();
@@ -138,6 +192,7 @@ RampResult temperature_ramp(const Tables& tables, const std::string& preload, in
     loop.run_until(loop.now() + duration / 2);
 
     bool lol = loop.cycles()[first - 1].lol;
+    result.ran = true;
     for (size_t i = first; i < loop.cycles().size(); ++i) {
         const Cycle& cycle = loop.cycles()[i];
         const double error = std::isnan(cycle.error) ? Loop::T_ref / 2 : std::abs(cycle.error);
@@ -150,27 +205,15 @@ RampResult temperature_ramp(const Tables& tables, const std::string& preload, in
     return result;
 }
 
-// ------------------------------------------------------------------------------
-// Cold start
-// ------------------------------------------------------------------------------
-
-ColdStartResult cold_start(const Tables& tables, double limit) {
-    Loop loop(tables);
-    const double release = 100e-9;
-    loop.start_cold(release);
-    ColdStartResult result;
-    result.limit = limit;
-    while (loop.now() < limit && !result.locked) {
-        loop.run_cycles(1);
-        if (loop.cycles().empty()) continue;
-        const Cycle& cycle = loop.cycles().back();
-        result.calibrated = result.calibrated || cycle.cal_done;
-        if (cycle.cal_done && cycle.lock) {
-            result.locked = true;
-            result.lock_time = cycle.time - release;
-        }
-    }
-    return result;
+RampResult worst_of(const RampResult& a, const RampResult& b) {
+    RampResult worst;
+    worst.lock_seen = a.lock_seen && b.lock_seen;
+    worst.ran = a.ran && b.ran;
+    worst.peak_error = std::max(a.peak_error, b.peak_error);
+    worst.hops = std::min(a.hops, b.hops);
+    worst.lol_flags = std::max(a.lol_flags, b.lol_flags);
+    worst.flagged_cycles = std::max(a.flagged_cycles, b.flagged_cycles);
+    return worst;
 }
 
 }  // namespace bhiclk

@@ -45,31 +45,39 @@ JitterResult deterministic_jitter(const Tables& tables, const std::string& prelo
                                   int cycles = 8192);
 
 // ------------------------------------------------------------------------------
-// Temperature ramp, start to the other end and back in 1 ms
+// Cold start and calibration
 // ------------------------------------------------------------------------------
-
-struct RampResult {
-    double peak_error = 0;   // s, a cycle with no fb edge near ref counts as half a period
-    int hops = 0;
-    int lol_flags = 0;       // rising edges of lol
-    int flagged_cycles = 0;  // cycles with a range flag
-    bool lock_seen = false;  // lock asserted before the ramp started
-};
-
-RampResult temperature_ramp(const Tables& tables, const std::string& preload, int ki, double start_temp,
-                            double duration = 1e-3);
-
-// ------------------------------------------------------------------------------
-// Cold start
-// ------------------------------------------------------------------------------
+// Reset released at 100 ns, the calibration registers set from the tables,
+// calibration started, and the run continued until cal_done and lock.
 
 struct ColdStartResult {
     bool calibrated = false;
+    bool failed = false;     // cal_fail seen
     bool locked = false;
     double lock_time = 0;    // s, from reset release to lock with cal_done
     double limit = 100e-6;
 };
 
-ColdStartResult cold_start(const Tables& tables, double limit = 100e-6);
+ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit = 100e-6);
+
+// ------------------------------------------------------------------------------
+// Temperature ramp, start to the other end and back in 1 ms
+// ------------------------------------------------------------------------------
+// From a cold start and calibration at the starting end. A cycle with no fb
+// edge near ref counts as half a period of error.
+
+struct RampResult {
+    bool lock_seen = false;  // calibrated and locked before the ramp
+    bool ran = false;
+    double peak_error = 0;   // s
+    int hops = 0;
+    int lol_flags = 0;       // rising edges of lol
+    int flagged_cycles = 0;  // cycles with a range flag
+};
+
+RampResult temperature_ramp(const Tables& tables, int ki, double start_temp, double duration = 1e-3);
+
+// Worst of two ramps: the larger peak and flag counts, the fewer hops
+RampResult worst_of(const RampResult& a, const RampResult& b);
 
 }  // namespace bhiclk

@@ -136,3 +136,35 @@ MODEL_TEST(temperature_ramp_moves_the_ring) {
     near(loop.ring_frequency(), tables.ring.frequency(3, loop.outputs().dac, 125), 1, "at the hot end");
     check(loop.ring_frequency() < cold, "slower hot");
 }
+
+// ------------------------------------------------------------------------------
+// Worst of two ramps, in both orders
+// ------------------------------------------------------------------------------
+
+MODEL_TEST(worst_ramp_in_both_orders) {
+    RampResult cold, hot;
+    cold.ran = hot.ran = cold.lock_seen = hot.lock_seen = true;
+    cold.peak_error = 90e-12; cold.hops = 3; cold.lol_flags = 0;
+    hot.peak_error = 120e-12; hot.hops = 1; hot.lol_flags = 2;
+    for (const auto& worst : {worst_of(cold, hot), worst_of(hot, cold)}) {
+        near(worst.peak_error, 120e-12, 1e-18, "larger peak");
+        check(worst.hops == 1, "fewer hops");
+        check(worst.lol_flags == 2, "more lol flags");
+        check(worst.ran, "both ran");
+    }
+    hot.ran = false;
+    check(!worst_of(cold, hot).ran && !worst_of(hot, cold).ran, "a ramp that did not run");
+}
+
+// ------------------------------------------------------------------------------
+// Cold start on the nominal tables
+// ------------------------------------------------------------------------------
+
+MODEL_MISS(cold_start_calibrates_and_locks_on_nominal_tables,
+           "the delta-sigma is off in bypass, so a calibration relock whose 800 MHz code lies mid-way "
+           "between integers limit-cycles beyond the 40 ps lock window (band 5, code 28.8)") {
+    const Tables tables = Tables::nominal();
+    const ColdStartResult result = cold_start(tables, 9, 27, 60e-6);
+    check(result.calibrated && result.locked && !result.failed, "calibrated and locked");
+    check(result.lock_time > 2e-6 && result.lock_time < 60e-6, "lock time in range");
+}

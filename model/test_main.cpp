@@ -44,17 +44,23 @@ std::string preload_template() {
 }  // namespace bhiclk::test
 
 int main() {
-    int failed = 0;
+    int passed = 0, failed = 0, missed = 0;
     for (const auto& test : bhiclk::test::registry()) {
         try {
             test.body();
-            std::printf("pass  %s\n", test.name.c_str());
-            std::fflush(stdout);
+            std::printf("pass  %s%s\n", test.name.c_str(), test.miss.empty() ? "" : " (a listed miss that now passes)");
+            ++passed;
         } catch (const std::exception& error) {
-            std::printf("FAIL  %s: %s\n", test.name.c_str(), error.what());
-            ++failed;
+            if (test.miss.empty()) {
+                std::printf("FAIL  %s: %s\n", test.name.c_str(), error.what());
+                ++failed;
+            } else {
+                std::printf("miss  %s: %s (listed: %s)\n", test.name.c_str(), error.what(), test.miss.c_str());
+                ++missed;
+            }
         }
+        std::fflush(stdout);
     }
-    std::printf("%zu passed, %d failed\n", bhiclk::test::registry().size() - failed, failed);
+    std::printf("%d passed, %d failed, %d listed misses\n", passed, failed, missed);
     return failed == 0 ? 0 : 1;
 }

@@ -9,15 +9,20 @@
 
 namespace bhiclk::test {
 
+// A listed miss is a case that fails for a known reason outside the model.
+// It still runs and prints, and does not fail the run.
 struct Case {
     std::string name;
     std::function<void()> body;
+    std::string miss;
 };
 
 std::vector<Case>& registry();
 
 struct Register {
-    Register(const std::string& name, std::function<void()> body) { registry().push_back({name, body}); }
+    Register(const std::string& name, std::function<void()> body, const std::string& miss = "") {
+        registry().push_back({name, body, miss});
+    }
 };
 
 void check(bool condition, const std::string& what);
@@ -44,4 +49,9 @@ std::string preload_template();
 #define MODEL_TEST(name)                                                   \
     static void name();                                                    \
     static bhiclk::test::Register register_##name(#name, name);            \
+    static void name()
+
+#define MODEL_MISS(name, reason)                                           \
+    static void name();                                                    \
+    static bhiclk::test::Register register_##name(#name, name, reason);    \
     static void name()
