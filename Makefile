@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -76,6 +76,22 @@ blocks:
 	  ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
 	  echo "$$deck: build/blocks/$$deck.log"; \
 	done
+
+# Fixed-code frequency of ring and bias at tt, ss and ff, both temperature ends
+points:
+	bash benches/ring_bias_points.sh build/ring_bias_points
+
+# ------------------------------------------------------------------------------
+# Proportional kick at every corner and temperature end, outside sign-off
+# ------------------------------------------------------------------------------
+
+KICK_RUNS := tt:27 tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125
+
+kick:
+	mkdir -p build/prop
+	(status=0; for run in $(KICK_RUNS); do \
+	  bash benches/prop.sh -t $${run#*:} $${run%:*} kick || status=1; \
+	done; exit $$status) | tee build/prop/kick.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
