@@ -154,9 +154,9 @@ struct Result {
     std::string detail;
 };
 
-std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0, double e = 0) {
     char text[256];
-    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    std::snprintf(text, sizeof text, pattern, a, b, c, d, e);
     return text;
 }
 
@@ -192,21 +192,27 @@ Result cold_start_to_lock(const Tables& tables) {
     return result;
 }
 
-// A ring at 0.45 of nominal tops out near 750 MHz, so no band reaches 800 MHz
+// A ring at 0.45 of nominal tops out near 750 MHz, and one at 2.5 times
+// starts above 1 GHz, so in neither does any band reach 800 MHz
 Result search_cannot_succeed(const Tables& nominal, bool& caught) {
-    Tables tables = nominal;
-    for (auto& [t, bands] : tables.ring.points)
-        for (auto& [band, points] : bands)
-            for (auto& point : points) point.f *= 0.45;
-    Bench bench(tables);
-    bench.cold_start();
-    const bool ended = bench.run_until([&] { return bench.out().cal_fail || bench.out().cal_done; }, 80e-6);
-    caught = ended && bench.out().cal_fail && !bench.out().cal_done;
-    bench.loop.run_cycles(2);
     Result result;
-    result.passed = caught && !bench.out().pfd_en;
-    result.detail = format("cal_fail %.0f, cal_done %.0f after %.2f us, pfd_en %.0f", bench.out().cal_fail,
-                           bench.out().cal_done, bench.loop.now() * 1e6, bench.out().pfd_en);
+    result.passed = true;
+    caught = true;
+    for (double scale : {0.45, 2.5}) {
+        Tables tables = nominal;
+        for (auto& [t, bands] : tables.ring.points)
+            for (auto& [band, points] : bands)
+                for (auto& point : points) point.f *= scale;
+        Bench bench(tables);
+        bench.cold_start();
+        const bool ended = bench.run_until([&] { return bench.out().cal_fail || bench.out().cal_done; }, 80e-6);
+        const bool failed = ended && bench.out().cal_fail && !bench.out().cal_done;
+        caught = caught && failed;
+        bench.loop.run_cycles(2);
+        result.passed = result.passed && failed && !bench.out().pfd_en;
+        result.detail += format("x%.2f: cal_fail %.0f, cal_done %.0f after %.2f us, pfd_en %.0f; ", scale,
+                                bench.out().cal_fail, bench.out().cal_done, bench.loop.now() * 1e6, bench.out().pfd_en);
+    }
     return result;
 }
 
