@@ -100,7 +100,7 @@ option method=trap
 * is made here, before the first transient opens a plot of its own.
 let flo = vector(8)
 let fhi = vector(8)
-let fest = 250e6
+let fest = 150e6
 let fnow = -1
 let fails = 0
 let tries = 0
@@ -140,8 +140,10 @@ let margin = -1
 * Band and code sweep: code 0 and code 255 in every band
 * ------------------------------------------------------------------------------
 * Codes and bands are static in a run, so only the ring start-up settles.
-* fest is kept below the expected frequency, so the run is long enough, and a
-* miss halves it and runs again.
+* fest is kept below the expected frequency, so the run is long enough. It
+* starts at 150 MHz because band 0 at code 0 reads 215 MHz at ss and -40 C. A
+* miss halves it and runs again, but the measure error stays in the log and
+* osc.sh fails the run on it.
 foreach b 0 1 2 3 4 5 6 7
   foreach c 0 255
     alterparam band=$b

@@ -4,12 +4,12 @@
 .subckt dac8 d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd vss
 
 * ------------------------------------------------------------------------------
-* Unit reference, 36 units carry four vbr reference currents
+* Unit reference, 40 units carry four vbr reference currents
 * ------------------------------------------------------------------------------
 xr1    pg vbr vss vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ four copies of the vbr reference
 xr2    pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ lvt turnaround for headroom at 1.71 V
 xr3    ug pg vdd vdd sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ matches xr2
-xr4    ug ug vss vss sky130_fd_pr__nfet_01v8      w=1 l=8 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ K = 20 x 36 / 4 = 180
+xr4    ug ug vss vss sky130_fd_pr__nfet_01v8      w=1 l=8 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ K = 18 x 40 / 4 = 180
 
 * ------------------------------------------------------------------------------
 * Binary cells

@@ -51,7 +51,7 @@ cw     out vss 2f                                                               
 
 * control current
 xpd    ictl ictl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=21 mult=21 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ lvt diode keeps ictl near 1.1 V
-xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, 20 units of the vbr reference
+xnf    ictl vbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ Ifixed, 18 units of the vbr reference
 
 * stages
 x1     n3 n1 rail ictl vdd vss ring_stage
