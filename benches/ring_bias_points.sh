@@ -53,7 +53,7 @@ run() {
         done
         cat "$root/benches/ring_bias_points.sp"
     } > "$out/$corner.sp"
-    ngspice -b "$out/$corner.sp" > "$out/$corner.log" 2>&1
+    (cd "$out" && ngspice -b "$corner.sp" > "$corner.log" 2>&1)
     if grep -qE "POINT_FAIL|[Ee]rror|singular|Timestep too small" "$out/$corner.log"; then
         echo "ring_bias_points.sh: $corner failed, see $out/$corner.log" >&2
         return 1

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * ring_bias_points.sp   Fixed-code frequency at both temperature ends
 * ------------------------------------------------------------------------------
-* Included after a corner header, the kit cells and the bias, dac8 and ring
-* netlists. One run gives one corner at -40 and 125 C.
+* Included after a corner header, the kit cells and the bias, dac8, ring,
+* tspc_div2 and outbuf netlists. One run gives one corner at -40 and 125 C.
 
 * ------------------------------------------------------------------------------
 * Settings

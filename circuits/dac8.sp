@@ -16,7 +16,7 @@ xr4    ug ug vss vss sky130_fd_pr__nfet_01v8      w=1 l=8 m=40 mult=40 ad=0.29 a
 * ------------------------------------------------------------------------------
 * Every unit steers between ictl and vdd, so the unit drains stay in saturation
 * and a code change does not kick the shared gate node. The unit is 8 um long
-* for a current sigma near 0.7 %, so the 127 to 128 step stays monotonic.
+* to bring its current mismatch down, so the 127 to 128 step stays monotonic.
 xu0    s0 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ 1 unit
 xw0    ictl d0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ steers to ictl, scaled with its cell
 xz0    vdd d0n s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ dumps to vdd, matches the steering switch
