@@ -49,7 +49,7 @@ xd7    cd  enb vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.1
 xc1    cd  vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 10 uA from the core
 xc2    cd  cg  vss vss sky130_fd_pr__nfet_01v8     w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ near weak inversion for a steep V_GS
 xc3    cp  cd  cg  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ lvt follower keeps cd low
-xr2    cg  vss vss sky130_fd_pr__res_high_po_0p35  l=58                                                    $ 10 uA of CTAT current at 27 C
+xr2    cg  vss vss sky130_fd_pr__res_high_po_0p35  l=55.5                                                  $ 10 uA of CTAT current at 27 C
 xc4    cp  cp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ CTAT diode, 8 units
 
 * ------------------------------------------------------------------------------
