@@ -65,6 +65,7 @@ cwict  ictl 0 12f
 
 .control
 set num_threads=1
+option noopiter
 
 * Made before the first analysis, so they live in the constant plot
 let icell = vector(8)
@@ -92,9 +93,10 @@ let failed = 0
 * ------------------------------------------------------------------------------
 * Cell currents, one operating point each
 * ------------------------------------------------------------------------------
-* Every operating point starts with gmin stepping (about 0.4 s), so all 256
-* codes are built from the cell currents, and four codes measured in full
-* check the sum against the load's own nonlinearity.
+* Every operating point of the bias and the ring load needs gmin stepping, so
+* the direct Newton attempt is skipped (noopiter). At about 0.4 s a point, all
+* 256 codes are built from the cell currents instead of measured, and four
+* codes measured in full check the sum against the load's own nonlinearity.
 let checks[0] = 63
 let checks[1] = 127
 let checks[2] = 191
@@ -176,8 +178,7 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* A failed run must not print figures, so it reads a vector that does not
-* exist, which ngspice reports as an error and the run is void.
+* A failed run prints no figures and ends ngspice with exit status 1.
 if ifixed <= 0
   echo "DAC_FAIL no fixed ring current"
   let failed = 1
@@ -191,7 +192,6 @@ if misfit_worst > 0.1
   let failed = 1
 end
 if failed > 0
-  print dac_run_failed
   quit 1
 end
 let k_ratio = ifixed/ilsb
