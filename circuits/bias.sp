@@ -56,9 +56,9 @@ xc4    cp  cp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=8 mult=8 ad=0.29 as
 * Ring reference, beta and CTAT units summed
 * ------------------------------------------------------------------------------
 * The mix of 11 beta units to 21 CTAT units sets the fixed-code drift of the
-* ring from -40 to 125 C at 1.21 to 1.24 at tt, ss and ff. Every unit carries 1.25 uA
-* at 27 C, and the diode is four reference units, so each unit of the DAC, ring
-* and pump mirrors still sees 10 uA.
+* ring from -40 to 125 C at 1.19 to 1.24 at tt, ss and ff. Every unit carries
+* 1.25 uA at 27 C, and the diode is four reference units, so each unit of the
+* DAC, ring and pump mirrors still sees 10 uA.
 xb1    vbr vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=11 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ beta share, 11 of 32 units
 xb2    vbr cp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=21 mult=21 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ CTAT share, 21 of 32 units
 xb3    vbr vbr vss vss sky130_fd_pr__nfet_01v8     w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ vbr reference, 40 uA in four units
