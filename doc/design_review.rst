@@ -139,6 +139,124 @@ taken into the design and its coverage.
      - Serious
      - Also compare a frequency step of about 0.3 LSB over 40 cycles.
      - Pending (review_frequency_step).
+   * - FR1
+     - The ten-cycle transistor run was entered 1.1 to 3.4 ns from its planned
+       phase, because PWL replays of the register writes in the oscillator
+       runs did not reproduce the whole loop's fb phase, so it counted 129 to
+       131 output cycles.
+     - Blocking
+     - Both transistor runs start in lock by construction. A testbench
+       backdoor in the co-simulation shim preloads every register that
+       reaches an analog block at t = 0, the ring and divider start from node
+       voltages recorded in an oscillator-part run with the same preload in
+       hold, and ref is placed from that run's fb edges.
+     - Loop bench: planned and measured entry errors, dac, dith and band at
+       t = 0 and at the first compare, output count of the lock run, at every
+       corner.
+   * - FR2
+     - The kick chain was sized for a ring sensitivity of 1, but the ring's
+       epsilon is 0.69, so beta was about 0.16 and the loop removed 7 to 12 %
+       of its error a cycle.
+     - Serious
+     - The V2I gain was raised from the epsilon measured at each corner.
+     - Kick bench (make kick) at tt, ss and ff and both temperature ends;
+       beta of the loop bench's step run.
+   * - FR3
+     - A carry or borrow held one extra LSB for 15 to 20 ns, a kick of 35 to
+       48 ps, because the code changed on the ref edge and the dither two
+       synchroniser stages later.
+     - Serious
+     - Code, dither and band are retimed into the div4 domain by one strobe
+       and change on one div4 edge.
+     - Logic testbench case across a carry and a borrow (no div4 cycle one
+       LSB off); logic bench case; the logic fault that undoes the retiming.
+   * - FR4
+     - The lock measurement dropped trailing ref edges with no fb edge, so a
+       run with fb stopped passed.
+     - Serious
+     - The window is tied to the last ref edges of the run, and a ref edge
+       with no fb edge fails it.
+     - Measurement tests with fb stopped low and stuck high.
+   * - FR5
+     - The raw TA offset sigma was about 26 ps, so 9 of 20 mismatch samples
+       missed one step after trim.
+     - Serious
+     - Latch, detector and front devices sized for matching.
+     - tdc bench, 20 mismatch samples at tt (raw and trimmed offsets).
+   * - FR6
+     - 37 devices had m=N without mult=N, so the kit drew one unit's
+       mismatch for a whole array.
+     - Serious
+     - mult=N beside every m=N.
+     - The 20-sample TDC run and the 20-sample DAC run use the corrected
+       devices.
+   * - FR7
+     - The DAC unit's 3.8 % current sigma gave a DNL below -1 LSB in about
+       5 % of parts, and the step was 1.07 to 1.46 MHz.
+     - Serious
+     - Full scale 1.4 Ifixed with K = 180 and larger units; K and the step
+       are taken from the measured DAC.
+     - dac bench, 20 mismatch samples (worst DNL and INL).
+   * - FR8
+     - The logic-driven interface nets had no wire load, and several size
+       comments contradicted their devices.
+     - Minor
+     - Loads added and comments made true.
+     - Reading of the netlists at the next review.
+   * - FR9
+     - The spur was read while the run still removed its entry error.
+     - Serious
+     - The spur is read on the lock run, entered in lock with no step.
+     - Loop bench, lock run, every corner.
+   * - FR10
+     - The PFD's charge per picosecond was 1.2 to 1.4 times Icp within 50 ps
+       of zero, because the reset NOR was faster with one input already low.
+     - Minor
+     - A reset gate whose delay does not depend on input order.
+     - PFD and pump bench over +-100 ps.
+   * - FR11
+     - The loop bench did its numeric work in 478 lines of bash and awk with
+       no tests.
+     - Minor
+     - Plain decks, a short driver, and the numeric work in C++ with
+       known-answer tests.
+     - Unit tests of bhiclk_meas.
+   * - FR12
+     - The loop bench took 36 minutes a corner and CI 43 minutes before the
+       model, logic and flow benches existed.
+     - Serious
+     - Short transistor runs side by side with the settling run, and every
+       bench prints its run time.
+     - CI log; run_s of every bench.
+   * - FR13
+     - The first ring's fixed-code drift D was 1.08 to 1.11, so a ramp at ff
+       could stay inside one hop window.
+     - Blocking
+     - The vbr mix holds D at 1.18 to 1.25 and I_FS is 1.4 Ifixed.
+     - osc bench prints D, R and K at every corner; model ramp counts hops.
+   * - FR14
+     - A geared KI of 3 gave an integral gain above beta, so the sampled loop
+       limit-cycled and never released the gear.
+     - Blocking
+     - Acquisition is a slew of about 0.24 MHz a cycle while a flag is set,
+       tracking KI in range, the gear released at lock and lol armed after
+       the first lock.
+     - Logic bench (geared slew, loop closed inside the TDC range); model
+       cold start at every corner.
+   * - FR15
+     - KI = 9 at ss gave alpha of 1/208 to 1/254, so a hop landing 0.7 LSB
+       off peaked at 150 ps.
+     - Blocking
+     - KI set at calibration from the measured steps, and a landing budget of
+       1.1 MHz.
+     - Logic bench (1.1 MHz landing error, no lol; 20 LSB step, lol); model
+       ramp at every corner.
+   * - FR16
+     - Icp came from the beta multiplier and Ictl from vbr, so beta moved 1.11
+       to 1.66 times over temperature.
+     - Serious
+     - Icp is mirrored from vbr, and gm Rp stays on the beta multiplier.
+     - Kick bench at both temperature ends at every corner; model ramp.
 
 3 Runs behind the findings
 ==========================
