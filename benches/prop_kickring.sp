@@ -114,6 +114,9 @@ cwvbr   vbr    vss    10f
 cwosc   osc    vss    5f
 cwoscb  oscb   vss    5f
 
+* The ring starts from one forced node, so that slow bands oscillate early.
+.ic v(xring.n1)=0
+
 .control
 set num_threads=1
 option method=trap
@@ -139,18 +142,18 @@ let oval = 0
 * ------------------------------------------------------------------------------
 * Band pick at the centre code
 * ------------------------------------------------------------------------------
-* Each band runs 18 ns from the operating point, and four cycles after 8 ns
-* give the frequency. The band nearest the target in log frequency is kept.
+* Each band runs 20 ns from the operating point, and four cycles after 6 ns
+* give the frequency, which reaches down to 300 MHz. The band nearest the target in log frequency is kept.
 foreach b 0 1 2 3 4 5 6 7
   alterparam band=$b
   alterparam offset=0
   reset
   save v(osc)
-  tran 10p 18n 0 10p
+  tran 10p 20n 0 10p
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(osc)=$&vhalf rise=1 td=8n
-  meas tran t2 when v(osc)=$&vhalf rise=5 td=8n
+  meas tran t1 when v(osc)=$&vhalf rise=1 td=6n
+  meas tran t2 when v(osc)=$&vhalf rise=5 td=6n
   if t1 > 0
     if t2 > t1
       let fband[$b] = 4/(t2 - t1)

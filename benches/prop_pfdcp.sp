@@ -47,26 +47,30 @@ xrep    rrep   0      vss  sky130_fd_pr__res_high_po_0p35 l=13.1 $ same geometry
 * ------------------------------------------------------------------------------
 * Clocks, one fb phase per lane, fb later than ref is positive
 * ------------------------------------------------------------------------------
-vref    refsrc 0      pulse(0 {vdd} 5n 60p 60p {period/2-60p} {period})
-vfbm300 fbm300 0      pulse(0 {vdd} {5n-300p} 60p 60p {period/2-60p} {period})
-vfbm50  fbm50  0      pulse(0 {vdd} {5n-50p}  60p 60p {period/2-60p} {period})
+vref    refsrc 0      pulse(0 {vdd} 5n        60p 60p {period/2-60p} {period})
+vfbm100 fbm100 0      pulse(0 {vdd} {5n-100p} 60p 60p {period/2-60p} {period})
+vfbm60  fbm60  0      pulse(0 {vdd} {5n-60p}  60p 60p {period/2-60p} {period})
 vfbm20  fbm20  0      pulse(0 {vdd} {5n-20p}  60p 60p {period/2-60p} {period})
+vfbm10  fbm10  0      pulse(0 {vdd} {5n-10p}  60p 60p {period/2-60p} {period})
 vfb0    fb0    0      pulse(0 {vdd} 5n        60p 60p {period/2-60p} {period})
+vfbp10  fbp10  0      pulse(0 {vdd} {5n+10p}  60p 60p {period/2-60p} {period})
 vfbp20  fbp20  0      pulse(0 {vdd} {5n+20p}  60p 60p {period/2-60p} {period})
-vfbp50  fbp50  0      pulse(0 {vdd} {5n+50p}  60p 60p {period/2-60p} {period})
-vfbp300 fbp300 0      pulse(0 {vdd} {5n+300p} 60p 60p {period/2-60p} {period})
+vfbp60  fbp60  0      pulse(0 {vdd} {5n+60p}  60p 60p {period/2-60p} {period})
+vfbp100 fbp100 0      pulse(0 {vdd} {5n+100p} 60p 60p {period/2-60p} {period})
 venable ensrc  0      {vdd}
 
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
-xm300   refsrc fbm300 ensrc vbn vbr vcm pm300 upm300 dnm300 vdd vss lane
-xm50    refsrc fbm50  ensrc vbn vbr vcm pm50  upm50  dnm50  vdd vss lane
+xm100   refsrc fbm100 ensrc vbn vbr vcm pm100 upm100 dnm100 vdd vss lane
+xm60    refsrc fbm60  ensrc vbn vbr vcm pm60  upm60  dnm60  vdd vss lane
 xm20    refsrc fbm20  ensrc vbn vbr vcm pm20  upm20  dnm20  vdd vss lane
+xm10    refsrc fbm10  ensrc vbn vbr vcm pm10  upm10  dnm10  vdd vss lane
 x0      refsrc fb0    ensrc vbn vbr vcm p0    up0    dn0    vdd vss lane
+xp10    refsrc fbp10  ensrc vbn vbr vcm pp10  upp10  dnp10  vdd vss lane
 xp20    refsrc fbp20  ensrc vbn vbr vcm pp20  upp20  dnp20  vdd vss lane
-xp50    refsrc fbp50  ensrc vbn vbr vcm pp50  upp50  dnp50  vdd vss lane
-xp300   refsrc fbp300 ensrc vbn vbr vcm pp300 upp300 dnp300 vdd vss lane
+xp60    refsrc fbp60  ensrc vbn vbr vcm pp60  upp60  dnp60  vdd vss lane
+xp100   refsrc fbp100 ensrc vbn vbr vcm pp100 upp100 dnp100 vdd vss lane
 
 .control
 set num_threads=1
@@ -81,19 +85,24 @@ print rp_ohm idd_lanes_ua
 * after, once the 5.6 ns filter has settled.
 tran 2p 104n 0 5p
 meas tran areacm integ v(vcm) from=82n to=102n
-foreach lane m300 m50 m20 0 p20 p50 p300
+foreach lane m100 m60 m20 m10 0 p10 p20 p60 p100
   meas tran area_$lane  integ v(p$lane) from=82n to=102n
   meas tran start_$lane find  v(p$lane) at=82n
   meas tran end_$lane   find  v(p$lane) at=102n
   let charge_fc_$lane = (area_$lane - areacm) / $rp * 1e15
   let drift_mv_$lane  = (end_$lane - start_$lane) * 1e3
 end
-print charge_fc_m300 charge_fc_m50 charge_fc_m20 charge_fc_0 charge_fc_p20 charge_fc_p50 charge_fc_p300
-print drift_mv_m300 drift_mv_0 drift_mv_p300
-let gain_ua = (charge_fc_p300 - charge_fc_m300) / 600e-12 * 1e-15 * 1e6
-let gain_inner_ua = (charge_fc_p50 - charge_fc_m50) / 100e-12 * 1e-15 * 1e6
-let gain_zero_ua = (charge_fc_p20 - charge_fc_m20) / 40e-12 * 1e-15 * 1e6
-print gain_ua gain_inner_ua gain_zero_ua
+print charge_fc_m100 charge_fc_m60 charge_fc_m20 charge_fc_m10 charge_fc_0
+print charge_fc_p10 charge_fc_p20 charge_fc_p60 charge_fc_p100
+print drift_mv_m100 drift_mv_0 drift_mv_p100
+
+* transfer slopes in uA, charge per picosecond
+let gain_ua       = (charge_fc_p100 - charge_fc_m100) / 200 * 1e3
+let gain_zero_ua  = (charge_fc_p10 - charge_fc_m10) / 20 * 1e3
+let gain_pos80_ua = (charge_fc_p100 - charge_fc_p60) / 40 * 1e3
+let gain_neg80_ua = (charge_fc_m60 - charge_fc_m100) / 40 * 1e3
+let peaking       = 2 * gain_zero_ua / (gain_pos80_ua + gain_neg80_ua)
+print gain_ua gain_zero_ua gain_pos80_ua gain_neg80_ua peaking
 
 * reset pulse at zero offset
 meas tran upwidth trig v(up0) val=0.9 td=84n rise=1 targ v(up0) val=0.9 td=84n fall=1
@@ -102,7 +111,7 @@ let reset_up_ps = upwidth * 1e12
 let reset_dn_ps = dnwidth * 1e12
 print reset_up_ps reset_dn_ps
 
-* supply over the cycle, seven lanes
+* supply over the cycle, nine lanes
 meas tran iavg avg i(vdd) from=82n to=102n
 let idd_cycle_ua = -iavg * 1e6
 print idd_cycle_ua

@@ -18,7 +18,7 @@
 * arm stage
 xarmp1  armp  clk   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ series pull-up, beats keeper at ss cold
 xarmp2  armed enb   armp  vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ off when disabled, no fight
-xarmn   armed rst   vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ fast clear, sets reset pulse
+xarmn   armed rst   vss   vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ fast clear, offsets the larger buffer load
 xarmoff armed enb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ static clear when disabled
 xarmi1  armedb armed vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, minimum
 xarmi2  armedb armed vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, minimum
@@ -28,15 +28,20 @@ xarmkp  kp    vss   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.122 as
 xarmkn  kn    vdd   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ keeper current limit, always on
 
 * output stage
-xoutp   outb  armed vdd   vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ fast release, sets reset pulse
+xoutp   outb  armed vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ fast release, keeps the reset pulse short
 xoutn1  outb  clk   outs  vss  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ stacked, wide for a sharp set edge
 xoutn2  outs  armed vss   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ stacked, wide for a sharp set edge
 xoutk1  outb  out   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper, light load on out
 xoutk2  outb  out   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper, light load on out
 
 * output buffer
-xbufp   out   outb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives pump switch and inverter
-xbufn   out   outb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives pump switch and inverter
+* The reset starts from outb, before out has risen. With a 1.68 um buffer the
+* late half's out was near 1.0 V when rst rose, so that half cleared sooner
+* than the early one, and the charge per picosecond near zero error was 1.4
+* times its value at 80 ps. A buffer three times stronger brings out near
+* the rail first.
+xbufp   out   outb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ fast rise, settled before the reset
+xbufn   out   outb  vss   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2:1 with xbufp
 
 * wire loads, estimated
 cwarmed armed vss 0.5f
@@ -63,10 +68,13 @@ xenb    pfd_en enb vdd vss pfd_inv wp=0.84 wn=0.42 l=0.15
 
 * reset gate, rst = up and dn
 * No separate delay is placed here. The loop through this gate, armed and
-* outb already gives a 130 ps reset pulse at typical, which keeps both pump
-* currents fully on at zero phase error.
-xrgp1   rgp    upint  vdd   vdd  sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ series pair, sets reset pulse
-xrgp2   rst    dnint  rgp   vdd  sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ series pair, sets reset pulse
+* outb already gives a 150 ps reset pulse at typical, which keeps both pump
+* currents fully on at zero phase error. The pull-up is two series pairs in
+* opposite order, so that its delay does not depend on which input fell last.
+xrgp1   rgp    upint  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ upint above dnint, half the pull-up
+xrgp2   rst    dnint  rgp   vdd  sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ upint above dnint, half the pull-up
+xrgp3   rgq    dnint  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ dnint above upint, mirror pair
+xrgp4   rst    upint  rgq   vdd  sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ dnint above upint, mirror pair
 xrgn1   rst    upint  vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ release edge not critical
 xrgn2   rst    dnint  vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ release edge not critical
 
