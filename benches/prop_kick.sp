@@ -154,7 +154,7 @@ set num_threads=1
 option method=trap
 save v(osclate) v(oscearly) v(vplate) v(vpearly) v(xlate.vcm) v(xearly.vcm)
 save @m.xlate.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xearly.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 10p 75n 0 10p
+tran 10p 85n 0 10p
 
 let fails = 0
 let tk = 0
@@ -172,7 +172,7 @@ let beta = -1
 * is the phase moved by the two kicks together, 2 error times beta.
 let before = 0
 let count = 0
-foreach probe 23n 55n 65n 72n
+foreach probe 23n 60n 70n 82n
   let te = -1
   let tl = -1
   let tn = -1
@@ -204,15 +204,15 @@ let idlate  = abs(@m.xlate.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[id])
 let idearly = abs(@m.xearly.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[id])
 let iddiff  = idlate - idearly
 meas tran ictlbase avg idearly from=20n to=24n
-meas tran kickarea integ iddiff from=$&kickval to=72n
+meas tran kickarea integ iddiff from=$&kickval to=82n
 let current_share = kickarea/(2*errorval*ictlbase)
 let eps_kick = beta/current_share
 
 * vprop peak of the late lane, for the linear range
-meas tran vpeak max v(vplate) from=$&kickval to=75n
-meas tran vbase find v(xlate.vcm) at=74n
+meas tran vpeak max v(vplate) from=$&kickval to=85n
+meas tran vbase find v(xlate.vcm) at=84n
 let kick_peak_mv = (vpeak - vbase)*1e3
-meas tran vend find v(vplate) at=74n
+meas tran vend find v(vplate) at=84n
 let vprop_rest_mv = (vend - vbase)*1e3
 
 let period_ps = (tn - te)*1e12
