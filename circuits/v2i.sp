@@ -21,7 +21,7 @@ xin1    ictl  vprop s1    vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as
 xin2    mir   vcm   s2    vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xin1
 
 * degeneration
-xdeg    s1    s2    vss        sky130_fd_pr__res_high_po_0p35 l=11                                      $ 11.9 kohm at typical, sets gm with the pair, same type as Rp
+xdeg    s1    s2    vss        sky130_fd_pr__res_high_po_0p35 l=9                                       $ 9.9 kohm at typical, sets gm with the pair, same type as Rp
 
 * output mirror
 xmir1   mir   mir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode near 1.0 V like ictl
