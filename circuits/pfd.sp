@@ -38,8 +38,8 @@ xoutk2  outb  out   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as
 * The reset starts from outb, before out has risen. With a 1.68 um buffer the
 * late half's out was near 1.0 V when rst rose, so that half cleared sooner
 * than the early one, and the charge per picosecond near zero error was 1.4
-* times its value at 80 ps. A buffer three times stronger brings out near
-* the rail first.
+* times its value at 80 ps. With a buffer three times stronger out is
+* further up when the reset comes, and the ratio is 1.10 at typical.
 xbufp   out   outb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ fast rise, settled before the reset
 xbufn   out   outb  vss   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2:1 with xbufp
 
