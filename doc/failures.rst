@@ -46,6 +46,51 @@ by block, in the order the loop was brought up.
    The CTAT follower leaked 2.6 uA through the clamp on cp. A clamp on cd was
    added, and the off current is now leakage alone (5 nA at tt).
 
+1.7 Drift too low for a hop
+   The 1 : 7 mix of beta-multiplier and CTAT units in vbr gave a fixed-code
+   drift D of only 1.06 to 1.11 from -40 to 125 C, so a ramp at ff could stay
+   inside one hop window. An 11 : 21 mix gave 1.185 to 1.251, just over at ss,
+   and a CTAT resistor 4 % shorter brought D to 1.19 to 1.24 (band 3, code
+   128, six-point run).
+
+1.8 Range sat high after the mix
+   With Ifixed at 20 vbr units the bottom at ff, 125 C was 634.5 MHz (0.9 %
+   margin) while the top at ss, -40 C was 1132 MHz. Ifixed is now 18 units and
+   the DAC reference 40 units (K stays near 180), which gives 597 and 1070 MHz.
+
+1.9 osc sweep started above the band bottom
+   After the Ifixed cut, band 0 at code 0 ran at 215 MHz at ss, -40 C, below
+   the sweep's 250 MHz start estimate, and the retry left a measure error in
+   the log. The estimate is now 150 MHz.
+
+1.10 Six-point spread over 2.2
+   The fixed-code frequency spreads 2.40 : 1 over tt, ss and ff at both
+   temperature ends, against 2.2 : 1 planned. At fixed current the ring alone
+   moves about 1.59 : 1 between ss and ff (the MIM corner alone is about
+   +-11 %), res_high_po moves 1.34 : 1, and the beta share that D needs adds
+   the 1/R^2 term. A pfet_lvt V_SG/R CTAT branch fitted on a scratch model gave
+   2.28 at best and lost regulation at 1.71 V, so it was not taken. The osc
+   rows are still met with 6.7 % and 11.4 % margin at the range ends. Open.
+
+1.11 Band steps over 1.12 at ss
+   The band steps at code 0 are 1.113 to 1.124 at tt, 1.126 to 1.137 at ss
+   and 1.096 to 1.117 at ff, because the MIM share of the stage node grows at
+   high capacitance. They stay under the 1.15 hop window. Capping them at
+   1.12 would cut the range by about 10 %. Open.
+
+1.12 DAC unit too noisy for monotonicity
+   The 1/2 um unit of the first DAC had a current sigma of about 3.8 %, so the
+   MSB carry fell below -1 LSB in about 5 % of parts, and mult was missing on
+   the arrays, so the mismatch runs drew one unit's offset. The unit is now
+   w = 1, l = 8 with mult beside every m, K = 180 and full scale 1.4 Ifixed.
+   Over 20 samples the worst DNL is -0.29 LSB.
+
+1.13 DAC bench too slow
+   One operating point a code took 112 s a sample, because every point needed
+   gmin stepping through the bias and the ring's metastable DC point. The
+   bench now builds codes from the cell currents and checks four full codes,
+   about 8 s a sample.
+
 2 Proportional path
 ===================
 
@@ -75,10 +120,9 @@ by block, in the order the loop was brought up.
    In the bias block the copy that feeds the vbp diode runs at a drain voltage
    of 0.3 to 0.45 V, while the vbn diode sits at 0.85 V, so vbp carried 2.6 to
    11 % less current and the pump mismatch reached 14 % at ff, 125 C. The up
-   current now comes from vbn through a local copy and an lvt diode whose drain
-   sits near vbn, and vbp is left unconnected in the pump. The mismatch is 1.6
-   to 3.2 % over corners. The vbp copy in the bias block itself is not
-   corrected yet.
+   current came from vbn through a local copy and an lvt diode whose drain
+   sits near vbn, and vbp was left unconnected in the pump. The mismatch was
+   1.6 to 3.2 % over corners. Both currents now come from vbr (2.8).
 
 2.6 Crowbar current in the PFD at ss, -40 C
    The arming-node keeper (L = 1 um) held the node at 0.75 V against its
@@ -87,11 +131,37 @@ by block, in the order the loop was brought up.
    reset and left up stuck high at -300 ps, so the keeper is now a minimum
    length switch with long always-on limiters in series.
 
-2.7 Gain peaking near zero (open)
-   Within +-50 ps the charge per ps is 1.2 to 1.4 times Icp, because the
-   reset NOR rises faster when one input is already low and the later side's
-   pulse is 4 to 11 ps shorter. A NOR whose delay does not depend on input
-   order would remove it. This is not done yet.
+2.7 Gain peaking near zero
+   Within +-50 ps the charge per ps was 1.40 to 1.44 times its slope at
+   +-80 ps. A reset pull-up of two series pairs in opposite order, whose delay
+   does not depend on which input falls last, changed nothing on its own. The
+   cause was the later half's output, only near 1.0 V when the reset rose, so
+   that half cleared early. A three times stronger output buffer fixed it at
+   about 15 ps more reset pulse, and the ratio is now 1.06 to 1.15 (PFD and
+   pump bench over +-100 ps, tt, ss and ff).
+
+2.8 Pump current from vbn drifted against Ictl
+   The pump took its current from the beta multiplier (vbn) while Ictl comes
+   from vbr, so Icp / Ictl and beta moved 1.11 to 1.66 times over temperature.
+   The pump is now mirrored from vbr through a local copy, and its up/down
+   mismatch is 0.9 to 4.1 %.
+
+2.9 Kick lanes apart before the kick
+   The kick bench's two lanes started from the bare operating point, left
+   their balanced state on rounding noise and were 28 ps apart before any
+   kick. Both rings now start from one forced node, and the phase before the
+   kick is subtracted.
+
+2.10 Raising gm was undone by the PFD fix
+   At 121 uS the V2I moved beta at tt only from 0.231 to 0.236, because the
+   new PFD no longer gave the extra kick charge of the old one. The
+   degeneration is now 9.9 kohm (gm 140 uS at tt), and beta is 0.220 to 0.274
+   over tt, ss and ff at both temperature ends.
+
+2.11 Error search in prop.sh matched a title
+   The bench's error search matched "error" in a deck title and "_FAIL" in a
+   figure name. Failure tags are now matched case-sensitively as a tag of
+   capitals ending in _FAIL.
 
 3 Divider and output buffer
 ===========================
@@ -134,6 +204,38 @@ by block, in the order the loop was brought up.
    reset asserted after t = 0 is an edge. The loop bench does not pulse rst_n
    at all, because bias_en follows it and a pulse would restart the bias, and
    writes CTRL, PRESET and PRELOAD before entering track.
+
+4.3 Band direction inverted
+   The first calibration logic took band 7 as the slowest band. The ring
+   grounds a MIM while the band is at or below its index, so band 7 is the
+   fastest. The search, the hop directions, the fallback moves and the
+   nominal ratios were inverted.
+
+4.4 Nominal ratio set to the frequency step
+   The nominal hop ratio was 1.12, the band step in frequency, in place of
+   the current ratio 1.12^(1/0.69) = 1.178, so relock preloads landed 11 LSB
+   off. The defaults are now 1.178 and 1/1.178.
+
+4.5 No dither during calibration
+   The dither followed the mode register, which reads bypass while the
+   sequencer runs, so with the integer code alone (2.6 MHz a code in band 5)
+   the loop limit-cycled by about +-50 ps, never held the lock window for 32
+   cycles, and the band was marked unusable. The dither now follows the
+   sequencer's track state.
+
+4.6 Search threshold at 800 MHz
+   A threshold of exactly 800 MHz picked the band just below, whose lock code
+   sat outside the hop window, so a hop followed calibration at once. The
+   threshold is now 800 MHz times the square root of 1.12, which picks the
+   band that puts 800 MHz nearest the window centre.
+
+4.7 lock stayed high with lol set
+   lock now drops when the flag count sets lol.
+
+4.8 Preload overwrote the trim
+   With every flop starting at one, the trim-load strobe overwrote the
+   preloaded trim at the first edge, and a stale done pulse could switch hops
+   on. The lock-state preload list now covers these flops.
 
 5 Loop bench
 ============
