@@ -66,9 +66,14 @@ run() {
         tail -n 5 "$name.log" >&2
         return 1
     fi
-    if grep -qiE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log"; then
+    # A missed measure is expected where a sweep retries, and the decks
+    # print their own *_fail lines for the ones that count
+    local failures
+    failures=$(grep -iE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log" |
+               grep -viE "^error: measure" || true)
+    if [ -n "$failures" ]; then
         echo "model: $name reported a failure, see $work/$name.log" >&2
-        grep -iE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log" | head -n 5 >&2
+        echo "$failures" | head -n 5 >&2
         return 1
     fi
 }
@@ -135,8 +140,8 @@ done
 run_all "${ring_runs[@]}"
 
 {
-    echo "# ring frequency against ring supply current, model bench, corner ${SIGNOFF_CORNER:-unknown}"
-    echo "temp_c band code iring_ua f_mhz"
+    echo "# ring frequency against control current, model bench, corner ${SIGNOFF_CORNER:-unknown}"
+    echo "temp_c band code ictl_ua f_mhz"
     for temp in $temps; do
         grep -q "^ring_failures 0" "ring_$temp.log" || { echo "model: ring sweep failed at $temp C" >&2; exit 1; }
         awk -v t="$temp" '$1 == "ring" && NF == 5 { print t, $2, $3, $4, $5 }' "ring_$temp.log"
@@ -149,7 +154,7 @@ lock_band=$(value lock_band ringinfo.txt)
 lock_code=$(value lock_code ringinfo.txt)
 hop_band=$(value hop_band ringinfo.txt)
 hop_code=$(value hop_code ringinfo.txt)
-dac_k=$(value dac_k ringinfo.txt)
+read -r _ dac_k < <(grep "^dac_k " "ring_$corner_temp.log") || { echo "model: no K" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # 2  Kick at both window edges and both ends, hop at the corner, TDC
@@ -167,7 +172,8 @@ pump_ports=$(awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; prin
 [ -n "$pump_ports" ] || { echo "model: no chargepump in the netlist" >&2; exit 1; }
 echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 
-deck hop model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
+deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
+deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
 mkdir -p tdc
 (
@@ -176,7 +182,7 @@ mkdir -p tdc
 ) &
 tdc_pid=$!
 jobs=1
-run_all "${kick_runs[@]}" hop
+run_all "${kick_runs[@]}" hop_out hop_back
 jobs=2
 wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$work/tdc/errors.txt" >&2; exit 1; }
 
@@ -197,9 +203,8 @@ wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$wo
 {
     echo "# fb moved by a hop beyond the ideal step, model bench, corner ${SIGNOFF_CORNER:-unknown}"
     echo "temp_c from_band to_band from_code to_code moved_ps"
-    awk -v t="$corner_temp" -v a="$lock_band" -v ca="$lock_code" -v b="$hop_band" -v cb="$hop_code" '
-        $1 == "hop_way" && $2 == 0 { print t, a, b, ca, cb, $3 }
-        $1 == "hop_way" && $2 == 1 { print t, b, a, cb, ca, $3 }' hop.log
+    echo "$corner_temp $lock_band $hop_band $lock_code $hop_code $(value hop_moved_ps hop_out.log)"
+    echo "$corner_temp $hop_band $lock_band $hop_code $lock_code $(value hop_moved_ps hop_back.log)"
 } > "$tables/hop.tbl"
 
 # TDC transfer from the sweep points of the TDC bench, the trim cycles left out

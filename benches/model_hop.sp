@@ -5,25 +5,24 @@
 * Band and code change together at 12 ns through kit buffers, as on one div4
 * edge. The phase moved is the time of a ring edge 25 ns later against the
 * edge of an ideal ring that steps at once from the frequency before to the
-* frequency after. Prints "hop from_band to_band from_code to_code moved_ps".
+* frequency after. Prints "hop_moved_ps = number" and both frequencies.
 
 .param band_a = 3
 .param code_a = 128
 .param band_b = 4
 .param code_b = 60
-.param swap   = 0
 .param switch = 12n
 .csparam vhalf = {vdd/2}
 .csparam switchtime = {switch}
 .options method=trap
 
 * ------------------------------------------------------------------------------
-* Codes before and after the hop, swapped for the way back
+* Codes before and after the hop
 * ------------------------------------------------------------------------------
-.param band_1 = {swap > 0.5 ? band_b : band_a}
-.param code_1 = {swap > 0.5 ? code_b : code_a}
-.param band_2 = {swap > 0.5 ? band_a : band_b}
-.param code_2 = {swap > 0.5 ? code_a : code_b}
+.param band_1 = {band_a}
+.param code_1 = {code_a}
+.param band_2 = {band_b}
+.param code_2 = {code_b}
 .param bit_1_0 = {code_1 - 2*floor(code_1/2)}
 .param bit_1_1 = {floor(code_1/2)   - 2*floor(code_1/4)}
 .param bit_1_2 = {floor(code_1/4)   - 2*floor(code_1/8)}
@@ -110,67 +109,65 @@ cw_div2 div2 0 1f
 set num_threads=1
 option method=trap
 let fails = 0
-foreach way 0 1
-  alterparam swap=$way
-  reset
-  let tstop = switchtime + 30n
-  tran 20p $&tstop 0 20p
+let tstop = switchtime + 48n
+tran 20p $&tstop 0 20p
 
-  * frequency before, from ten periods ending at the switch
-  let tstart = switchtime - 9n
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(osc)=$&vhalf rise=1 td=$&tstart
-  meas tran tb when v(osc)=$&vhalf rise=6 td=$&tstart
-  let fbefore = 5/(tb - ta)
+* frequency before, from five periods ending at the switch
+let tstart = switchtime - 9n
+let ta = -1
+let tb = -1
+meas tran ta when v(osc)=$&vhalf rise=1 td=$&tstart
+meas tran tb when v(osc)=$&vhalf rise=6 td=$&tstart
+let fbefore = 5/(tb - ta)
 
-  * last edge before the switch, then edges counted to the read time
-  * A failed meas keeps its old value, so every loop is bounded.
-  let tprev = ta
-  let k = 1
-  let tedge = ta
-  while tedge < switchtime
-    let tprev = tedge
-    let k = k + 1
-    let tedge = -1
-    meas tran tedge when v(osc)=$&vhalf rise=$&k td=$&tstart
-    if k > 40
-      let tedge = switchtime
-      let fails = fails + 1
-      echo "hop_fail edges before the switch"
-    end
-  end
-  let tafter = tprev + 1p
-  let tread = switchtime + 22n
-  let count = 0
-  let tfirst = tprev
-  while tfirst < tread
-    let count = count + 1
-    let tfirst = -1
-    meas tran tfirst when v(osc)=$&vhalf rise=$&count td=$&tafter
-    if count > 80
-      let tfirst = tread
-      let fails = fails + 1
-      echo "hop_fail edges after the switch"
-    end
-  end
-  let tnext = tfirst + 1p
-  let tfive = -1
-  meas tran tfive when v(osc)=$&vhalf rise=5 td=$&tnext
-  if tfive < 0
+* last edge before the switch, then edges counted to the read time
+* A failed meas keeps its old value, so every loop is bounded.
+let tprev = ta
+let k = 1
+let tedge = ta
+while tedge < switchtime
+  let tprev = tedge
+  let k = k + 1
+  let tedge = -1
+  meas tran tedge when v(osc)=$&vhalf rise=$&k td=$&tstart
+  if k > 40
+    let tedge = switchtime
     let fails = fails + 1
-    echo "hop_fail way $way"
+    echo "hop_fail edges before the switch"
   end
-  let fafter = 5/(tfive - tfirst)
-
-  * ideal ring: phase at the switch kept, frequency stepped at once
-  let phase = (switchtime - tprev)*fbefore
-  let tideal = switchtime + (count - phase)/fafter
-  let moved = (tfirst - tideal)*1e12
-  let fa = fbefore/1e6
-  let fb = fafter/1e6
-  echo "hop_way $way $&moved $&fa $&fb"
 end
+let tafter = tprev + 1p
+let tread = switchtime + 40n
+let count = 0
+let tfirst = tprev
+while tfirst < tread
+  let count = count + 1
+  let tfirst = -1
+  meas tran tfirst when v(osc)=$&vhalf rise=$&count td=$&tafter
+  if count > 80
+    let tfirst = tread
+    let fails = fails + 1
+    echo "hop_fail edges after the switch"
+  end
+end
+let tnext = tfirst + 1p
+let tfive = -1
+meas tran tfive when v(osc)=$&vhalf rise=5 td=$&tnext
+if tfive < 0
+  let fails = fails + 1
+  echo "hop_fail after the switch"
+end
+let fafter = 5/(tfive - tfirst)
+
+* ideal ring: phase at the switch kept, frequency stepped at once
+let phase = (switchtime - tprev)*fbefore
+let tideal = switchtime + (count - phase)/fafter
+let moved = (tfirst - tideal)*1e12
+let fa = fbefore/1e6
+let fb = fafter/1e6
+echo "hop_moved_ps = $&moved"
+echo "hop_before_mhz = $&fa"
+echo "hop_after_mhz = $&fb"
 echo "hop_failures $&fails"
 .endc
 .end

@@ -4,13 +4,17 @@
 * Included after the corner header, its .temp, the cells, the kit buffers and
 * model_kick_pump.sp, which holds the charge-pump line for the ports of the
 * netlist at hand. Each lane is a whole proportional path into its own DAC
-* and ring. One pair of edges reaches each PFD at 6 ns, fb offset by the
+* and ring. One pair of edges reaches each PFD at 8 ns, fb offset by the
 * lane's error, and the lane without pulses (pfd_en low) is the reference.
 * Prints "kick error_ps moved_ps" for fb moved at the ring, positive later.
+*
+* The rings start from the operating point, where rounding sets each lane's
+* phase apart, so every lane is read against the reference lane both before
+* the edges and after them, and the change is the phase moved.
 
 .param code   = 128
 .param band   = 3
-.param edge   = 6n
+.param edge   = 8n
 .csparam vhalf = {vdd/2}
 .csparam edgetime = {edge}
 .options method=trap
@@ -133,27 +137,38 @@ option method=trap
 let tstop = edgetime + 24n
 tran 20p $&tstop 0 20p
 
-* The phase is read 20 ns after the edges, four Rp Cp time constants, on the
-* first reference-lane edge there and on each lane's edge within half a period.
+* The phase is read 2 ns before the edges and 20 ns after them, four Rp Cp
+* time constants, on a reference-lane edge and on each lane's edge within
+* half a period of it.
 let tread = edgetime + 20n
+let tearly = edgetime - 2.6n
 let tnone = -1
 let tnext = -1
+let tpre = -1
 meas tran tnone when v(onone)=$&vhalf rise=1 td=$&tread
 meas tran tnext when v(onone)=$&vhalf rise=2 td=$&tread
+meas tran tpre when v(onone)=$&vhalf rise=1 td=$&tearly
 if tnext < 0
   echo "kick_fail reference lane"
 end
 let half = (tnext - tnone)/2
 let twindow = tnone - half
+let tprewindow = tpre - half
 let fails = 0
 foreach lane m300 m100 0 p100 p300
   let tlane = -1
+  let tbefore = -1
   meas tran tlane when v(o$lane)=$&vhalf rise=1 td=$&twindow
+  meas tran tbefore when v(o$lane)=$&vhalf rise=1 td=$&tprewindow
   if tlane < 0
     let fails = fails + 1
     echo "kick_fail lane $lane"
   end
-  let moved = (tlane - tnone)*1e12
+  if tbefore < 0
+    let fails = fails + 1
+    echo "kick_fail lane $lane"
+  end
+  let moved = ((tlane - tnone) - (tbefore - tpre))*1e12
   echo "kick $lane $&moved"
 end
 let fmhz = 0.5e-6/half

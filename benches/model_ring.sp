@@ -2,13 +2,11 @@
 * model_ring.sp   Ring frequency and control current over bands and codes
 * ------------------------------------------------------------------------------
 * Included after the corner header, its .temp, the cells and the kit buffers.
-* Prints "ring band code iring_ua f_mhz" for codes 0, 128 and 255 in every
-* band, and with divider = 1 the divider delays at band 3, code 128.
-*
-* The control current is read as the ring's own supply current, which the
-* starving devices mirror from the diode that carries Ictl. Only ratios of it
-* are used, and the fixed part of Ictl flows inside the ring, out of reach
-* of a series source.
+* Prints "ring band code ictl_ua f_mhz" for codes 0, 128 and 255 in every
+* band, and with divider = 1 the divider delays at band 3, code 128 and
+* K = Ifixed / I_LSB. Ictl is the DAC current, averaged over the measured
+* periods, plus Ifixed, read once at the operating point from the ring's own
+* fixed-current device, which no series source can reach.
 
 .param code    = 0
 .param band    = 0
@@ -21,7 +19,6 @@
 * Supplies
 * ------------------------------------------------------------------------------
 vdda   vdda 0 {vdd}
-vddr   vddr 0 {vdd}
 vddl   vddl 0 {vdd}
 
 * ------------------------------------------------------------------------------
@@ -82,11 +79,12 @@ xqdi   adi 0 0 vddl vddl dith sky130_fd_sc_hd__buf_2
 xqen   aen 0 0 vddl vddl en   sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Bias, DAC and ring, the ring on its own supply
+* Bias, DAC and ring, with the DAC current sensed
 * ------------------------------------------------------------------------------
 xbias  en vbn vbp vcm vbr vdda 0 bias
-xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdda 0 dac8
-xring  ictl vbr b0 b1 b2 osc oscb vddr 0 ring
+xdac   d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl_dac vdda 0 dac8
+vidac  ictl ictl_dac 0
+xring  ictl vbr b0 b1 b2 osc oscb vdda 0 ring
 
 * ------------------------------------------------------------------------------
 * Next stages and wire loads, as in bhiclk_analog
@@ -105,7 +103,9 @@ xl8    div8 0 0 vddl vddl l8 sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 option method=trap
-let fest = 400e6
+let fest = 250e6
+let fzero = 250e6
+let fmiddle = 250e6
 let fails = 0
 let fnow = -1
 let inow = -1
@@ -113,32 +113,68 @@ let tries = 0
 let tstop = 0
 let tdel = 0
 let tmax = 0
+let iavg = 0
+let izero = 0
+let ifull = 0
+let ifixed = -1
+let kratio = -1
+
+* ------------------------------------------------------------------------------
+* Fixed current, and K at the corner temperature
+* ------------------------------------------------------------------------------
+alterparam band=3
+alterparam code=0
+reset
+op
+let izero = i(vidac)
+let ifixed = @m.xring.xnf.msky130_fd_pr__nfet_01v8[id]
+if dividerrun > 0
+  alterparam code=255
+  reset
+  op
+  let ifull = i(vidac)
+  let kratio = 255*ifixed/(ifull - izero)
+  echo "dac_k $&kratio"
+end
 
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
 * A miss halves the frequency estimate and runs again, so the run is long
-* enough for ten periods after the start-up.
+* enough for five periods after the start-up.
+* Estimates sit a little below the expected frequency, from the band below
+* (steps near 1.12) and the code below (1.5 and 1.29 apart in the first runs).
 foreach b 0 1 2 3 4 5 6 7
   foreach c 0 128 255
     alterparam band=$b
     alterparam code=$c
+    if $c = 0
+      if $b > 0
+        let fest = 1.06*fzero
+      end
+    end
+    if $c = 128
+      let fest = 1.4*fzero
+    end
+    if $c = 255
+      let fest = 1.2*fmiddle
+    end
     let tries = 0
     let fnow = -1
     while tries < 3
       reset
-      let tstop = 3e-9 + 22/fest
-      let tdel = tstop - 12.5/fest
+      let tstop = 2.5e-9 + 12/fest
+      let tdel = tstop - 6.5/fest
       let tmax = 1/(50*fest)
       tran $&tmax $&tstop 0 $&tmax
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
-      meas tran t2 when v(osc)=$&vhalf rise=11 td=$&tdel
+      meas tran t2 when v(osc)=$&vhalf rise=6 td=$&tdel
       if t2 > 0
-        let fnow = 10/(t2 - t1)
-        meas tran iavg avg i(vddr) from=$&t1 to=$&t2
-        let inow = -iavg*1e6
+        let fnow = 5/(t2 - t1)
+        meas tran iavg avg i(vidac) from=$&t1 to=$&t2
+        let inow = (ifixed + iavg)*1e6
         let tries = 3
       else
         let fest = fest/2
@@ -151,9 +187,13 @@ foreach b 0 1 2 3 4 5 6 7
     end
     let fmhz = fnow/1e6
     echo "ring $b $c $&inow $&fmhz"
-    let fest = 0.85*fnow
+    if $c = 0
+      let fzero = fnow
+    end
+    if $c = 128
+      let fmiddle = fnow
+    end
   end
-  let fest = 0.85*fest/1.8
 end
 
 * ------------------------------------------------------------------------------

@@ -162,11 +162,6 @@ int ringinfo_command(Arguments& arguments) {
     if (std::isnan(landing)) landing = neighbour > band ? 0 : 255;
     std::printf("lock_band = %d\nlock_code = %d\nhop_band = %d\nhop_code = %d\n", band,
                 static_cast<int>(std::lround(code)), neighbour, static_cast<int>(std::lround(landing)));
-
-    // K = Ifixed / I_LSB, from the control current at the ends of the code range
-    const double bottom = ring.control_current(band, 0, temp);
-    const double top = ring.control_current(band, 255, temp);
-    std::printf("dac_k = %.2f\n", 255 * bottom / (top - bottom));
     return 0;
 }
 

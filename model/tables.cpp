@@ -270,7 +270,7 @@ double Scalars::get(const std::string& name) const {
 
 RingTable load_ring(const std::string& path) {
     RingTable ring;
-    const Rows rows = read_rows(path, {"temp_c", "band", "code", "iring_ua", "f_mhz"});
+    const Rows rows = read_rows(path, {"temp_c", "band", "code", "ictl_ua", "f_mhz"});
     std::vector<double> temps;
     for (const auto& row : rows) temps.push_back(row[0]);
     ring.temps = sorted_unique(temps);
@@ -369,7 +369,7 @@ Tables Tables::load(const std::string& folder) {
             if (fields.size() != 2) throw TableError(where + ": expected a name and a value");
             tables.scalars.values[fields[0]] = parse_number(fields[1], where);
         }
-        for (const char* name : {"corner_temp_c", "divider_div4_s", "divider_div8_s", "divider_fb_s",
+        for (const char* name : {"corner_temp_c", "dac_k", "divider_div4_s", "divider_div8_s", "divider_fb_s",
                                  "kick_duration_s", "hop_duration_s", "tdc_latency_s", "tdc_trim_count",
                                  "bias_settle_s"})
             tables.scalars.get(name);
@@ -390,7 +390,7 @@ void Tables::save(const std::string& folder) const {
     };
 
     auto ring_file = open("ring.tbl");
-    ring_file << "temp_c band code iring_ua f_mhz\n";
+    ring_file << "temp_c band code ictl_ua f_mhz\n";
     for (const auto& [t, by_band] : ring.points)
         for (const auto& [band, points] : by_band)
             for (const auto& point : points)

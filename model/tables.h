@@ -28,17 +28,17 @@ using Rows = std::vector<std::vector<double>>;
 Rows read_rows(const std::string& path, const std::vector<std::string>& columns);
 
 // ------------------------------------------------------------------------------
-// Ring and DAC: ring.tbl (temp_c band code iring_ua f_mhz)
+// Ring and DAC: ring.tbl (temp_c band code ictl_ua f_mhz)
 // ------------------------------------------------------------------------------
-// Frequency against the ring's supply current, which is proportional to the
-// control current Ictl that the DAC code gives, in each band at each
-// temperature. Between codes the current is linear in code, and ln f is
-// linear in ln Ictl, which is exact for the ring law f = g_band Ictl^eps.
+// Frequency against the control current Ictl that the DAC code gives, in
+// each band at each temperature. Between codes the current is linear in code,
+// and ln f is linear in ln Ictl, which is exact for the ring law
+// f = g_band Ictl^eps.
 
 struct RingTable {
     struct Point {
         double code;
-        double ictl;   // A, or any fixed multiple of it
+        double ictl;   // A
         double f;      // Hz
     };
     std::vector<double> temps;                         // ascending, C
