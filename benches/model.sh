@@ -61,6 +61,10 @@ deck() {
 
 run() {
     local name=$1
+    if [ "$name" = tdc ]; then
+        run_tdc
+        return
+    fi
     if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "model: ngspice failed on $name, see $work/$name.log" >&2
         tail -n 5 "$name.log" >&2
@@ -74,6 +78,16 @@ run() {
     if [ -n "$failures" ]; then
         echo "model: $name reported a failure, see $work/$name.log" >&2
         echo "$failures" | head -n 5 >&2
+        return 1
+    fi
+}
+
+# The TDC bench of the project, run as it is, for its sweep points and trim
+run_tdc() {
+    mkdir -p "$work/tdc"
+    if ! (cd "$root" && SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"); then
+        echo "model: TDC bench failed, see $work/tdc" >&2
+        cat "$work/tdc/errors.txt" >&2
         return 1
     fi
 }
@@ -175,16 +189,8 @@ echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
 deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
-mkdir -p tdc
-(
-    cd "$root"
-    SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"
-) &
-tdc_pid=$!
-jobs=1
-run_all "${kick_runs[@]}" hop_out hop_back
-jobs=2
-wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$work/tdc/errors.txt" >&2; exit 1; }
+# The TDC bench goes first, as the longest run
+run_all tdc "${kick_runs[@]}" hop_out hop_back
 
 {
     echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"

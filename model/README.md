@@ -1,0 +1,65 @@
+# bhiclk loop model
+
+## 1 Design
+
+The loop model is an event-driven simulator of bhiclk built around the
+Verilated bhiclk_ctrl. The logic is never rewritten in C++. Every analog block
+is a table measured on transistors at the corner by benches/model.sh, so the
+model of one corner is the logic of the project plus the tables of that
+corner.
+
+Time advances from event to event. The events are the rising and falling
+edges of ref, the div4, div8 and fb edges that the divider derives from the
+integrated ring phase, the TDC decision before each falling ref edge, and the
+ends of proportional kicks and hop transients. The ring frequency is constant
+between events and is updated whenever the logic's outputs or the
+temperature change.
+
+The equations of the loop are kept together in equations.h. The table gives
+each block and how it enters the model.
+
+| Block | Table | Use in the model |
+|---|---|---|
+| Ring and DAC | ring.tbl | f(band, code, T), ln f linear in ln Ictl between codes, Ictl linear in code, ln f linear in T |
+| Divider | blocks.tbl | div4, div8 and fb delays after the ring edge |
+| PFD, pump and V2I | kick.tbl | fb moved by one PFD pulse against t_fb − t_ref, at both window edges and both temperature ends, spread as a frequency pulse |
+| TDC | tdc.tbl | thermometer count and range flags against t_fb − t_ref, with the tristate memory of the front; the trim count while tdc_trim is high |
+| Band hop | hop.tbl | fb moved by the transient of a hop in each direction, beyond the ideal frequency step |
+
+The kick and hop spreading times (5 ns and 10 ns) and the bias settling time
+(the 1.3 µs start-up budget) are model settings, not measurements.
+
+## 2 Use
+
+`make model-build` builds build/model/bhiclk_model, the unit tests
+build/model/model_test and the library build/model/libbhiclk_model.a, whose
+interface is loop.h and scenarios.h. The commands are listed below.
+
+| Command | Result |
+|---|---|
+| `run --tables DIR [--preload FILE] [--ki N]` | figures of the model bench |
+| `step --tables DIR --series FILE [--step-ps 300] [--cycles 12] [lock options]` | phase-error series after a ref delay, from lock |
+| `freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [lock options]` | phase-error series after a ring frequency step |
+| `compare --model FILE --transistor FILE [--cycles 12]` | model_error_pct |
+| `ringinfo --ring FILE --temp T` | lock band and code, and the neighbour band's code, from the ring table |
+| `nominal --out DIR` | the architecture's target tables, for tests |
+
+The lock options are `--band`, `--code`, `--fraction` (10 bits), `--trim`
+(sixteenths of a TDC step) and `--ki`, each defaulting to the lock state that
+the ring table gives. The ring is offset so that the given band, code and
+fraction are exactly 800 MHz, and the start is the logic's lock-state
+template (tb/lock_state.preload) written through Verilator's public signals.
+A series file holds one `cycle error_ps` pair a line, cycle 0 being the first
+compare after the step and the error t_fb − t_ref.
+
+`bash benches/model.sh --tables-only DIR`, run with the sign-off environment
+of a corner, writes the tables of that corner and stops.
+
+## 3 Figures
+
+The model bench prints the loop parameters at the lock state (beta at the
+corner and at both temperature ends, eps, the DAC step, the TDC step and
+offset, 1/alpha, damping, bandwidth, the delta-sigma phase quantum), the
+deterministic jitter from 10 kHz to 25 MHz over eight fractions with device
+noise absent, the cold start to lock, and the temperature ramp from each
+end. Every figure is from the model.
