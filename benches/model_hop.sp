@@ -11,7 +11,7 @@
 .param code_a = 128
 .param band_b = 4
 .param code_b = 60
-.param switch = 12n
+.param switch = 20n
 .csparam vhalf = {vdd/2}
 .csparam switchtime = {switch}
 .options method=trap
@@ -104,6 +104,10 @@ cw_vbr  vbr  0 10f
 cw_osc  osc  0 5f
 cw_oscb oscb 0 5f
 cw_div2 div2 0 1f
+
+* A ring left at its operating point starts late and at a speed that its
+* growing swing sets, so one stage node is held low at the operating point.
+.ic v(xring.n1) = 0
 
 .control
 set num_threads=1

@@ -4,13 +4,15 @@
 * Included after the corner header, its .temp, the cells, the kit buffers and
 * model_kick_pump.sp, which holds the charge-pump line for the ports of the
 * netlist at hand. Each lane is a whole proportional path into its own DAC
-* and ring. One pair of edges reaches each PFD at 8 ns, fb offset by the
-* lane's error, and the lane without pulses (pfd_en low) is the reference.
+* and ring. pfd_en rises at 2 ns, so every PFD starts with up and dn low,
+* and one pair of edges reaches each PFD at 8 ns, fb offset by the lane's
+* error. The lane that sees no edges is the reference.
 * Prints "kick error_ps moved_ps" for fb moved at the ring, positive later.
 *
-* The rings start from the operating point, where rounding sets each lane's
-* phase apart, so every lane is read against the reference lane both before
-* the edges and after them, and the change is the phase moved.
+* Every ring starts from the same forced node, so the lanes run in step until
+* the edges. Each lane is still read against the reference lane both before
+* the edges and after them, and the change, taken within half a period, is
+* the phase moved.
 
 .param code   = 128
 .param band   = 3
@@ -118,18 +120,23 @@ vfbm100 fbm100 0 pwl(0 0 {edge-100p} 0 {edge}      {vdd} {edge+5n} {vdd} {edge+5
 vfb0    fb0    0 pwl(0 0 {edge}      0 {edge+100p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp100 fbp100 0 pwl(0 0 {edge+100p} 0 {edge+200p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp300 fbp300 0 pwl(0 0 {edge+300p} 0 {edge+400p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
-von     enon   0 {vdd}
-voff    enoff  0 0
+von     enon   0 pwl(0 0 2n 0 2.1n {vdd})
+vquiet  quiet  0 0
 
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
-xnone refs fb0    enoff vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 onone vdda 0 model_kick_lane
-xm300 refs fbm300 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om300 vdda 0 model_kick_lane
-xm100 refs fbm100 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om100 vdda 0 model_kick_lane
-x0    refs fb0    enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 o0    vdda 0 model_kick_lane
-xp100 refs fbp100 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op100 vdda 0 model_kick_lane
-xp300 refs fbp300 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op300 vdda 0 model_kick_lane
+xnone quiet quiet enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 onone vdda 0 model_kick_lane
+xm300 refs  fbm300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om300 vdda 0 model_kick_lane
+xm100 refs  fbm100 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om100 vdda 0 model_kick_lane
+x0    refs  fb0    enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 o0    vdda 0 model_kick_lane
+xp100 refs  fbp100 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op100 vdda 0 model_kick_lane
+xp300 refs  fbp300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op300 vdda 0 model_kick_lane
+
+* A ring left at its operating point starts late and at a phase that
+* rounding sets, so one stage node is held low at the operating point.
+.ic v(xnone.xring.n1) = 0 v(xm300.xring.n1) = 0 v(xm100.xring.n1) = 0 v(x0.xring.n1) = 0
++ v(xp100.xring.n1) = 0 v(xp300.xring.n1) = 0
 
 .control
 set num_threads=1
@@ -168,7 +175,8 @@ foreach lane m300 m100 0 p100 p300
     let fails = fails + 1
     echo "kick_fail lane $lane"
   end
-  let moved = ((tlane - tnone) - (tbefore - tpre))*1e12
+  let change = (tlane - tnone) - (tbefore - tpre)
+  let moved = (change - 2*half*floor(change/(2*half) + 0.5))*1e12
   echo "kick $lane $&moved"
 end
 let fmhz = 0.5e-6/half

@@ -119,6 +119,11 @@ JitterResult deterministic_jitter(const Tables& tables, const std::string& prelo
 // Addresses and CTRL fields are those of bhiclk_regs. SLEW, LOCKWIN and HOPK
 // come from the measured DAC step, TDC step and K, and the hop window keeps
 // its reset value. Calibration hands the loop to track with hops on.
+//
+// CTRL is written with mode track beside the start bit, because the logic runs
+// the delta-sigma only outside bypass. Started from bypass, a calibration
+// relock whose 800 MHz code lies between integers limit-cycles beyond the
+// lock window and calibration fails.
 
 namespace {
 
@@ -129,7 +134,7 @@ uint16_t control_word(int mode, int ki, bool start) {
     return static_cast<uint16_t>(mode | ki << 2 | gear << 10 | dsm << 12 | start << 13);
 }
 
-void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double release) {
+void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double release, int mode = 1) {
     const double T = loop.temperature();
     const LockState expected = loop.lock_state_at(T, ki);
     const double Kdac = tables.ring.dac_step(expected.band, expected.code, T);
@@ -139,16 +144,16 @@ void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double releas
     loop.write_register(SLEW, static_cast<uint16_t>(std::lround(0.24e6 / Kdac * 1024)));
     loop.write_register(LOCKWIN, static_cast<uint16_t>(std::lround(40e-12 / tables.tdc.step() * 16)));
     loop.write_register(CTRL, control_word(0, ki, false));
-    loop.write_register(CTRL, control_word(0, ki, true));
+    loop.write_register(CTRL, control_word(mode, ki, true));
 }
 
 }  // namespace
 
-ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit) {
+ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit, int mode) {
     Loop loop(tables);
     loop.set_temperature(temp);
     const double release = 100e-9;
-    start_and_calibrate(loop, tables, ki, release);
+    start_and_calibrate(loop, tables, ki, release, mode);
     ColdStartResult result;
     result.limit = limit;
     while (loop.now() < limit && !result.locked) {
