@@ -15,9 +15,13 @@ cd "${SIGNOFF_DIR:?}"
 # One reference cycle per point at 50 MHz: an ascending sweep of the fb delay
 # with trim low, then 16 cycles at zero delay with trim high. A mismatch sample
 # sweeps only the centre of the range, which is all the offsets need, and
-# leaves the range flags unmeasured.
+# leaves the range flags unmeasured. TDC_MODE=trim runs one cycle to settle
+# the latches and then the 16 trim cycles alone, and prints the trim code.
 period=20
-if grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
+if [ "${TDC_MODE:-}" = trim ]; then
+  mode=trim
+  sweep=0
+elif grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
   mode=offset
   sweep=$(awk 'BEGIN { for (t = -33; t <= 33.01; t += 11) printf "%g ", t }')
 else
@@ -32,7 +36,7 @@ cycles=$((sweep_cycles + trim_cycles))
 # Sources
 # ------------------------------------------------------------------------------
 # Edges of 100 ps from 200 ohm, as a clock buffer of the logic would give.
-awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v ns=$sweep_cycles -v nt=$trim_cycles -v list="$sweep" 'BEGIN {
+awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v trim_only=$([ $mode = trim ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v ns=$sweep_cycles -v nt=$trim_cycles -v list="$sweep" 'BEGIN {
   n = split(list, d, " ")
   for (k = 0; k < n + nt; k++) delay[k] = (k < n) ? d[k + 1] : 0
   printf "vref ref_src 0 pwl(0 0"
@@ -51,6 +55,7 @@ awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v n
   printf "vtrim trim_src 0 pwl(0 0 %.4fn 0 %.4fn %g)\n", t, t + 0.1, v
   printf ".csparam period=%gn\n.csparam sweep_cycles=%d\n.csparam cycles=%d\n", p, n, n + nt
   printf ".csparam vhalf=%g\n.csparam supply_volts=%g\n.csparam flags=%d\n", v / 2, v, flags
+  printf ".csparam trim_only=%d\n", trim_only
 }' > sources.sp
 
 # ------------------------------------------------------------------------------
@@ -96,6 +101,8 @@ fi
 figures="step_ps offset_raw_ps offset_trimmed_lsb trim_code latency_ns gain held_ok power_mw"
 if [ $mode = full ]; then
   figures="$figures early_ps late_ps"
+elif [ $mode = trim ]; then
+  figures="trim_code held_ok"
 fi
 for name in $figures; do
   line=$(grep -E "^$name = " tdc_bench.log | tail -1 || true)

@@ -52,6 +52,9 @@ xloadl  late  0 0 vlogic vlogic loadl  sky130_fd_sc_hd__buf_1
 set num_threads=1
 option method=trap trtol=1 klu
 let tstop = 2n + cycles*period
+save v(ref) v(fb) v(early) v(late) v(xdut.xcore.early) v(xdut.xcore.late) i(vtdc)
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+save v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 tran 0.2n $&tstop
 
 * code as a count of ones and as a word of bits
@@ -176,110 +179,122 @@ if changes lt 1
   let failures = failures + 1
 end
 
-* straight-line fits over the signal sweep
+* trim code in the logic's units, ones minus 8, averaged over the trim
+* cycles and kept to 4 fraction bits
 let index = vector(cycles)
 let signal = index lt sweep_cycles
-let inside = signal*(code gt 0.5)*(code lt 15.5)*(abs(tin) lt 100)
-let s0 = mean(inside)*cycles
-let sx = mean(inside*tin)*cycles
-let sy = mean(inside*code)*cycles
-let sxx = mean(inside*tin*tin)*cycles
-let sxy = mean(inside*tin*code)*cycles
-let slope = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
-let intercept = (sy - slope*sx)/s0
-if s0 lt 4
-  echo bench_fail fewer than four points inside the range
-  let failures = failures + 1
-end
-let near = signal*(abs(tin) lt 25)
-let s0 = mean(near)*cycles
-let sx = mean(near*tin)*cycles
-let sy = mean(near*code)*cycles
-let sxx = mean(near*tin*tin)*cycles
-let sxy = mean(near*tin*code)*cycles
-let near_slope = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
-let code_at_zero = (sy - near_slope*sx)/s0
-let small = signal*(abs(tin) lt 20)
-let s0 = mean(small)*cycles
-let sx = mean(small*tin)*cycles
-let sy = mean(small*amplified)*cycles
-let sxx = mean(small*tin*tin)*cycles
-let sxy = mean(small*tin*amplified)*cycles
-let gain = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
-if s0 lt 3
-  echo bench_fail fewer than three points for the gain
-  let failures = failures + 1
-end
-
-* trim code, 16-cycle average kept to 4 fraction bits
 let trimmed = 1 - signal
-let trim_code = floor(16*mean(trimmed*code)*cycles/(cycles - sweep_cycles) + 0.5)/16
+let trim_code = floor(16*mean(trimmed*(code - 8))*cycles/(cycles - sweep_cycles) + 0.5)/16
 
-* range flags, each must switch exactly once along a full sweep
-let late_ps = 0
-let early_ps = 0
-let late_edges = 0
-let early_edges = 0
-let k = 1
-while k < sweep_cycles
-  let j = k - 1
-  if lateflag[k] ne lateflag[j]
-    let late_edges = late_edges + 1
-    let late_ps = (tin[k] + tin[j])/2
-  end
-  if earlyflag[k] ne earlyflag[j]
-    let early_edges = early_edges + 1
-    let early_ps = (tin[k] + tin[j])/2
-  end
-  let k = k + 1
-end
-let last = sweep_cycles - 1
-if flags gt 0
-  if late_edges ne 1
-    echo bench_fail late flag switched $&late_edges times
-    let failures = failures + 1
-  end
-  if early_edges ne 1
-    echo bench_fail early flag switched $&early_edges times
-    let failures = failures + 1
-  end
-  if lateflag[last] lt 1
-    echo bench_fail late flag low at the top of the sweep
-    let failures = failures + 1
-  end
-  if earlyflag[0] lt 1
-    echo bench_fail early flag low at the bottom of the sweep
-    let failures = failures + 1
-  end
-end
+if trim_only lt 1
 
-* power over the sweep
-let from = 2n
-let to = 2n + sweep_cycles*period
-meas tran supply avg i(vtdc) from=$&from to=$&to
+  * straight-line fits over the signal sweep
+  let inside = signal*(code gt 0.5)*(code lt 15.5)*(abs(tin) lt 100)
+  let s0 = mean(inside)*cycles
+  let sx = mean(inside*tin)*cycles
+  let sy = mean(inside*code)*cycles
+  let sxx = mean(inside*tin*tin)*cycles
+  let sxy = mean(inside*tin*code)*cycles
+  let slope = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
+  let intercept = (sy - slope*sx)/s0
+  if s0 lt 4
+    echo bench_fail fewer than four points inside the range
+    let failures = failures + 1
+  end
+  let near = signal*(abs(tin) lt 25)
+  let s0 = mean(near)*cycles
+  let sx = mean(near*tin)*cycles
+  let sy = mean(near*code)*cycles
+  let sxx = mean(near*tin*tin)*cycles
+  let sxy = mean(near*tin*code)*cycles
+  let near_slope = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
+  let code_at_zero = (sy - near_slope*sx)/s0
+  let small = signal*(abs(tin) lt 20)
+  let s0 = mean(small)*cycles
+  let sx = mean(small*tin)*cycles
+  let sy = mean(small*amplified)*cycles
+  let sxx = mean(small*tin*tin)*cycles
+  let sxy = mean(small*tin*amplified)*cycles
+  let gain = (s0*sxy - sx*sy)/(s0*sxx - sx*sx)
+  if s0 lt 3
+    echo bench_fail fewer than three points for the gain
+    let failures = failures + 1
+  end
+
+  * range flags, each must switch exactly once along a full sweep
+  let late_ps = 0
+  let early_ps = 0
+  let late_edges = 0
+  let early_edges = 0
+  let k = 1
+  while k < sweep_cycles
+    let j = k - 1
+    if lateflag[k] ne lateflag[j]
+      let late_edges = late_edges + 1
+      let late_ps = (tin[k] + tin[j])/2
+    end
+    if earlyflag[k] ne earlyflag[j]
+      let early_edges = early_edges + 1
+      let early_ps = (tin[k] + tin[j])/2
+    end
+    let k = k + 1
+  end
+  let last = sweep_cycles - 1
+  if flags gt 0
+    if late_edges ne 1
+      echo bench_fail late flag switched $&late_edges times
+      let failures = failures + 1
+    end
+    if early_edges ne 1
+      echo bench_fail early flag switched $&early_edges times
+      let failures = failures + 1
+    end
+    if lateflag[last] lt 1
+      echo bench_fail late flag low at the top of the sweep
+      let failures = failures + 1
+    end
+    if earlyflag[0] lt 1
+      echo bench_fail early flag low at the bottom of the sweep
+      let failures = failures + 1
+    end
+  end
+
+  * power over the sweep
+  let from = 2n
+  let to = 2n + sweep_cycles*period
+  meas tran supply avg i(vtdc) from=$&from to=$&to
+
+end
 
 * report
-let step_ps = 1/slope
-let offset_raw_ps = (8 - intercept)/slope
-let offset_trimmed_lsb = abs(trim_code - code_at_zero)
-let latency_ns = latency*1e9
-let power_mw = -supply*supply_volts*1e3
-echo step_ps = $&step_ps
-let step_center_ps = 1/near_slope
-echo step_center_ps = $&step_center_ps
-echo offset_raw_ps = $&offset_raw_ps
-echo trim_code = $&trim_code
-echo code_at_zero = $&code_at_zero
-echo offset_trimmed_lsb = $&offset_trimmed_lsb
-echo latency_ns = $&latency_ns
-echo gain = $&gain
-echo held_ok = $&held_ok
-echo bubbles = $&bubbles
-if flags gt 0
-  echo early_ps = $&early_ps
-  echo late_ps = $&late_ps
+if trim_only gt 0
+  echo trim_code = $&trim_code
+  echo held_ok = $&held_ok
+  echo bubbles = $&bubbles
+else
+  let step_ps = 1/slope
+  let offset_raw_ps = (8 - intercept)/slope
+  let offset_trimmed_lsb = abs(trim_code + 8 - code_at_zero)
+  let latency_ns = latency*1e9
+  let power_mw = -supply*supply_volts*1e3
+  let step_center_ps = 1/near_slope
+  let signed_code_at_zero = code_at_zero - 8
+  echo step_ps = $&step_ps
+  echo step_center_ps = $&step_center_ps
+  echo offset_raw_ps = $&offset_raw_ps
+  echo trim_code = $&trim_code
+  echo code_at_zero = $&signed_code_at_zero
+  echo offset_trimmed_lsb = $&offset_trimmed_lsb
+  echo latency_ns = $&latency_ns
+  echo gain = $&gain
+  echo held_ok = $&held_ok
+  echo bubbles = $&bubbles
+  if flags gt 0
+    echo early_ps = $&early_ps
+    echo late_ps = $&late_ps
+  end
+  echo power_mw = $&power_mw
 end
-echo power_mw = $&power_mw
 if failures gt 0
   echo bench_fail $&failures measurements failed
 end
