@@ -100,7 +100,7 @@ xb6  b5  b6  vdd vss arbiter_line_buffer
 xb7  b6  b7  vdd vss arbiter_line_buffer
 xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 3
 xdp1 bx  b7  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 16 arbiter inputs, fan-out 5
+xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 16 arbiter inputs and the spine, fan-out about 3.5
 xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
 
 * arbiters
@@ -140,7 +140,7 @@ xop1 no  ends vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd
 xop2 go  ins  no  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 
 * register clock drivers
-xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 4 into the last driver
+xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 3 into the last driver
 xcp1 clkb go  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
 xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 64 gates of the register
 xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall

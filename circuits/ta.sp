@@ -3,29 +3,38 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Inverter
+* Inverters
 * ------------------------------------------------------------------------------
 .subckt ta_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small input load on the edge paths
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the detector output
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
 .ends ta_inverter
+
+* Two long-channel stages give the offset time with half the devices of a
+* minimum-length chain and a quarter of its delay mismatch per stage.
+.subckt ta_delay a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.45 um2 for matching, two stages give 128 ps at tt
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.3  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ twice n for equal rise and fall
+.ends ta_delay
 
 * ------------------------------------------------------------------------------
 * Latch, NAND pair with MIM loads
 * ------------------------------------------------------------------------------
-* Both outputs start high while s and r are low. The MIM loads set the
-* regeneration time constant, so the gain follows the capacitor corner.
+* Both outputs start high while s and r are low. The MIM loads and the gates
+* of the feedback and detector devices set the regeneration time constant.
+* The n devices set the offset and are sized for area; the p devices hardly
+* move it and stay at minimum to keep the nodes light.
 .subckt ta_latch s r q qb vdd vss
-xns  ns  s  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input device, twice the feedback width
-xnf  q   qb ns  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback device, minimum for low gm
+xns  ns  s  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ input device, 0.57 um2 for matching
+xnf  q   qb ns  vss sky130_fd_pr__nfet_01v8 w=2.1  l=0.75 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ feedback device, 1.6 um2, largest share of the offset
 xps  q   s  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset pull-up, minimum
-xpf  q   qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback pull-up, minimum for low gm
-xrs  nr  r  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ mirror of the s side
-xrf  qb  q  nr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the s side
-xpr  qb  r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the s side
-xpg  qb  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of the s side
-xcq  q   vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ sets tau for a gain near 7
-xcqb qb  vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 $ matches xcq
+xpf  q   qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback pull-up, minimum
+xrs  nr  r  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ mirror of xns
+xrf  qb  q  nr  vss sky130_fd_pr__nfet_01v8 w=2.1  l=0.75 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ mirror of xnf
+xpr  qb  r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xps
+xpg  qb  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xpf
+xcq  q   vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 29 fF, gain near 7 at tt
+xcqb qb  vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ matches xcq
 cq   q   vss 1f $ wire load estimate
 cqb  qb  vss 1f $ wire load estimate
 .ends ta_latch
@@ -34,14 +43,15 @@ cqb  qb  vss 1f $ wire load estimate
 * Gated detector, fires once either output settles
 * ------------------------------------------------------------------------------
 * Each inverter takes its supply from the other latch output, so it stays low
-* while both outputs hover near mid-rail.
+* while both outputs hover near mid-rail. The threshold of the p device sets
+* when the detector fires, so it is sized for area.
 .subckt ta_detector q qb done vdd vss
 xnq  gq  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds gq low while q is mid-rail
-xpq  gq  q   qb  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ supplied by qb, light load on the latch
-xnb  gb  qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror, balances the latch load
-xpb  gb  qb  q   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror, balances the latch load
-xno1 nd  gq  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the two detectors
-xno2 nd  gb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the two detectors
+xpq  gq  q   qb  vdd sky130_fd_pr__pfet_01v8 w=1.8  l=0.6  ad=0.522 as=0.522 pd=4.18 ps=4.18 $ supplied by qb, 1.08 um2 for matching
+xnb  gb  qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xnq
+xpb  gb  qb  q   vdd sky130_fd_pr__pfet_01v8 w=1.8  l=0.6  ad=0.522 as=0.522 pd=4.18 ps=4.18 $ mirror of xpq
+xno1 nd  gq  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the two detectors, minimum
+xno2 nd  gb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor of the two detectors, minimum
 xpo1 np  gq  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, slow rise is not timed
 xpo2 nd  gb  np  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, slow rise is not timed
 xout nd done vdd vss ta_inverter
@@ -57,15 +67,11 @@ cnd  nd  vss 0.5f $ wire load estimate
 * (late minus early) has the sign of the input (stop minus start).
 .subckt ta start stop early late vdd vss
 
-* offset delays, four inverters each
-xsd1 start sd1 vdd vss ta_inverter
-xsd2 sd1 sd2 vdd vss ta_inverter
-xsd3 sd2 sd3 vdd vss ta_inverter
-xsd4 sd3 sd  vdd vss ta_inverter
-xrd1 stop rd1 vdd vss ta_inverter
-xrd2 rd1 rd2 vdd vss ta_inverter
-xrd3 rd2 rd3 vdd vss ta_inverter
-xrd4 rd3 rd  vdd vss ta_inverter
+* offset delays
+xsd1 start sd1 vdd vss ta_delay
+xsd2 sd1   sd  vdd vss ta_delay
+xrd1 stop  rd1 vdd vss ta_delay
+xrd2 rd1   rd  vdd vss ta_delay
 
 * latches
 xl1 start rd q1 qb1 vdd vss ta_latch

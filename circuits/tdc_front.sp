@@ -6,17 +6,26 @@
 * Gates
 * ------------------------------------------------------------------------------
 .subckt tdc_front_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the edge paths
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small gate of the flag, trim and reset paths
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
 .ends tdc_front_inverter
 
-* The edge enters on a, next to the output, so every path sees the same
-* position in the stack.
+* Input buffer of the edge paths. Its delay mismatch between ref and fb is
+* not trimmed, so it is sized for area.
+.subckt tdc_front_buffer a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.3 um2, four times the minimum inverter
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice n for equal rise and fall
+.ends tdc_front_buffer
+
+* The signal edge enters on a, next to the output. In trim both edges enter
+* the output gates on b, so start and stop still see the same stack position.
+* The multiplexer gates differ between the trim and signal paths, so they are
+* sized for area.
 .subckt tdc_front_nand a b y vdd vss
-xna y  a  nm  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ stacked pair at twice the inverter n
-xnb nm b  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ stacked pair at twice the inverter n
-xpa y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ same pull-up as the inverter
-xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ same pull-up as the inverter
+xna y  a  nm  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ stacked pair, 0.6 um2 each for matching
+xnb nm b  vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ stacked pair, 0.6 um2 each for matching
+xpa y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pull-up of the buffer p
+xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pull-up of the buffer p
 .ends tdc_front_nand
 
 * ------------------------------------------------------------------------------
@@ -25,10 +34,10 @@ xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.5
 .subckt tdc_front ref fb trim pfd_en start stop early late vdd vss
 
 * input buffers
-xri1 ref  refa vdd vss tdc_front_inverter
-xri2 refa refi vdd vss tdc_front_inverter
-xfi1 fb   fba  vdd vss tdc_front_inverter
-xfi2 fba  fbi  vdd vss tdc_front_inverter
+xri1 ref  refa vdd vss tdc_front_buffer
+xri2 refa refi vdd vss tdc_front_buffer
+xfi1 fb   fba  vdd vss tdc_front_buffer
+xfi2 fba  fbi  vdd vss tdc_front_buffer
 xti1 trim trimb vdd vss tdc_front_inverter
 xti2 trimb trimi vdd vss tdc_front_inverter
 
@@ -43,7 +52,11 @@ xpb refi trimi pb   vdd vss tdc_front_nand
 xpo pa   pb    stop vdd vss tdc_front_nand
 
 * dummies, so fbi carries the load of refi
-xda fbi  trimb da   vdd vss tdc_front_nand
+* Each dummy copies the enable of its partner on refi, because a gate that
+* switches loads its input more than one held by its other input. With xda
+* on trimb, fbi carried one switching gate more than refi and the signal
+* path read about 13 ps late against the trim path.
+xda fbi  trimi da   vdd vss tdc_front_nand
 xdb fbi  trimi db   vdd vss tdc_front_nand
 
 * phase detector with reset delay
