@@ -214,7 +214,7 @@ run_all tdc "${kick_runs[@]}" hop_out hop_back
 } > "$tables/hop.tbl"
 
 # TDC transfer from the sweep points of the TDC bench, the trim cycles left out
-trim_count=$(value trim_code tdc/figures.txt)
+trim_steps=$(value trim_code tdc/figures.txt)
 latency_ns=$(value latency_ns tdc/figures.txt)
 {
     echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner ${SIGNOFF_CORNER:-unknown}"
@@ -225,7 +225,7 @@ latency_ns=$(value latency_ns tdc/figures.txt)
 
 cat > "$tables/blocks.tbl" <<SCALARS
 # Scalars of the model, corner ${SIGNOFF_CORNER:-unknown}. K, the divider
-# delays, TDC latency and trim count are measured here. The kick and hop
+# delays, TDC latency and trim code (in TDC steps from code 8) are measured here. The kick and hop
 # spreading times and the bias settling time (the start-up budget) are model
 # settings, not measured.
 corner_temp_c    $corner_temp
@@ -234,7 +234,7 @@ divider_div4_s   $div4_s
 divider_div8_s   $div8_s
 divider_fb_s     $fb_s
 tdc_latency_s    $(awk -v l="$latency_ns" 'BEGIN { print l * 1e-9 }')
-tdc_trim_count   $trim_count
+tdc_trim_steps   $trim_steps
 kick_duration_s  5e-9
 hop_duration_s   10e-9
 bias_settle_s    1.3e-6

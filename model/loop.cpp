@@ -193,7 +193,7 @@ LockState Loop::lock_state_at(double temp, int ki, double window_centre) const {
         state.code += 1;
         state.fraction = 0;
     }
-    state.trim = static_cast<int>(std::lround(16 * (tables_.scalars.get("tdc_trim_count") - 8)));
+    state.trim = static_cast<int>(std::lround(16 * tables_.scalars.get("tdc_trim_steps")));
     state.ki = ki;
     return state;
 }
@@ -392,7 +392,7 @@ void Loop::decide_tdc(double ref_time) {
         count = 16;
         late = true;
     }
-    if (top.tdc_trim) count = static_cast<int>(std::lround(tables_.scalars.get("tdc_trim_count")));
+    if (top.tdc_trim) count = 8 + static_cast<int>(std::lround(tables_.scalars.get("tdc_trim_steps")));
     last_decide_ = time_;
 
     top.tdc_t = thermometer(count);

@@ -98,7 +98,7 @@ public:
 
     // Lock state at the corner temperature: the usable band whose 800 MHz code
     // lies nearest the window centre, that code and its fraction, the TDC trim
-    // count scaled to the logic's four fraction bits, and KI
+    // in sixteenths of a step, and KI
     LockState lock_state(int ki = 9, double window_centre = 110) const;
     LockState lock_state_at(double temp, int ki = 9, double window_centre = 110) const;
 

@@ -118,12 +118,8 @@ JitterResult deterministic_jitter(const Tables& tables, const std::string& prelo
 // ------------------------------------------------------------------------------
 // Addresses and CTRL fields are those of bhiclk_regs. SLEW, LOCKWIN and HOPK
 // come from the measured DAC step, TDC step and K, and the hop window keeps
-// its reset value. Calibration hands the loop to track with hops on.
-//
-// CTRL is written with mode track beside the start bit, because the logic runs
-// the delta-sigma only outside bypass. Started from bypass, a calibration
-// relock whose 800 MHz code lies between integers limit-cycles beyond the
-// lock window and calibration fails.
+// its reset value. CTRL is written in bypass with the start bit, and
+// calibration hands the loop to track with hops on.
 
 namespace {
 
@@ -134,7 +130,7 @@ uint16_t control_word(int mode, int ki, bool start) {
     return static_cast<uint16_t>(mode | ki << 2 | gear << 10 | dsm << 12 | start << 13);
 }
 
-void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double release, int mode = 1) {
+void start_and_calibrate(Loop& loop, const Tables& tables, int ki, double release, int mode = 0) {
     const double T = loop.temperature();
     const LockState expected = loop.lock_state_at(T, ki);
     const double Kdac = tables.ring.dac_step(expected.band, expected.code, T);

@@ -58,8 +58,8 @@ struct ColdStartResult {
     double limit = 100e-6;
 };
 
-// mode is the CTRL mode written with the start bit (1 track, 0 bypass)
-ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit = 100e-6, int mode = 1);
+// mode is the CTRL mode written with the start bit (0 bypass, 1 track)
+ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit = 100e-6, int mode = 0);
 
 // ------------------------------------------------------------------------------
 // Temperature ramp, start to the other end and back in 1 ms

@@ -370,7 +370,7 @@ Tables Tables::load(const std::string& folder) {
             tables.scalars.values[fields[0]] = parse_number(fields[1], where);
         }
         for (const char* name : {"corner_temp_c", "dac_k", "divider_div4_s", "divider_div8_s", "divider_fb_s",
-                                 "kick_duration_s", "hop_duration_s", "tdc_latency_s", "tdc_trim_count",
+                                 "kick_duration_s", "hop_duration_s", "tdc_latency_s", "tdc_trim_steps",
                                  "bias_settle_s"})
             tables.scalars.get(name);
     }
@@ -469,7 +469,7 @@ Tables Tables::nominal() {
     tables.scalars.values = {
         {"corner_temp_c", 27},        {"divider_div4_s", 0.2e-9},  {"divider_div8_s", 0.3e-9},
         {"divider_fb_s", 0.4e-9},     {"kick_duration_s", 5e-9},   {"hop_duration_s", 10e-9},
-        {"tdc_latency_s", 3e-9},      {"tdc_trim_count", 8},       {"bias_settle_s", 1.3e-6},
+        {"tdc_latency_s", 3e-9},      {"tdc_trim_steps", 0},       {"bias_settle_s", 1.3e-6},
         {"dac_k", K},
     };
     return tables;

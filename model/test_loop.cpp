@@ -167,11 +167,9 @@ MODEL_TEST(cold_start_calibrates_and_locks_on_nominal_tables) {
     check(result.lock_time > 2e-6 && result.lock_time < 60e-6, "lock time in range");
 }
 
-MODEL_MISS(cold_start_from_bypass_calibrates_and_locks,
-           "the delta-sigma is off in bypass, so a calibration relock whose 800 MHz code lies mid-way "
-           "between integers limit-cycles beyond the 40 ps lock window (band 5, code 28.8)") {
+MODEL_TEST(cold_start_from_track_calibrates_and_locks) {
     const Tables tables = Tables::nominal();
-    const ColdStartResult result = cold_start(tables, 9, 27, 60e-6, 0);
+    const ColdStartResult result = cold_start(tables, 9, 27, 60e-6, 1);
     check(result.calibrated && result.locked && !result.failed, "calibrated and locked");
     check(result.lock_time > 2e-6 && result.lock_time < 60e-6, "lock time in range");
 }
