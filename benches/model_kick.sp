@@ -4,8 +4,8 @@
 * Included after the corner header, its .temp, the cells, the kit buffers and
 * model_kick_pump.sp, which holds the charge-pump line for the ports of the
 * netlist at hand. Each lane is a whole proportional path into its own DAC
-* and ring. pfd_en rises at 2 ns, so every PFD starts with up and dn low,
-* and one pair of edges reaches each PFD at 8 ns, fb offset by the lane's
+* and ring. pfd_en rises at 1.5 ns, so every PFD starts with up and dn low,
+* and one pair of edges reaches each PFD at 6 ns, fb offset by the lane's
 * error. The lane that sees no edges is the reference.
 * Prints "kick error_ps moved_ps" for fb moved at the ring, positive later.
 *
@@ -16,7 +16,7 @@
 
 .param code   = 128
 .param band   = 3
-.param edge   = 8n
+.param edge   = 6n
 .csparam vhalf = {vdd/2}
 .csparam edgetime = {edge}
 .options method=trap
@@ -120,7 +120,7 @@ vfbm100 fbm100 0 pwl(0 0 {edge-100p} 0 {edge}      {vdd} {edge+5n} {vdd} {edge+5
 vfb0    fb0    0 pwl(0 0 {edge}      0 {edge+100p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp100 fbp100 0 pwl(0 0 {edge+100p} 0 {edge+200p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp300 fbp300 0 pwl(0 0 {edge+300p} 0 {edge+400p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
-von     enon   0 pwl(0 0 2n 0 2.1n {vdd})
+von     enon   0 pwl(0 0 1.5n 0 1.6n {vdd})
 vquiet  quiet  0 0
 
 * ------------------------------------------------------------------------------
@@ -141,14 +141,14 @@ xp300 refs  fbp300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op
 .control
 set num_threads=1
 option method=trap
-let tstop = edgetime + 24n
-tran 20p $&tstop 0 20p
+let tstop = edgetime + 21n
+tran 25p $&tstop 0 25p
 
-* The phase is read 2 ns before the edges and 20 ns after them, four Rp Cp
-* time constants, on a reference-lane edge and on each lane's edge within
-* half a period of it.
-let tread = edgetime + 20n
-let tearly = edgetime - 2.6n
+* The phase is read 2 ns before the edges and 18 ns after them, over three
+* Rp Cp time constants, on a reference-lane edge and on each lane's edge
+* within half a period of it.
+let tread = edgetime + 18n
+let tearly = edgetime - 2.4n
 let tnone = -1
 let tnext = -1
 let tpre = -1

@@ -100,6 +100,10 @@ cw_fb   fb    0 25f
 xl4    div4 0 0 vddl vddl l4 sky130_fd_sc_hd__buf_1
 xl8    div8 0 0 vddl vddl l8 sky130_fd_sc_hd__buf_1
 
+* A ring left at its operating point starts late, so one stage node is held
+* low at the operating point.
+.ic v(xring.n1) = 0
+
 .control
 set num_threads=1
 option method=trap
@@ -163,7 +167,7 @@ foreach b 0 1 2 3 4 5 6 7
     let fnow = -1
     while tries < 3
       reset
-      let tstop = 2.5e-9 + 12/fest
+      let tstop = 2e-9 + 11/fest
       let tdel = tstop - 6.5/fest
       let tmax = 1/(50*fest)
       tran $&tmax $&tstop 0 $&tmax
