@@ -141,13 +141,28 @@ double current_at(const std::vector<RingTable::Point>& points, double code) {
     return a.ictl + (b.ictl - a.ictl) * (code - a.code) / (b.code - a.code);
 }
 
+// Quadratic in ln Ictl through the three points nearest the code, so the
+// slow change of eps along the band is kept; two points give a straight line.
 double log_frequency_at(const std::vector<RingTable::Point>& points, double code) {
-    const size_t high = code_segment(points, code);
-    const auto& a = points[high - 1];
-    const auto& b = points[high];
-    const double ictl = current_at(points, code);
-    const double eps = std::log(b.f / a.f) / std::log(b.ictl / a.ictl);
-    return std::log(a.f) + eps * std::log(ictl / a.ictl);
+    const double x = std::log(current_at(points, code));
+    if (points.size() == 2) {
+        const auto& a = points[0];
+        const auto& b = points[1];
+        return std::log(a.f) + std::log(b.f / a.f) * (x - std::log(a.ictl)) / std::log(b.ictl / a.ictl);
+    }
+    size_t first = code_segment(points, code) - 1;
+    if (first + 3 > points.size()) first = points.size() - 3;
+    if (first > 0 && code - points[first].code < points[first + 2].code - code &&
+        std::abs(code - points[first - 1].code) < std::abs(points[first + 2].code - code))
+        --first;
+    double value = 0;
+    for (size_t i = first; i < first + 3; ++i) {
+        double term = std::log(points[i].f);
+        for (size_t j = first; j < first + 3; ++j)
+            if (j != i) term *= (x - std::log(points[j].ictl)) / (std::log(points[i].ictl) - std::log(points[j].ictl));
+        value += term;
+    }
+    return value;
 }
 
 }  // namespace

@@ -32,8 +32,9 @@ Rows read_rows(const std::string& path, const std::vector<std::string>& columns)
 // ------------------------------------------------------------------------------
 // Frequency against the control current Ictl that the DAC code gives, in
 // each band at each temperature. Between codes the current is linear in code,
-// and ln f is linear in ln Ictl, which is exact for the ring law
-// f = g_band Ictl^eps.
+// and ln f is a quadratic in ln Ictl through the three nearest codes, which
+// holds the ring law f = g_band Ictl^eps exactly and follows a slow change of
+// eps along the band.
 
 struct RingTable {
     struct Point {
