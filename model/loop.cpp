@@ -276,7 +276,7 @@ void Loop::process(const Scheduled& item) {
         last_ref_rise_ = time_;
         schedule(time_ + T_ref / 2, Event::RefFall, item.value);
         schedule(time_ + kTdcDecide, Event::TdcDecide);
-        front_edge(true, time_);
+        tristate_edge(true, time_);
         top.ref_clk = 1;
         evaluate();
         break;
@@ -297,7 +297,7 @@ void Loop::process(const Scheduled& item) {
         if (item.value) {
             fb_edges_.push_back(time_);
             if (fb_edges_.size() > 64) fb_edges_.erase(fb_edges_.begin(), fb_edges_.begin() + 32);
-            front_edge(false, time_);
+            tristate_edge(false, time_);
         }
         top.fb_clk = item.value;
         evaluate();
@@ -333,33 +333,27 @@ void Loop::evaluate() {
 }
 
 // ------------------------------------------------------------------------------
-// PFD and TDC front, both tristate
+// PFD, range flags and time amplifier
 // ------------------------------------------------------------------------------
+// The PFD and the range flags of the TDC front share one tristate state,
+// held at zero while pfd_en is low, so they never pair different edges. The
+// time amplifier has no memory: it takes the fb edge nearest the ref edge.
 
-void Loop::front_edge(bool is_ref, double time) {
-    const int own = is_ref ? +1 : -1;
-
-    // proportional path, held while pfd_en is low
-    if (logic_->top->pfd_en) {
-        if (pfd_state_ == -own) {
-            resolve_pfd(is_ref ? pfd_start_ - time : time - pfd_start_);
-            pfd_state_ = 0;
-        } else if (pfd_state_ == 0) {
-            pfd_state_ = own;
-            pfd_start_ = time;
-        }
-    } else {
+void Loop::tristate_edge(bool is_ref, double time) {
+    if (!logic_->top->pfd_en) {
         pfd_state_ = 0;
+        return;
     }
-
-    // TDC front and its range flags
-    if (front_state_ == -own) {
-        front_error_ = is_ref ? front_start_ - time : time - front_start_;
+    const int own = is_ref ? +1 : -1;
+    if (pfd_state_ == -own) {
+        const double error = is_ref ? pfd_start_ - time : time - pfd_start_;
+        front_error_ = error;
         front_resolved_at_ = time;
-        front_state_ = 0;
-    } else if (front_state_ == 0) {
-        front_state_ = own;
-        front_start_ = time;
+        pfd_state_ = 0;
+        resolve_pfd(error);
+    } else if (pfd_state_ == 0) {
+        pfd_state_ = own;
+        pfd_start_ = time;
     }
 }
 
@@ -382,27 +376,31 @@ void Loop::decide_tdc(double ref_time) {
     const auto& tdc = tables_.tdc;
     auto& top = *logic_->top;
 
-    int count = 8;
-    bool early = false, late = false;
-    if (front_resolved_at_ > last_decide_ && front_resolved_at_ <= time_) {
-        count = tdc.count_at(front_error_);
-        early = tdc.early_at(front_error_);
-        late = tdc.late_at(front_error_);
-    } else if (front_state_ == +1) {
-        count = 16;
-        late = true;
-    }
+    // time amplifier, fb up to half a period early or until now
+    double nearest = kNever;
+    for (double edge : fb_edges_)
+        if (edge >= ref_time - T_ref / 2 && std::abs(edge - ref_time) < std::abs(nearest)) nearest = edge - ref_time;
+    int count = std::isfinite(nearest) ? tdc.count_at(nearest) : 16;
     if (top.tdc_trim) count = 8 + static_cast<int>(std::lround(tables_.scalars.get("tdc_trim_steps")));
+
+    // range flags from the shared tristate, low while pfd_en is low
+    bool early = false, late = false;
+    if (top.pfd_en) {
+        if (front_resolved_at_ > last_decide_ && front_resolved_at_ <= time_) {
+            early = tdc.early_at(front_error_);
+            late = tdc.late_at(front_error_);
+        } else if (pfd_state_ == +1) {
+            late = time_ - pfd_start_ > tdc.late_threshold;
+        } else if (pfd_state_ == -1) {
+            early = time_ - pfd_start_ > -tdc.early_threshold;
+        }
+    }
     last_decide_ = time_;
 
     top.tdc_t = thermometer(count);
     top.tdc_early = early;
     top.tdc_late = late;
     evaluate();
-    (void)ref_time;
-
-    // The flag memory is cleared while pfd_en is low
-    if (!top.pfd_en) front_state_ = 0;
 }
 
 // ------------------------------------------------------------------------------

@@ -175,7 +175,7 @@ private:
     void evaluate();
     double temperature_at(double time) const;
     double next_ref_rise(double after) const;
-    void front_edge(bool is_ref, double time);
+    void tristate_edge(bool is_ref, double time);
     void decide_tdc(double ref_time);
     void record(double ref_time);
     void apply_kick(double moved, double duration);
@@ -208,11 +208,9 @@ private:
     double last_ref_rise_ = -1;
     long last_ref_index_ = -1;
 
-    // PFD and TDC front, tristate, with the first unresolved edge kept
+    // PFD and range flags, one tristate, with the first unresolved edge kept
     int pfd_state_ = 0;           // +1 ref waiting for fb, -1 fb waiting for ref
     double pfd_start_ = 0;
-    int front_state_ = 0;
-    double front_start_ = 0;
     double front_error_ = 0;
     double front_resolved_at_ = -1;
     double last_decide_ = -1;
