@@ -173,3 +173,32 @@ MODEL_TEST(cold_start_from_track_calibrates_and_locks) {
     check(result.calibrated && result.locked && !result.failed, "calibrated and locked");
     check(result.lock_time > 2e-6 && result.lock_time < 60e-6, "lock time in range");
 }
+
+// ------------------------------------------------------------------------------
+// Acquisition through cycle slips, both directions
+// ------------------------------------------------------------------------------
+// A 2 % ring step is beyond what the proportional path holds, so the loop
+// slips cycles, and the range flags must pull the code the right way.
+
+MODEL_TEST(acquires_a_two_percent_step_both_ways) {
+    const Tables tables = Tables::nominal();
+    for (double sign : {+1.0, -1.0}) {
+        Loop loop(tables);
+        LockState state = loop.lock_state();
+        state.fraction = 512;
+        loop.add_frequency_offset(lock_offset(tables, state, 27));
+        loop.start_locked(preload_template(), state);
+        loop.run_cycles(8);
+        loop.add_frequency_offset(sign * 16e6);
+        loop.run_cycles(600);
+        double worst = 0;
+        for (size_t i = loop.cycles().size() - 32; i < loop.cycles().size(); ++i) {
+            const double error = loop.cycles()[i].error;
+            check(!std::isnan(error), "fb near ref at the end");
+            worst = std::max(worst, std::abs(error));
+        }
+        check(worst < 40e-12, sign > 0 ? "relocked after a step up" : "relocked after a step down");
+        check(sign > 0 ? loop.outputs().dac < state.code - 4 : loop.outputs().dac > state.code + 4,
+              "code moved against the step");
+    }
+}
