@@ -17,7 +17,7 @@ jobs=2
 
 tables=$dir/tables
 if [ "${1:-}" = "--tables-only" ]; then
-    tables=${2:?--tables-only needs a folder}
+    tables=$(realpath -m "${2:?--tables-only needs a folder}")
 elif [ $# -gt 0 ]; then
     echo "model: unknown argument $1" >&2
     exit 2
