@@ -109,7 +109,8 @@ set num_threads=1
 option method=trap
 let fest = 250e6
 let fzero = 250e6
-let fmiddle = 250e6
+let fprev = 250e6
+let cprev = 0
 let fails = 0
 let fnow = -1
 let inow = -1
@@ -147,7 +148,7 @@ end
 * A miss halves the frequency estimate and runs again, so the run is long
 * enough for five periods after the start-up.
 * Estimates sit a little below the expected frequency, from the band below
-* (steps near 1.12) and the code below (1.5 and 1.29 apart in the first runs).
+* (steps near 1.12) and from the code below, by the ring law with K = 180.
 foreach b 0 1 2 3 4 5 6 7
   foreach c 0 128 255
     alterparam band=$b
@@ -156,12 +157,8 @@ foreach b 0 1 2 3 4 5 6 7
       if $b > 0
         let fest = 1.06*fzero
       end
-    end
-    if $c = 128
-      let fest = 1.4*fzero
-    end
-    if $c = 255
-      let fest = 1.2*fmiddle
+    else
+      let fest = 0.95*fprev*((180 + $c)/(180 + cprev))^0.65
     end
     let tries = 0
     let fnow = -1
@@ -194,9 +191,8 @@ foreach b 0 1 2 3 4 5 6 7
     if $c = 0
       let fzero = fnow
     end
-    if $c = 128
-      let fmiddle = fnow
-    end
+    let fprev = fnow
+    let cprev = $c
   end
 end
 
