@@ -10,22 +10,27 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
 .ends tdc_front_inverter
 
-* Input buffer of the edge paths. Its delay mismatch between ref and fb is
-* not trimmed, so it is sized for area.
+* Input buffers of the edge paths. Their delay mismatch between ref and fb
+* is not trimmed. A delay mismatch falls with edge time as well as with area,
+* so the edge-path gates are wide at minimum length. Longer devices of the
+* same area doubled the front delay and gave a trim residual of 7 ps sigma.
 .subckt tdc_front_buffer a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.3  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.3 um2, four times the minimum inverter
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice n for equal rise and fall
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ fan-out 2 into the driver, 0.23 um2
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ twice n for equal rise and fall
 .ends tdc_front_buffer
+
+.subckt tdc_front_driver a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ drives three gate inputs and a flop clock
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ twice n for equal rise and fall
+.ends tdc_front_driver
 
 * The signal edge enters on a, next to the output. In trim both edges enter
 * the output gates on b, so start and stop still see the same stack position.
-* The multiplexer gates differ between the trim and signal paths, so they are
-* sized for area.
 .subckt tdc_front_nand a b y vdd vss
-xna y  a  nm  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ stacked pair, 0.6 um2 each for matching
-xnb nm b  vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ stacked pair, 0.6 um2 each for matching
-xpa y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pull-up of the buffer p
-xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58 $ pull-up of the buffer p
+xna y  a  nm  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ stacked pair at twice the buffer n
+xnb nm b  vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ stacked pair at twice the buffer n
+xpa y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ same pull-up as the buffer
+xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ same pull-up as the buffer
 .ends tdc_front_nand
 
 * ------------------------------------------------------------------------------
@@ -35,9 +40,9 @@ xpb y  b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.3  ad=0.58  as=0.58  pd=4.5
 
 * input buffers
 xri1 ref  refa vdd vss tdc_front_buffer
-xri2 refa refi vdd vss tdc_front_buffer
+xri2 refa refi vdd vss tdc_front_driver
 xfi1 fb   fba  vdd vss tdc_front_buffer
-xfi2 fba  fbi  vdd vss tdc_front_buffer
+xfi2 fba  fbi  vdd vss tdc_front_driver
 xti1 trim trimb vdd vss tdc_front_inverter
 xti2 trimb trimi vdd vss tdc_front_inverter
 
