@@ -17,7 +17,7 @@ jobs=2
 
 tables=$dir/tables
 if [ "${1:-}" = "--tables-only" ]; then
-    tables=${2:?--tables-only needs a folder}
+    tables=$(realpath -m "${2:?--tables-only needs a folder}")
 elif [ $# -gt 0 ]; then
     echo "model: unknown argument $1" >&2
     exit 2
@@ -61,14 +61,33 @@ deck() {
 
 run() {
     local name=$1
+    if [ "$name" = tdc ]; then
+        run_tdc
+        return
+    fi
     if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "model: ngspice failed on $name, see $work/$name.log" >&2
         tail -n 5 "$name.log" >&2
         return 1
     fi
-    if grep -qiE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log"; then
+    # A missed measure is expected where a sweep retries, and the decks
+    # print their own *_fail lines for the ones that count
+    local failures
+    failures=$(grep -iE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log" |
+               grep -viE "^error: measure" || true)
+    if [ -n "$failures" ]; then
         echo "model: $name reported a failure, see $work/$name.log" >&2
-        grep -iE "^error|fatal|timestep too small|_fail |no such|unknown subckt|could not find" "$name.log" | head -n 5 >&2
+        echo "$failures" | head -n 5 >&2
+        return 1
+    fi
+}
+
+# The TDC bench of the project, run as it is, for its sweep points and trim
+run_tdc() {
+    mkdir -p "$work/tdc"
+    if ! (cd "$root" && SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"); then
+        echo "model: TDC bench failed, see $work/tdc" >&2
+        cat "$work/tdc/errors.txt" >&2
         return 1
     fi
 }
@@ -135,8 +154,8 @@ done
 run_all "${ring_runs[@]}"
 
 {
-    echo "# ring frequency against ring supply current, model bench, corner ${SIGNOFF_CORNER:-unknown}"
-    echo "temp_c band code iring_ua f_mhz"
+    echo "# ring frequency against control current, model bench, corner ${SIGNOFF_CORNER:-unknown}"
+    echo "temp_c band code ictl_ua f_mhz"
     for temp in $temps; do
         grep -q "^ring_failures 0" "ring_$temp.log" || { echo "model: ring sweep failed at $temp C" >&2; exit 1; }
         awk -v t="$temp" '$1 == "ring" && NF == 5 { print t, $2, $3, $4, $5 }' "ring_$temp.log"
@@ -149,7 +168,7 @@ lock_band=$(value lock_band ringinfo.txt)
 lock_code=$(value lock_code ringinfo.txt)
 hop_band=$(value hop_band ringinfo.txt)
 hop_code=$(value hop_code ringinfo.txt)
-dac_k=$(value dac_k ringinfo.txt)
+read -r _ dac_k < <(grep "^dac_k " "ring_$corner_temp.log") || { echo "model: no K" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # 2  Kick at both window edges and both ends, hop at the corner, TDC
@@ -167,18 +186,11 @@ pump_ports=$(awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; prin
 [ -n "$pump_ports" ] || { echo "model: no chargepump in the netlist" >&2; exit 1; }
 echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 
-deck hop model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
+deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
+deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
-mkdir -p tdc
-(
-    cd "$root"
-    SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"
-) &
-tdc_pid=$!
-jobs=1
-run_all "${kick_runs[@]}" hop
-jobs=2
-wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$work/tdc/errors.txt" >&2; exit 1; }
+# The TDC bench goes first, as the longest run
+run_all tdc "${kick_runs[@]}" hop_out hop_back
 
 {
     echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"
@@ -197,13 +209,12 @@ wait "$tdc_pid" || { echo "model: TDC bench failed, see $work/tdc" >&2; cat "$wo
 {
     echo "# fb moved by a hop beyond the ideal step, model bench, corner ${SIGNOFF_CORNER:-unknown}"
     echo "temp_c from_band to_band from_code to_code moved_ps"
-    awk -v t="$corner_temp" -v a="$lock_band" -v ca="$lock_code" -v b="$hop_band" -v cb="$hop_code" '
-        $1 == "hop_way" && $2 == 0 { print t, a, b, ca, cb, $3 }
-        $1 == "hop_way" && $2 == 1 { print t, b, a, cb, ca, $3 }' hop.log
+    echo "$corner_temp $lock_band $hop_band $lock_code $hop_code $(value hop_moved_ps hop_out.log)"
+    echo "$corner_temp $hop_band $lock_band $hop_code $lock_code $(value hop_moved_ps hop_back.log)"
 } > "$tables/hop.tbl"
 
 # TDC transfer from the sweep points of the TDC bench, the trim cycles left out
-trim_count=$(value trim_code tdc/figures.txt)
+trim_steps=$(value trim_code tdc/figures.txt)
 latency_ns=$(value latency_ns tdc/figures.txt)
 {
     echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner ${SIGNOFF_CORNER:-unknown}"
@@ -214,7 +225,7 @@ latency_ns=$(value latency_ns tdc/figures.txt)
 
 cat > "$tables/blocks.tbl" <<SCALARS
 # Scalars of the model, corner ${SIGNOFF_CORNER:-unknown}. K, the divider
-# delays, TDC latency and trim count are measured here. The kick and hop
+# delays, TDC latency and trim code (in TDC steps from code 8) are measured here. The kick and hop
 # spreading times and the bias settling time (the start-up budget) are model
 # settings, not measured.
 corner_temp_c    $corner_temp
@@ -223,7 +234,7 @@ divider_div4_s   $div4_s
 divider_div8_s   $div8_s
 divider_fb_s     $fb_s
 tdc_latency_s    $(awk -v l="$latency_ns" 'BEGIN { print l * 1e-9 }')
-tdc_trim_count   $trim_count
+tdc_trim_steps   $trim_steps
 kick_duration_s  5e-9
 hop_duration_s   10e-9
 bias_settle_s    1.3e-6

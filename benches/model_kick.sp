@@ -4,9 +4,15 @@
 * Included after the corner header, its .temp, the cells, the kit buffers and
 * model_kick_pump.sp, which holds the charge-pump line for the ports of the
 * netlist at hand. Each lane is a whole proportional path into its own DAC
-* and ring. One pair of edges reaches each PFD at 6 ns, fb offset by the
-* lane's error, and the lane without pulses (pfd_en low) is the reference.
+* and ring. pfd_en rises at 1.5 ns, so every PFD starts with up and dn low,
+* and one pair of edges reaches each PFD at 6 ns, fb offset by the lane's
+* error. The lane that sees no edges is the reference.
 * Prints "kick error_ps moved_ps" for fb moved at the ring, positive later.
+*
+* Every ring starts from the same forced node, so the lanes run in step until
+* the edges. Each lane is still read against the reference lane both before
+* the edges and after them, and the change, taken within half a period, is
+* the phase moved.
 
 .param code   = 128
 .param band   = 3
@@ -114,46 +120,63 @@ vfbm100 fbm100 0 pwl(0 0 {edge-100p} 0 {edge}      {vdd} {edge+5n} {vdd} {edge+5
 vfb0    fb0    0 pwl(0 0 {edge}      0 {edge+100p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp100 fbp100 0 pwl(0 0 {edge+100p} 0 {edge+200p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
 vfbp300 fbp300 0 pwl(0 0 {edge+300p} 0 {edge+400p} {vdd} {edge+5n} {vdd} {edge+5.1n} 0)
-von     enon   0 {vdd}
-voff    enoff  0 0
+von     enon   0 pwl(0 0 1.5n 0 1.6n {vdd})
+vquiet  quiet  0 0
 
 * ------------------------------------------------------------------------------
 * Lanes
 * ------------------------------------------------------------------------------
-xnone refs fb0    enoff vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 onone vdda 0 model_kick_lane
-xm300 refs fbm300 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om300 vdda 0 model_kick_lane
-xm100 refs fbm100 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om100 vdda 0 model_kick_lane
-x0    refs fb0    enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 o0    vdda 0 model_kick_lane
-xp100 refs fbp100 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op100 vdda 0 model_kick_lane
-xp300 refs fbp300 enon  vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op300 vdda 0 model_kick_lane
+xnone quiet quiet enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 onone vdda 0 model_kick_lane
+xm300 refs  fbm300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om300 vdda 0 model_kick_lane
+xm100 refs  fbm100 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 om100 vdda 0 model_kick_lane
+x0    refs  fb0    enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 o0    vdda 0 model_kick_lane
+xp100 refs  fbp100 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op100 vdda 0 model_kick_lane
+xp300 refs  fbp300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op300 vdda 0 model_kick_lane
+
+* A ring left at its operating point starts late and at a phase that
+* rounding sets, so one stage node is held low at the operating point.
+.ic v(xnone.xring.n1) = 0 v(xm300.xring.n1) = 0 v(xm100.xring.n1) = 0 v(x0.xring.n1) = 0
++ v(xp100.xring.n1) = 0 v(xp300.xring.n1) = 0
 
 .control
 set num_threads=1
 option method=trap
-let tstop = edgetime + 24n
-tran 20p $&tstop 0 20p
+let tstop = edgetime + 21n
+tran 25p $&tstop 0 25p
 
-* The phase is read 20 ns after the edges, four Rp Cp time constants, on the
-* first reference-lane edge there and on each lane's edge within half a period.
-let tread = edgetime + 20n
+* The phase is read 2 ns before the edges and 18 ns after them, over three
+* Rp Cp time constants, on a reference-lane edge and on each lane's edge
+* within half a period of it.
+let tread = edgetime + 18n
+let tearly = edgetime - 2.4n
 let tnone = -1
 let tnext = -1
+let tpre = -1
 meas tran tnone when v(onone)=$&vhalf rise=1 td=$&tread
 meas tran tnext when v(onone)=$&vhalf rise=2 td=$&tread
+meas tran tpre when v(onone)=$&vhalf rise=1 td=$&tearly
 if tnext < 0
   echo "kick_fail reference lane"
 end
 let half = (tnext - tnone)/2
 let twindow = tnone - half
+let tprewindow = tpre - half
 let fails = 0
 foreach lane m300 m100 0 p100 p300
   let tlane = -1
+  let tbefore = -1
   meas tran tlane when v(o$lane)=$&vhalf rise=1 td=$&twindow
+  meas tran tbefore when v(o$lane)=$&vhalf rise=1 td=$&tprewindow
   if tlane < 0
     let fails = fails + 1
     echo "kick_fail lane $lane"
   end
-  let moved = (tlane - tnone)*1e12
+  if tbefore < 0
+    let fails = fails + 1
+    echo "kick_fail lane $lane"
+  end
+  let change = (tlane - tnone) - (tbefore - tpre)
+  let moved = (change - 2*half*floor(change/(2*half) + 0.5))*1e12
   echo "kick $lane $&moved"
 end
 let fmhz = 0.5e-6/half

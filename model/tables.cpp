@@ -141,13 +141,28 @@ double current_at(const std::vector<RingTable::Point>& points, double code) {
     return a.ictl + (b.ictl - a.ictl) * (code - a.code) / (b.code - a.code);
 }
 
+// Quadratic in ln Ictl through the three points nearest the code, so the
+// slow change of eps along the band is kept; two points give a straight line.
 double log_frequency_at(const std::vector<RingTable::Point>& points, double code) {
-    const size_t high = code_segment(points, code);
-    const auto& a = points[high - 1];
-    const auto& b = points[high];
-    const double ictl = current_at(points, code);
-    const double eps = std::log(b.f / a.f) / std::log(b.ictl / a.ictl);
-    return std::log(a.f) + eps * std::log(ictl / a.ictl);
+    const double x = std::log(current_at(points, code));
+    if (points.size() == 2) {
+        const auto& a = points[0];
+        const auto& b = points[1];
+        return std::log(a.f) + std::log(b.f / a.f) * (x - std::log(a.ictl)) / std::log(b.ictl / a.ictl);
+    }
+    size_t first = code_segment(points, code) - 1;
+    if (first + 3 > points.size()) first = points.size() - 3;
+    if (first > 0 && code - points[first].code < points[first + 2].code - code &&
+        std::abs(code - points[first - 1].code) < std::abs(points[first + 2].code - code))
+        --first;
+    double value = 0;
+    for (size_t i = first; i < first + 3; ++i) {
+        double term = std::log(points[i].f);
+        for (size_t j = first; j < first + 3; ++j)
+            if (j != i) term *= (x - std::log(points[j].ictl)) / (std::log(points[i].ictl) - std::log(points[j].ictl));
+        value += term;
+    }
+    return value;
 }
 
 }  // namespace
@@ -270,7 +285,7 @@ double Scalars::get(const std::string& name) const {
 
 RingTable load_ring(const std::string& path) {
     RingTable ring;
-    const Rows rows = read_rows(path, {"temp_c", "band", "code", "iring_ua", "f_mhz"});
+    const Rows rows = read_rows(path, {"temp_c", "band", "code", "ictl_ua", "f_mhz"});
     std::vector<double> temps;
     for (const auto& row : rows) temps.push_back(row[0]);
     ring.temps = sorted_unique(temps);
@@ -369,8 +384,8 @@ Tables Tables::load(const std::string& folder) {
             if (fields.size() != 2) throw TableError(where + ": expected a name and a value");
             tables.scalars.values[fields[0]] = parse_number(fields[1], where);
         }
-        for (const char* name : {"corner_temp_c", "divider_div4_s", "divider_div8_s", "divider_fb_s",
-                                 "kick_duration_s", "hop_duration_s", "tdc_latency_s", "tdc_trim_count",
+        for (const char* name : {"corner_temp_c", "dac_k", "divider_div4_s", "divider_div8_s", "divider_fb_s",
+                                 "kick_duration_s", "hop_duration_s", "tdc_latency_s", "tdc_trim_steps",
                                  "bias_settle_s"})
             tables.scalars.get(name);
     }
@@ -390,7 +405,7 @@ void Tables::save(const std::string& folder) const {
     };
 
     auto ring_file = open("ring.tbl");
-    ring_file << "temp_c band code iring_ua f_mhz\n";
+    ring_file << "temp_c band code ictl_ua f_mhz\n";
     for (const auto& [t, by_band] : ring.points)
         for (const auto& [band, points] : by_band)
             for (const auto& point : points)
@@ -469,7 +484,7 @@ Tables Tables::nominal() {
     tables.scalars.values = {
         {"corner_temp_c", 27},        {"divider_div4_s", 0.2e-9},  {"divider_div8_s", 0.3e-9},
         {"divider_fb_s", 0.4e-9},     {"kick_duration_s", 5e-9},   {"hop_duration_s", 10e-9},
-        {"tdc_latency_s", 3e-9},      {"tdc_trim_count", 8},       {"bias_settle_s", 1.3e-6},
+        {"tdc_latency_s", 3e-9},      {"tdc_trim_steps", 0},       {"bias_settle_s", 1.3e-6},
         {"dac_k", K},
     };
     return tables;
