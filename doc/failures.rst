@@ -291,3 +291,68 @@ by block, in the order the loop was brought up.
    and read 129 and 131 output cycles in place of 128. The oscillator-part runs
    that place ref do not yet reproduce the fb phase of the whole loop. The
    cause is not found yet, so lock_typical is not met.
+
+6 TDC
+=====
+
+6.1 Raw TA offset of 26 ps sigma
+   The latch feedback and input NMOS and the detector PMOS were near minimum
+   area, so the raw offset sigma was about 26 ps and 9 of 20 mismatch samples
+   missed one step after trim. A sweep of a 10 mV gate offset over every TA
+   device showed that these set the offset and the latch PMOS hardly matter.
+   They were sized for area (input 1.26/0.45, feedback 2.1/0.75, detector
+   1.8/0.6) and the offset delay was made of two long-channel stages, which
+   brought the raw sigma to 3.9 ps over the 20 samples at tt.
+
+6.2 fb dummy on the wrong enable
+   The dummy gate on fbi sat on trimb, so fbi carried one more switching gate
+   than refi. That put the signal path about 3 ps behind the trim path with
+   the old sizes and 13 ps (1.4 LSB) once the gates were enlarged. The
+   dummies now copy the enables of their refi partners.
+
+6.3 Long-channel front
+   Front gates at L = 0.3 um with four times the area took 530 ps from ref to
+   start and left a trim-to-signal residual of 7 ps sigma. Wide gates at
+   minimum length with a driver stage brought this to 161 ps and 1.2 ps.
+
+6.4 One sample over one step after trim (open)
+   Sample 8 of the 20-sample run reads 1.21 LSB after trim. Its trim path is
+   6.5 ps late against the signal path, and the 16-cycle average of a
+   noiseless TDC is an integer, which adds up to half a step. In the whole
+   bench the trim-to-signal residual is about 3.5 ps sigma, against 1.2 to
+   1.4 ps on a run of the front and TA alone. The cause of the difference is
+   not found yet.
+
+7 Model
+=======
+
+7.1 Second model instance hung
+   Verilator files a model's scopes under the thread's current context, not
+   its own, so a second loop instance hung on a freed mutex. The context is
+   now set around construction and destruction.
+
+7.2 Ring table read with the bias off
+   The bias enable of the table decks ramped from 0 V, so the bias was off at
+   the operating point and the frequency fell with the code. The decks now
+   enable the bias from a DC source.
+
+7.3 Kick lanes drifted apart
+   Rings started at the operating point drifted apart in phase, and the
+   dynamic PFD could start with up high. Each ring now starts from a forced
+   node, pfd_en rises at 1.5 ns, and each lane is read against itself before
+   and after the edges.
+
+7.4 PFD and range flags paired different edges
+   In the model the PFD state was cleared while pfd_en was low, but the flag
+   state only at each decision, so the two drifted one edge apart, which gave
+   20 ns kicks and a false cal_fail at -40 C. They now share one tristate, as
+   the circuit does.
+
+7.5 Hops land 1.6 to 4.1 MHz low during the ramp (open)
+   In the ramp from either temperature end the hops land 1.6 to 4.1 MHz below
+   800 MHz at tt, against the 1.1 MHz budget, so the phase error reaches 400
+   to 940 ps and lol is set at tt and ff. The current ratio between adjacent
+   bands at 800 MHz moves with temperature (1.160 at -40 C to 1.173 at 125 C
+   at tt), while r is measured once at the calibration temperature and only
+   refined after a hop in the same direction. A five-code ring table gave the
+   same figures, so the table's interpolation is not the cause.
