@@ -18,9 +18,10 @@ if [ ! -f "$ngspice_src/ngspice/cosim.h" ]; then
   exit 1
 fi
 
-# Verilate the wrapper and build its archives with position-independent code
+# Verilate the wrapper and build its archives with position-independent code.
+# Every signal is public, so the testbench preload can find registers by name.
 verilator --cc --build -j 2 \
-  -Wall -Wno-UNUSEDSIGNAL --x-initial unique \
+  -Wall -Wno-UNUSEDSIGNAL --x-initial unique --public-flat-rw \
   --top-module bhiclk_cosim --prefix Vbhiclk_cosim --Mdir "$objdir" \
   -CFLAGS -fPIC \
   "$root/tb/bhiclk_cosim.sv" "$root"/rtl/*.sv
@@ -35,5 +36,8 @@ g++ -std=c++17 -O2 -fPIC -c "$root/tb/cosim_shim.cpp" -o "$objdir/cosim_shim.o" 
   -I"$objdir" -I"$verilator_include" -I"$verilator_include/vltstd" -I"$ngspice_src"
 g++ -shared -o "$out/bhiclk_cosim.so" "$objdir/cosim_shim.o" \
   "$objdir/Vbhiclk_cosim__ALL.a" "$objdir/libverilated.a" -pthread -Wl,--exclude-libs,ALL
+
+# Preload check, loads the library as ngspice does
+g++ -std=c++17 -O2 -o "$out/preload_check" "$root/tb/preload_check.cpp" -I"$ngspice_src" -ldl
 
 echo "build_cosim: $out/bhiclk_cosim.so"

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 
 COSIM_LIB     := build/logic/bhiclk_cosim.so
-COSIM_SOURCES := $(wildcard rtl/*.sv) tb/bhiclk_cosim.sv tb/cosim_shim.cpp tb/build_cosim.sh
+COSIM_SOURCES := $(wildcard rtl/*.sv) tb/bhiclk_cosim.sv tb/cosim_shim.cpp tb/preload_check.cpp \
+                 tb/build_cosim.sh
 
-.PHONY: logic-test cosim-smoke
+.PHONY: logic-test cosim-smoke preload-check
 
 $(COSIM_LIB): $(COSIM_SOURCES)
 	bash tb/build_cosim.sh build/logic
@@ -17,3 +18,6 @@ logic-test:
 cosim-smoke: $(COSIM_LIB)
 	ngspice -b benches/cosim_smoke.sp > build/logic/cosim_smoke.log 2>&1; \
 	  status=$$?; grep -E '^(PASS|FAIL|[0-9]+ passed)' build/logic/cosim_smoke.log; exit $$status
+
+preload-check: $(COSIM_LIB)
+	build/logic/preload_check $(COSIM_LIB)
