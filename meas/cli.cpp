@@ -3,8 +3,10 @@
 // ------------------------------------------------------------------------------
 #include "cli.h"
 
+#include "bench.h"
 #include "edges.h"
 #include "loop.h"
+#include "preload.h"
 #include "table.h"
 
 #include <algorithm>
@@ -16,6 +18,7 @@
 #include <map>
 #include <ostream>
 #include <set>
+#include <sstream>
 
 namespace meas {
 
@@ -28,7 +31,13 @@ const char* usage =
     "              [--supply-current COL --vdd V [--current-sign -1|1]]\n"
     "              [--cycles 16] [--window-ps 40] [--ratio 16] [--settle-cycles 24]\n"
     "              [--series OUT]\n"
-    "  bhiclk_meas compare A B [--cycles 24] [--first CYCLE]\n";
+    "              [--entry-planned-ps PS] [--step-cycles N] [--probes NAME=COL,...]\n"
+    "  bhiclk_meas compare A B [--cycles 24] [--first CYCLE]\n"
+    "  bhiclk_meas preset FITS --target-mhz F --centre CODE --settle-ref-ns T --settle-error-ps E\n"
+    "  bhiclk_meas hold RAW --band B --code C --kdac-mhz K --target-mhz F --vth V\n"
+    "              --after NS --lead NS --step-ps PS --ic OUT --select NODE,PREFIX.,...\n"
+    "  bhiclk_meas ic RAW --at NS --select NODE,PREFIX.,... --ic OUT\n"
+    "  bhiclk_meas preload TEMPLATE... --band B --code C --fraction F --trim T --ki K\n";
 
 // ------------------------------------------------------------------------------
 // Arguments
@@ -49,6 +58,28 @@ long to_count(const std::string& name, const std::string& text)
     if (value < 1 || value != std::floor(value) || value > 1e9)
         throw MeasError(name + ": not a positive whole number: " + text);
     return static_cast<long>(value);
+}
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    if (items.empty())
+        throw MeasError("empty list: " + text);
+    return items;
+}
+
+void write_lines(const std::string& path, const std::vector<std::string>& lines)
+{
+    std::ofstream file(path);
+    for (const auto& line : lines)
+        file << line << "\n";
+    if (!file)
+        throw MeasError(path + ": cannot write");
 }
 
 // Every option takes one value
@@ -183,7 +214,8 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     auto options = parse_options(args, 2,
                                  {"--ref", "--fb", "--out", "--vth", "--supply-current", "--vdd",
                                   "--current-sign", "--cycles", "--window-ps", "--ratio",
-                                  "--settle-cycles", "--series"});
+                                  "--settle-cycles", "--series", "--entry-planned-ps",
+                                  "--step-cycles", "--probes"});
 
     std::string ref_name = option(options, "--ref");
     std::string fb_name = option(options, "--fb");
@@ -211,6 +243,15 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     std::vector<std::string> wanted = {ref_name, fb_name, out_name};
     if (with_power)
         wanted.push_back(current_name);
+    std::vector<std::pair<std::string, std::string>> probes;
+    if (options.count("--probes"))
+        for (const auto& item : split_list(options.at("--probes"))) {
+            auto equals = item.find('=');
+            if (equals == std::string::npos || equals == 0 || equals + 1 == item.size())
+                throw MeasError("--probes takes NAME=COLUMN items: " + item);
+            probes.emplace_back(item.substr(0, equals), item.substr(equals + 1));
+            wanted.push_back(probes.back().second);
+        }
     Table table = read_table(args[1], "time", wanted);
 
     // Edges and phase error
@@ -226,6 +267,55 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
         write_series(options.at("--series"), cycles);
 
     Report report(out, err);
+    double ref_period = ref_edges.size() > 1
+        ? (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1) : 0;
+
+    // Logic outputs at the start and at the first compare
+    for (const auto& [name, column] : probes) {
+        report.group("probe " + name, [&, name = name, column = column] {
+            if (ref_edges.empty())
+                throw MeasError("no reference edge");
+            return std::vector<Figure>{
+                {name + "_start", std::round(value_at(table, column, 0.5e-9))},
+                {name + "_compare", std::round(value_at(table, column, ref_edges.front()))},
+            };
+        });
+    }
+
+    // Entry error at the first reference edge
+    if (options.count("--entry-planned-ps")) {
+        double planned = to_number("--entry-planned-ps", options.at("--entry-planned-ps"));
+        report.group("entry", [&] {
+            if (cycles.front().index != 0)
+                throw MeasError("the first reference edge has no fb edge");
+            return std::vector<Figure>{
+                {"entry_planned_ps", planned},
+                {"entry_error_ps", 1e12 * cycles.front().error},
+                {"entry_miss_ps", 1e12 * cycles.front().error - planned},
+            };
+        });
+    }
+
+    // Phase-step response from the first compare
+    if (options.count("--step-cycles")) {
+        size_t step_count = to_count("--step-cycles", options.at("--step-cycles"));
+        report.group("step response", [&] {
+            if (cycles.front().index != 0)
+                throw MeasError("the first reference edge has no fb edge");
+            std::vector<double> errors;
+            for (size_t k = 0; k < cycles.size() && cycles[k].index == static_cast<long>(k); ++k)
+                errors.push_back(cycles[k].error);
+            StepResponse response = step_response(errors, ref_period, step_count);
+            std::vector<Figure> figures = {
+                {"correction_sign", response.right_sign ? 1.0 : 0.0},
+                {"cycle_slip", response.slipped ? 1.0 : 0.0},
+                {"beta", response.beta},
+            };
+            for (size_t k = 0; k <= step_count && k < errors.size(); ++k)
+                figures.push_back({"step_error_" + std::to_string(k) + "_ps", 1e12 * errors[k]});
+            return figures;
+        });
+    }
 
     report.group("phase error", [&] {
         std::vector<Figure> figures = {
@@ -245,7 +335,7 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     LockWindow lock{};
     bool have_lock_window = false;
     report.group("lock window", [&] {
-        lock = lock_window(cycles, ref_edges, count);
+        lock = lock_window(cycles, ref_edges, table.scale.back(), count);
         have_lock_window = true;
         return std::vector<Figure>{};
     });
@@ -255,7 +345,7 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     double f_ref = static_cast<double>(count) / (lock.end - lock.start);
     double sum = 0, peak = 0;
     bool phase_in_window = true;
-    for (size_t k = lock.first; k < cycles.size(); ++k) {
+    for (size_t k = lock.first; k < lock.first + count; ++k) {
         sum += cycles[k].error;
         peak = std::max(peak, std::fabs(cycles[k].error));
         phase_in_window = phase_in_window && std::fabs(cycles[k].error) <= window;
@@ -370,6 +460,189 @@ int run_compare(const std::vector<std::string>& args, std::ostream& out, std::os
     return report.status();
 }
 
+
+// ------------------------------------------------------------------------------
+// preset
+// ------------------------------------------------------------------------------
+
+// Lines "fit BAND CODE PERIOD_S CURRENT_A" as the fit deck echoes them; a
+// failed ngspice meas is echoed as -1 and rejected by choose_preset.
+int run_preset(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.size() < 2)
+        throw MeasError("preset takes FITS and options");
+    auto options = parse_options(args, 2, {"--target-mhz", "--centre", "--settle-ref-ns",
+                                           "--settle-error-ps"});
+    double target = to_number("--target-mhz", option(options, "--target-mhz"));
+    double centre = to_number("--centre", option(options, "--centre"));
+    double settle_ref = 1e-9 * to_number("--settle-ref-ns", option(options, "--settle-ref-ns"));
+    double settle_error = 1e-12 * to_number("--settle-error-ps", option(options, "--settle-error-ps"));
+
+    std::ifstream file(args[1]);
+    if (!file)
+        throw MeasError(args[1] + ": cannot read");
+    std::vector<FitPoint> points;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string head, band, code, period, current, extra;
+        if (!(words >> head) || head != "fit")
+            continue;
+        if (!(words >> band >> code >> period >> current) || (words >> extra))
+            throw MeasError(args[1] + ": garbled fit line: " + line);
+        double period_s = to_number("period", period);
+        points.push_back({static_cast<int>(to_number("band", band)), to_number("code", code),
+                          period_s > 0 ? 4e-6 / period_s : -1, to_number("current", current)});
+    }
+    Preset preset = choose_preset(points, target, centre);
+    Code split = split_code(preset.code);
+
+    // Behavioural ring phase at t = 0, one volt a ring cycle, so that fb (a
+    // rise at every 16 V) reaches the first rise settle_error after ref.
+    double cycles = 16 - target * 1e6 * (settle_ref + settle_error);
+    double phase = cycles - 16 * std::floor(cycles / 16);
+
+    Report report(out, err);
+    report.group("preset", [&] {
+        std::vector<Figure> figures = {
+            {"preset_band", static_cast<double>(preset.band)},
+            {"preset_code", preset.code},
+            {"preset_integer", static_cast<double>(split.integer)},
+            {"preset_fraction", static_cast<double>(split.fraction)},
+            {"kdac_mhz", preset.kdac_mhz},
+            {"settle_start_phase", phase},
+        };
+        for (int k = 0; k < 3; ++k) {
+            figures.push_back({"fit_i" + std::to_string(k), preset.points[k].current});
+            figures.push_back({"fit_f" + std::to_string(k), preset.points[k].f_mhz});
+        }
+        return figures;
+    });
+    return report.status();
+}
+
+// ------------------------------------------------------------------------------
+// hold
+// ------------------------------------------------------------------------------
+
+int run_hold(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.size() < 2)
+        throw MeasError("hold takes RAW and options");
+    auto options = parse_options(args, 2, {"--band", "--code", "--kdac-mhz", "--target-mhz", "--vth",
+                                           "--after", "--lead", "--step-ps", "--ic", "--select"});
+    double code = to_number("--code", option(options, "--code"));
+    double kdac = to_number("--kdac-mhz", option(options, "--kdac-mhz"));
+    double target = 1e6 * to_number("--target-mhz", option(options, "--target-mhz"));
+    double vth = to_number("--vth", option(options, "--vth"));
+    double after = 1e-9 * to_number("--after", option(options, "--after"));
+    double lead = 1e-9 * to_number("--lead", option(options, "--lead"));
+    double step = 1e-12 * to_number("--step-ps", option(options, "--step-ps"));
+    double band = to_number("--band", option(options, "--band"));
+    if (!(kdac > 0))
+        throw MeasError("--kdac-mhz must be positive");
+
+    Table table = read_raw(args[1]);
+    auto fb = crossings(table.scale, table.column("fb"), vth, Slope::rise);
+    auto ref = crossings(table.scale, table.column("ref"), vth, Slope::rise);
+    auto source = crossings(table.scale, table.column("refsrc"), vth, Slope::rise);
+
+    std::vector<double> settled;
+    for (double t : fb)
+        if (t >= after)
+            settled.push_back(t);
+    double f_hold = edge_frequency(settled, 16);
+    double refined = code + (target - f_hold) * 1e-6 / kdac;
+    Code split = split_code(refined);
+
+    // Snapshot lead before an fb edge, so the first compare comes that long
+    // after t = 0 in the lock run
+    auto next = std::lower_bound(fb.begin(), fb.end(), after + lead);
+    if (next == fb.end())
+        throw MeasError("no fb edge after the settling time");
+    double snapshot = *next - lead;
+
+    auto predicted = predicted_fb(fb, snapshot, f_hold, target);
+    double receiver = receiver_delay(source, ref);
+    double earliest = 0.5 * lead;
+    double lock_delay = ref_source_delay(predicted, earliest, receiver, 0);
+    double step_delay = ref_source_delay(predicted, earliest, receiver, -step);
+
+    write_lines(option(options, "--ic"), ic_lines(table, snapshot, split_list(option(options, "--select"))));
+
+    Report report(out, err);
+    report.group("hold", [&] {
+        return std::vector<Figure>{
+            {"hold_f_mhz", 1e-6 * f_hold},
+            {"hold_error_mhz", 1e-6 * (f_hold - target)},
+            {"refined_code", refined},
+            {"lock_band", band},
+            {"lock_integer", static_cast<double>(split.integer)},
+            {"lock_fraction", static_cast<double>(split.fraction)},
+            {"snapshot_ns", 1e9 * snapshot},
+            {"fb_first_ns", 1e9 * predicted.front()},
+            {"receiver_delay_ps", 1e12 * receiver},
+            {"lock_ref_delay_ns", 1e9 * lock_delay},
+            {"step_ref_delay_ns", 1e9 * step_delay},
+        };
+    });
+    return report.status();
+}
+
+// ------------------------------------------------------------------------------
+// ic
+// ------------------------------------------------------------------------------
+
+int run_ic(const std::vector<std::string>& args, std::ostream&, std::ostream&)
+{
+    if (args.size() < 2)
+        throw MeasError("ic takes RAW and options");
+    auto options = parse_options(args, 2, {"--at", "--select", "--ic"});
+    double at = 1e-9 * to_number("--at", option(options, "--at"));
+    Table table = read_raw(args[1]);
+    write_lines(option(options, "--ic"), ic_lines(table, at, split_list(option(options, "--select"))));
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// preload
+// ------------------------------------------------------------------------------
+
+// Templates expand in order, so a later one can override a register
+int run_preload(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    std::vector<std::string> templates;
+    size_t first = 1;
+    while (first < args.size() && args[first].rfind("--", 0) != 0)
+        templates.push_back(args[first++]);
+    if (templates.empty())
+        throw MeasError("preload takes at least one TEMPLATE");
+
+    auto options = parse_options(args, first, {"--band", "--code", "--fraction", "--trim", "--ki"});
+    std::map<std::string, long long> variables;
+    for (const char* name : {"band", "code", "fraction", "trim", "ki"}) {
+        double value = to_number(std::string("--") + name, option(options, std::string("--") + name));
+        if (value != std::floor(value))
+            throw MeasError(std::string("--") + name + " must be a whole number");
+        variables[name] = static_cast<long long>(value);
+    }
+    if (variables["band"] < 0 || variables["band"] > 7 || variables["code"] < 0 || variables["code"] > 255 ||
+        variables["fraction"] < 0 || variables["fraction"] > 1023)
+        throw MeasError("band, code or fraction out of range");
+
+    std::string text;
+    for (const auto& path : templates) {
+        std::ifstream file(path);
+        if (!file)
+            throw MeasError(path + ": cannot read");
+        std::stringstream contents;
+        contents << file.rdbuf();
+        text += expand_preload(contents.str(), variables, path);
+    }
+    out << text;
+    return 0;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -378,17 +651,19 @@ int run_compare(const std::vector<std::string>& args, std::ostream& out, std::os
 
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty() || (args[0] != "edges" && args[0] != "loop" && args[0] != "compare")) {
+    using Command = int (*)(const std::vector<std::string>&, std::ostream&, std::ostream&);
+    static const std::map<std::string, Command> commands = {
+        {"edges", run_edges}, {"loop", run_loop},     {"compare", run_compare}, {"preset", run_preset},
+        {"hold", run_hold},   {"ic", run_ic},         {"preload", run_preload},
+    };
+    auto command = args.empty() ? commands.end() : commands.find(args[0]);
+    if (command == commands.end()) {
         err << usage;
         return 2;
     }
 
     try {
-        if (args[0] == "edges")
-            return run_edges(args, out, err);
-        if (args[0] == "loop")
-            return run_loop(args, out, err);
-        return run_compare(args, out, err);
+        return command->second(args, out, err);
     } catch (const MeasError& error) {
         err << "bhiclk_meas: " << error.what() << "\n";
         return 2;

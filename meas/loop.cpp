@@ -52,22 +52,34 @@ std::optional<size_t> settle_position(const std::vector<Cycle>& cycles, double w
 // ------------------------------------------------------------------------------
 
 LockWindow lock_window(const std::vector<Cycle>& cycles, const std::vector<double>& ref_edges,
-                       size_t count)
+                       double t_end, size_t count)
 {
-    if (count == 0 || cycles.size() < count)
-        throw MeasError("only " + std::to_string(cycles.size()) + " measured reference cycles, " +
-                        std::to_string(count) + " needed");
+    if (count == 0 || ref_edges.size() < count + 1)
+        throw MeasError("only " + std::to_string(ref_edges.size()) + " reference edges, " +
+                        std::to_string(count + 1) + " needed");
 
-    size_t first = cycles.size() - count;
-    long opening = cycles[first].index - 1;
-    if (opening < 0)
-        throw MeasError("no reference edge before the lock window");
+    double period = (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1);
+    size_t last = ref_edges.size();
+    while (last > 0 && ref_edges[last - 1] > t_end - period / 2)
+        --last;
+    if (last < count + 1)
+        throw MeasError("the run ends too soon after its last reference edges");
 
-    for (size_t k = first + 1; k < cycles.size(); ++k)
-        if (cycles[k].index != cycles[k - 1].index + 1)
-            throw MeasError("a reference cycle inside the lock window has no fb edge");
+    size_t opening = last - count - 1;
+    size_t first = cycles.size();
+    for (size_t k = opening + 1; k < last; ++k) {
+        auto found = std::find_if(cycles.begin(), cycles.end(),
+                                  [k](const Cycle& cycle) { return cycle.index == static_cast<long>(k); });
+        if (found == cycles.end() || std::fabs(found->error) >= period / 2)
+            throw MeasError("the reference edge at " + std::to_string(1e9 * ref_edges[k]) +
+                            " ns in the lock window has no fb edge");
+        if (k == opening + 1)
+            first = static_cast<size_t>(found - cycles.begin());
+    }
+    if (first + count != cycles.size() && cycles[first + count - 1].index != static_cast<long>(last - 1))
+        throw MeasError("the measured cycles of the lock window are not contiguous");
 
-    return {first, ref_edges[static_cast<size_t>(opening)], cycles.back().t_ref};
+    return {first, ref_edges[opening], ref_edges[last - 1]};
 }
 
 CountWindow count_window(const std::vector<double>& out_edges, const LockWindow& window)

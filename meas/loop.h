@@ -33,8 +33,11 @@ std::optional<size_t> settle_position(const std::vector<Cycle>& cycles, double w
 // Lock window
 // ------------------------------------------------------------------------------
 
-// The last count measured cycles end at their ref edges, so together they span
-// from the ref edge before the first of them (start) to the last one (end).
+// The window is the last count reference edges of the run that lie at least
+// half a period before its end, so fb has had time to answer each of them.
+// Every one of them must have a measured cycle, or the call fails: fb that
+// stops low or sticks high can never shorten or shift the window. start is the
+// ref edge before the first of them and end the last one.
 struct LockWindow {
     size_t first;
     double start;
@@ -42,7 +45,7 @@ struct LockWindow {
 };
 
 LockWindow lock_window(const std::vector<Cycle>& cycles, const std::vector<double>& ref_edges,
-                       size_t count);
+                       double t_end, size_t count);
 
 // Output edges are counted in (start, end], a span of exactly the lock window's
 // length. start is put midway between the out edges around the window's first

@@ -12,7 +12,7 @@ MEAS_BUILD    := build/meas
 MEAS_TOOL     := $(MEAS_BUILD)/bhiclk_meas
 MEAS_TEST     := $(MEAS_BUILD)/meas_test
 
-MEAS_LIBRARY  := table edges loop cli
+MEAS_LIBRARY  := table edges loop bench preload cli
 MEAS_TESTS    := $(basename $(notdir $(wildcard meas/test_*.cpp)))
 
 MEAS_LIBRARY_OBJECTS := $(MEAS_LIBRARY:%=$(MEAS_BUILD)/obj/%.o)

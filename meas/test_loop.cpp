@@ -177,7 +177,7 @@ TEST_CASE(lock_window_span, "loop: lock and count windows span 16 ref periods")
         if (k >= 2)
             cycles.push_back({k, k * 20e-9, 0});
     }
-    auto window = meas::lock_window(cycles, ref, 16);
+    auto window = meas::lock_window(cycles, ref, 390e-9, 16);
     expect(window.first == 2, "window starts at cycle 4");
     expect_near(window.start * 1e9, 60, 1e-9, "start is ref edge 3, ns");
     expect_near(window.end * 1e9, 380, 1e-9, "end is ref edge 19, ns");
@@ -190,6 +190,61 @@ TEST_CASE(lock_window_span, "loop: lock and count windows span 16 ref periods")
     expect_near(counted.start * 1e9, 59.475, 1e-9, "count start midway, ns");
     expect_near((counted.end - counted.start) * 1e9, 320, 1e-9, "count span, ns");
     expect(meas::edges_between(out, counted.start, counted.end).size() == 256, "256 edges");
+}
+
+TEST_CASE(lock_fb_stops_low, "loop: fb that stops low after cycle 25 of 40 fails the lock window")
+{
+    LoopSignals signals;
+    signals.fb_stop = 25;
+    auto result = run_loop("fb_stops_low.txt", signals);
+
+    expect(result.status != 0, "exit status non-zero");
+    expect(!result.has("locked"), "no locked figure");
+    expect(result.err.find("no fb edge") != std::string::npos, "message names the missing fb edge");
+}
+
+TEST_CASE(lock_fb_stuck_high, "loop: fb stuck high after cycle 30 of 40 fails the lock window")
+{
+    LoopSignals signals;
+    signals.fb_stop = 30;
+    signals.fb_stuck_high = true;
+    auto result = run_loop("fb_stuck_high.txt", signals);
+
+    expect(result.status != 0, "exit status non-zero");
+    expect(!result.has("locked"), "no locked figure");
+    expect(result.err.find("no fb edge") != std::string::npos, "message names the missing fb edge");
+}
+
+TEST_CASE(lock_fb_stops_last, "loop: fb missing on only the last ref edge still fails")
+{
+    LoopSignals signals;
+    signals.fb_stop = 38;
+    auto result = run_loop("fb_stops_last.txt", signals);
+    expect(!result.has("locked"), "no locked figure");
+}
+
+TEST_CASE(lock_window_tail, "loop: the window ends at the last ref edge half a period before the end")
+{
+    std::vector<double> ref;
+    std::vector<meas::Cycle> cycles;
+    for (int k = 0; k < 20; ++k) {
+        ref.push_back(k * 20e-9);
+        cycles.push_back({k, k * 20e-9, 0});
+    }
+    auto window = meas::lock_window(cycles, ref, 385e-9, 8);
+    expect_near(window.end * 1e9, 360, 1e-9, "edge 19 is too close to the end, ns");
+    expect_near(window.start * 1e9, 200, 1e-9, "start, ns");
+    expect(window.first == 11, "first measured cycle of the window");
+
+    cycles.pop_back();
+    cycles.pop_back();
+    bool failed = false;
+    try {
+        meas::lock_window(cycles, ref, 400e-9, 8);
+    } catch (const meas::MeasError&) {
+        failed = true;
+    }
+    expect(failed, "a trailing ref edge without fb fails rather than shifting the window");
 }
 
 // ------------------------------------------------------------------------------

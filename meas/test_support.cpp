@@ -208,10 +208,23 @@ std::string write_loop(const std::string& name, const LoopSignals& signals)
         current.add(stop, -10e-3);
     }
 
+    // A stopped fb falls or rises once half a cycle after its last edge
+    Waveform fb_wave = clock(fb, signals.ref_period / 2);
+    if (signals.fb_stop >= 0) {
+        fb.resize(static_cast<size_t>(signals.fb_stop + 1));
+        fb_wave = clock(fb, signals.ref_period / 2);
+        if (signals.fb_stuck_high) {
+            double t = fb.back() + signals.ref_period;
+            fb_wave.add(t - edge_time / 2, 0);
+            fb_wave.add(t + edge_time / 2, vdd);
+            fb_wave.add(stop + 1e-9, vdd);
+        }
+    }
+
     std::string path = scratch(name);
     write_wrdata(path, {"v(ref)", signals.fb_name, "v(clk_out)", "i(vdd)"},
                  {clock(ref_edges(signals), signals.ref_period / 2),
-                  clock(fb, signals.ref_period / 2),
+                  fb_wave,
                   clock(out, signals.out_period / 2), current},
                  stop);
     return path;

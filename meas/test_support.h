@@ -97,6 +97,8 @@ struct LoopSignals {
     double pm_frequency = 50e6;
     Waveform current;                    // i(vdd), empty for -10 mA
     std::string fb_name = "v(fb)";
+    int fb_stop = -1;                    // fb has no edge from this ref cycle on
+    bool fb_stuck_high = false;          // and stays high rather than low
 };
 
 std::vector<double> ref_edges(const LoopSignals& signals);

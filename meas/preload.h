@@ -1,0 +1,21 @@
+// ------------------------------------------------------------------------------
+// preload.h   Lock-state preload lists for the co-simulated logic
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+
+namespace meas {
+
+// Integer expression with + - * / % << >> & | ^ ~, parentheses, decimal or 0x
+// numbers and {name} variables. Unknown names, division by zero, negative
+// shifts and trailing text fail.
+long long evaluate(const std::string& expression, const std::map<std::string, long long>& variables);
+
+// Each line of a template is "path expression", with # comments. The result
+// holds "path value" lines, the value in decimal, and fails on a negative value.
+std::string expand_preload(const std::string& text, const std::map<std::string, long long>& variables,
+                           const std::string& source);
+
+}  // namespace meas
