@@ -27,15 +27,17 @@ namespace {
 const char* usage =
     "usage:\n"
     "  bhiclk_meas edges FILE COLUMN THRESHOLD rise|fall\n"
-    "  bhiclk_meas loop FILE --ref COL --fb COL --out COL --vth V\n"
+    "  bhiclk_meas loop FILE --ref COL --fb COL --out COL --vth V | --vdd V\n"
     "              [--supply-current COL --vdd V [--current-sign -1|1]]\n"
     "              [--cycles 16] [--window-ps 40] [--ratio 16] [--settle-cycles 24]\n"
     "              [--series OUT]\n"
     "              [--entry-planned-ps PS] [--step-cycles N] [--probes NAME=COL,...]\n"
     "  bhiclk_meas compare A B [--cycles 24] [--first CYCLE]\n"
     "  bhiclk_meas preset FITS --target-mhz F --centre CODE --settle-ref-ns T --settle-error-ps E\n"
-    "  bhiclk_meas hold RAW --band B --code C --kdac-mhz K --target-mhz F --vth V\n"
-    "              --after NS --lead NS --step-ps PS --ic OUT --select NODE,PREFIX.,...\n"
+    "              --source-rise-ps PS\n"
+    "  bhiclk_meas hold RAW --band B --code C --kdac-mhz K --target-mhz F --vdd V\n"
+    "              --after NS --lead NS --step-ps PS --source-rise-ps PS\n"
+    "              --ic OUT --select NODE,PREFIX.,...\n"
     "  bhiclk_meas ic RAW --at NS --select NODE,PREFIX.,... --ic OUT\n"
     "  bhiclk_meas preload TEMPLATE... --band B --code C --fraction F --trim T --ki K\n";
 
@@ -220,16 +222,18 @@ int run_loop(const std::vector<std::string>& args, std::ostream& out, std::ostre
     std::string ref_name = option(options, "--ref");
     std::string fb_name = option(options, "--fb");
     std::string out_name = option(options, "--out");
-    double vth = to_number("--vth", option(options, "--vth"));
     size_t count = to_count("--cycles", option(options, "--cycles", "16"));
     double window = 1e-12 * to_number("--window-ps", option(options, "--window-ps", "40"));
     long ratio = to_count("--ratio", option(options, "--ratio", "16"));
     size_t settle_run = to_count("--settle-cycles", option(options, "--settle-cycles", "24"));
 
     // Supply current, ngspice sign
-    bool with_power = options.count("--supply-current") || options.count("--vdd");
+    bool with_power = options.count("--supply-current") != 0;
     std::string current_name;
-    double vdd = 0, current_sign = -1;
+    double vdd = options.count("--vdd") ? to_number("--vdd", options.at("--vdd")) : 0;
+    double current_sign = -1;
+    double vth = options.count("--vth") ? to_number("--vth", options.at("--vth"))
+                                        : 0.5 * to_number("--vdd", option(options, "--vdd"));
     if (with_power) {
         current_name = option(options, "--supply-current");
         vdd = to_number("--vdd", option(options, "--vdd"));
@@ -472,11 +476,12 @@ int run_preset(const std::vector<std::string>& args, std::ostream& out, std::ost
     if (args.size() < 2)
         throw MeasError("preset takes FITS and options");
     auto options = parse_options(args, 2, {"--target-mhz", "--centre", "--settle-ref-ns",
-                                           "--settle-error-ps"});
+                                           "--settle-error-ps", "--source-rise-ps"});
     double target = to_number("--target-mhz", option(options, "--target-mhz"));
     double centre = to_number("--centre", option(options, "--centre"));
     double settle_ref = 1e-9 * to_number("--settle-ref-ns", option(options, "--settle-ref-ns"));
     double settle_error = 1e-12 * to_number("--settle-error-ps", option(options, "--settle-error-ps"));
+    double half_rise = 0.5e-12 * to_number("--source-rise-ps", option(options, "--source-rise-ps"));
 
     std::ifstream file(args[1]);
     if (!file)
@@ -499,7 +504,7 @@ int run_preset(const std::vector<std::string>& args, std::ostream& out, std::ost
 
     // Behavioural ring phase at t = 0, one volt a ring cycle, so that fb (a
     // rise at every 16 V) reaches the first rise settle_error after ref.
-    double cycles = 16 - target * 1e6 * (settle_ref + settle_error);
+    double cycles = 16 - target * 1e6 * (settle_ref + half_rise + settle_error);
     double phase = cycles - 16 * std::floor(cycles / 16);
 
     Report report(out, err);
@@ -529,16 +534,18 @@ int run_hold(const std::vector<std::string>& args, std::ostream& out, std::ostre
 {
     if (args.size() < 2)
         throw MeasError("hold takes RAW and options");
-    auto options = parse_options(args, 2, {"--band", "--code", "--kdac-mhz", "--target-mhz", "--vth",
-                                           "--after", "--lead", "--step-ps", "--ic", "--select"});
+    auto options = parse_options(args, 2, {"--band", "--code", "--kdac-mhz", "--target-mhz", "--vdd",
+                                           "--after", "--lead", "--step-ps", "--ic", "--select",
+                                           "--source-rise-ps"});
     double code = to_number("--code", option(options, "--code"));
     double kdac = to_number("--kdac-mhz", option(options, "--kdac-mhz"));
     double target = 1e6 * to_number("--target-mhz", option(options, "--target-mhz"));
-    double vth = to_number("--vth", option(options, "--vth"));
+    double vth = 0.5 * to_number("--vdd", option(options, "--vdd"));
     double after = 1e-9 * to_number("--after", option(options, "--after"));
     double lead = 1e-9 * to_number("--lead", option(options, "--lead"));
     double step = 1e-12 * to_number("--step-ps", option(options, "--step-ps"));
     double band = to_number("--band", option(options, "--band"));
+    double half_rise = 0.5e-12 * to_number("--source-rise-ps", option(options, "--source-rise-ps"));
     if (!(kdac > 0))
         throw MeasError("--kdac-mhz must be positive");
 
@@ -565,8 +572,8 @@ int run_hold(const std::vector<std::string>& args, std::ostream& out, std::ostre
     auto predicted = predicted_fb(fb, snapshot, f_hold, target);
     double receiver = receiver_delay(source, ref);
     double earliest = 0.5 * lead;
-    double lock_delay = ref_source_delay(predicted, earliest, receiver, 0);
-    double step_delay = ref_source_delay(predicted, earliest, receiver, -step);
+    double lock_delay = ref_source_delay(predicted, earliest, receiver + half_rise, 0);
+    double step_delay = ref_source_delay(predicted, earliest, receiver + half_rise, -step);
 
     write_lines(option(options, "--ic"), ic_lines(table, snapshot, split_list(option(options, "--select"))));
 
@@ -584,6 +591,7 @@ int run_hold(const std::vector<std::string>& args, std::ostream& out, std::ostre
             {"receiver_delay_ps", 1e12 * receiver},
             {"lock_ref_delay_ns", 1e9 * lock_delay},
             {"step_ref_delay_ns", 1e9 * step_delay},
+            {"ictl_volts", mean_over(table.scale, table.column("xana.ictl"), after, table.scale.back())},
         };
     });
     return report.status();

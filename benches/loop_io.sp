@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* loop_body.sp   Closed-loop testbench around bhiclk_analog
+* loop_io.sp   Supplies, reference and co-simulated logic of the loop runs
 * ------------------------------------------------------------------------------
-* Included by the deck that loop.sh writes, after the models, the cells, the
-* kit cell library and the stimulus file (ref_delay, register writes).
+* The including deck places xana and sets ref_delay. The logic model card,
+* loop_logic, comes from the driver with the library and its preload file.
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -18,12 +18,10 @@ rrefsrc refsrc refpad 50
 xrefrx  refpad 0 0 vddd vddd ref sky130_fd_sc_hd__buf_4
 
 * ------------------------------------------------------------------------------
-* Analog loop
+* Register port idle and reset released, the state comes from the preload
 * ------------------------------------------------------------------------------
-xana ref pfd_en bias_en tdc_trim d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 clk_out
-+ fb div4 div8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 early late
-+ vdd 0 bhiclk_analog
-cload clk_out 0 100f
+vrstn rstn 0 {vdd}
+vtie  tie0 0 0
 
 * ------------------------------------------------------------------------------
 * Logic outputs to analog, through kit buffers
@@ -72,8 +70,7 @@ xld8  div8  0 0 vddd vddd r_div8  sky130_fd_sc_hd__buf_1
 * ------------------------------------------------------------------------------
 * Logic, Verilated bhiclk_ctrl
 * ------------------------------------------------------------------------------
-* Node k of each list is bit k of the wrapper's vectors. The d_cosim model,
-* loop_logic, is written by loop.sh with the library's path. Bridge delays are
+* Node k of each list is bit k of the wrapper's vectors. Bridge delays are
 * set to 1 ps because XSPICE would otherwise add 1 ns to every edge.
 .model loop_to_dig  adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model loop_to_ana  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
@@ -96,10 +93,10 @@ alogic
 ato_logic
 + [ref r_fb r_div4 r_div8 rstn r_t0 r_t1 r_t2
 +  r_t3 r_t4 r_t5 r_t6 r_t7 r_t8 r_t9 r_t10
-+  r_t11 r_t12 r_t13 r_t14 r_t15 r_early r_late a0
-+  a1 a2 a3 w0 w1 w2 w3 w4
-+  w5 w6 w7 w8 w9 w10 w11 w12
-+  w13 w14 w15 we]
++  r_t11 r_t12 r_t13 r_t14 r_t15 r_early r_late tie0
++  tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0
++  tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0
++  tie0 tie0 tie0 tie0]
 + [g_ref g_fb g_div4 g_div8 g_rstn g_t0 g_t1 g_t2
 +  g_t3 g_t4 g_t5 g_t6 g_t7 g_t8 g_t9 g_t10
 +  g_t11 g_t12 g_t13 g_t14 g_t15 g_early g_late g_a0
@@ -116,7 +113,9 @@ afrom_logic
 + loop_to_ana
 
 * ------------------------------------------------------------------------------
-* Readout of the integral code
+* Readout of code, dither and band at the analog inputs
 * ------------------------------------------------------------------------------
 bcode code 0 v = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
 + + 64*v(d6) + 128*v(d7)) / {vdd}
+bdith dither 0 v = v(dith) / {vdd}
+bband band 0 v = (v(b0) + 2*v(b1) + 4*v(b2)) / {vdd}

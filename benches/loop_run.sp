@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* loop_run.sp   Closed loop around bhiclk_analog
+* ------------------------------------------------------------------------------
+* The driver sets ref_delay, run_stop and run_step and includes the start
+* state. The lock and step runs have every block on transistors. The settling
+* run swaps in the behavioural ring, divider and buffer of loop_settle.sp.
+
+.csparam run_stop = {run_stop}
+.csparam run_step = {run_step}
+.options method=trap
+
+.include loop_io.sp
+
+xana ref pfd_en bias_en tdc_trim d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 clk_out
++ fb div4 div8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 early late
++ vdd 0 bhiclk_analog
+cload clk_out 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 25p $&run_stop 0 $&run_step
+wrdata run.dat v(ref) v(refsrc) v(fb) v(clk_out) i(vana) v(code) v(dither) v(band) v(xana.vprop) v(xana.vcm) v(pfd_en)
+rusage totiter traniter time
+.endc
