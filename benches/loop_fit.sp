@@ -10,6 +10,7 @@
 .csparam fit_start   = {fit_start}
 .csparam fit_segment = {fit_segment}
 .csparam vhalf       = {vdd/2}
+.csparam fit_stop    = {fit_start + 24 * fit_segment}
 .options method=trap
 
 vana  vdd  0 {vdd}
@@ -73,7 +74,7 @@ xld8  div8 0 0 vddd vddd r_div8 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-tran 25p {fit_start + 24 * fit_segment} 0 25p
+tran 25p $&fit_stop 0 25p
 
 let segment = 0
 foreach band 0 1 2 3 4 5 6 7

@@ -74,6 +74,8 @@ Table read_raw(const std::string& path)
         std::string name, kind;
         if (!(words >> index >> name >> kind) || index != k)
             throw MeasError(path + ": garbled variable line: " + line);
+        if (starts_with(name, "v(") && name.back() == ')')
+            name = name.substr(2, name.size() - 3);
         names.push_back(name);
     }
     if (!std::getline(file, line) || !starts_with(line, "Values:"))
@@ -105,9 +107,12 @@ Table read_raw(const std::string& path)
         for (long point = 0; point < points; ++point)
             table.scale.push_back(static_cast<double>(point));
     }
-    for (size_t k = first; k < names.size(); ++k)
-        if (!table.columns.emplace(names[k], data[k]).second)
-            throw MeasError(path + ": variable " + names[k] + " appears twice");
+    // XSPICE bridges repeat their branch current names, which no bench reads
+    for (size_t k = first; k < names.size(); ++k) {
+        bool node = names[k].find_first_of("(#") == std::string::npos;
+        if (!table.columns.emplace(names[k], data[k]).second && node)
+            throw MeasError(path + ": node " + names[k] + " appears twice");
+    }
     return table;
 }
 

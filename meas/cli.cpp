@@ -591,7 +591,7 @@ int run_hold(const std::vector<std::string>& args, std::ostream& out, std::ostre
             {"receiver_delay_ps", 1e12 * receiver},
             {"lock_ref_delay_ns", 1e9 * lock_delay},
             {"step_ref_delay_ns", 1e9 * step_delay},
-            {"ictl_volts", mean_over(table.scale, table.column("xana.ictl"), after, table.scale.back())},
+            {"ictl_volts", mean_over(table.scale, table.column("xana.ictl"), table.scale.front(), table.scale.back())},
         };
     });
     return report.status();

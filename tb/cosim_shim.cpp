@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <string>
@@ -175,9 +176,14 @@ void start(Session *session) {
     for (const auto &entry : session->preload)
       deposit(entry);
     session->model->eval();
+
+    // A later line for the same register overrides an earlier one
+    std::map<std::string, const Deposit *> last;
     for (const auto &entry : session->preload)
-      if (current(entry) != entry.value)
-        fail(entry.path + " changed in the settling eval, so an edge acted on the preload");
+      last[entry.path] = &entry;
+    for (const auto &[path, entry] : last)
+      if (current(*entry) != entry->value)
+        fail(path + " changed in the settling eval, so an edge acted on the preload");
   }
   session->started = true;
 }

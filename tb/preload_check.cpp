@@ -220,6 +220,16 @@ int main(int argc, char **argv) {
   expect(setup_fails("/nonexistent/preload"), "missing file fails");
   expect(!setup_fails(write_file("good", "regs.preset 0x7ff\n")), "widest legal value is taken");
 
+  // ----------------------------------------------------------------------------
+  // Override of an earlier line
+  // ----------------------------------------------------------------------------
+  {
+    Logic logic(write_file("override", lock_state(1, 5, 0x9c, 1020) + "regs.ctrl 4326\npfd_en 0\n"));
+    start_inputs(logic, 8);
+    logic.step();
+    expect(pfd_en() == 0 && dac() == 0x9c, "a later line overrides the track mode with hold");
+  }
+
   std::printf("%d failed\n", failures);
   return failures == 0 ? 0 : 1;
 }
