@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 xbias    bias_en vbn vbp vcm vbr vdd vss bias
 xpfd     ref fb pfd_en up upb dn dnb vdd vss pfd
-xpump    up upb dn dnb vbn vbp vcm vprop vdd vss chargepump
+xpump    up upb dn dnb vbr vcm vprop vdd vss chargepump
 xv2i     vprop vcm vbn ictl_src vdd vss v2i
 xdac     d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl_src vdd vss dac8
 vsense   ictl ictl_src 0
