@@ -12,7 +12,7 @@ vdd=${SIGNOFF_VDD:?}
 meas=$root/build/meas/bhiclk_meas
 cosim=$root/build/logic/bhiclk_cosim.so
 kitcells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-lock_template=$root/tb/loop_state.preload
+lock_template=$root/tb/lock_state.preload
 hold_template=$root/tb/hold_state.preload
 
 for file in "$meas" "$cosim" "$kitcells" "$lock_template" "$hold_template"; do
@@ -134,7 +134,7 @@ for run in lock step settle; do
         integer=$(figure preset_integer preset.txt) fraction=$(figure preset_fraction preset.txt)
     fi
     "$meas" preload "$lock_template" --band "$band" --code "$integer" --fraction "$fraction" \
-        --trim 0 --ki "$ki" > "$run/state.preload"
+        --trim-lsb "$trim" --ki "$ki" > "$run/state.preload"
 done
 
 lock_stop=$(( lead + lock_cycles * 20 + 10 ))

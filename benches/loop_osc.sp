@@ -38,6 +38,20 @@ cw_up    up    vss 2f
 cw_upb   upb   vss 2f
 cw_dn    dn    vss 2f
 cw_dnb   dnb   vss 2f
+cw_d0    d0    vss 10f
+cw_d1    d1    vss 10f
+cw_d2    d2    vss 10f
+cw_d3    d3    vss 10f
+cw_d4    d4    vss 10f
+cw_d5    d5    vss 10f
+cw_d6    d6    vss 10f
+cw_d7    d7    vss 10f
+cw_dith  dith  vss 10f
+cw_b0    b0    vss 12f
+cw_b1    b1    vss 12f
+cw_b2    b2    vss 12f
+cw_pen   pfd_en  vss 10f
+cw_ben   bias_en vss 6f
 ctdc_fb  fb    vss 3f    $ gate of the TDC front's first inverter, 0.5/0.15 n and 1.0/0.15 p
 ctdc_ref ref   vss 3f    $ the same on ref
 .ends loop_oscpart

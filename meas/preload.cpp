@@ -128,8 +128,10 @@ private:
                 value *= right;
             else if (right == 0)
                 fail("division by zero");
+            else if (op == '/')
+                value = value / right - ((value % right != 0) && ((value < 0) != (right < 0)));
             else
-                value = op == '/' ? value / right : value % right;
+                value = value % right;
         }
     }
 
@@ -203,8 +205,6 @@ std::string expand_preload(const std::string& text, const std::map<std::string, 
         } catch (const MeasError& error) {
             throw MeasError(source + ":" + std::to_string(number) + ": " + error.what());
         }
-        if (value < 0)
-            throw MeasError(source + ":" + std::to_string(number) + ": " + path + " is negative");
         out << path << " " << value << "\n";
         ++registers;
     }

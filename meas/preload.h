@@ -9,12 +9,13 @@
 namespace meas {
 
 // Integer expression with + - * / % << >> & | ^ ~, parentheses, decimal or 0x
-// numbers and {name} variables. Unknown names, division by zero, negative
-// shifts and trailing text fail.
+// numbers and {name} variables; / rounds down. Unknown names, division by
+// zero, negative shifts and trailing text fail.
 long long evaluate(const std::string& expression, const std::map<std::string, long long>& variables);
 
 // Each line of a template is "path expression", with # comments. The result
-// holds "path value" lines, the value in decimal, and fails on a negative value.
+// holds "path value" lines with decimal values, which the shim masks to each
+// register's width.
 std::string expand_preload(const std::string& text, const std::map<std::string, long long>& variables,
                            const std::string& source);
 

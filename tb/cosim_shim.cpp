@@ -58,15 +58,22 @@ unsigned width_of(const VerilatedVar &variable) {
   return variable.entBits();
 }
 
-uint64_t parse_value(const std::string &text, const std::string &where) {
-  if (text.empty() || text[0] == '-' || text[0] == '+')
+// A negative value is taken in two's complement and masked to the width
+uint64_t parse_value(const std::string &text, unsigned width, const std::string &where) {
+  if (text.empty() || text[0] == '+')
     fail(where + ": bad value '" + text + "'");
   errno = 0;
   char *end = nullptr;
-  const unsigned long long value = std::strtoull(text.c_str(), &end, 0);
+  const long long value = std::strtoll(text.c_str(), &end, 0);
   if (errno != 0 || end == text.c_str() || *end != '\0')
     fail(where + ": bad value '" + text + "'");
-  return value;
+
+  const bool fits = width >= 63 ||
+                    (value >= -(1LL << (width - 1)) && value < (1LL << width));
+  if (!fits)
+    fail(where + ": " + text + " does not fit " + std::to_string(width) + " bits");
+  const uint64_t mask = width >= 64 ? ~uint64_t{0} : (uint64_t{1} << width) - 1;
+  return static_cast<uint64_t>(value) & mask;
 }
 
 std::vector<Deposit> read_preload(const std::string &path, VerilatedContext &context,
@@ -109,9 +116,7 @@ std::vector<Deposit> read_preload(const std::string &path, VerilatedContext &con
     const unsigned width = width_of(*variable);
     if (width == 0 || width > 64)
       fail(where + ": " + name + " is not a plain vector of 64 bits or fewer");
-    const uint64_t value = parse_value(text, where);
-    if (width < 64 && (value >> width) != 0)
-      fail(where + ": " + text + " does not fit the " + std::to_string(width) + " bits of " + name);
+    const uint64_t value = parse_value(text, width, where + ": " + name);
 
     deposits.push_back({name, variable, value});
   }

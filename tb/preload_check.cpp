@@ -8,7 +8,9 @@
 
 #include <cstdint>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <string>
 
 #include "ngspice/cmtypes.h"
@@ -71,6 +73,16 @@ void start_inputs(Logic &logic, unsigned thermometer_ones) {
     logic.set(T0 + k, k < thermometer_ones);
 }
 
+// The code reaches dac through the div4 strobe, a few div4 cycles after ref falls
+void run_div4(Logic &logic, int cycles) {
+  for (int cycle = 0; cycle < cycles; ++cycle) {
+    logic.set(DIV4, true);
+    logic.step();
+    logic.set(DIV4, false);
+    logic.step();
+  }
+}
+
 void expect(bool condition, const std::string &what) {
   std::printf("%s  %s\n", condition ? "PASS" : "FAIL", what.c_str());
   if (!condition)
@@ -83,29 +95,13 @@ std::string write_file(const std::string &name, const std::string &text) {
   return path;
 }
 
-std::string lock_state(unsigned mode, unsigned band_value, unsigned code, unsigned fraction) {
-  const unsigned ctrl = (1u << 12) | (3u << 6) | (9u << 2) | mode;
-  char text[1024];
-  std::snprintf(text, sizeof text,
-                "# mode, band, code, fraction\n"
-                "regs.ctrl             %u\n"
-                "regs.preset           0x%03x\n"
-                "regs.preload          %u\n"
-                "integrator.accumulator %u\n"
-                "integrator.was_tracking %u\n"
-                "integrator.geared     0\n"
-                "integrator.clean_count 16\n"
-                "pfd_en                %u\n"
-                "dsm_run               1\n"
-                "dsm.ref_sync          0\n"
-                "dsm.fraction_held     %u\n"
-                "dsm.run_held          1\n"
-                "dsm.phase             0\n"
-                "dsm.dith              0\n"
-                "ref_reset.stages      3\n"
-                "div4_reset.stages     3\n",
-                ctrl, (band_value << 8) | code, fraction, (code << 10) | fraction,
-                mode == 1 ? 1u : 0u, mode == 1 ? 1u : 0u, fraction >> 2);
+std::string read_text(const std::string &path) {
+  std::ifstream file(path);
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  if (text.empty()) {
+    std::fprintf(stderr, "preload_check: cannot read %s\n", path.c_str());
+    std::exit(2);
+  }
   return text;
 }
 
@@ -126,10 +122,14 @@ bool setup_fails(const std::string &preload) {
 }  // namespace
 
 int main(int argc, char **argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: preload_check LIBRARY\n");
+  // The lock and hold states come from the logic's own template, expanded at
+  // band 5, code 0x9c, fraction 1020, trim 0 and KI 9
+  if (argc != 4) {
+    std::fprintf(stderr, "usage: preload_check LIBRARY TRACK_PRELOAD HOLD_PRELOAD\n");
     return 2;
   }
+  const std::string track_state = read_text(argv[2]);
+  const std::string hold_state  = read_text(argv[3]);
   void *library = dlopen(argv[1], RTLD_NOW | RTLD_LOCAL);
   if (library == nullptr) {
     std::fprintf(stderr, "preload_check: %s\n", dlerror());
@@ -145,7 +145,7 @@ int main(int argc, char **argv) {
   // Track state, carry on the first compare
   // ----------------------------------------------------------------------------
   {
-    Logic logic(write_file("track", lock_state(1, 5, 0x9c, 1020)));
+    Logic logic(write_file("track", track_state));
     start_inputs(logic, 11);
     logic.step();
     expect(dac() == 0x9c && band() == 5 && pfd_en() == 1 && dith() == 0,
@@ -158,16 +158,18 @@ int main(int argc, char **argv) {
     // code +3 at KI 9 adds 6 fraction LSB, 1020 + 6 carries
     logic.set(REF, false);
     logic.step();
+    run_div4(logic, 8);
     expect(dac() == 0x9d, "first compare with code +3 carries into 0x9d");
   }
   {
-    Logic logic(write_file("track_late", lock_state(1, 5, 0x9c, 1020)));
+    Logic logic(write_file("track_late", track_state));
     start_inputs(logic, 5);
     logic.step();
     logic.set(REF, true);
     logic.step();
     logic.set(REF, false);
     logic.step();
+    run_div4(logic, 8);
     expect(dac() == 0x9c, "first compare with code -3 keeps 0x9c");
   }
 
@@ -175,10 +177,10 @@ int main(int argc, char **argv) {
   // Hold state, delta-sigma running
   // ----------------------------------------------------------------------------
   {
-    Logic logic(write_file("hold", lock_state(2, 3, 0x64, 512)));
+    Logic logic(write_file("hold", hold_state));
     start_inputs(logic, 16);
     logic.step();
-    expect(dac() == 0x64 && band() == 3 && pfd_en() == 0, "hold preload, pfd_en low");
+    expect(dac() == 0x9c && band() == 5 && pfd_en() == 0, "hold preload, pfd_en low");
 
     unsigned ones = 0;
     for (int cycle = 0; cycle < 64; ++cycle) {
@@ -192,8 +194,8 @@ int main(int argc, char **argv) {
         logic.step();
       }
     }
-    expect(dac() == 0x64, "hold keeps the code through ref edges");
-    expect(ones == 32, "dither duty 1/2 at fraction 512 (" + std::to_string(ones) + " of 64)");
+    expect(dac() == 0x9c, "hold keeps the code through ref edges");
+    expect(ones >= 60, "dither duty near 1020/1024 (" + std::to_string(ones) + " of 64)");
   }
 
   // ----------------------------------------------------------------------------
@@ -212,19 +214,19 @@ int main(int argc, char **argv) {
   // ----------------------------------------------------------------------------
   expect(setup_fails(write_file("unknown_reg", "integrator.accumulatorx 1\n")), "unknown register fails");
   expect(setup_fails(write_file("unknown_scope", "nowhere.accumulator 1\n")), "unknown instance fails");
-  expect(setup_fails(write_file("too_wide", "regs.preset 0x800\n")), "value wider than the register fails");
-  expect(setup_fails(write_file("garbled", "regs.preset 12abc\n")), "garbled value fails");
-  expect(setup_fails(write_file("negative", "regs.preset -1\n")), "negative value fails");
-  expect(setup_fails(write_file("no_value", "regs.preset\n")), "missing value fails");
+  expect(setup_fails(write_file("too_wide", "regs.preset_band 8\n")), "value wider than the register fails");
+  expect(setup_fails(write_file("garbled", "regs.preset_band 12abc\n")), "garbled value fails");
+  expect(setup_fails(write_file("negative", "regs.preset_band -5\n")), "negative value below the width fails");
+  expect(setup_fails(write_file("no_value", "regs.preset_band\n")), "missing value fails");
   expect(setup_fails(write_file("empty", "# nothing\n")), "empty file fails");
   expect(setup_fails("/nonexistent/preload"), "missing file fails");
-  expect(!setup_fails(write_file("good", "regs.preset 0x7ff\n")), "widest legal value is taken");
+  expect(!setup_fails(write_file("good", "regs.preset_band 7\nregs.trim_offset -256\n")), "widest legal value is taken");
 
   // ----------------------------------------------------------------------------
   // Override of an earlier line
   // ----------------------------------------------------------------------------
   {
-    Logic logic(write_file("override", lock_state(1, 5, 0x9c, 1020) + "regs.ctrl 4326\npfd_en 0\n"));
+    Logic logic(write_file("override", track_state + "regs.mode 2\npfd_enable 0\n"));
     start_inputs(logic, 8);
     logic.step();
     expect(pfd_en() == 0 && dac() == 0x9c, "a later line overrides the track mode with hold");
