@@ -73,7 +73,8 @@ void start_inputs(Logic &logic, unsigned thermometer_ones) {
     logic.set(T0 + k, k < thermometer_ones);
 }
 
-// The code reaches dac through the div4 strobe, a few div4 cycles after ref falls
+// The code reaches dac through the div4 strobe, which samples ref on div4
+// edges, so div4 must run while ref is high and again after it falls
 void run_div4(Logic &logic, int cycles) {
   for (int cycle = 0; cycle < cycles; ++cycle) {
     logic.set(DIV4, true);
@@ -153,6 +154,7 @@ int main(int argc, char **argv) {
 
     logic.set(REF, true);
     logic.step();
+    run_div4(logic, 8);
     expect(dac() == 0x9c, "rising ref edge leaves the code");
 
     // code +3 at KI 9 adds 6 fraction LSB, 1020 + 6 carries
@@ -167,6 +169,7 @@ int main(int argc, char **argv) {
     logic.step();
     logic.set(REF, true);
     logic.step();
+    run_div4(logic, 8);
     logic.set(REF, false);
     logic.step();
     run_div4(logic, 8);
