@@ -8,7 +8,8 @@
 set -euo pipefail
 
 run=${1:-build/signoff/bhiclk.sim.loop/spec/loop/tt}
-for file in "$run/settle_error.txt" "$run/settle.dat" "$run/transistor_error.txt" "$run/fit.log"; do
+for file in "$run/settle/error.txt" "$run/settle/run.dat" "$run/lock/error.txt" "$run/step/error.txt" \
+            "$run/fit/run.log"; do
     [ -f "$file" ] || { echo "plots: missing $file" >&2; exit 1; }
 done
 command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
@@ -17,19 +18,21 @@ work=build/plots
 mkdir -p "$work"
 
 # Code against time, one point a nanosecond
-awk 'NR > 1 && int($1 * 1e9) != last { last = int($1 * 1e9); print $1 * 1e9, $4 }' "$run/settle.dat" > "$work/code.txt"
-awk '$1 == "fit" { print $2, $3, 4 / $4 / 1e6 }' "$run/fit.log" > "$work/fit.txt"
+awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(code)") column = i; next }
+     int($1 * 1e9) != last { last = int($1 * 1e9); print $1 * 1e9, $column }' "$run/settle/run.dat" > "$work/code.txt"
+awk '$1 == "fit" { print $2, $3, 4 / $4 / 1e6 }' "$run/fit/run.log" > "$work/fit.txt"
 
 gnuplot <<GNUPLOT
 set terminal pngcairo size 720,440 font "sans,10"
 set output "doc/lock_transient.png"
-set multiplot layout 2,1 title "Closed loop, tt, 27 C (schematic; settling run with behavioural ring and divider)"
+set multiplot layout 2,1 title "Closed loop, tt (schematic; settling run with behavioural ring and divider, lock and step runs on transistors)"
 set grid
 set ylabel "phase error (ps)"
 set xlabel "reference cycle"
-set yrange [-200:600]
-plot "$run/settle_error.txt" using 1:3 skip 1 with linespoints pt 7 ps 0.5 title "settling run", \
-     "$run/transistor_error.txt" using 1:3 skip 1 with linespoints pt 5 ps 0.5 title "transistor run", \
+set yrange [-400:800]
+plot "$run/settle/error.txt" using 1:3 skip 1 with linespoints pt 7 ps 0.5 title "settling run", \
+     "$run/lock/error.txt" using 1:3 skip 1 with linespoints pt 5 ps 0.5 title "lock run", \
+     "$run/step/error.txt" using 1:3 skip 1 with linespoints pt 9 ps 0.5 title "step run", \
      40 with lines dt 2 lc rgb "gray" notitle, -40 with lines dt 2 lc rgb "gray" notitle
 set ylabel "DAC code"
 set xlabel "time (ns)"
