@@ -25,8 +25,8 @@ cd "$dir"
 # Settings
 # ------------------------------------------------------------------------------
 ki=9
-lock_cycles=13            # lock and step runs, reference cycles
-settle_cycles=40          # settling run
+lock_cycles=12            # lock and step runs, reference cycles
+settle_cycles=34          # settling run
 hold_after=60             # ns, hold run settled from here
 hold_stop=220             # ns
 lead=4                    # ns from the snapshot to the first fb edge
@@ -99,9 +99,11 @@ run_spice op_hold deck.sp
 mkdir -p hold
 "$meas" preload "$lock_template" "$hold_template" --band "$band" --code "$(figure preset_integer preset.txt)" \
     --fraction "$(figure preset_fraction preset.txt)" --trim 0 --ki "$ki" > hold/state.preload
+"$meas" outputs --band "$band" --code "$(figure preset_integer preset.txt)" --pfd-en 0 --vdd "$vdd" \
+    > hold/outputs.ic
 deck hold "bhiclk loop hold run" "${analog[@]}" "$(logic_model state.preload)" \
     ".param ref_delay=5n hold_after=${hold_after}n hold_stop=${hold_stop}n" \
-    ".include ../op_hold/start.ic" ".include $root/benches/loop_hold.sp"
+    ".include ../op_hold/start.ic" ".include outputs.ic" ".include $root/benches/loop_hold.sp"
 run_spice hold deck.sp
 
 "$meas" hold hold/hold.raw --band "$band" --code "$code" --kdac-mhz "$(figure kdac_mhz preset.txt)" \
@@ -134,18 +136,20 @@ for run in lock step settle; do
         integer=$(figure preset_integer preset.txt) fraction=$(figure preset_fraction preset.txt)
     fi
     "$meas" preload "$lock_template" --band "$band" --code "$integer" --fraction "$fraction" \
-        --trim-lsb "$trim" --ki "$ki" > "$run/state.preload"
+        --trim-ones "$trim" --ki "$ki" > "$run/state.preload"
+    "$meas" outputs --band "$band" --code "$integer" --pfd-en 1 --vdd "$vdd" > "$run/outputs.ic"
 done
 
-lock_stop=$(( lead + lock_cycles * 20 + 10 ))
+lock_stop=$(( lead + lock_cycles * 20 + 15 ))
 for run in lock step; do
     deck "$run" "bhiclk $run run, every block on transistors" ".include $netlist" \
         ".include $root/circuits/divider16.sp" "${loop_cells[@]}" "$(logic_model state.preload)" \
         ".param ref_delay=$(figure "${run}_ref_delay_ns" hold.txt)n run_stop=${lock_stop}n run_step=25p" \
-        ".include ../op_lock/start.ic" ".include ../hold/snapshot.ic" ".include $root/benches/loop_run.sp"
+        ".include ../op_lock/start.ic" ".include ../hold/snapshot.ic" ".include outputs.ic" \
+        ".include $root/benches/loop_run.sp"
 done
 
-settle_stop=$(( settle_ref + settle_cycles * 20 + 10 ))
+settle_stop=$(( settle_ref + settle_cycles * 20 + 15 ))
 settle_fits=()
 for name in fit_i0 fit_i1 fit_i2 fit_f0 fit_f1 fit_f2; do
     settle_fits+=("$name=$(figure $name preset.txt)")
@@ -155,7 +159,7 @@ deck settle "bhiclk settling run, behavioural ring, divider and buffer" ".includ
     ".param ${settle_fits[*]} ictl_volts=$(figure ictl_volts hold.txt) start_time=0" \
     ".param ref_delay=${settle_ref}n run_stop=${settle_stop}n run_step=100p" \
     ".include $root/benches/loop_settle.sp" ".ic v(xana.osc)=$(figure settle_start_phase preset.txt)" \
-    ".include ../op_lock/start.ic" ".include $root/benches/loop_run.sp"
+    ".include ../op_lock/start.ic" ".include outputs.ic" ".include $root/benches/loop_run.sp"
 
 jobs_started=$(date +%s)
 pids=()
@@ -183,12 +187,13 @@ measure() {
     measure settle --out 'v(fb)' --ratio 1 --cycles 16
     measure lock --out 'v(clk_out)' --cycles 8 --supply-current 'i(vana)' --entry-planned-ps 0
     measure step --out 'v(clk_out)' --cycles 8 --supply-current 'i(vana)' --entry-planned-ps "-$step_ps" \
-        --step-cycles 12
+        --step-cycles $(( lock_cycles - 1 ))
 } > figures.txt
 cat figures.txt
 sed 's/^/preset_/; s/^preset_preset_/preset_/' preset.txt
 sed 's/^/hold_/; s/^hold_hold_/hold_/' hold.txt
 echo "tdc_trim_code = $trim"
+echo "trim_offset_sixteenths = $(sed -n 's/^regs.trim_offset //p' lock/state.preload)"
 for run in settle lock step; do
     echo "${run}_run_s = $(cat "$run/seconds")"
 done

@@ -108,9 +108,33 @@ ato_logic
 afrom_logic
 + [g_dac0 g_dac1 g_dac2 g_dac3 g_dac4 g_dac5 g_dac6 g_dac7
 +  g_dith g_b0 g_b1 g_b2 g_trim g_pfden g_biasen]
-+ [l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7
-+  l_dith l_b0 l_b1 l_b2 l_trim l_pfden l_biasen]
++ [o_dac0 o_dac1 o_dac2 o_dac3 o_dac4 o_dac5 o_dac6 o_dac7
++  o_dith o_b0 o_b1 o_b2 o_trim o_pfden o_biasen]
 + loop_to_ana
+
+* Logic output drive, 1 kohm into 100 fF. XSPICE holds every d_cosim output
+* low through the operating point, so the driver sets these nodes to the
+* preloaded levels by .ic, and the 100 ps time constant keeps the buffers
+* from seeing the bridge's start from zero.
+.subckt loop_drive in out
+rdrive in  out 1k
+cdrive out 0   100f
+.ends loop_drive
+xo_dac0  o_dac0  l_dac0  loop_drive
+xo_dac1  o_dac1  l_dac1  loop_drive
+xo_dac2  o_dac2  l_dac2  loop_drive
+xo_dac3  o_dac3  l_dac3  loop_drive
+xo_dac4  o_dac4  l_dac4  loop_drive
+xo_dac5  o_dac5  l_dac5  loop_drive
+xo_dac6  o_dac6  l_dac6  loop_drive
+xo_dac7  o_dac7  l_dac7  loop_drive
+xo_dith  o_dith  l_dith  loop_drive
+xo_b0    o_b0    l_b0    loop_drive
+xo_b1    o_b1    l_b1    loop_drive
+xo_b2    o_b2    l_b2    loop_drive
+xo_trim  o_trim  l_trim  loop_drive
+xo_pfden o_pfden l_pfden loop_drive
+xo_biasen o_biasen l_biasen loop_drive
 
 * ------------------------------------------------------------------------------
 * Readout of code, dither and band at the analog inputs

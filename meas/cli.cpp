@@ -39,6 +39,7 @@ const char* usage =
     "              --after NS --lead NS --step-ps PS --source-rise-ps PS\n"
     "              --ic OUT --select NODE,PREFIX.,...\n"
     "  bhiclk_meas ic RAW --at NS --select NODE,PREFIX.,... --ic OUT\n"
+    "  bhiclk_meas outputs --band B --code C --pfd-en 0|1 --vdd V\n"
     "  bhiclk_meas preload TEMPLATE... --band B --code C --fraction F --trim T|--trim-ones N --ki K\n";
 
 // ------------------------------------------------------------------------------
@@ -613,6 +614,38 @@ int run_ic(const std::vector<std::string>& args, std::ostream&, std::ostream&)
 }
 
 // ------------------------------------------------------------------------------
+// outputs
+// ------------------------------------------------------------------------------
+
+// Levels of the preloaded logic outputs, as .ic lines for the decks
+int run_outputs(const std::vector<std::string>& args, std::ostream& out, std::ostream&)
+{
+    auto options = parse_options(args, 1, {"--band", "--code", "--pfd-en", "--vdd"});
+    double band = to_number("--band", option(options, "--band"));
+    double code = to_number("--code", option(options, "--code"));
+    double pfd_en = to_number("--pfd-en", option(options, "--pfd-en"));
+    double vdd = to_number("--vdd", option(options, "--vdd"));
+    if (band < 0 || band > 7 || band != std::floor(band) || code < 0 || code > 255 ||
+        code != std::floor(code) || (pfd_en != 0 && pfd_en != 1) || !(vdd > 0))
+        throw MeasError("band, code, pfd_en or vdd out of range");
+
+    auto level = [&](const std::string& node, bool high) {
+        char text[96];
+        std::snprintf(text, sizeof text, ".ic v(%s)=%g\n", node.c_str(), high ? vdd : 0.0);
+        out << text;
+    };
+    for (int bit = 0; bit < 8; ++bit)
+        level("l_dac" + std::to_string(bit), (static_cast<int>(code) >> bit) & 1);
+    for (int bit = 0; bit < 3; ++bit)
+        level("l_b" + std::to_string(bit), (static_cast<int>(band) >> bit) & 1);
+    level("l_dith", false);
+    level("l_trim", false);
+    level("l_pfden", pfd_en == 1);
+    level("l_biasen", true);
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
 // preload
 // ------------------------------------------------------------------------------
 
@@ -673,7 +706,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     using Command = int (*)(const std::vector<std::string>&, std::ostream&, std::ostream&);
     static const std::map<std::string, Command> commands = {
         {"edges", run_edges}, {"loop", run_loop},     {"compare", run_compare}, {"preset", run_preset},
-        {"hold", run_hold},   {"ic", run_ic},         {"preload", run_preload},
+        {"hold", run_hold},   {"ic", run_ic},         {"preload", run_preload}, {"outputs", run_outputs},
     };
     auto command = args.empty() ? commands.end() : commands.find(args[0]);
     if (command == commands.end()) {

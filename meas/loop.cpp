@@ -18,18 +18,26 @@ namespace meas {
 std::vector<Cycle> phase_errors(const std::vector<double>& ref_edges,
                                 const std::vector<double>& fb_edges)
 {
+    double half = ref_edges.size() > 1
+        ? 0.5 * (ref_edges.back() - ref_edges.front()) / static_cast<double>(ref_edges.size() - 1) : 0;
+
     std::vector<Cycle> cycles;
     for (size_t k = 0; k < ref_edges.size(); ++k) {
         double t_ref = ref_edges[k];
         auto after = std::lower_bound(fb_edges.begin(), fb_edges.end(), t_ref);
-        if (after == fb_edges.end())
-            break;
-        if (after == fb_edges.begin() && *after != t_ref)
-            continue;
+        bool has_after = after != fb_edges.end();
+        bool has_before = after != fb_edges.begin();
 
-        double t_fb = *after;
-        if (after != fb_edges.begin() && t_ref - *(after - 1) < t_fb - t_ref)
+        // With fb on one side only, the edge must lie within half a period
+        double t_fb;
+        if (has_after && has_before)
+            t_fb = (t_ref - *(after - 1) < *after - t_ref) ? *(after - 1) : *after;
+        else if (has_after && (*after == t_ref || *after - t_ref < half))
+            t_fb = *after;
+        else if (has_before && t_ref - *(after - 1) < half)
             t_fb = *(after - 1);
+        else
+            continue;
         cycles.push_back({static_cast<long>(k), t_ref, t_fb - t_ref});
     }
     return cycles;

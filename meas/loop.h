@@ -19,8 +19,9 @@ struct Cycle {
     double error;     // t_fb - t_ref, s, positive when fb is late
 };
 
-// A ref edge is measured only when fb edges lie on both sides of it (or on it),
-// so the nearest one is never chosen for want of its partner.
+// The nearest fb edge pairs with each ref edge. Where fb has edges on one side
+// only (the start or end of a run), that edge must lie within half a ref
+// period, so a stopped fb never pairs with an edge cycles away.
 std::vector<Cycle> phase_errors(const std::vector<double>& ref_edges,
                                 const std::vector<double>& fb_edges);
 

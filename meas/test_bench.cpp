@@ -284,3 +284,22 @@ TEST_CASE(preload_command, "preload: a later template overrides, a trim count of
                         "--ki", "9"}, out5, err5);
     expect(status != 0, "17 ones fails");
 }
+
+TEST_CASE(outputs_levels, "outputs: code 86 (0b01010110), band 4, pfd_en 1 as .ic levels")
+{
+    std::ostringstream out, err;
+    int status = meas::run({"outputs", "--band", "4", "--code", "86", "--pfd-en", "1", "--vdd", "1.8"}, out, err);
+    expect(status == 0, "status 0: " + err.str());
+    std::string text = out.str();
+    for (int bit : {1, 2, 4, 6})
+        expect(text.find(".ic v(l_dac" + std::to_string(bit) + ")=1.8\n") != std::string::npos, "dac bit high");
+    for (int bit : {0, 3, 5, 7})
+        expect(text.find(".ic v(l_dac" + std::to_string(bit) + ")=0\n") != std::string::npos, "dac bit low");
+    expect(text.find(".ic v(l_b2)=1.8\n") != std::string::npos && text.find(".ic v(l_b0)=0\n") != std::string::npos,
+           "band 4 is b2 alone");
+    expect(text.find(".ic v(l_pfden)=1.8\n") != std::string::npos, "pfd_en high");
+
+    std::ostringstream out2, err2;
+    expect(meas::run({"outputs", "--band", "8", "--code", "86", "--pfd-en", "1", "--vdd", "1.8"}, out2, err2) != 0,
+           "band 8 fails");
+}
