@@ -69,14 +69,14 @@ analog=(".include $netlist" ".include $root/circuits/divider16.sp" ".include $ki
 logic_model() { echo ".model loop_logic d_cosim simulation=\"$cosim\" sim_args=[\"$1\"] delay=1p"; }
 
 # ------------------------------------------------------------------------------
-# 1  Band fits and the TDC trim code, side by side
+# 1  Band fits and the TDC trim code (trim-only TDC bench), side by side
 # ------------------------------------------------------------------------------
 deck fit "bhiclk loop fit, oscillator part over bands and codes" "${analog[@]}" \
     ".include $root/benches/loop_fit.sp"
 run_spice fit deck.sp &
 fit_job=$!
 mkdir -p tdc
-(cd "$root" && SIGNOFF_DIR=$dir/tdc bash benches/tdc.sh > "$dir/tdc/figures.txt" 2> "$dir/tdc/errors.txt") &
+(cd "$root" && TDC_MODE=trim SIGNOFF_DIR=$dir/tdc bash benches/tdc.sh > "$dir/tdc/figures.txt" 2> "$dir/tdc/errors.txt") &
 tdc_job=$!
 wait "$fit_job" || exit 1
 wait "$tdc_job" || { echo "loop: the TDC trim run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
