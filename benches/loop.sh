@@ -136,7 +136,7 @@ for run in lock step settle; do
         integer=$(figure preset_integer preset.txt) fraction=$(figure preset_fraction preset.txt)
     fi
     "$meas" preload "$lock_template" --band "$band" --code "$integer" --fraction "$fraction" \
-        --trim-ones "$trim" --ki "$ki" > "$run/state.preload"
+        --trim-lsb "$trim" --ki "$ki" > "$run/state.preload"
     "$meas" outputs --band "$band" --code "$integer" --pfd-en 1 --vdd "$vdd" > "$run/outputs.ic"
 done
 

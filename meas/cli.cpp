@@ -40,7 +40,7 @@ const char* usage =
     "              --ic OUT --select NODE,PREFIX.,...\n"
     "  bhiclk_meas ic RAW --at NS --select NODE,PREFIX.,... --ic OUT\n"
     "  bhiclk_meas outputs --band B --code C --pfd-en 0|1 --vdd V\n"
-    "  bhiclk_meas preload TEMPLATE... --band B --code C --fraction F --trim T|--trim-ones N --ki K\n";
+    "  bhiclk_meas preload TEMPLATE... --band B --code C --fraction F --trim T|--trim-lsb L --ki K\n";
 
 // ------------------------------------------------------------------------------
 // Arguments
@@ -659,18 +659,17 @@ int run_preload(const std::vector<std::string>& args, std::ostream& out, std::os
     if (templates.empty())
         throw MeasError("preload takes at least one TEMPLATE");
 
-    auto options = parse_options(args, first, {"--band", "--code", "--fraction", "--trim", "--ki", "--trim-ones"});
+    auto options = parse_options(args, first, {"--band", "--code", "--fraction", "--trim", "--ki", "--trim-lsb"});
     std::map<std::string, long long> variables;
 
-    // The TDC bench gives its trim code as the mean count of ones, 8 at zero
-    // offset, while the logic keeps the signed offset in sixteenths of a step
-    if (options.count("--trim-ones")) {
+    // The TDC bench gives its trim code in steps, the logic keeps sixteenths
+    if (options.count("--trim-lsb")) {
         if (options.count("--trim"))
-            throw MeasError("give --trim or --trim-ones, not both");
-        double ones = to_number("--trim-ones", options.at("--trim-ones"));
-        if (ones < 0 || ones > 16)
-            throw MeasError("--trim-ones must lie in 0 to 16");
-        options["--trim"] = std::to_string(std::lround(16 * (ones - 8)));
+            throw MeasError("give --trim or --trim-lsb, not both");
+        double steps = to_number("--trim-lsb", options.at("--trim-lsb"));
+        if (steps < -8 || steps > 8)
+            throw MeasError("--trim-lsb must lie in -8 to 8");
+        options["--trim"] = std::to_string(std::lround(16 * steps));
     }
     for (const char* name : {"band", "code", "fraction", "trim", "ki"}) {
         double value = to_number(std::string("--") + name, option(options, std::string("--") + name));

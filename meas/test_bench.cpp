@@ -251,7 +251,7 @@ TEST_CASE(preload_expressions, "evaluate: precedence, shifts, hex and rounding d
     expect(throws([&] { meas::evaluate("(3", vars); }), "missing parenthesis");
 }
 
-TEST_CASE(preload_command, "preload: a later template overrides, a trim count of 7.8125 ones is -3 sixteenths")
+TEST_CASE(preload_command, "preload: a later template overrides, a trim code of -0.1875 steps is -3 sixteenths")
 {
     std::string lock = test::scratch("lock.preload");
     std::string hold = test::scratch("hold.preload");
@@ -259,7 +259,7 @@ TEST_CASE(preload_command, "preload: a later template overrides, a trim count of
     test::write_text(hold, "regs.mode 2\n");
     std::ostringstream out, err;
     int status = meas::run({"preload", lock, hold, "--band", "4", "--code", "118", "--fraction", "941",
-                            "--trim-ones", "7.8125", "--ki", "9"}, out, err);
+                            "--trim-lsb", "-0.1875", "--ki", "9"}, out, err);
     expect(status == 0, "status 0: " + err.str());
     expect(out.str() == "regs.mode 1\nregs.trim_offset -3\nacc " + std::to_string(118 * 16384 + 941 * 16) +
                             "\nregs.mode 2\n", "expanded text: " + out.str());
@@ -274,15 +274,15 @@ TEST_CASE(preload_command, "preload: a later template overrides, a trim count of
     expect(status != 0, "missing trim fails");
 
     std::ostringstream out4, err4;
-    status = meas::run({"preload", lock, "--band", "4", "--code", "118", "--fraction", "1", "--trim-ones", "8.5",
+    status = meas::run({"preload", lock, "--band", "4", "--code", "118", "--fraction", "1", "--trim-lsb", "0.5",
                         "--ki", "9"}, out4, err4);
     expect(status == 0 && out4.str().find("regs.trim_offset 8\n") != std::string::npos,
-           "8.5 ones is +8 sixteenths: " + out4.str());
+           "0.5 steps is +8 sixteenths: " + out4.str());
 
     std::ostringstream out5, err5;
-    status = meas::run({"preload", lock, "--band", "4", "--code", "118", "--fraction", "1", "--trim-ones", "17",
+    status = meas::run({"preload", lock, "--band", "4", "--code", "118", "--fraction", "1", "--trim-lsb", "8.5",
                         "--ki", "9"}, out5, err5);
-    expect(status != 0, "17 ones fails");
+    expect(status != 0, "8.5 steps fails");
 }
 
 TEST_CASE(outputs_levels, "outputs: code 86 (0b01010110), band 4, pfd_en 1 as .ic levels")
