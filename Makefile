@@ -101,6 +101,7 @@ unit: all
 	$(MEAS_TEST)
 	$(MODEL_TEST)
 	$(MAKE) -s logic-test
+	$(MAKE) -s preload-check
 	$(MAKE) -s logic-synth
 
 signoff: all
