@@ -137,10 +137,12 @@ set num_threads=1
 tran 10p 1300n 0 50p
 
 * Expected values, by quantity: 0 code, 1 band, 2 pfd_en, 3 bias_en, 4 STATUS
+* Track starts geared, so the eight late cycles slew the code by 8 x 123/1024
+* LSB from 100.5 to about 101.5, and the +2 code adds 2/512 LSB a cycle after.
 let passed = 0
 let failed = 0
 compose check_t   values 100n 100n 100n 100n 300n 300n 300n 460n 800n  800n 1100n 1200n 1200n 1200n
-compose check_v   values 128  4    0    1    100  5    0    107  112   1    112   112   0     1392
+compose check_v   values 128  4    0    1    100  5    0    101  101   1    101   101   0     1381
 compose check_q   values 0    1    2    3    0    1    2    0    0     2    0     0     2     4
 let n = length(check_t)
 let k = 0
