@@ -1,0 +1,84 @@
+// ------------------------------------------------------------------------------
+// scenarios.h   Model runs behind the bench figures
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "loop.h"
+#include "tables.h"
+
+namespace bhiclk {
+
+// Ring offset that puts (band, code + fraction) at exactly 800 MHz, so a
+// preload taken from another source starts in lock
+double lock_offset(const Tables& tables, const LockState& state, double temp);
+
+// ------------------------------------------------------------------------------
+// Steps, started in lock
+// ------------------------------------------------------------------------------
+// Eight cycles in lock, then the step, then `cycles` records. Entry 0 is the
+// first compare after the step, in ps, t_fb - t_ref.
+
+struct StepResult {
+    std::vector<double> error_ps;
+    double ring_offset = 0;   // Hz, from lock_offset
+};
+
+StepResult phase_step(const Tables& tables, const std::string& preload, const LockState& state,
+                      double step, int cycles, double kick_scale = 1.0);
+StepResult frequency_step(const Tables& tables, const std::string& preload, const LockState& state,
+                          double lsb, int cycles);
+
+// ------------------------------------------------------------------------------
+// Deterministic jitter, 10 kHz to 25 MHz, over eight fractions
+// ------------------------------------------------------------------------------
+
+struct JitterResult {
+    double worst = 0;           // s rms
+    double worst_fraction = 0;  // of one LSB
+    double mean_error = 0;      // s, mean phase error at the worst fraction
+};
+
+JitterResult deterministic_jitter(const Tables& tables, const std::string& preload, const LockState& state,
+                                  int cycles = 8192);
+
+// ------------------------------------------------------------------------------
+// Cold start and calibration
+// ------------------------------------------------------------------------------
+// Reset released at 100 ns, the calibration registers set from the tables,
+// calibration started, and the run continued until cal_done and lock.
+
+struct ColdStartResult {
+    bool calibrated = false;
+    bool failed = false;     // cal_fail seen
+    bool locked = false;
+    double lock_time = 0;    // s, from reset release to lock with cal_done
+    double limit = 100e-6;
+};
+
+// mode is the CTRL mode written with the start bit (0 bypass, 1 track)
+ColdStartResult cold_start(const Tables& tables, int ki, double temp, double limit = 100e-6, int mode = 0);
+
+// ------------------------------------------------------------------------------
+// Temperature ramp, start to the other end and back in 1 ms
+// ------------------------------------------------------------------------------
+// From a cold start and calibration at the starting end. A cycle with no fb
+// edge near ref counts as half a period of error.
+
+struct RampResult {
+    bool lock_seen = false;  // calibrated and locked before the ramp
+    bool ran = false;
+    double peak_error = 0;   // s
+    int hops = 0;
+    int lol_flags = 0;       // rising edges of lol
+    int flagged_cycles = 0;  // cycles with a range flag
+};
+
+RampResult temperature_ramp(const Tables& tables, int ki, double start_temp, double duration = 1e-3);
+
+// Worst of two ramps: the larger peak and flag counts, the fewer hops
+RampResult worst_of(const RampResult& a, const RampResult& b);
+
+}  // namespace bhiclk
