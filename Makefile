@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -80,6 +80,19 @@ blocks:
 # Fixed-code frequency of ring and bias at tt, ss and ff, both temperature ends
 points:
 	bash benches/ring_bias_points.sh build/ring_bias_points
+
+# ------------------------------------------------------------------------------
+# Crossing runs of every block, outside sign-off
+# ------------------------------------------------------------------------------
+
+CROSSING_POINTS := ss_cold ff_hot ss_hot_rc_low ff_cold_rc_high
+
+crossings:
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_POINTS) | \
+	  xargs -P 2 -I{} sh -c 'bash benches/crossings.sh {} > build/crossings/{}.log 2>&1'; \
+	  status=$$?; cat $(CROSSING_POINTS:%=build/crossings/%/results.txt) | tee build/crossings/results.txt; \
+	  exit $$status
 
 # ------------------------------------------------------------------------------
 # Proportional kick at every corner and temperature end, outside sign-off
