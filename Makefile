@@ -91,7 +91,7 @@ crossings:
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_POINTS) | \
 	  xargs -P 2 -I{} sh -c 'bash benches/crossings.sh {} > build/crossings/{}.log 2>&1'; \
-	  status=$$?; cat $(CROSSING_POINTS:%=build/crossings/%/results.txt) | tee build/crossings/results.txt; \
+	  status=$$?; cat $(CROSSING_POINTS:%=build/crossings/%/results_*.txt) | tee build/crossings/results.txt; \
 	  exit $$status
 
 # ------------------------------------------------------------------------------

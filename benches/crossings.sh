@@ -28,7 +28,6 @@ case $point in
 esac
 
 out=$root/build/crossings/$point
-rm -rf "$out"
 mkdir -p "$out"
 header=$out/models.spice
 cat > "$header" <<HEADER
@@ -59,7 +58,7 @@ HEADER
 # Helpers
 # ------------------------------------------------------------------------------
 fail() {
-  echo "$point $1 FAIL $2" | tee -a "$out/results.txt" >&2
+  echo "$point $1 FAIL $2" | tee -a "$results" >&2
 }
 
 # A figure line for the results, which must be a number
@@ -72,7 +71,7 @@ record() {
       fail "$bench" "no value for $name"
       return 1
     fi
-    echo "$point $bench $name = $value" >> "$out/results.txt"
+    echo "$point $bench $name = $value" >> "$results"
   done
 }
 
@@ -90,7 +89,8 @@ command_bench() {
   else
     local dir=$out/$bench netlist=$out/$bench/cells.spice block
     mkdir -p "$dir"
-    for block in $blocks; do cat "$root/circuits/$block.sp"; done > "$netlist"
+    # The parts that a cell reads by .include are left to the bench, as in sign-off
+    for block in $blocks; do grep -v "^\.include" "$root/circuits/$block.sp"; done > "$netlist"
     printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$dir/.spiceinit"
     SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$dir \
       SIGNOFF_CORNER=$point SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp \
@@ -122,7 +122,7 @@ deck_bench() {
     return 1
   fi
   cp "$dir/$name.log" "$out/$name.txt"
-  grep -E "^(FAIL|bench_fail)" "$dir/$name.log" | sed "s|^|$point $name |" >> "$out/results.txt"
+  grep -E "^(FAIL|bench_fail)" "$dir/$name.log" | sed "s|^|$point $name |" >> "$results"
   if grep -qE "^(bench_fail|[A-Z0-9]+_FAIL)" "$dir/$name.log"; then
     fail "$name" "bench check failed"
     return 1
@@ -136,6 +136,9 @@ deck_bench() {
 status=0
 for bench in $benches; do
   start=$(date +%s)
+  results=$out/results_$bench.txt
+  rm -rf "${out:?}/$bench" "$results"
+  [ "$bench" = kick ] && rm -rf "$out/prop_kickring" "$out/prop_kick"
   case $bench in
     osc)
       if command_bench osc benches/osc.sh "bias dac8 ring outbuf tspc_div2"; then
@@ -169,7 +172,7 @@ for bench in $benches; do
           outbuf_fall_ps_f960 || status=1 ;;
     prop_v2i|prop_icp|prop_pfdcp)
       if deck_bench "$bench"; then
-        grep -E "^[a-z_0-9]+ += -?[0-9]" "$out/$bench.txt" | sed "s|^|$point $bench |" >> "$out/results.txt"
+        grep -E "^[a-z_0-9]+ += -?[0-9]" "$out/$bench.txt" | sed "s|^|$point $bench |" >> "$results"
       else
         status=1
       fi ;;
@@ -189,7 +192,7 @@ for bench in $benches; do
       fi ;;
     *) fail "$bench" "unknown bench"; status=1 ;;
   esac
-  echo "$point $bench run_s = $(( $(date +%s) - start ))" >> "$out/results.txt"
+  echo "$point $bench run_s = $(( $(date +%s) - start ))" >> "$results"
+  cat "$results"
 done
-cat "$out/results.txt"
 exit $status
