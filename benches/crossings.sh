@@ -143,7 +143,7 @@ for bench in $benches; do
     osc)
       if command_bench osc benches/osc.sh "bias dac8 ring outbuf tspc_div2"; then
         record osc "$out/osc.txt" fmin_mhz fmax_mhz overlap_pct drift_d span_r eps k_ratio \
-          kdac_mhz_per_lsb f800_band f800_code ring_current_ma bias_current_ma || status=1
+          span_over_d2w kdac_mhz_per_lsb f800_band f800_code ring_current_ma bias_current_ma dac_current_ma || status=1
       else
         fail osc "bench failed, see $out/osc.txt"; status=1
       fi ;;
