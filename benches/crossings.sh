@@ -116,8 +116,10 @@ deck_bench() {
   sed "${edits[@]}" "$deck" > "$dir/$name.sp"
   grep -q "^\.include $header" "$dir/$name.sp" || { fail "$name" "deck has no model line to replace"; return 1; }
   (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { fail "$name" "ngspice exited non-zero"; return 1; }
+  # The decks catch a missed measure with a sentinel and count it themselves,
+  # and div_cell misses some on purpose at its unrated margin points.
   if tr '\r' '\n' < "$dir/$name.log" | grep -iE "error|no such|unknown subckt|singular|too small|aborted|could not find" |
-     grep -qv "^Warning"; then
+     grep -v "^Warning" | grep -qv "^Error: measure "; then
     fail "$name" "simulation error, see $dir/$name.log"
     return 1
   fi
