@@ -37,20 +37,22 @@ taken into the design and its coverage.
      - Blocking
      - Ifixed and the DAC unit come from vbr, a beta-multiplier current summed
        with a CTAT current, and the band bank was sized after a six-point run.
-     - Six-point run of ring and bias before the bank was sized (section 3);
-       osc bench at every corner and both temperature ends.
+     - Six-point run of ring and bias (make points, section 3); osc bench at
+       every corner and both temperature ends; crossing runs.
    * - DR2
      - A hop that applies a step in codes stored at code 128 lands 8 to 17 LSB
        off at the window edges.
      - Blocking
      - Store the ratio per band pair and land by (K + c) r - K.
-     - Pending (band_calibration, logic_bench, model).
+     - Logic bench, hops from both window edges at r = 1.12 (worst landing
+       0.03 LSB); model ramp at every corner, where hops still land 1.6 to
+       4.1 MHz low (pending, hop_landing).
    * - DR3
      - Cold start is slew-limited at 57 to 125 us.
      - Blocking
-     - Geared acquisition (KI = 3) and predicted preloads.
-     - Geared slew in the logic testbench (one LSB a cycle at full scale);
-       cold start pending (model).
+     - Geared acquisition as a slew (FR14) and predicted preloads.
+     - Logic bench, geared slew with flags held (-0.241 MHz a cycle); model
+       cold start at every corner (cold_start row).
    * - DR4
      - Memoryless range flags alternate under a frequency error, so the
        integral path gets no net drive.
@@ -62,20 +64,24 @@ taken into the design and its coverage.
      - Serious
      - lol after 64 flagged cycles or the watchdog; lock window of +-40 ps in
        codes.
-     - Pending (lock_detection, model).
+     - Logic bench, hop with a 1.1 MHz landing error (no lol) and a 20 LSB
+       step (lol after 1.28 us).
    * - DR6
      - A stopped reference leaves the PFD pumping down and lock high.
      - Serious
      - Reference watchdog on fb_clk; pfd_en low holds up and dn low.
      - PFD and charge-pump bench with the reference stopped and pfd_en low;
-       watchdog pending (lock_detection).
+       logic bench, ref stopped for 2 us (lol 120 ns after the last edge,
+       pfd_en and lock low).
    * - DR7
      - A delta-sigma at f_ref leaves a 25 ps phase quantum and a tone near
        -38 dBc.
      - Serious
      - Delta-sigma on div4 into a separate one-LSB dither cell.
-     - Dither cell and div4 delta-sigma active in both closed-loop runs of the
-       loop bench; the jitter run is pending (model).
+     - Dither cell and div4 delta-sigma active in every closed-loop run of
+       the loop bench; the model prints the deterministic jitter over eight
+       fractions (jitter_deterministic_ps); the device-noise part is pending
+       (phase_noise_estimate).
    * - DR8
      - A 12 ps step becomes 19 to 23 ps at ss, and damping falls to 0.48.
      - Serious
@@ -92,15 +98,15 @@ taken into the design and its coverage.
      - Minor
      - 300 ps step, rms difference over 24 cycles against the transistors'
        own rms.
-     - compare test in meas (beta off by 40 % fails); the loop comparison is
-       pending (model).
+     - compare tests in meas and in the model (beta off by 40 % fails); the
+       loop bench's comparison is pending (model_agreement).
    * - DR11
      - The transistor loop leaves no room in the CI time.
      - Minor
      - Corners in parallel, 20 minutes a corner, start near lock.
-     - The loop bench prints its own run time (loop.run_s). It takes 20 to 30
-       minutes a corner even in the two-run form, so the aim is missed and
-       listed (loop_runtime).
+     - Every bench prints its run time (run_s). The loop bench takes 24 to 29
+       minutes a corner under full load, so the aim is missed and listed
+       (loop_runtime).
    * - DR12
      - Divider stages rated from 400 MHz fail at their own lower range with
        leakage.
@@ -112,33 +118,39 @@ taken into the design and its coverage.
        neighbour.
      - Minor
      - vcm buffered; the code saturates in an end band.
-     - vcm held by its buffer within 1.2 mV at 60 uA (bias run, section 3);
-       end band pending (logic_bench).
+     - vcm held by its buffer within 1.3 mV at 60 uA (bias run, section 3);
+       logic bench, end band 7 pushed past the window (code saturates at
+       255, no hop).
    * - R1
      - The model's ring hops perfectly, so the ramp row cannot see the
        switching transient of a band hop.
      - Serious
      - Simulate hops both ways on bias, dac8 and ring as transistors and add
        the phase kick to the model's hops; band and dac retimed on one edge.
-     - Pending (review_hop_transient).
+     - model_hop.sp measures the hop transient on bias, dac8 and ring
+       transistors in both directions at the corner, and the model adds it to
+       its hops (about +-100 ps at tt).
    * - R2
      - After hold, the PFD and the TDC range flags pull in opposite
        directions.
      - Serious
      - One early and late memory shared by the PFD and the range flags, and a
        relock test from several fb phases after a slip.
-     - Pending (review_relock_memory).
+     - tdc_front clears its flag memory while pfd_en is low, and the model's
+       PFD and flags share one tristate; logic bench, relock after hold with
+       ref shifted 0 to 15 ns (relocked in 0.6 to 11.8 us).
    * - R3
      - Range flags overwrite the TA offset trim at every cold start.
      - Serious
      - The logic ignores range flags while tdc_trim is high.
      - Logic testbench cases "trim ignores a late flag" and "trim ignores an
-       early flag"; the model part is pending (model).
+       early flag"; logic bench, trim with the ring at 410 MHz.
    * - R4
      - The agreement measure passes with the integral gain wrong by two.
      - Serious
      - Also compare a frequency step of about 0.3 LSB over 40 cycles.
-     - Pending (review_frequency_step).
+     - The model has a 0.3 LSB frequency-step command; its comparison with
+       the settling run is pending (review_frequency_step).
    * - FR1
      - The ten-cycle transistor run was entered 1.1 to 3.4 ns from its planned
        phase, because PWL replays of the register writes in the oscillator
@@ -262,61 +274,100 @@ taken into the design and its coverage.
 ==========================
 
 The figures below come from schematic runs of the block benches named with
-them, with the kit's combined models.
+them, with the kit's combined models and estimated wire loads. The crossing
+runs of every block are given in doc/crossings.rst.
 
-**Six-point ring-and-bias run (DR1).** Before the band bank was sized, a
-placeholder bank was run at code 0 and code 255 with the ring current from
-vbr, at tt, ss and ff and at both temperature ends. The table gives the fixed-code
-frequency in MHz from -40 to 125 C and the drift D.
+**Six-point ring-and-bias run (DR1, FR13).** benches/ring_bias_points.sh
+(make points) runs bias and ring at band 3, code 128, at tt, ss and ff and at
+both temperature ends. The table gives the fixed-code frequency and the drift
+D.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code 0
-     - D
-     - Code 255
+     - -40 C (MHz)
+     - 125 C (MHz)
      - D
    * - tt
-     - 469 to 534
-     - 1.14
-     - 810 to 878
-     - 1.08
+     - 687.3
+     - 838.8
+     - 1.221
    * - ss
-     - 344 to 397
-     - 1.15
-     - 596 to 659
-     - 1.11
+     - 492.7
+     - 611.4
+     - 1.241
    * - ff
-     - 664 to 739
-     - 1.11
-     - 1134 to 1196
-     - 1.05
+     - 992.0
+     - 1181.4
+     - 1.191
 
-The six-point spread was 2.15 : 1 at code 0 and 2.01 : 1 at code 255. A first
-mix of four beta-multiplier units to four CTAT units gave D = 1.42, so the mix
-was moved to one unit to seven. D is kept below the 1.20 to 1.30 of the plan
-because the DAC tunes each band by only 1.65 to 1.8 : 1, and R >= D^2 W then
-needs D <= 1.21. These scratch decks are not kept in the project, and the osc
-bench repeats the measurement over every band at the same six points.
+D meets 1.18 to 1.25 at every corner, but the six-point spread is 2.40 : 1
+against the 2.2 : 1 of the range budget (pending, six_point_spread). The osc
+bench repeats the measurement at the 800 MHz point of every corner and prints
+D, R and K with it.
+
+**Kick bench (FR2, FR16).** make kick runs PFD, pump, V2I, DAC and ring in two
+lanes, one of which sees a 100 ps error for one cycle, and takes beta as the
+share of the error that the kick removes. The table gives beta and the ring's
+sensitivity epsilon on the merged design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt 27 C
+     - tt -40 C
+     - tt 125 C
+     - ss -40 C
+     - ss 125 C
+     - ff -40 C
+     - ff 125 C
+   * - beta
+     - 0.271
+     - 0.272
+     - 0.247
+     - 0.274
+     - 0.266
+     - 0.271
+     - 0.222
+   * - epsilon
+     - 0.762
+     - 0.796
+     - 0.708
+     - 0.823
+     - 0.731
+     - 0.776
+     - 0.682
+
+Epsilon spreads about +-9 % about its mean, so no beta trim is needed at the window
+centre. The window edges were not run (pending, beta_window_edges).
 
 **Range flags under a frequency error (DR4).** benches/tdc_front_freq.sp at
-tt: with fb 10 % slow, late was set in 23 of 23 cycles and early never, and
-the reverse with fb 10 % fast. It was not run at ss or ff.
+tt: with fb 10 % slow the flags are late in every cycle and never early, the
+reverse with fb 10 % fast, and both clear while pfd_en is low.
 
-**Stopped reference (DR6).** benches/prop_dr6.sp at tt, ss, ff, ss at -40 C
-and ff at 125 C and 1.71 V: with ref stopped and pfd_en high, vprop fell 455
-to 657 mV below vcm. After pfd_en fell, vprop returned within 5 mV of vcm in
-23 to 40 ns, and up and dn stayed below 0.35 mV.
+**Stopped reference (DR6).** benches/prop_dr6.sp at tt, ss and ff: with ref
+stopped and pfd_en low, up and dn stay below 1 mV and vprop returns to vcm.
 
-**TDC at the corners (DR8, DR9).** The tdc bench gave a step of 9.0, 10.1 and
-8.2 ps at tt, ss and ff, and read the held code unchanged at 6 to 11 ns after
-the edge at each of them.
+**TDC at the corners and over mismatch (DR8, DR9, FR5).** The tdc bench gave
+a step of 9.54, 11.36 and 7.99 ps at tt, ss and ff and read the held code
+unchanged 9 to 11 ns after the edge. Over 20 mismatch samples at tt the raw
+offset has a sigma of 3.9 ps (about 26 ps before), and 19 samples read under
+one step after trim, the worst 1.21 LSB (pending, ta_offset_trimmed).
+
+**DAC over mismatch (FR7).** The dac bench over 20 samples at tt gave a worst
+DNL of -0.29 LSB, a worst INL of 0.17 LSB and K of 176 to 184.
+
+**PFD gain near zero (FR10).** benches/prop_pfdcp.sp over +-100 ps: the slope
+near zero is 1.10, 1.15 and 1.06 times the slope at 60 to 100 ps (tt, ss, ff),
+against 1.40 to 1.44 before.
 
 **Divider range (DR12).** benches/div_range.sp toggled from 320 MHz to
-1.9 GHz input (40 MHz at stage 4) at tt, ss, ff, ss at -40 C and ff at 125 C
-and 1.71 V. It was not run at ff, 125 C and 1.89 V.
+1.9 GHz input at tt, ss, ff, ss at -40 C and ff at 125 C and 1.71 V. One stage
+toggled at 2.7 GHz at ff, 125 C, 1.71 V, the first stage's need at the new ring
+top; the whole divider was not run there (pending, divider_top_range).
 
-**vcm buffer (DR13).** A scratch run of the bias block moved vcm by -1.0 and
-+1.2 mV for a steady 60 uA sink and source, and by 62 mV for a 60 uA step,
-recovering without ringing.
+**vcm buffer (DR13).** A run of the bias block moved vcm by 1.3 mV at most for
+a steady 60 uA sink or source at tt, ss and ff at both temperature ends. The
+step response was not run again.

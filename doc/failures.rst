@@ -284,13 +284,57 @@ by block, in the order the loop was brought up.
    and the settling run is 56 cycles long, because the slowest corner (ff)
    removed only about 7 % of the error a cycle.
 
-5.7 Transistor run still entered far from its planned phase (open)
+5.7 Transistor run entered far from its planned phase
    After the reset fix, the ten-cycle transistor run was entered with fb
    2.4 ns late at tt and 1.1 ns early at ss, against a planned few hundred
    picoseconds, so it was still pulling in when its eight counted cycles began
-   and read 129 and 131 output cycles in place of 128. The oscillator-part runs
-   that place ref do not yet reproduce the fb phase of the whole loop. The
-   cause is not found yet, so lock_typical is not met.
+   and read 129 and 131 output cycles in place of 128. PWL replays of the
+   register writes in the oscillator runs did not reproduce the whole loop's
+   fb phase. Both transistor runs now start in lock by construction: the
+   co-simulated logic is preloaded at t = 0 through a testbench backdoor, the
+   ring and divider start from node voltages recorded in a hold run with the
+   same preload, and ref is placed from that run's fb edges (5.8).
+
+5.8 Logic outputs low through the operating point
+   XSPICE holds every d_cosim output low through the DC operating point, so
+   the DAC bits, band bits and bias_en started at zero, the ring lost about
+   270 ps by the first fb edge, and the tt lock run was entered at +542 ps in
+   place of 0. Each logic output now reaches its kit buffer through 1 kohm and
+   100 fF with an initial condition at its preloaded level, and the entry
+   errors are 21 to 33 ps.
+
+5.9 Preload check on overridden registers
+   The shim compared every preload line with the register's value after the
+   first evaluation, so the hold run's override of the mode register looked
+   like an edge acting on the preload. It now compares the last value written
+   to each register.
+
+5.10 First and last compares unpaired
+   Pairing needed fb edges on both sides of a ref edge, which the start and
+   end of a run do not have, so the lock window failed. Where fb has edges on
+   one side only, the nearest one pairs if it lies within half a ref period.
+
+5.11 Trim scale changed under the bench
+   The TDC bench's trim_code changed from a count of ones to signed steps
+   between two runs, and one loop run preloaded -8 steps. The conversion now
+   takes signed steps and rejects values outside +-8.
+
+5.12 Brace expression in a control line
+   ngspice does not evaluate a brace expression in a .control tran line, so
+   the fit deck stopped with an invalid stop time. The stop time is now a
+   .csparam.
+
+5.13 Loop bench still over its time
+   The rebuilt bench takes 24 to 29 minutes a corner under full load, with the
+   lock and step runs at 1.5 to 1.9 minutes a reference cycle, against the 20
+   minutes of the CPU budget. Open.
+
+5.14 First circuit fault crashed its bench
+   A first planted fault halved the ring's Ifixed mirror, which widened the
+   code span from 1.83 to 2.97, so the osc sweep's estimate for the next band
+   missed its measure and the bench stopped with an error. A crash is no
+   catch, so the planted fault is now a vbr diode of three units where four
+   are meant, which raises every frequency and keeps the span.
 
 6 TDC
 =====
