@@ -6,7 +6,7 @@
 set -uo pipefail
 
 root=$(pwd)
-kit=/opt/pdk/sky130A/libs.tech/combined
+source "$root/benches/kit_header.sh"
 cells=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 config=signoff/bhiclk.toml
 point=${1:?point}
@@ -30,29 +30,12 @@ esac
 out=$root/build/crossings/$point
 mkdir -p "$out"
 header=$out/models.spice
-cat > "$header" <<HEADER
-* $point: $process, res and cap $rescap, $vdd V, $temp C
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $kit/continuous/parameters_fet_$process.spice
-.include $kit/continuous/parameters_res_$rescap.spice
-.include $kit/continuous/parameters_cap_$rescap.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$process.spice
-.include $kit/corners/$process/specialized_cells.spice
-.include $kit/rescap/res_${rescap}__cap_${rescap}.spice
-.include $kit/rescap/res_${rescap}__cap_${rescap}__lin.spice
-.temp $temp
-.param vdd=$vdd
-HEADER
+{
+    echo "* $point: $process, res and cap $rescap, $vdd V, $temp C"
+    kit_models "$process" "$rescap" "$rescap"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd"
+} > "$header"
 
 # ------------------------------------------------------------------------------
 # Helpers

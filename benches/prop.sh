@@ -9,7 +9,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-combined=/opt/pdk/sky130A/libs.tech/combined
+source "$root/benches/kit_header.sh"
 override=
 if [ "${1:-}" = -t ]; then
   override=${2:?temperature}
@@ -36,38 +36,15 @@ else
   work=$root/build/prop/$corner
 fi
 mkdir -p "$work"
-case $rescap in
-  typical) resfile=res_nom;  capfile=cap_nom;  legacy=res_typical__cap_typical ;;
-  high)    resfile=res_high; capfile=cap_high; legacy=res_high__cap_high ;;
-  low)     resfile=res_low;  capfile=cap_low;  legacy=res_low__cap_low ;;
-esac
-
-# model header
-# Same contents as the combined library's corner section, with the resistor
-# and capacitor parameter files of the corner swapped in.
+# model header, the combined library's corner section with the corner's
+# resistor and capacitor parameter files
+passive=${rescap/typical/nom}
 header=$work/models.spice
-cat > "$header" <<HEADER
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $combined/continuous/parameters_fet_$process.spice
-.include $combined/continuous/parameters_$resfile.spice
-.include $combined/continuous/parameters_$capfile.spice
-.include $combined/continuous/models_global.spice
-.include $combined/continuous/models_fet.spice
-.include $combined/continuous/models_bjt.spice
-.include $combined/continuous/models_diodes.spice
-.include $combined/continuous/models_resistors.spice
-.include $combined/continuous/models_capacitors.spice
-.include $combined/corners/$process.spice
-.include $combined/corners/$process/specialized_cells.spice
-.include $combined/rescap/$legacy.spice
-.include $combined/rescap/${legacy}__lin.spice
-.param vdd=$vdd
-.temp $temp
-HEADER
+{
+    kit_models "$process" "$passive" "$passive"
+    echo ".param vdd=$vdd"
+    echo ".temp $temp"
+} > "$header"
 
 # ------------------------------------------------------------------------------
 # One deck at the corner

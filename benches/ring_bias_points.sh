@@ -5,7 +5,7 @@
 set -euo pipefail
 
 root=$(pwd)
-kit=/opt/pdk/sky130A/libs.tech/combined
+source "$root/benches/kit_header.sh"
 cells=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 out=${1:-build/ring_bias_points}
 mkdir -p "$out"
@@ -14,28 +14,8 @@ mkdir -p "$out"
 # Corner headers, as the sign-off corners set them
 # ------------------------------------------------------------------------------
 header() {
-    local process=$1 vdd=$2 rescap=$3 res=$4 cap=$5
-    cat <<HEADER
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include $kit/continuous/parameters_fet_$process.spice
-.include $kit/continuous/parameters_res_$res.spice
-.include $kit/continuous/parameters_cap_$cap.spice
-.include $kit/continuous/models_global.spice
-.include $kit/continuous/models_fet.spice
-.include $kit/continuous/models_bjt.spice
-.include $kit/continuous/models_diodes.spice
-.include $kit/continuous/models_resistors.spice
-.include $kit/continuous/models_capacitors.spice
-.include $kit/corners/$process.spice
-.include $kit/corners/$process/specialized_cells.spice
-.include $kit/rescap/$rescap.spice
-.include $kit/rescap/${rescap}__lin.spice
-.param vdd=$vdd
-HEADER
+    kit_models "$1" "$3" "$4"
+    echo ".param vdd=$2"
 }
 
 # ------------------------------------------------------------------------------
@@ -61,9 +41,9 @@ run() {
     echo "$corner $(grep -E '^(fcold_mhz|fhot_mhz|drift|ifixed_cold_ua|ifixed_hot_ua) = ' "$out/$corner.log" | tr '\n' ' ')"
 }
 
-run tt tt 1.8  res_typical__cap_typical nom  nom  | tee "$out/points.txt"
-run ss ss 1.71 res_high__cap_high       high high | tee -a "$out/points.txt"
-run ff ff 1.89 res_low__cap_low         low  low  | tee -a "$out/points.txt"
+run tt tt 1.8  nom  nom  | tee "$out/points.txt"
+run ss ss 1.71 high high | tee -a "$out/points.txt"
+run ff ff 1.89 low  low  | tee -a "$out/points.txt"
 
 # ------------------------------------------------------------------------------
 # Spread over the six points

@@ -7,85 +7,130 @@ res_high_po resistor, and a V-to-I stage turns each pulse into a current kick
 for the ring. The integral path is digital. Its phase detector is a TDC whose
 time amplifier is two SR latches, offset in time by inverters and loaded by
 MIM capacitors, followed by a 16-stage buffer line with equal-delay arbiters.
-The logic accumulates the TDC code into an 8-bit current DAC, dithered by a
-delta-sigma modulator on div4. A three-stage current-starved ring with eight
-MIM bands runs at 16 times the 50 MHz reference, and four TSPC stages divide
-it back.
+The logic accumulates the TDC code into an 8-bit current DAC, whose extra cell
+is dithered by a delta-sigma modulator on div4. A three-stage current-starved
+ring with eight MIM bands runs at 16 times the 50 MHz reference, and four TSPC
+stages divide it back. The logic calibrates the loop at start-up (TA offset
+trim, band search, band ratios) and hops bands while tracking.
 
 ```
 ref ──┬──────────► PFD ──up,dn──► pump into Rp ‖ Cp ──vprop──► V2I ─────┐
       │           ▲ pfd_en                                         ▼ ictl
       ├──► TDC front ──start,stop──► time amplifier ──► arbiter line   ring ──osc──► outbuf ──► clk_out
-      │    (trim, range flags)          t[15:0], early, late          ▲  band[2:0]      │
+      │    (trim, range flags, pfd_en)   t[15:0], early, late         ▲  band[2:0]      │
       │          ▲ tdc_trim                      │                    │ idac            │
       │          └──────────────────────── logic ──dac[7:0], dith──► DAC8              │
       │                                                                                 │
       └── fb ◄──────────── divider /16 (four TSPC stages, taps div4 and div8) ◄────────┘
-bias: beta multiplier with start-up (vbn, vbp, vcm) and a temperature-flattened ring reference (vbr)
+bias: beta multiplier with start-up (vbn, vbp, vcm) and vbr (beta plus CTAT), which feeds ring, DAC and pump
 ```
 
 ## 1 Results
 
 The table gives each row of the specification with its best figure so far.
-Every figure is from the schematic (no layout is drawn yet) with the kit's
-models and estimated wire loads, and names the bench and corner that made it.
-A row marked pending is listed in signoff/pending.
+No layout is drawn yet, so every transistor figure is from the schematic with
+the kit's models and estimated wire loads, and every model figure is from the
+C++ model on tables measured on those schematics at the same corner. Unless
+another run is named, the figures come from the clean-clone sign-off run of
+this version (`signoff run signoff/bhiclk.toml`). A row marked pending is
+listed in signoff/pending.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| osc_low_end | 640 MHz or less | 583.5 MHz (ff, 125 °C) worst | osc bench, every corner, both ends | met |
-| osc_high_end | 960 MHz or more | 1041 MHz (ss, -40 °C) worst | osc bench, every corner, both ends | met |
-| band_overlap | 30 % or more | 79.9 % (ss, 125 °C) worst | osc bench, every corner, both ends | met |
-| tdc_step | 20 ps or less | 8.9, 10.1, 8.2 ps (tt, ss, ff) | tdc bench | met |
-| ta_offset_trimmed | under 1 LSB | 9 of 20 samples at 1 LSB or more, worst 1.70 LSB (raw offset -54 to +44 ps) | tdc bench, 20 mismatch samples at tt | pending |
-| lock_typical | locked | settling run locked; transistor run counted 129 of 128 output cycles (entered 2.4 ns off) | loop bench, tt, both runs | pending |
-| lock_every_corner | locked | not locked at tt, ss or ff | loop bench, both runs | pending |
-| static_phase_error | 60 ps or less | 8.2 ps (tt), 315 ps (ss, not settled), 10.0 ps (ff) | loop bench, settling run, untrimmed | pending |
-| ref_spur | -35 dBc or less | -24.1, -20.9, -21.1 dBc (tt, ss, ff), during the entry transient | loop bench, transistor run | pending |
-| power | 22 mW or less | 3.20 mW | loop bench, transistor run, tt (analog blocks, logic not included) | met |
-| model_agreement | 20 % or less | none | the model is not written yet | pending |
-| jitter, ramp rows, cold_start | see the specification | none | the model bench is not written yet | pending |
-| logic and flow rows | see the specification | none | not written yet | pending |
+RESULTS_TABLE
 
-Figure 1 (doc/lock_transient.png) shows the settling run and the transistor
-run at tt from the sign-off run of this version, and figure 2
-(doc/tuning_tt.png) the ring frequency over bands and codes from the same
-run's fit. Both are written by doc/plots.sh.
+Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, and
+figure 2 (doc/tuning.png) the ring frequency over every band and code at tt,
+ss and ff at both temperature ends. Both are written by doc/plots.sh from the
+sign-off run's folders. The crossing runs of every block are in
+doc/crossings.rst, the design-review findings in doc/design_review.rst and the
+design failures in doc/failures.rst.
 
 ## 2 Loop bench
 
 The closed loop is run by benches/loop.sh at every sign-off corner in the
-two-run form, because the whole loop on transistors from a 300 ps error to a
-settled lock took over 45 minutes a corner on this machine (the time-amplifier
-TDC and the 25 ps step of an 800 MHz ring set the cost). Both runs co-simulate
-the Verilated logic through d_cosim and drive the analog blocks through kit
-buffer cells.
+two-run form, because the whole loop on transistors costs about 1.1 minutes a
+reference cycle on this machine under full load. Every run co-simulates the
+Verilated logic through d_cosim, and every logic output reaches the analog
+blocks through kit buffer cells. The runs follow in this order.
 
-- The settling run has every block on transistors except the ring, the
-  divider and the output buffer, which are behavioural (benches/loop_settle.sp).
-  The ring is a phase integrator whose frequency follows the DAC and V2I
-  current through a parabola fitted at the corner, in the preset band, from
-  the transistor ring (the fit run). The loop is entered in bypass at the
-  fitted preset and switched to track with fb 300 to 550 ps behind ref, and runs
-  56 reference cycles. It gives locked (phase part), static_phase_error_ps and
-  the settling series.
-- The transistor run has every block on transistors and runs ten reference
-  cycles from the same preset, entered with a phase error of a few hundred
-  picoseconds so that the first correction can be seen. It gives the output
-  count over eight cycles (128 for lock), the sign of the first correction,
-  the reference spur and the supply power.
+1. **Fits.** The oscillator part (bias, pump held off, V2I, DAC, ring and
+   divider with the fb loads of the PFD and the TDC front) is swept over
+   bands and codes. The band whose 800 MHz code lies nearest the hop-window
+   centre is taken, with its code and 10-bit fraction. The TDC bench's
+   trim-only mode gives the trim code at the corner at the same time.
+2. **Hold run.** The oscillator part runs with the logic preloaded in hold at
+   that code, so the delta-sigma runs. Its frequency refines the code, and
+   the ring and divider node voltages are recorded at one instant with the fb
+   edges after it.
+3. **Lock, step and settling runs, side by side.** The lock and step runs have
+   every block on transistors for 12 reference cycles. They start in lock by
+   construction: every register of the logic that reaches an analog block is
+   preloaded at t = 0 through a testbench backdoor in the co-simulation shim
+   (tb/lock_state.preload), the ring and divider start from the recorded node
+   voltages, and ref is placed from the recorded fb edges. The lock run is
+   entered at zero error, and the step run with the reference edge 300 ps
+   late. The settling run has the ring, divider and output buffer behavioural,
+   fitted at the corner, and every other block on transistors, and it is
+   entered with 700 ps of error at the reference pin.
 
 locked is 1 when the settling run holds every fb edge within 40 ps of its ref
-edge over its last 16 cycles, the transistor run completes exactly 128 output
-cycles in its last eight, and the transistor run's error shrinks without
-changing sign from its first compared cycle to the next. Each
-figure is printed under its run's name as well (settle_, transistor_).
+edge over its last 16 cycles, the lock run completes exactly 128 output
+cycles in its last eight, and the step run's first correction has the right
+sign with no cycle slip. static_phase_error_ps comes from the settling run
+after trim, ref_spur_dbc and power_mw from the lock run, and beta from the
+step run's first correction. Each figure is also printed under its run's name
+(settle_, lock_, step_), with the planned and measured entry errors and the
+codes at t = 0 and at the first compare.
 
-## 3 Use
+## 3 Model and logic bench
 
-Two commands cover the work. `make lock` builds the logic and the
-measurement code and runs the closed loop at the typical corner. `make test`
-builds everything, runs the unit tests, and then runs `signoff run
+model/ is an event-driven loop simulator built around the Verilated logic.
+Its blocks are tables that benches/model.sh measures on the schematics at the
+corner: the ring over bands and codes at the corner and both temperature
+ends, the proportional kick at both window edges and temperature ends, the
+TDC transfer with its flags, the divider delays and the band-hop transient in
+both directions. The model bench prints the cold start through calibration,
+the temperature ramp from each end and the deterministic jitter of the
+delta-sigma and quantization. The jitter row itself waits for the estimate
+from device noise.
+
+The logic bench (tb/logic_bench.sh) runs the Icarus reset test, the
+register-level testbench and a set of cases that close the logic's loops
+around the model on nominal tables (tests/cases/logic/nominal). It holds a
+band search that cannot succeed, hops from both window edges, the geared
+slew, a landing error that must not set lol and a step that must, a stopped
+reference, relock from several fb phases, trim with the ring off frequency,
+a carry and a borrow, the frequency count at the highest ring frequency and
+an end band that saturates.
+
+## 4 Register map
+
+The registers are written and read on the ref_clk register port. Calibration
+starts with a CTRL write that sets bit 13 after reset.
+
+| Addr | Name | Bits | Reset | Use |
+|---|---|---|---|---|
+| 0 | CTRL | [1:0] mode (0 bypass, 1 track, 2 hold, 3 relock), [5:2] KI, [10] start geared, [11] trim, [12] dither enable, [13] start calibration, [14] clear lol, [15] hops enabled | 0x1424 | Bits 13 and 14 clear themselves. Calibration sets track and hops when it ends |
+| 1 | PRESET | [7:0] code, [10:8] band | 0x0480 | Code and band in bypass |
+| 2 | PRELOAD | [9:0] fraction | 0x0200 | Fraction loaded in bypass |
+| 3 | STATUS | [7:0] code, [10:8] band, [11] geared, [12] lock, [13] lol, [14] cal_done, [15] cal_fail | | Read only |
+| 4 | TRIM | [8:0] signed offset in sixteenths of a TDC step, [15] trim done | 0 | Written by the trim average or the port |
+| 5 | SLEW | [9:0] step in 1/1024 LSB a cycle | 123 | 0.24 MHz a cycle at a 2.0 MHz LSB |
+| 6 | LOCKWIN | [8:0] half window in sixteenths of a TDC step | 64 | ±40 ps at a 10 ps step |
+| 7 | HOPK | [9:0] K | 180 | Ifixed over the DAC LSB |
+| 8 | HOPWIN | [7:0] low code, [15:8] high code | 0xA162 | Hop window, codes 98 to 161 |
+| 9 | RSEL | [2:0] band pair, [3] direction (0 towards the faster band) | 0 | Selects the ratio that RATIO reads |
+| 10 | RATIO | [13:0] ratio, Q2.12 | | Written by calibration and refinement |
+| 11 | NOMUP | [13:0] | 3476 | Nominal current ratio towards the faster band (1/1.178) |
+| 12 | NOMDOWN | [13:0] | 4827 | Nominal current ratio towards the slower band (1.178) |
+| 13 | BANDS | [7:0] usable bands, [11:8] sequencer state | 0 | State is read only |
+| 14 | COUNT | [11:0] last search count | 0 | Read only |
+
+## 5 Use
+
+Two commands cover the work. `make lock` builds the logic, the measurement
+code and the model and runs the closed loop at the typical corner. `make test`
+builds everything, runs the unit tests, the logic testbench, the preload
+check and the synthesis check, and then runs `signoff run
 signoff/bhiclk.toml` whole.
 
 ```
@@ -98,19 +143,34 @@ The project needs `signoff`, the sign-off tool installed on this machine
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list, signoff/pending, which CI prints.
 
-## 4 Layout of the project
+Longer runs are make targets outside sign-off, and their results are recorded
+in doc/. The table lists them.
+
+| Target | Runs |
+|---|---|
+| `make model` | the model bench at tt |
+| `make kick` | beta and epsilon at tt, ss and ff and both temperature ends |
+| `make points` | the six-point ring-and-bias run |
+| `make crossings` | every block's shortest bench at the crossings (doc/crossings.rst) |
+| `make blocks` | the proportional-path, divider, output-buffer and flag decks at tt |
+| `make logic-bench` | the logic bench alone |
+| `make plots` | the figures of section 1 from the sign-off run |
+
+## 6 Layout of the project
 
 The table lists where each part of the design is kept.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, with junction areas and estimated wire loads |
-| benches/ | ngspice decks and bench scripts (osc, tdc and loop run under sign-off) |
+| benches/ | ngspice decks and bench scripts (osc, tdc, loop, model and dac run under sign-off) |
 | rtl/ | SystemVerilog of bhiclk_ctrl, one module a file |
-| tb/ | logic testbench and the d_cosim wrapper and shim |
-| meas/ | C++ measurement code and its tests |
+| tb/ | logic testbench, reset test, logic bench, the d_cosim wrapper, shim and preload lists |
+| meas/ | C++ measurement code of the benches and its tests |
+| model/ | C++ loop model around the Verilated logic and its tests |
+| tests/ | logic-bench tables (cases) and planted faults (faults) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and plots |
+| doc/ | design review, design failures, crossing runs and plots |
 
 The co-simulation library is built by the project's own shim, not by
 ngspice's vlnggen, because vlnggen's shim mis-maps vectors wider than 32 bits
