@@ -279,6 +279,13 @@ double Scalars::get(const std::string& name) const {
     return found->second;
 }
 
+// A test that overrides a scalar must name one that the model reads
+void Scalars::set(const std::string& name, double value) {
+    const auto found = values.find(name);
+    if (found == values.end()) throw TableError("blocks.tbl: no scalar named " + name);
+    found->second = value;
+}
+
 // ------------------------------------------------------------------------------
 // Loading a corner
 // ------------------------------------------------------------------------------

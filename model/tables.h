@@ -117,6 +117,7 @@ struct HopTable {
 struct Scalars {
     std::map<std::string, double> values;
     double get(const std::string& name) const;
+    void set(const std::string& name, double value);
 };
 
 // ------------------------------------------------------------------------------

@@ -415,7 +415,7 @@ Result relock_after_hold(const Tables& tables) {
 // inputs on ref, so the trim is +2 steps (32 sixteenths)
 Result trim_off_frequency(const Tables& nominal) {
     Tables tables = nominal;
-    tables.scalars.values["tdc_trim_count"] = 10;
+    tables.scalars.set("tdc_trim_steps", 2);
     Bench bench(tables);
     bench.loop.start_cold(100e-9);
     bench.loop.run_until(300e-9);
