@@ -16,6 +16,13 @@ xana ref pfd_en bias_en tdc_trim d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 clk_out
 + vdd 0 bhiclk_analog
 cload clk_out 0 100f
 
+* PFD idle at t = 0
+* Each half's output latch is only held by its keeper while ref and fb are low,
+* so the operating point can leave a half set. At ff it settled with dn high
+* and up part way, which pumped vprop for the 4 ns before the first edges and
+* entered the lock run 124 ps off.
+.ic v(xana.xpfd.upint)={vdd} v(xana.up)=0 v(xana.xpfd.dnint)={vdd} v(xana.xpfd.dn1)=0
+
 .control
 set num_threads=1
 set wr_singlescale
