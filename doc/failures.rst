@@ -237,6 +237,12 @@ by block, in the order the loop was brought up.
    preloaded trim at the first edge, and a stale done pulse could switch hops
    on. The lock-state preload list now covers these flops.
 
+4.9 Logic-bench case set a renamed scalar
+   The off-frequency trim case set the model's TDC trim count under its old
+   name after the model renamed it, so the model read a trim of zero and the
+   case failed in the sign-off run. The case now sets the new name, and a
+   scalar override that names no scalar of the model throws.
+
 5 Loop bench
 ============
 
@@ -335,6 +341,14 @@ by block, in the order the loop was brought up.
    missed its measure and the bench stopped with an error. A crash is no
    catch, so the planted fault is now a vbr diode of three units where four
    are meant, which raises every frequency and keeps the span.
+
+5.15 PFD set at the start of the ff runs
+   In the clean-clone sign-off run the ff lock run was entered 124 ps off and
+   the step run slipped cycles. Each PFD half's output latch is held only by
+   its keeper while ref and fb are low, so the DC operating point of the
+   whole loop can leave a half set, and at ff it settled with dn high and up
+   part way, which pumped vprop by 350 mV before the first edges. The loop
+   runs now start the PFD idle through initial conditions on both halves.
 
 6 TDC
 =====

@@ -18,17 +18,23 @@ command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed" >&2; e
 work=build/plots
 mkdir -p "$work"
 
-# Ring table rows: temp_c band code ictl_ua f_mhz
+# Ring table rows (temp_c band code ictl_ua f_mhz), one block a band for each
+# temperature end
 for corner in tt ss ff; do
-    grep -vE '^(#|temp_c)' "$spec/model/$corner/tables/ring.tbl" > "$work/ring_$corner.txt"
+    for end in cold hot; do
+        awk -v end=$end '$1 ~ /^-?[0-9]/ && ((end == "cold" && $1 < 0) || (end == "hot" && $1 > 100)) {
+                if (NR > 1 && $2 != band) print ""
+                band = $2; print }' "$spec/model/$corner/tables/ring.tbl" > "$work/ring_${corner}_$end.txt"
+        [ -s "$work/ring_${corner}_$end.txt" ] || { echo "plots: no $end rows for $corner" >&2; exit 1; }
+    done
 done
 
 gnuplot <<GNUPLOT
 set terminal pngcairo size 720,440 font "sans,10"
 set output "doc/lock_transient.png"
-set title "Closed loop at tt (schematic): settling run with behavioural ring and divider, lock and step runs on transistors"
+set title "Closed loop at tt (schematic; settling run with behavioural ring and divider)" noenhanced
 set grid
-set ylabel "t_fb - t_ref (ps)"
+set ylabel "fb minus ref (ps)"
 set xlabel "reference cycle"
 set yrange [-800:800]
 plot "$loop/settle/error.txt" using 1:3 skip 1 with linespoints pt 7 ps 0.5 title "settling run", \
@@ -46,8 +52,8 @@ set ylabel "frequency (MHz)"
 set key top left font "sans,7"
 do for [corner in "tt ss ff"] {
     set title corner
-    plot for [band=0:7] "$work/ring_".corner.".txt" using (\$1 < 0 && \$2 == band ? \$3 : 1/0):5 with linespoints pt 7 ps 0.4 lc band+1 title (band == 0 ? "-40 C" : ""), \
-         for [band=0:7] "$work/ring_".corner.".txt" using (\$1 > 100 && \$2 == band ? \$3 : 1/0):5 with linespoints pt 5 ps 0.4 dt 2 lc band+1 title (band == 0 ? "125 C" : ""), \
+    plot "$work/ring_".corner."_cold.txt" using 3:5:(\$2 + 1) with linespoints pt 7 ps 0.4 lc variable title "-40 C", \
+         "$work/ring_".corner."_hot.txt" using 3:5:(\$2 + 1) with linespoints pt 6 ps 0.6 lw 1 dt (4,3) lc variable title "125 C", \
          800 with lines dt 3 lc rgb "gray" notitle
 }
 unset multiplot

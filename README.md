@@ -35,7 +35,30 @@ another run is named, the figures come from the clean-clone sign-off run of
 this version (`signoff run signoff/bhiclk.toml`). A row marked pending is
 listed in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| osc_low_end | 640 MHz or less | 597.2 MHz worst (ff, 125 °C) | osc bench, every corner at -40 and 125 °C, schematic | met |
+| osc_high_end | 960 MHz or more | 1069.5 MHz worst (ss, -40 °C) | osc bench, as above, schematic | met |
+| band_overlap | 30 % or more | 85.2 % worst (ss, 125 °C) | osc bench, as above, schematic | met |
+| tdc_step | 20 ps or less | 9.54, 11.36, 7.99 ps (tt, ss, ff) | tdc bench, schematic | met |
+| ta_offset_trimmed | under 1 LSB | 19 of 20 samples under 1 LSB, worst 1.21 LSB | tdc bench, 20 mismatch samples at tt, schematic | pending |
+| ta_offset_raw (stretch, no limit) | | -5.6 to +11.5 ps over 20 samples, sigma 3.9 ps | tdc bench, 20 mismatch samples at tt, schematic | printed |
+| lock_typical | locked | locked (128 output cycles, entry -27.5 ps) | loop bench, tt, schematic | met |
+| lock_every_corner | locked | locked at tt, ss and ff (128 output cycles in each lock run, entries -27.5, -31.3, -25.7 ps) | loop bench, tt, ss and ff, schematic | met |
+| static_phase_error | 60 ps or less | 25.0, 15.2, 28.7 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
+| ref_spur | -35 dBc or less | -60.3, -53.3, -62.0 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
+| ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, schematic | met |
+| power | 22 mW or less | 3.35 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, schematic | met |
+| model_agreement | 20 % or less | not printed by the loop bench | loop bench | pending |
+| jitter | 15 ps rms or less | deterministic part 3.5 ps (tt); device noise not estimated | model bench | pending |
+| ramp_phase_error | 150 ps or less | 532, 387, 687 ps (tt, ss, ff) | model bench, ramp from each temperature end | pending |
+| ramp_loss_of_lock | no lol | 1 flag at tt, ss and ff | model bench, as above | pending |
+| ramp_band_hops | 1 or more | 2 at tt, ss and ff | model bench, as above | met |
+| cold_start | 30 µs or less | 24.5, 14.1, 18.5 µs (tt, ss, ff) | model bench, cold start with calibration | met |
+| logic_bench | no failure | 0 failures (14 cases around the model, 6 helper tests and the register-level testbench) | logic bench on nominal tables | met |
+| logic_cal_fail | caught | cal_fail raised for a ring at 0.45 and 2.5 times nominal | logic bench | met |
+| logic_reset | no unknown output | 0 | reset test, Icarus | met |
+| flow rows | see the specification | none | the flow script is not written yet | pending |
 
 Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, and
 figure 2 (doc/tuning.png) the ring frequency over every band and code at tt,
@@ -79,7 +102,10 @@ sign with no cycle slip. static_phase_error_ps comes from the settling run
 after trim, ref_spur_dbc and power_mw from the lock run, and beta from the
 step run's first correction. Each figure is also printed under its run's name
 (settle_, lock_, step_), with the planned and measured entry errors and the
-codes at t = 0 and at the first compare.
+codes at t = 0 and at the first compare. In the sign-off run of this
+version the bench took 27, 24 and 30 minutes at tt, ss and ff (run_s), with
+all three corners and the other benches side by side, against the 20 minutes
+a corner of the CPU budget (pending, loop_runtime).
 
 ## 3 Model and logic bench
 
