@@ -368,6 +368,6 @@ against 1.40 to 1.44 before.
 toggled at 2.7 GHz at ff, 125 C, 1.71 V, the first stage's need at the new ring
 top; the whole divider was not run there (pending, divider_top_range).
 
-**vcm buffer (DR13).** A run of the bias block moved vcm by 1.3 mV at most for
-a steady 60 uA sink or source at tt, ss and ff at both temperature ends. The
-step response was not run again.
+**vcm buffer (DR13).** A scratch run of the bias block, not kept in the
+project, moved vcm by 1.3 mV at most for a steady 60 uA sink or source at tt,
+ss and ff at both temperature ends. The step response was not run again.
