@@ -58,5 +58,4 @@ do for [corner in "tt ss ff"] {
 }
 unset multiplot
 GNUPLOT
-rm -f doc/tuning_tt.png
 echo "plots: doc/lock_transient.png doc/tuning.png"
