@@ -23,6 +23,16 @@ cload clk_out 0 100f
 * entered the lock run 124 ps off.
 .ic v(xana.xpfd.upint)={vdd} v(xana.up)=0 v(xana.xpfd.dnint)={vdd} v(xana.xpfd.dn1)=0
 
+* TDC front idle at t = 0
+* The up, dn and flag flops of the front are kit flops whose slave latch
+* holds either state at the operating point: the ss operating point started
+* with the late flag set, and which way such a latch falls can change with the
+* host's floating-point library. Each slave starts reset (Q low).
+.ic v(xana.xtdc.xfront.xup.a_1108_47#)=0    v(xana.xtdc.xfront.xup.a_1283_21#)={vdd}    v(xana.xtdc.xfront.up)=0
+.ic v(xana.xtdc.xfront.xdn.a_1108_47#)=0    v(xana.xtdc.xfront.xdn.a_1283_21#)={vdd}    v(xana.xtdc.xfront.dn)=0
+.ic v(xana.xtdc.xfront.xlate.a_1108_47#)=0  v(xana.xtdc.xfront.xlate.a_1283_21#)={vdd}  v(xana.xtdc.xfront.latef)=0
+.ic v(xana.xtdc.xfront.xearly.a_1108_47#)=0 v(xana.xtdc.xfront.xearly.a_1283_21#)={vdd} v(xana.xtdc.xfront.earlyf)=0
+
 .control
 set num_threads=1
 set wr_singlescale
