@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points crossings test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -80,6 +80,10 @@ blocks:
 # Fixed-code frequency of ring and bias at tt, ss and ff, both temperature ends
 points:
 	bash benches/ring_bias_points.sh build/ring_bias_points
+
+# Ring over every band and codes 0 to 255 at tt, ss and ff, both temperature ends
+tuning:
+	bash benches/tuning.sh build/tuning
 
 # ------------------------------------------------------------------------------
 # Crossing runs of every block, outside sign-off

@@ -350,6 +350,19 @@ by block, in the order the loop was brought up.
    part way, which pumped vprop by 350 mV before the first edges. The loop
    runs now start the PFD idle through initial conditions on both halves.
 
+5.16 ff lock run failed in CI on another host
+   The CI run of the version that locked at every corner here read locked = 0
+   and a reference spur of -8.1 dBc in the ff lock run, while the same deck
+   at ff on this machine, run again with the sign-off environment, gave the
+   same preset, hold and entry as before. The CI host's logs were not
+   available. The likely cause is the TDC front's up, dn and flag flops, kit
+   flops whose slave latch holds either state at the operating point (the ss
+   operating point already started with the late flag set). A front that
+   starts with up set pairs each ref edge with the next fb edge a whole cycle
+   later, so the range flags stay set and the integral path slews away. The
+   loop runs now start every front flop reset through initial conditions,
+   as the PFD halves.
+
 6 TDC
 =====
 

@@ -60,10 +60,11 @@ listed in signoff/pending.
 | logic_reset | no unknown output | 0 | reset test, Icarus | met |
 | flow rows | see the specification | none | the flow script is not written yet | pending |
 
-Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, and
-figure 2 (doc/tuning.png) the ring frequency over every band and code at tt,
-ss and ff at both temperature ends. Both are written by doc/plots.sh from the
-sign-off run's folders. The crossing runs of every block are in
+Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, from
+the sign-off run's loop folder. Figure 2 (doc/tuning.png) shows the ring
+frequency of every band at codes 0 to 255 in steps of 32, at tt, ss and ff at
+both temperature ends, from `make tuning` (schematic). doc/plots.sh writes
+both. The crossing runs of every block are in
 doc/crossings.rst, the design-review findings in doc/design_review.rst and the
 design failures in doc/failures.rst.
 
@@ -89,11 +90,12 @@ blocks through kit buffer cells. The runs follow in this order.
    construction: every register of the logic that reaches an analog block is
    preloaded at t = 0 through a testbench backdoor in the co-simulation shim
    (tb/lock_state.preload), the ring and divider start from the recorded node
-   voltages, and ref is placed from the recorded fb edges. The lock run is
-   entered at zero error, and the step run with the reference edge 300 ps
-   late. The settling run has the ring, divider and output buffer behavioural,
-   fitted at the corner, and every other block on transistors, and it is
-   entered with 700 ps of error at the reference pin.
+   voltages, the PFD halves and the TDC front's flops start reset through
+   initial conditions, and ref is placed from the recorded fb edges. The
+   lock run is entered at zero error, and the step run with the reference
+   edge 300 ps late. The settling run has the ring, divider and output buffer
+   behavioural, fitted at the corner, and every other block on transistors,
+   and it is entered with 700 ps of error at the reference pin.
 
 locked is 1 when the settling run holds every fb edge within 40 ps of its ref
 edge over its last 16 cycles, the lock run completes exactly 128 output
@@ -180,7 +182,8 @@ in doc/. The table lists them.
 | `make crossings` | every block's shortest bench at the crossings (doc/crossings.rst) |
 | `make blocks` | the proportional-path, divider, output-buffer and flag decks at tt |
 | `make logic-bench` | the logic bench alone |
-| `make plots` | the figures of section 1 from the sign-off run |
+| `make tuning` | the ring over every band and nine codes at tt, ss and ff, both temperature ends |
+| `make plots` | the figures of section 1 from the sign-off run and `make tuning` |
 
 ## 6 Layout of the project
 
