@@ -47,7 +47,8 @@ set output "doc/tuning.png"
 set multiplot layout 1,3 title "Ring frequency over bands and codes (schematic, make tuning: codes 0 to 255 in steps of 32)"
 set yrange [200:2300]
 set logscale y
-set xlabel "DAC code"
+set xlabel "DAC code (colour by band, 0 lowest)"
+set xrange [0:255]
 set ylabel "frequency (MHz)"
 set key top left font "sans,7"
 do for [corner in "tt ss ff"] {
