@@ -26,6 +26,7 @@ module bhiclk_band_cal (
   input  logic [7:0]        hop_high,
   input  logic [13:0]       nominal_up,
   input  logic [13:0]       nominal_down,
+  input  logic [7:0]        hop_tc,
 
   // Ratio table and usable bands
   input  logic              ratio_write,
@@ -85,22 +86,39 @@ module bhiclk_band_cal (
 
   localparam logic [13:0] RATIO_UP_RESET   = 14'd3476;
   localparam logic [13:0] RATIO_DOWN_RESET = 14'd4827;
+  localparam logic [11:0] REFERENCE_RESET  = {8'd129, 4'd0};
   localparam logic [21:0] FULL_SCALE       = '1;
 
   // ----------------------------------------------------------------------------
-  // Landing: (K + c) * r - K, with c and the result in accumulator units
+  // Landing: (K + c) * r - K +- tc * r * (c - c_ref)
   // ----------------------------------------------------------------------------
+  // c and the result are in accumulator units, and c_ref is the code at which
+  // r was measured, with 4 fraction bits. The last term carries r along the
+  // 800 MHz codes to c, because the band current ratio moves with
+  // temperature. The ratio towards the faster band follows
+  // d ln r = tc * d ln Ictl, with K + c standing for the current over the
+  // drift, and the ratio back follows the opposite sign.
   function automatic logic [21:0] landing(input logic [9:0]  k_value,
                                           input logic [21:0] value,
-                                          input logic [13:0] ratio);
+                                          input logic [13:0] ratio,
+                                          input logic [7:0]  tc,
+                                          input logic [11:0] reference,
+                                          input logic        down);
     logic [24:0]        base;
     logic [38:0]        product;
-    logic signed [28:0] result;
-    base    = {1'b0, k_value, 14'd0} + {3'b000, value};
-    product = 39'(base) * 39'(ratio);
-    result  = $signed({2'b00, product[38:12]}) - $signed({5'b00000, k_value, 14'd0});
+    logic signed [22:0] drift;
+    logic signed [31:0] drift_tc;
+    logic signed [46:0] follow;
+    logic signed [29:0] result;
+    base     = {1'b0, k_value, 14'd0} + {3'b000, value};
+    product  = 39'(base) * 39'(ratio);
+    drift    = down ? $signed({1'b0, reference, 10'd0}) - $signed({1'b0, value}) :
+                      $signed({1'b0, value}) - $signed({1'b0, reference, 10'd0});
+    drift_tc = (32'(drift) * $signed({24'd0, tc})) >>> 10;
+    follow   = (47'(drift_tc) * $signed({33'd0, ratio})) >>> 12;
+    result   = $signed({3'b000, product[38:12]}) - $signed({6'b000000, k_value, 14'd0}) + 30'(follow);
     if (result < 0)                                 return '0;
-    else if (result > $signed({7'd0, FULL_SCALE}))  return FULL_SCALE;
+    else if (result > $signed({8'd0, FULL_SCALE}))  return FULL_SCALE;
     else                                            return result[21:0];
   endfunction
 
@@ -109,8 +127,12 @@ module bhiclk_band_cal (
   // ----------------------------------------------------------------------------
   // Pair p joins band p and band p + 1, the faster one. ratio_up[p] takes a
   // code from band p to band p + 1 and ratio_down[p] takes it back.
+  // reference_up[p] is the band p code at which ratio_up[p] was measured, and
+  // reference_down[p] the band p + 1 code of ratio_down[p].
   logic [6:0][13:0] ratio_up;
   logic [6:0][13:0] ratio_down;
+  logic [6:0][11:0] reference_up;
+  logic [6:0][11:0] reference_down;
 
   logic [2:0] select_pair;
 
@@ -181,17 +203,32 @@ module bhiclk_band_cal (
 
   // One multiplier serves the preload of a neighbour band in calibration
   // and the landing of a hop while tracking.
+  // The preload of calibration is taken at one temperature, so it has no
+  // temperature term.
   logic [21:0] landing_from;
   logic [13:0] landing_ratio;
+  logic [11:0] landing_reference;
+  logic [7:0]  landing_tc;
   logic [21:0] landed;
   logic [2:0]  band_below;
+  logic [11:0] reference_low;
+  logic [11:0] reference_high;
 
-  assign band_below    = band - 3'd1;
-  assign landing_from  = (state == MEASURE) ? previous_value : accumulator;
-  assign landing_ratio = (state == MEASURE) ? (going_down ? nominal_down : nominal_up) :
-                         (code < hop_low)   ? ((band == 3'd0) ? nominal_down : ratio_down[band_below]) :
-                         (band == 3'd7)     ? nominal_up : ratio_up[band];
-  assign landed        = landing(k, landing_from, landing_ratio);
+  assign band_below        = band - 3'd1;
+  assign landing_from      = (state == MEASURE) ? previous_value : accumulator;
+  assign landing_ratio     = (state == MEASURE) ? (going_down ? nominal_down : nominal_up) :
+                             (code < hop_low)   ? ((band == 3'd0) ? nominal_down : ratio_down[band_below]) :
+                             (band == 3'd7)     ? nominal_up : ratio_up[band];
+  assign landing_reference = (code < hop_low)   ? ((band == 3'd0) ? REFERENCE_RESET : reference_down[band_below]) :
+                             (band == 3'd7)     ? REFERENCE_RESET : reference_up[band];
+  assign landing_tc        = (state == MEASURE) ? 8'd0 : hop_tc;
+  assign landed            = landing(k, landing_from, landing_ratio, landing_tc, landing_reference,
+                                     code < hop_low);
+
+  // A ratio written through the port is taken as the ratio at the code where
+  // its hop starts.
+  assign reference_low  = {hop_low, 4'd0};
+  assign reference_high = (hop_high == 8'hFF) ? 12'hFFF : {hop_high + 8'd1, 4'd0};
 
   // ----------------------------------------------------------------------------
   // Sequencer, on the falling edge of ref with the accumulator
@@ -224,6 +261,8 @@ module bhiclk_band_cal (
       usable             <= '0;
       ratio_up           <= {7{RATIO_UP_RESET}};
       ratio_down         <= {7{RATIO_DOWN_RESET}};
+      reference_up       <= {7{REFERENCE_RESET}};
+      reference_down     <= {7{REFERENCE_RESET}};
       divide_start       <= 1'b0;
       divide_numerator   <= '0;
       divide_denominator <= '0;
@@ -243,8 +282,13 @@ module bhiclk_band_cal (
 
       // Register port
       if (ratio_write && ratio_select[2:0] != 3'd7) begin
-        if (ratio_select[3]) ratio_down[ratio_select[2:0]] <= write_data[13:0];
-        else                 ratio_up[ratio_select[2:0]]   <= write_data[13:0];
+        if (ratio_select[3]) begin
+          ratio_down[ratio_select[2:0]]     <= write_data[13:0];
+          reference_down[ratio_select[2:0]] <= reference_low;
+        end else begin
+          ratio_up[ratio_select[2:0]]       <= write_data[13:0];
+          reference_up[ratio_select[2:0]]   <= reference_high;
+        end
       end
       if (bands_write) usable <= write_data[7:0];
 
@@ -261,8 +305,10 @@ module bhiclk_band_cal (
             cal_done   <= 1'b0;
             cal_fail   <= 1'b0;
             usable     <= '0;
-            ratio_up   <= {7{nominal_up}};
-            ratio_down <= {7{nominal_down}};
+            ratio_up       <= {7{nominal_up}};
+            ratio_down     <= {7{nominal_down}};
+            reference_up   <= {7{REFERENCE_RESET}};
+            reference_down <= {7{REFERENCE_RESET}};
             refining   <= 1'b0;
           end
         end
@@ -420,8 +466,13 @@ module bhiclk_band_cal (
         // ------------------------------------------------------------------
         RATIO: begin
           if (!divide_start && !divide_busy) begin
-            if (going_down) ratio_down[target_band]  <= quotient;
-            else            ratio_up[previous_band]  <= quotient;
+            if (going_down) begin
+              ratio_down[target_band]     <= quotient;
+              reference_down[target_band] <= previous_value[21:10];
+            end else begin
+              ratio_up[previous_band]     <= quotient;
+              reference_up[previous_band] <= previous_value[21:10];
+            end
             divide_start       <= 1'b1;
             divide_numerator   <= {1'b0, k, 14'd0} + {3'b000, previous_value};
             divide_denominator <= {1'b0, k, 14'd0} + {3'b000, target_value};
@@ -431,8 +482,13 @@ module bhiclk_band_cal (
 
         RATIO_BACK: begin
           if (!divide_start && !divide_busy) begin
-            if (going_down) ratio_up[target_band]    <= quotient;
-            else            ratio_down[previous_band] <= quotient;
+            if (going_down) begin
+              ratio_up[target_band]         <= quotient;
+              reference_up[target_band]     <= target_value[21:10];
+            end else begin
+              ratio_down[previous_band]     <= quotient;
+              reference_down[previous_band] <= target_value[21:10];
+            end
             previous_band  <= target_band;
             previous_value <= target_value;
             state          <= MEASURE;
@@ -524,8 +580,13 @@ module bhiclk_band_cal (
           refine_timer <= refine_timer - 8'd1;
         end else if (refining && !divide_start && !divide_busy) begin
           refining <= 1'b0;
-          if (hop_down) ratio_down[hop_pair] <= quotient;
-          else          ratio_up[hop_pair]   <= quotient;
+          if (hop_down) begin
+            ratio_down[hop_pair]     <= quotient;
+            reference_down[hop_pair] <= hop_from[21:10];
+          end else begin
+            ratio_up[hop_pair]       <= quotient;
+            reference_up[hop_pair]   <= hop_from[21:10];
+          end
         end
       end
     end

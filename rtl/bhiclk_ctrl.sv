@@ -58,6 +58,7 @@ module bhiclk_ctrl (
   logic [7:0]        hop_high;
   logic [13:0]       nominal_up;
   logic [13:0]       nominal_down;
+  logic [7:0]        hop_tc;
   logic [3:0]        ratio_select;
   logic              ratio_write;
   logic              bands_write;
@@ -159,6 +160,7 @@ module bhiclk_ctrl (
     .hop_high         (hop_high),
     .nominal_up       (nominal_up),
     .nominal_down     (nominal_down),
+    .hop_tc           (hop_tc),
     .ratio_select     (ratio_select),
     .ratio_write      (ratio_write),
     .bands_write      (bands_write),
@@ -350,6 +352,7 @@ module bhiclk_ctrl (
     .hop_high     (hop_high),
     .nominal_up   (nominal_up),
     .nominal_down (nominal_down),
+    .hop_tc       (hop_tc),
     .ratio_write  (ratio_write),
     .ratio_select (ratio_select),
     .bands_write  (bands_write),

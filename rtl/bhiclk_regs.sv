@@ -36,6 +36,7 @@ module bhiclk_regs (
   output logic [7:0]        hop_high,
   output logic [13:0]       nominal_up,
   output logic [13:0]       nominal_down,
+  output logic [7:0]        hop_tc,
   output logic [3:0]        ratio_select,
   output logic              ratio_write,
   output logic              bands_write,
@@ -79,6 +80,7 @@ module bhiclk_regs (
   localparam logic [3:0] ADDR_NOMDOWN = 4'd12;
   localparam logic [3:0] ADDR_BANDS   = 4'd13;
   localparam logic [3:0] ADDR_COUNT   = 4'd14;
+  localparam logic [3:0] ADDR_HOPTC   = 4'd15;
 
   // ----------------------------------------------------------------------------
   // Writes
@@ -88,7 +90,9 @@ module bhiclk_regs (
   // to codes 98 to 161 (1.15 in frequency at a ring sensitivity of 0.69 about
   // code 128) and the nominal current ratios to 1 / 1.178 up (towards the
   // faster band) and 1.178 down in Q2.12, which is a band step of 1.12 in
-  // frequency at the same sensitivity.
+  // frequency at the same sensitivity. HOPTC resets to 36/1024, the middle
+  // of d ln r / d ln Ictl along the 800 MHz codes of the ring bench over
+  // pairs and corners (0.02 to 0.05).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode         <= 2'd0;
@@ -109,6 +113,7 @@ module bhiclk_regs (
       hop_high     <= 8'd161;
       nominal_up   <= 14'd3476;
       nominal_down <= 14'd4827;
+      hop_tc       <= 8'd36;
       ratio_select <= 4'd0;
       ratio_write  <= 1'b0;
       bands_write  <= 1'b0;
@@ -155,6 +160,7 @@ module bhiclk_regs (
           ADDR_NOMUP:   nominal_up   <= wdata[13:0];
           ADDR_NOMDOWN: nominal_down <= wdata[13:0];
           ADDR_BANDS:   bands_write  <= 1'b1;
+          ADDR_HOPTC:   hop_tc       <= wdata[7:0];
           default:      ;
         endcase
       end
@@ -193,7 +199,7 @@ module bhiclk_regs (
         ADDR_NOMDOWN: rdata <= {2'b00, nominal_down};
         ADDR_BANDS:   rdata <= {4'b0000, cal_state, usable};
         ADDR_COUNT:   rdata <= {4'b0000, cal_count};
-        default:      rdata <= '0;
+        ADDR_HOPTC:   rdata <= {8'd0, hop_tc};
       endcase
     end
   end

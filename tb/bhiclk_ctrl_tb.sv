@@ -23,6 +23,7 @@ module bhiclk_ctrl_tb;
   localparam logic [3:0] NOMDOWN = 4'd12;
   localparam logic [3:0] BANDS   = 4'd13;
   localparam logic [3:0] COUNT   = 4'd14;
+  localparam logic [3:0] HOPTC   = 4'd15;
 
   localparam logic [1:0] BYPASS = 2'd0;
   localparam logic [1:0] TRACK  = 2'd1;
@@ -173,10 +174,15 @@ module bhiclk_ctrl_tb;
     return {hops, lol_clear, start, dsm, trim, gear, 4'b0000, 4'(ki), mode};
   endfunction
 
-  // (K + c) * r - K in accumulator units, r in Q2.12, as the logic rounds it
-  function automatic longint landing(input longint k, input longint value, input longint ratio);
+  // (K + c) * r - K +- tc * r * (c - c_ref) in accumulator units, r in Q2.12,
+  // tc in 1/1024 and c_ref in sixteenths of an LSB, as the logic rounds it
+  function automatic longint landing(input longint k, input longint value, input longint ratio,
+                                     input longint tc, input longint reference, input bit down);
+    longint drift;
     longint result;
-    result = (((k << 14) + value) * ratio >> 12) - (k << 14);
+    drift  = down ? (reference << 10) - value : value - (reference << 10);
+    drift  = (drift * tc) >>> 10;
+    result = (((k << 14) + value) * ratio >> 12) - (k << 14) + ((drift * ratio) >>> 12);
     return (result < 0) ? 0 : (result > 64'h3FFFFF) ? 64'h3FFFFF : result;
   endfunction
 
@@ -329,8 +335,12 @@ module bhiclk_ctrl_tb;
     check("tdc_trim follows CTRL", tdc_trim == 1'b1);
     read_reg(STATUS, data);
     check("STATUS reads code and band", data == {5'b00000, 3'd6, 8'd37});
-    read_reg(4'd15, data);
-    check("unmapped address reads 0", data == 16'h0000);
+    read_reg(HOPTC, data);
+    check("HOPTC resets to 36", data == 16'd36);
+    write_reg(HOPTC, 16'h00C8);
+    read_reg(HOPTC, data);
+    check("HOPTC reads back a write", data == 16'd200);
+    write_reg(HOPTC, 16'd36);
 
     // Range flags ignored during the offset trim
     set_tdc(2, 0, 1);
@@ -671,9 +681,10 @@ module bhiclk_ctrl_tb;
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
     check("hop down from code 97 in band 3 lands in band 2",
-          dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 97 * 16384, 4588)));
-    $display("     landed at %0.3f (code 97 * 1.12 about K = 180 gives %0.3f)",
-             real'(accumulator()) / 16384.0, (180.0 + 97.0) * 4588.0 / 4096.0 - 180.0);
+          dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 97 * 16384, 4588, 36, 98 * 16, 1)));
+    $display("     landed at %0.3f (code 97 * 1.12 about K = 180 gives %0.3f, one code below the edge %0.3f more)",
+             real'(accumulator()) / 16384.0, (180.0 + 97.0) * 4588.0 / 4096.0 - 180.0,
+             36.0 / 1024.0 * 4588.0 / 4096.0);
     repeat (4) next_cycle();
     previous = accumulator();
     check("band and code reach the DAC together", band == 3'd2 && dac == previous[21:14]);
@@ -684,7 +695,7 @@ module bhiclk_ctrl_tb;
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
     repeat (4) next_cycle();
     check("hop up from code 162 in band 3 lands in band 4",
-          dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 162 * 16384, 3657)));
+          dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 162 * 16384, 3657, 36, 162 * 16, 0)));
 
     // Refinement: the code moves after the hop, and 128 cycles later the
     // ratio of the pair becomes (K + c) / (K + c before the hop)
