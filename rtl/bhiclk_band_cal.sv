@@ -44,6 +44,7 @@ module bhiclk_band_cal (
   output logic [21:0]       load_value,
   output logic [2:0]        load_band,
   output logic              load_gear,
+  output logic              hop_gear,
   output logic              done,
   output logic              cal_done,
   output logic              cal_fail,
@@ -200,6 +201,10 @@ module bhiclk_band_cal (
   assign stuck_low  = range_flag && (code == 8'd0)   && (code16 < 0);
 
   assign active = !(state == IDLE || state == DONE || state == FAIL);
+
+  // The slew gear stays on until the ratio is refined, so a landing error
+  // that leaves the TDC range is slewed out, not integrated at KI.
+  assign hop_gear = (refine_timer != '0);
 
   // One multiplier serves the preload of a neighbour band in calibration
   // and the landing of a hop while tracking.
@@ -548,7 +553,7 @@ module bhiclk_band_cal (
           load         <= 1'b1;
           load_band    <= band_below;
           load_value   <= landed;
-          load_gear    <= 1'b0;
+          load_gear    <= 1'b1;
           hop_pair     <= band_below;
           hop_down     <= 1'b1;
           hop_from     <= accumulator;
@@ -560,7 +565,7 @@ module bhiclk_band_cal (
           load         <= 1'b1;
           load_band    <= band + 3'd1;
           load_value   <= landed;
-          load_gear    <= 1'b0;
+          load_gear    <= 1'b1;
           hop_pair     <= band;
           hop_down     <= 1'b0;
           hop_from     <= accumulator;

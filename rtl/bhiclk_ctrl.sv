@@ -100,6 +100,7 @@ module bhiclk_ctrl (
   logic [21:0]       cal_load_value;
   logic [2:0]        cal_load_band;
   logic              cal_load_gear;
+  logic              hop_gear;
   logic              cal_finished;
   logic [3:0]        cal_state;
   logic [11:0]       cal_count;
@@ -246,6 +247,7 @@ module bhiclk_ctrl (
     .track       (track),
     .gear_entry  (acq_gear || (mode == MODE_RELOCK)),
     .lock        (loop_lock),
+    .gear_hold   (hop_gear),
     .code16      (code16),
     .range_flag  (range_flag),
     .ki          (ki),
@@ -366,6 +368,7 @@ module bhiclk_ctrl (
     .load_value   (cal_load_value),
     .load_band    (cal_load_band),
     .load_gear    (cal_load_gear),
+    .hop_gear     (hop_gear),
     .done         (cal_finished),
     .cal_done     (cal_done),
     .cal_fail     (cal_fail),

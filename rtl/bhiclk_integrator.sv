@@ -9,6 +9,7 @@ module bhiclk_integrator (
   input  logic              track,
   input  logic              gear_entry,
   input  logic              lock,
+  input  logic              gear_hold,
   input  logic signed [9:0] code16,
   input  logic              range_flag,
   input  logic [3:0]        ki,
@@ -83,7 +84,7 @@ module bhiclk_integrator (
         geared      <= load_gear;
       end else if (track) begin
         accumulator <= integrated;
-        geared      <= gear_now && !lock;
+        geared      <= gear_now && (!lock || gear_hold);
       end else begin
         geared      <= 1'b0;
       end
