@@ -34,6 +34,7 @@ enum Address {
     RSEL    = 9,
     RATIO   = 10,
     BANDS   = 13,
+    HOPTC   = 15,
 };
 
 enum Mode { BYPASS = 0, TRACK = 1, HOLD = 2, RELOCK = 3 };
@@ -87,6 +88,18 @@ Tables with_band_step(const Tables& nominal, double step) {
     for (auto& [t, bands] : tables.ring.points)
         for (auto& [band, points] : bands)
             for (auto& point : points) point.f *= std::pow(step / 1.12, band - 3);
+    return tables;
+}
+
+// Ring whose band current ratio moves with temperature, so that along the
+// 800 MHz codes d ln r / d ln Ictl is about `slope` (the nominal drift D is
+// 1.2 from -40 to 125 C)
+Tables with_ratio_drift(const Tables& nominal, double slope) {
+    Tables tables = nominal;
+    const double per_degree = -slope * std::log(1.2) / 165;
+    for (size_t t = 0; t < tables.ring.temps.size(); ++t)
+        for (auto& [band, points] : tables.ring.points[static_cast<int>(t)])
+            for (auto& point : points) point.f *= std::exp(per_degree * (tables.ring.temps[t] - 27) * (band - 3));
     return tables;
 }
 
@@ -265,6 +278,108 @@ Result hops_from_both_edges(const Tables& tables, double landing_error_hz, bool&
     }
     result.passed = hops == 2 && worst <= 0.7 && !lol_seen;
     result.detail += format("worst landing %.3f LSB, lol %.0f", worst, lol_seen);
+    return result;
+}
+
+// Calibration at 27 C, then the temperature ramps down at 165 C a
+// millisecond until a hop, holds, and ramps up until the hop back. HOPTC is
+// set to the ring's own slope. Each landing is compared with the code that
+// gives the old band's frequency in the new band at the temperature of the
+// hop. The slope is twice that of the sign-off corners, so that a missing
+// temperature term misses the landing by about 1 LSB.
+Result hops_after_temperature_drift(const Tables& tables, double slope) {
+    Bench bench(tables);
+    bench.cold_start();
+    Result result;
+    if (!bench.run_until([&] { return bench.out().cal_done && bench.out().lock; }, 60e-6)) {
+        result.detail = "calibration did not lock";
+        return result;
+    }
+    bench.loop.write_register(HOPTC, static_cast<uint16_t>(std::lround(slope * 1024)));
+    bench.loop.run_cycles(100);
+
+    double worst = 0;
+    int hops = 0;
+    bool lol = false;
+    for (double end : {-40.0, 125.0}) {
+        const int start_band = bench.band();
+        bench.loop.ramp_temperature(end, std::abs(end - bench.loop.temperature()) / 165 * 1e-3);
+        double before = bench.code();
+        double temp = bench.loop.temperature();
+        while (bench.band() == start_band && bench.loop.temperature() != end) {
+            before = bench.code();
+            temp = bench.loop.temperature();
+            bench.loop.run_cycles(1);
+            lol = lol || bench.out().lol;
+        }
+        if (bench.band() == start_band) {
+            result.detail = format("no hop on the way to %.0f C", end);
+            return result;
+        }
+        const int new_band = bench.band();
+        const double landed = bench.code();
+        const double f_before = tables.ring.frequency(start_band, before, temp);
+        const double ideal = bench.loop.code_for(new_band, f_before, temp);
+        worst = std::max(worst, std::abs(landed - ideal));
+        ++hops;
+        result.detail += format("%.1f C: band %.0f code %.2f to band %.0f code %.3f, ", temp, start_band, before,
+                                new_band, landed);
+        result.detail += format("ideal %.3f; ", ideal);
+
+        bench.loop.set_temperature(bench.loop.temperature());
+        for (int cycle = 0; cycle < 2000; ++cycle) {
+            bench.loop.run_cycles(1);
+            lol = lol || bench.out().lol;
+        }
+    }
+    result.passed = hops == 2 && worst <= 0.7 && !lol;
+    result.detail += format("worst landing %.3f LSB, lol %.0f", worst, lol);
+    return result;
+}
+
+// A hop down with 3 MHz more landing error: the slew gear is on after the
+// hop and takes the error out without lol, and it is off again once the
+// ratio is refined.
+Result hop_gear_takes_landing_error(const Tables& tables) {
+    Bench bench(tables);
+    bench.cold_start();
+    Result result;
+    if (!bench.run_until([&] { return bench.out().cal_done && bench.out().lock; }, 60e-6)) {
+        result.detail = "calibration did not lock";
+        return result;
+    }
+    bench.loop.run_cycles(100);
+
+    const int start_band = bench.band();
+    bench.loop.inject_landing_error(3e6);
+    double elapsed = 0;
+    bool lol = false;
+    while (bench.band() == start_band && elapsed < 2e-3) {
+        bench.loop.add_frequency_offset(0.01e6);
+        bench.loop.run_cycles(1);
+        elapsed += T_ref;
+        lol = lol || bench.out().lol;
+    }
+    if (bench.band() == start_band) {
+        result.detail = "no hop";
+        return result;
+    }
+
+    bool geared = false;
+    int flagged = 0;
+    double peak = 0;
+    for (int cycle = 0; cycle < 200; ++cycle) {
+        bench.loop.run_cycles(1);
+        const Cycle& record = bench.loop.cycles().back();
+        geared = geared || bench.loop.peek("integrator.geared") != 0;
+        flagged += record.early || record.late;
+        peak = std::max(peak, std::abs(record.error));
+        lol = lol || bench.out().lol;
+    }
+    const bool released = bench.loop.peek("integrator.geared") == 0;
+    result.passed = geared && released && flagged < 64 && !lol;
+    result.detail = format("geared after the hop %.0f, released %.0f, %.0f flagged cycles, peak %.0f ps, lol %.0f",
+                           geared, released, flagged, peak * 1e12, lol);
     return result;
 }
 
@@ -577,6 +692,15 @@ int self_test() {
     const Tables step = with_band_step(Tables::nominal(), 1.05);
     const double ratio = step.ring.frequency(4, 100, 27) / step.ring.frequency(3, 100, 27);
     expect("band step set to 1.05", std::abs(ratio - 1.05) < 1e-9);
+
+    // With the ratio drift, the band step at 125 C against -40 C is
+    // exp(slope ln 1.2), and band 3 keeps its own frequency
+    const Tables drift = with_ratio_drift(Tables::nominal(), 0.035);
+    auto band_step = [&](double temp) { return drift.ring.frequency(4, 100, temp) / drift.ring.frequency(3, 100, temp); };
+    const double moved = band_step(-40) / band_step(125);
+    expect("band step moves by exp(0.035 ln 1.2) over the range", std::abs(moved - std::exp(0.035 * std::log(1.2))) < 1e-9);
+    expect("band 3 untouched by the ratio drift",
+           std::abs(drift.ring.frequency(3, 100, 125) / Tables::nominal().ring.frequency(3, 100, 125) - 1) < 1e-12);
     return failed;
 }
 
@@ -607,6 +731,7 @@ int main(int argc, char** argv) {
     }
 
     const Tables step_112 = with_band_step(tables, std::pow(1.12, 0.69));
+    const Tables ratio_drift = with_ratio_drift(tables, 0.07);
     bool cal_fail_caught = false;
     bool lol_on_landing = false;
     bool lol_unused = false;
@@ -617,6 +742,8 @@ int main(int argc, char** argv) {
         {"hops from both window edges",        [&] { return hops_from_both_edges(tables, 0, lol_unused); }},
         {"hops, r = 1.12",                     [&] { return hops_from_both_edges(step_112, 0, lol_unused); }},
         {"hops with 1.1 MHz landing error",    [&] { return hops_from_both_edges(tables, 1.1e6, lol_on_landing); }},
+        {"hops after a temperature drift",     [&] { return hops_after_temperature_drift(ratio_drift, 0.07); }},
+        {"hop gear, 3 MHz landing error",      [&] { return hop_gear_takes_landing_error(tables); }},
         {"geared slew and lock",               [&] { return geared_slew(tables); }},
         {"20 LSB step sets lol",               [&] { return step_sets_lol(tables); }},
         {"reference stopped 2 us",             [&] { return reference_stopped(tables); }},
