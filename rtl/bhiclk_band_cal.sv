@@ -207,9 +207,8 @@ module bhiclk_band_cal (
   assign hop_gear = (refine_timer != '0);
 
   // One multiplier serves the preload of a neighbour band in calibration
-  // and the landing of a hop while tracking.
-  // The preload of calibration is taken at one temperature, so it has no
-  // temperature term.
+  // and the landing of a hop while tracking. The preload is taken at the
+  // calibration temperature, so it has no temperature term.
   logic [21:0] landing_from;
   logic [13:0] landing_ratio;
   logic [11:0] landing_reference;

@@ -145,11 +145,19 @@ starts with a CTRL write that sets bit 13 after reset.
 | 7 | HOPK | [9:0] K | 180 | Ifixed over the DAC LSB |
 | 8 | HOPWIN | [7:0] low code, [15:8] high code | 0xA162 | Hop window, codes 98 to 161 |
 | 9 | RSEL | [2:0] band pair, [3] direction (0 towards the faster band) | 0 | Selects the ratio that RATIO reads |
-| 10 | RATIO | [13:0] ratio, Q2.12 | | Written by calibration and refinement |
+| 10 | RATIO | [13:0] ratio, Q2.12 | | Written by calibration and refinement, each with the code it was measured at. A port write is taken at the hop edge |
 | 11 | NOMUP | [13:0] | 3476 | Nominal current ratio towards the faster band (1/1.178) |
 | 12 | NOMDOWN | [13:0] | 4827 | Nominal current ratio towards the slower band (1.178) |
 | 13 | BANDS | [7:0] usable bands, [11:8] sequencer state | 0 | State is read only |
 | 14 | COUNT | [11:0] last search count | 0 | Read only |
+| 15 | HOPTC | [7:0] temperature term of the ratios, d ln r / d ln Ictl, in 1/1024 | 36 | 0 lands by the measured ratio alone |
+
+A hop lands at (K + c) r − K plus HOPTC · r · (c − c_ref), with the sign of
+its direction, where c_ref is the code at which r was measured. The term
+follows the band current ratio as temperature moves the code, and it assumes
+that every drift of the code after calibration comes from temperature. The
+slew gear is on from a hop until the ratio is refined 128 cycles later, so
+STATUS reads geared during that time.
 
 ## 5 Use
 
