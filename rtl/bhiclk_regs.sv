@@ -90,9 +90,10 @@ module bhiclk_regs (
   // to codes 98 to 161 (1.15 in frequency at a ring sensitivity of 0.69 about
   // code 128) and the nominal current ratios to 1 / 1.178 up (towards the
   // faster band) and 1.178 down in Q2.12, which is a band step of 1.12 in
-  // frequency at the same sensitivity. HOPTC resets to 36/1024, the middle
-  // of d ln r / d ln Ictl along the 800 MHz codes of the ring bench over
-  // pairs and corners (0.02 to 0.05).
+  // frequency at the same sensitivity. HOPTC resets to 36/1024 (0.035), in
+  // the middle of d ln r / d ln Ictl along the 800 MHz codes of the ring
+  // bench at tt, ss and ff (median 0.032 over pairs and temperatures, 0.015
+  // to 0.045 from the 10th to the 90th percentile).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode         <= 2'd0;

@@ -155,7 +155,8 @@ starts with a CTRL write that sets bit 13 after reset.
 A hop lands at (K + c) r − K plus HOPTC · r · (c − c_ref), with the sign of
 its direction, where c_ref is the code at which r was measured. The term
 follows the band current ratio as temperature moves the code, and it assumes
-that every drift of the code after calibration comes from temperature. The
+that every drift of the code after calibration comes from temperature and
+that the ring's ratio moves at the rate HOPTC holds. The
 slew gear is on from a hop until the ratio is refined 128 cycles later, so
 STATUS reads geared during that time.
 
