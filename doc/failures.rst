@@ -419,7 +419,7 @@ by block, in the order the loop was brought up.
    20 ns kicks and a false cal_fail at -40 C. They now share one tristate, as
    the circuit does.
 
-7.5 Hops land 1.6 to 4.1 MHz low during the ramp (open)
+7.5 Hops land 1.6 to 4.1 MHz low during the ramp (ss open)
    In the ramp from either temperature end the hops land 1.6 to 4.1 MHz below
    800 MHz at tt, against the 1.1 MHz budget, so the phase error reaches 400
    to 940 ps and lol is set at tt and ff. The current ratio between adjacent
@@ -427,3 +427,27 @@ by block, in the order the loop was brought up.
    at tt), while r is measured once at the calibration temperature and only
    refined after a hop in the same direction. A five-code ring table gave the
    same figures, so the table's interpolation is not the cause.
+
+   Second attempt. Each ratio keeps the code it was measured at, and a hop
+   carries it along the code drift since then with d ln r = HOPTC d ln Ictl
+   (HOPTC reset 36/1024, the median of the ring tables of tt, ss and ff,
+   whose 10th to 90th percentile is 0.015 to 0.045). The first version used
+   one sign for both directions and down hops landed 4 to 8 MHz off, because
+   the ratio back to the slower band shrinks as the code rises. With the sign
+   by direction the landings fell to 0 to 2.3 MHz and the model ramp peaks to
+   140/157, 215/205 and 86/207 ps (tt, ss, ff, from -40 C / from 125 C), with
+   lol left only at ff from 125 C, where a -2.3 MHz landing was integrated at
+   KI 9 while the range flags stayed set.
+
+   Third attempt. The slew gear stays on from a hop until the ratio is
+   refined 128 cycles later. The peaks are 134/142, 215/205 and 86/144 ps
+   with no lol flag (model on the sign-off tables of the previous version).
+   ss is held by the transistor hop transient of a down hop, +224.5 ps in the
+   ss hop table against about 100 ps at tt and ff: with the transient left
+   out the ss ramp peaks at 134/38 ps, and it meets 150 ps once the transient
+   is 157 ps or less. The term assumes that every code drift since
+   calibration is temperature, so a hop after another drift lands off (an up
+   hop after a 104 MHz offset drift landed 1.5 LSB high, 220 ps peak, no
+   lol), and a ring whose ratio holds over temperature should run with
+   HOPTC = 0. A band ratio that holds within about 0.2 % over temperature is
+   the robust fix, in the ring.

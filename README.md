@@ -124,8 +124,9 @@ from device noise.
 The logic bench (tb/logic_bench.sh) runs the Icarus reset test, the
 register-level testbench and a set of cases that close the logic's loops
 around the model on nominal tables (tests/cases/logic/nominal). It holds a
-band search that cannot succeed, hops from both window edges, the geared
-slew, a landing error that must not set lol and a step that must, a stopped
+band search that cannot succeed, hops from both window edges, hops after a
+temperature drift of the band ratio, the geared slew, the hop gear on a 3 MHz
+landing error, a landing error that must not set lol and a step that must, a stopped
 reference, relock from several fb phases, trim with the ring off frequency,
 a carry and a borrow, the frequency count at the highest ring frequency and
 an end band that saturates.
