@@ -43,10 +43,12 @@ taken into the design and its coverage.
      - A hop that applies a step in codes stored at code 128 lands 8 to 17 LSB
        off at the window edges.
      - Blocking
-     - Store the ratio per band pair and land by (K + c) r - K.
-     - Logic bench, hops from both window edges at r = 1.12 (worst landing
-       0.03 LSB); model ramp at every corner, where hops still land 1.6 to
-       4.1 MHz low (pending, hop_landing).
+     - Store the ratio per band pair with the code it was measured at, land
+       by (K + c) r - K, and carry r along the code drift since calibration
+       with the HOPTC term.
+     - Logic bench, hops from both window edges at r = 1.12 and hops after a
+       temperature drift of the ratio (landings within 0.7 LSB); model ramp
+       at every corner (ramp_phase_error, ramp_loss_of_lock).
    * - DR3
      - Cold start is slew-limited at 57 to 125 us.
      - Blocking
