@@ -15,18 +15,22 @@ cd "${SIGNOFF_DIR:?}"
 # One reference cycle per point at 50 MHz: an ascending sweep of the fb delay
 # with trim low, then 16 cycles at zero delay with trim high. A mismatch sample
 # sweeps only the centre of the range, which is all the offsets need, and
-# leaves the range flags unmeasured. TDC_MODE=trim runs one cycle to settle
-# the latches and then the 16 trim cycles alone, and prints the trim code.
+# leaves the range flags unmeasured. Within 22 ps of zero the points are half
+# an 11 ps pitch apart, because points about one step apart all sample the
+# same phase of the code staircase and the fitted zero can then be off by a
+# third of a step.
+# TDC_MODE=trim runs one cycle to settle the latches and then the 16 trim
+# cycles alone, and prints the trim code.
 period=20
 if [ "${TDC_MODE:-}" = trim ]; then
   mode=trim
   sweep=0
 elif grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
   mode=offset
-  sweep=$(awk 'BEGIN { for (t = -33; t <= 33.01; t += 11) printf "%g ", t }')
+  sweep=$(awk 'BEGIN { for (t = -22; t <= 22.01; t += 5.5) printf "%g ", t }')
 else
   mode=full
-  sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 11) printf "%g ", t }')
+  sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 5.5) if (t % 11 == 0 || t > -22.01 && t < 22.01) printf "%g ", t }')
 fi
 trim_cycles=16
 sweep_cycles=$(echo $sweep | wc -w)

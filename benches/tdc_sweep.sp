@@ -50,7 +50,12 @@ xloadl  late  0 0 vlogic vlogic loadl  sky130_fd_sc_hd__buf_1
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=trap trtol=1 klu
+
+* The time amplifier and the arbiters are latches, so they amplify
+* integration error like any other input. At the default reltol this put
+* 2 to 3 ps of input-referred scatter on single conversions; 3e-4 agrees
+* with 1e-4 to about 0.1 ps.
+option method=trap trtol=1 reltol=3e-4 klu
 let tstop = 2n + cycles*period
 save v(ref) v(fb) v(early) v(late) v(xdut.xcore.early) v(xdut.xcore.late) i(vtdc)
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
