@@ -52,9 +52,10 @@ xloadl  late  0 0 vlogic vlogic loadl  sky130_fd_sc_hd__buf_1
 set num_threads=1
 
 * The time amplifier and the arbiters are latches, so they amplify
-* integration error like any other input. At the default reltol this put
-* 2 to 3 ps of input-referred scatter on single conversions; 3e-4 agrees
-* with 1e-4 to about 0.1 ps.
+* integration error like any other input. At the default reltol a change
+* elsewhere in the deck that moved start and stop by under 0.3 ps moved a
+* conversion by 4.5 ps, input-referred. At 3e-4 and 1e-4 the same pair of
+* runs agreed within 0.4 ps.
 option method=trap trtol=1 reltol=3e-4 klu
 let tstop = 2n + cycles*period
 save v(ref) v(fb) v(early) v(late) v(xdut.xcore.early) v(xdut.xcore.late) i(vtdc)

@@ -57,21 +57,22 @@ xpb refi trimi pb   vdd vss tdc_front_nand
 xpo pa   pb    stop vdd vss tdc_front_nand
 
 * trim dither
-* A noiseless TDC reads the same code in every trim cycle, so the 16-cycle
-* average would keep up to half a step of quantization error. A two-bit
-* counter on the falling ref edge steps the trim edges through four delay
-* offsets of -3, -1, +1 and +3 units, each a quarter step apart, and the
-* average of any 16 trim cycles then resolves a quarter step with no mean
-* shift. The counter is held in reset outside trim, where sb and pb stay high.
+* The jitter of the front is far below one step, so every trim cycle reads
+* the same code and a plain 16-cycle average keeps up to half a step of
+* quantization error. A two-bit counter on the falling ref edge steps stop
+* against start through -3, -1, +1 and +3 units of delay, a quarter step
+* apart, so any 16 trim cycles hold each offset four times and the average
+* resolves a quarter step with no mean shift. The counter is held in reset
+* outside trim, where sb and pb stay high and the loads are idle.
 xq0  sb  q0b trimi vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1 $ kit flop, toggles on each falling ref edge in trim
 xq0i q0  q0b vdd vss tdc_front_inverter
 xq1  q0b q1b trimi vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1 $ kit flop, toggles on each falling q0
 xq1i q1  q1b vdd vss tdc_front_inverter
 xqd  pb  vss trimi vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1 $ kit flop, dummy clock load so pb matches sb
-xvs0 q0  sb  q0  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ one-unit MOS load on start, on while q0 is low
-xvs1 q1  sb  q1  vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two-unit MOS load on start, on while q1 is low
-xvp0 q0b pb  q0b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ one-unit MOS load on stop, on while q0 is high
-xvp1 q1b pb  q1b vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two-unit MOS load on stop, on while q1 is high
+xvs0 q0  sb  q0  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ one unit, 1.3 ps on start at tt while q0 is low
+xvs1 q1  sb  q1  vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two units, on while q1 is low
+xvp0 q0b pb  q0b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ one unit on stop while q0 is high, matches xvs0
+xvp1 q1b pb  q1b vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ two units on stop while q1 is high, matches xvs1
 
 * dummies, so fbi carries the load of refi
 * Each dummy copies the enable of its partner on refi, because a gate that
@@ -122,11 +123,11 @@ cfbi   fbi   vss 2f $ wire load estimate
 cstart start vss 3f $ wire load estimate, route to the time amplifier
 cstop  stop  vss 3f $ wire load estimate, route to the time amplifier
 cup    up    vss 1f $ wire load estimate
+cdn    dn    vss 1f $ wire load estimate
 cq0    q0    vss 1f $ wire load estimate
 cq0b   q0b   vss 1f $ wire load estimate
 cq1    q1    vss 1f $ wire load estimate
 cq1b   q1b   vss 1f $ wire load estimate
-cdn    dn    vss 1f $ wire load estimate
 cen    pfd_en vss 2f $ wire load estimate, route from the logic
 clate  late  vss 3f $ wire load estimate, route to the logic
 cearly early vss 3f $ wire load estimate, route to the logic
