@@ -50,7 +50,13 @@ xloadl  late  0 0 vlogic vlogic loadl  sky130_fd_sc_hd__buf_1
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-option method=trap trtol=1 klu
+
+* The time amplifier and the arbiters are latches, so they amplify
+* integration error like any other input. At the default reltol a change
+* elsewhere in the deck that moved start and stop by under 0.3 ps moved a
+* conversion by 4.5 ps, input-referred. At 3e-4 and 1e-4 the same pair of
+* runs agreed within 0.4 ps.
+option method=trap trtol=1 reltol=3e-4 klu
 let tstop = 2n + cycles*period
 save v(ref) v(fb) v(early) v(late) v(xdut.xcore.early) v(xdut.xcore.late) i(vtdc)
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
