@@ -386,13 +386,30 @@ by block, in the order the loop was brought up.
    start and left a trim-to-signal residual of 7 ps sigma. Wide gates at
    minimum length with a driver stage brought this to 161 ps and 1.2 ps.
 
-6.4 One sample over one step after trim (open)
-   Sample 8 of the 20-sample run reads 1.21 LSB after trim. Its trim path is
-   6.5 ps late against the signal path, and the 16-cycle average of a
-   noiseless TDC is an integer, which adds up to half a step. In the whole
-   bench the trim-to-signal residual is about 3.5 ps sigma, against 1.2 to
-   1.4 ps on a run of the front and TA alone. The cause of the difference is
-   not found yet.
+6.4 One sample over one step after trim
+   Sample 8 of the 20-sample run read 1.21 LSB after trim. With mismatch
+   switched off one block at a time on that sample, four causes added up.
+   The front's jitter is far below a step, so all 16 trim cycles read the
+   same code and the average kept up to half a step. The bench's offset sweep
+   had an 11 ps pitch, about one step, so its points all sampled the same
+   phase of the code staircase and the fitted zero could be a third of a step
+   off (the arbiter line's DNL added 0.2 step on sample 8). The time
+   amplifier and arbiters amplified integration error at the default reltol
+   (6.5). Sample 8's own front mismatch is 5.1 ps. Loads and stack positions
+   that differ between trim and signal were not a cause: with mismatch off
+   the residual is -0.02 ps at tt. A two-bit counter in the front, clocked by
+   the falling ref edge in trim only, now steps stop against start by -3, -1,
+   +1 and +3 quarter-step units through MOS loads on the trim nodes, so the
+   16-cycle average resolves a quarter step. The bench sweeps at 5.5 ps
+   within 22 ps of zero. The worst sample now reads 0.54 LSB (tdc bench, 20
+   samples at tt, schematic, run of the dither change).
+
+6.5 TDC figures set partly by simulation error
+   At the default reltol, a change that moved start and stop by under 0.3 ps
+   moved a conversion by 4.5 ps input-referred, because the latches amplify
+   integration error like any input. At 3e-4 and 1e-4 the same pair agreed
+   within 0.4 ps, so the TDC bench runs at 3e-4. The loop runs keep the
+   default, so their conversions carry 2 to 4.5 ps of this scatter.
 
 7 Model
 =======
