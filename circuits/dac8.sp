@@ -88,6 +88,22 @@ xtp8   dithp dithn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xtn8   dithp dithn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42              $ true drive, same as the complement
 
 * ------------------------------------------------------------------------------
+* Feed-forward into ictl
+* ------------------------------------------------------------------------------
+* A code step moves ictl, and the ring's mirror gates, its rail reservoir and
+* the switch channels must be charged before the ring current follows, which
+* cost 100 to 180 ps of phase on a hop. Each complement drives 0.3 um2 of MIM
+* per LSB into ictl, which delivers that charge on the edge. The value is set
+* on the hop bench at tt, ss and ff. Bits 0 and 1 are left out because their
+* caps would be under the MIM minimum.
+xf2    ictl d2n sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10                                                        $ 4 LSB of feed-forward
+xf3    ictl d3n sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55                                                        $ 8 LSB of feed-forward
+xf4    ictl d4n sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19                                                        $ 16 LSB of feed-forward
+xf5    ictl d5n sky130_fd_pr__cap_mim_m3_1 w=3.10 l=3.10                                                        $ 32 LSB of feed-forward
+xf6    ictl d6n sky130_fd_pr__cap_mim_m3_1 w=4.38 l=4.38                                                        $ 64 LSB of feed-forward
+xf7    ictl d7n sky130_fd_pr__cap_mim_m3_1 w=6.20 l=6.20                                                        $ 128 LSB of feed-forward
+
+* ------------------------------------------------------------------------------
 * Wire loads, estimated
 * ------------------------------------------------------------------------------
 cw1    ug vss 5f
