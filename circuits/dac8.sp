@@ -19,8 +19,8 @@ xr4    ug ug vss vss sky130_fd_pr__nfet_01v8      w=1 l=8 m=40 mult=40 ad=0.29 a
 * to bring its current mismatch down, so the 127 to 128 step stays monotonic.
 * Both switch gates are driven inside the cell by an inverter pair sized with
 * the bit. With one minimum inverter for the complement, bit 7 kept its current
-* on the vdd side for about 1 ns after a carry at ss and 125 C, and the ring
-* lost about 130 ps on every code step across it.
+* on the vdd side for about 1 ns after a carry at ss and 125 C, which added
+* 46 ps to the phase moved by a hop there.
 xu0    s0 ug vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ 1 unit
 xw0    ictl p0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ steers to ictl, scaled with its cell
 xz0    vdd d0n s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                   $ dumps to vdd, matches the steering switch
@@ -92,7 +92,7 @@ xtn8   dithp dithn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * ------------------------------------------------------------------------------
 * A code step moves ictl, and the ring's mirror gates, its rail reservoir and
 * the switch channels must be charged before the ring current follows, which
-* cost 100 to 180 ps of phase on a hop. Each complement drives 0.3 um2 of MIM
+* cost 65 to 180 ps of phase on a hop. Each complement drives 0.3 um2 of MIM
 * per LSB into ictl, which delivers that charge on the edge. The value is set
 * on the hop bench at tt, ss and ff. Bits 0 and 1 are left out because their
 * caps would be under the MIM minimum.
