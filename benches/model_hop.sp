@@ -2,8 +2,8 @@
 * model_hop.sp   Phase moved by a band hop, both directions
 * ------------------------------------------------------------------------------
 * Included after the corner header, its .temp, the cells and the kit buffers.
-* Band and code change together at 12 ns through kit buffers, as on one div4
-* edge. The phase moved is the time of a ring edge 25 ns later against the
+* Band and code change together at 20 ns through kit buffers, as on one div4
+* edge. The phase moved is the time of a ring edge 40 ns later against the
 * edge of an ideal ring that steps at once from the frequency before to the
 * frequency after. Prints "hop_moved_ps = number" and both frequencies.
 
