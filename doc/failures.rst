@@ -91,6 +91,24 @@ by block, in the order the loop was brought up.
    bench now builds codes from the cell currents and checks four full codes,
    about 8 s a sample.
 
+1.14 DAC current glitched on a band hop
+   The ss down hop (band 6 to 5, code 83 to 133, 125 C) moved the phase
+   205 ps in the first ring cycle after the switch, with no slow node
+   behind it. The DAC current swung to about -31 uA for 0.3 ns and reached
+   its new value 1.2 ns late, because bit 7's complement gate was driven by
+   one minimum inverter loaded by 128 switches. Sized local drivers inside
+   the DAC alone left 178 ps. MIM feed-forward capacitors of 0.3 um2 an LSB
+   from each complement node of bits 2 to 7 into ictl now deliver the
+   charge of the control node at the edge, and the hop bench reads +17.8 /
+   -15.6, +17.5 / +32.9 and +26.4 / +9.8 ps at tt, ss and ff (out / back).
+   0.2, 0.35 and 0.5 um2 an LSB were also run. The drivers and capacitors
+   are placed after the bit cells in the netlist. Placed inside each bit
+   cell, the same circuit shifts the kit's mismatch draws of every later
+   device, and the worst DNL over the 20 samples read -0.508 LSB (sigma
+   0.118) against -0.287 LSB with the drivers after the cells; both are
+   above -1 LSB. Bit 7's gate still switches 260 ps after bit 0's at the
+   127 to 128 carry at ss, 125 C.
+
 2 Proportional path
 ===================
 
@@ -436,7 +454,7 @@ by block, in the order the loop was brought up.
    20 ns kicks and a false cal_fail at -40 C. They now share one tristate, as
    the circuit does.
 
-7.5 Hops land 1.6 to 4.1 MHz low during the ramp (ss open)
+7.5 Hops land 1.6 to 4.1 MHz low during the ramp
    In the ramp from either temperature end the hops land 1.6 to 4.1 MHz below
    800 MHz at tt, against the 1.1 MHz budget, so the phase error reaches 400
    to 940 ps and lol is set at tt and ff. The current ratio between adjacent
@@ -468,3 +486,9 @@ by block, in the order the loop was brought up.
    lol), and a ring whose ratio holds over temperature should run with
    HOPTC = 0. A band ratio that holds within about 0.2 % over temperature is
    the robust fix, in the ring.
+
+   The ss transient itself came from a DAC glitch (1.14). With the DAC
+   fixed and the model bench rerun at every corner, the ramp peaks are
+   67.6/80.0, 100.0/55.3 and 44.8/149.3 ps with no lol flag (model bench
+   run of the DAC change). ff from 125 C is limited by its landing, not the
+   transient, and has 0.7 ps of margin.
