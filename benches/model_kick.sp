@@ -152,10 +152,30 @@ let tearly = edgetime - 2.4n
 let tnone = -1
 let tnext = -1
 let tpre = -1
+let tagain = 0
+* A td inside a rising edge makes meas return a crossing before td, read off
+* a line through a point before td, so such an edge is measured again from
+* 100 ps before the returned time.
 meas tran tnone when v(onone)=$&vhalf rise=1 td=$&tread
+if tnone > 0
+  if tnone < tread
+    let tagain = tnone - 100p
+    meas tran tnone when v(onone)=$&vhalf rise=1 td=$&tagain
+    let tread = tnone - 100p
+  end
+end
 meas tran tnext when v(onone)=$&vhalf rise=2 td=$&tread
 meas tran tpre when v(onone)=$&vhalf rise=1 td=$&tearly
+if tpre > 0
+  if tpre < tearly
+    let tagain = tpre - 100p
+    meas tran tpre when v(onone)=$&vhalf rise=1 td=$&tagain
+  end
+end
 if tnext < 0
+  echo "kick_fail reference lane"
+end
+if tpre < 0
   echo "kick_fail reference lane"
 end
 let half = (tnext - tnone)/2
@@ -166,7 +186,19 @@ foreach lane m300 m100 0 p100 p300
   let tlane = -1
   let tbefore = -1
   meas tran tlane when v(o$lane)=$&vhalf rise=1 td=$&twindow
+  if tlane > 0
+    if tlane < twindow
+      let tagain = tlane - 100p
+      meas tran tlane when v(o$lane)=$&vhalf rise=1 td=$&tagain
+    end
+  end
   meas tran tbefore when v(o$lane)=$&vhalf rise=1 td=$&tprewindow
+  if tbefore > 0
+    if tbefore < tprewindow
+      let tagain = tbefore - 100p
+      meas tran tbefore when v(o$lane)=$&vhalf rise=1 td=$&tagain
+    end
+  end
   if tlane < 0
     let fails = fails + 1
     echo "kick_fail lane $lane"

@@ -492,3 +492,14 @@ by block, in the order the loop was brought up.
    67.6/80.0, 100.0/55.3 and 44.8/149.3 ps with no lol flag (model bench
    run of the DAC change). ff from 125 C is limited by its landing, not the
    transient, and has 0.7 ps of margin.
+
+7.6 Kick table offset by a misread reference edge
+   ngspice's meas when ... rise=1 td=T returns a crossing before T, read off
+   a line through a point before T, when T falls inside a rising edge. With
+   T = 24 ns it returned 23.983 ns, where the lane read 0.18 V, against a
+   true crossing at 24.011 ns. The reference lane then offset all five
+   errors of its deck equally: at tt, -40 C, code 98 the kick at zero error
+   read +51.1 ps and now reads +2.2 ps, and the ring frequency of that deck
+   716.2 MHz instead of 692.0 (kick deck of the model bench, rerun on the
+   previous version's cells). The deck now measures such an edge again from
+   100 ps before the returned time.
