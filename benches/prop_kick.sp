@@ -168,7 +168,8 @@ let beta = -1
 * Ring phase between the lanes before the kick and after it settles
 * ------------------------------------------------------------------------------
 * The early lane's edge after each probe time is paired with the late lane's
-* edge within half a cycle of it. The change of their distance across the kick
+* edge within half a cycle of it. A td inside a rising edge makes meas return
+* a crossing before td, so such an edge is measured again from 100 ps before. The change of their distance across the kick
 * is the phase moved by the two kicks together, 2 error times beta.
 let before = 0
 let count = 0
@@ -176,11 +177,24 @@ foreach probe 23n 60n 70n 82n
   let te = -1
   let tl = -1
   let tn = -1
-  meas tran te when v(oscearly)=$&vhalf rise=1 td=$probe
-  meas tran tn when v(oscearly)=$&vhalf rise=2 td=$probe
+  let tprobe = $probe
+  meas tran te when v(oscearly)=$&vhalf rise=1 td=$&tprobe
+  if te > 0
+    if te < tprobe
+      let tprobe = te - 100p
+      meas tran te when v(oscearly)=$&vhalf rise=1 td=$&tprobe
+    end
+  end
+  meas tran tn when v(oscearly)=$&vhalf rise=2 td=$&tprobe
   if te > 0
     let tk = te - (tn - te)/2
     meas tran tl when v(osclate)=$&vhalf rise=1 td=$&tk
+    if tl > 0
+      if tl < tk
+        let tk = tl - 100p
+        meas tran tl when v(osclate)=$&vhalf rise=1 td=$&tk
+      end
+    end
   end
   let count = count + 1
   if tl > 0
