@@ -104,6 +104,8 @@ xl8    div8 0 0 vddl vddl l8 sky130_fd_sc_hd__buf_1
 * low at the operating point.
 .ic v(xring.n1) = 0
 
+* A td inside a rising edge can make meas return a time before td, tens of
+* ps off the crossing, so such an edge is measured again from 100 ps before.
 .control
 set num_threads=1
 option method=trap
@@ -171,6 +173,12 @@ foreach b 0 1 2 3 4 5 6 7
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
+      if t1 > 0
+        if t1 < tdel
+          let tagain = t1 - 100p
+          meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tagain
+        end
+      end
       meas tran t2 when v(osc)=$&vhalf rise=6 td=$&tdel
       if t2 > 0
         let fnow = 5/(t2 - t1)
@@ -214,6 +222,12 @@ if dividerrun > 0
   let t8 = -1
   let t16 = -1
   meas tran to1 when v(osc)=$&vhalf rise=1 td=$&tdel
+  if to1 > 0
+    if to1 < tdel
+      let tagain = to1 - 100p
+      meas tran to1 when v(osc)=$&vhalf rise=1 td=$&tagain
+    end
+  end
   meas tran to2 when v(osc)=$&vhalf rise=2 td=$&tdel
   meas tran t4 when v(div4)=$&vhalf cross=1 td=$&to2
   meas tran t8 when v(div8)=$&vhalf cross=1 td=$&to2

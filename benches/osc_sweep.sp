@@ -92,6 +92,8 @@ xout   oscb clk_out vddl 0 outbuf
 cload  clk_out 0 100f
 cwq2   q2 0 1f
 
+* A td inside a rising edge can make meas return a time before td, tens of
+* ps off the crossing, so such an edge is measured again from 100 ps before.
 .control
 set num_threads=1
 option method=trap
@@ -159,6 +161,12 @@ foreach b 0 1 2 3 4 5 6 7
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
+      if t1 > 0
+        if t1 < tdel
+          let tagain = t1 - 100p
+          meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tagain
+        end
+      end
       meas tran t2 when v(osc)=$&vhalf rise=11 td=$&tdel
       if t2 > 0
         let fnow = 10/(t2 - t1)
@@ -233,6 +241,12 @@ if pband >= 0
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
+    if t1 > 0
+      if t1 < tdel
+        let tagain = t1 - 100p
+        meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tagain
+      end
+    end
     meas tran t2 when v(osc)=$&vhalf rise=11 td=$&tdel
     if t2 < 0
       let fails = fails + 1
@@ -296,6 +310,12 @@ if pband >= 0
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tdel
+    if t1 > 0
+      if t1 < tdel
+        let tagain = t1 - 100p
+        meas tran t1 when v(osc)=$&vhalf rise=1 td=$&tagain
+      end
+    end
     meas tran t2 when v(osc)=$&vhalf rise=11 td=$&tdel
     if t2 < 0
       let fails = fails + 1
