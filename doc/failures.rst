@@ -502,4 +502,6 @@ by block, in the order the loop was brought up.
    read +51.1 ps and now reads +2.2 ps, and the ring frequency of that deck
    716.2 MHz instead of 692.0 (kick deck of the model bench, rerun on the
    previous version's cells). The deck now measures such an edge again from
-   100 ps before the returned time.
+   100 ps before the returned time, and so do the first-edge measurements of
+   the ring, osc and kick decks and the loop's fit, where the same slip would
+   read a frequency up to 0.8 % low.
