@@ -30,6 +30,7 @@ preload=$root/tb/lock_state.preload
 for file in "$tool" "$kitcells" "$header" "$netlist" "$preload"; do
     [ -f "$file" ] || { echo "model: missing $file (run make first)" >&2; exit 1; }
 done
+source "$root/benches/model_tables.sh"
 mkdir -p "$tables" "$dir/runs"
 work=$dir/runs
 cd "$work"
@@ -197,11 +198,7 @@ run_all tdc "${kick_runs[@]}" hop_out hop_back
     echo "temp_c code error_ps moved_ps"
     for temp in -40 125; do
         for code in $window_codes; do
-            awk -v t="$temp" -v c="$code" '
-                $1 == "kick" && NF == 3 {
-                    error = $2; sub("m", "-", error); sub("p", "", error)
-                    print t, c, error, $3
-                }' "kick_${temp}_$code.log"
+            kick_rows "$temp" "$code" "kick_${temp}_$code.log"
         done
     done
 } > "$tables/kick.tbl"
@@ -219,8 +216,7 @@ latency_ns=$(value latency_ns tdc/figures.txt)
 {
     echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner ${SIGNOFF_CORNER:-unknown}"
     echo "error_ps count early late"
-    awk '$1 == "point" && NF == 7 { n++; line[n] = $3 " " $4 " " $6 " " $7 }
-         END { for (i = 1; i <= n - 16; i++) print line[i] }' tdc/tdc_bench.log
+    tdc_rows tdc/tdc_bench.log
 } > "$tables/tdc.tbl"
 
 cat > "$tables/blocks.tbl" <<SCALARS

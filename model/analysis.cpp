@@ -63,12 +63,14 @@ void write_series(const std::string& path, const std::vector<double>& error_ps, 
 // Model agreement
 // ------------------------------------------------------------------------------
 
-double model_error_pct(const std::vector<double>& model, const std::vector<double>& transistor, size_t cycles) {
+double model_error_pct(const std::vector<double>& model, const std::vector<double>& transistor, size_t cycles,
+                       size_t first) {
     if (cycles == 0) throw std::runtime_error("comparison: no cycles");
-    if (model.size() < cycles || transistor.size() < cycles)
-        throw std::runtime_error("comparison: a sequence is shorter than " + std::to_string(cycles) + " cycles");
+    if (model.size() < first + cycles || transistor.size() < first + cycles)
+        throw std::runtime_error("comparison: a sequence is shorter than " + std::to_string(first + cycles) +
+                                 " cycles");
     double difference = 0, reference = 0;
-    for (size_t i = 0; i < cycles; ++i) {
+    for (size_t i = first; i < first + cycles; ++i) {
         difference += (model[i] - transistor[i]) * (model[i] - transistor[i]);
         reference += transistor[i] * transistor[i];
     }

@@ -18,10 +18,12 @@ namespace bhiclk {
 std::vector<double> read_series(const std::string& path);
 void write_series(const std::string& path, const std::vector<double>& error_ps, const std::string& comment);
 
-// Model agreement: rms of the difference over the first `cycles` entries, as
-// a share of the rms of the transistors' own sequence, in percent. Throws if
-// either sequence is shorter or the transistors' rms is zero.
-double model_error_pct(const std::vector<double>& model, const std::vector<double>& transistor, size_t cycles);
+// Model agreement: rms of the difference over `cycles` entries from entry
+// `first`, as a share of the rms of the transistors' own sequence over the
+// same entries, in percent. Throws if either sequence is shorter or the
+// transistors' rms is zero.
+double model_error_pct(const std::vector<double>& model, const std::vector<double>& transistor, size_t cycles,
+                       size_t first = 0);
 
 // ------------------------------------------------------------------------------
 // Jitter

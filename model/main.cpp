@@ -99,8 +99,13 @@ int step_command(Arguments& arguments, bool frequency) {
         figure("step_lsb", lsb);
     } else {
         const double step_ps = arguments.number("step-ps", 300);
-        result = phase_step(tables, preload, state, step_ps * 1e-12, cycles);
-        figure("step_ps", step_ps);
+        if (arguments.has("entry-ps")) {
+            result = phase_step_from(tables, preload, state, arguments.number("entry-ps") * 1e-12, cycles,
+                                     step_ps * 1e-12);
+        } else {
+            result = phase_step(tables, preload, state, step_ps * 1e-12, cycles);
+        }
+        figure("step_ps", result.step * 1e12);
     }
     arguments.check_all_used();
 
@@ -119,8 +124,9 @@ int compare_command(Arguments& arguments) {
     const auto model = read_series(arguments.text("model"));
     const auto transistor = read_series(arguments.text("transistor"));
     const size_t cycles = static_cast<size_t>(arguments.number("cycles", 12));
+    const size_t first = static_cast<size_t>(arguments.number("first", 0));
     arguments.check_all_used();
-    figure("model_error_pct", model_error_pct(model, transistor, cycles));
+    figure("model_error_pct", model_error_pct(model, transistor, cycles, first));
     return 0;
 }
 
@@ -245,10 +251,10 @@ int run_command(Arguments& arguments) {
 void usage() {
     std::fprintf(stderr,
                  "usage: bhiclk_model run --tables DIR [--preload FILE] [--ki N]\n"
-                 "       bhiclk_model step --tables DIR --series FILE [--step-ps 300] [--cycles 12]\n"
+                 "       bhiclk_model step --tables DIR --series FILE [--step-ps 300] [--entry-ps E] [--cycles 12]\n"
                  "                    [--preload FILE] [--band B --code C --fraction F --trim T --ki N]\n"
                  "       bhiclk_model freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [same lock options]\n"
-                 "       bhiclk_model compare --model FILE --transistor FILE [--cycles 12]\n"
+                 "       bhiclk_model compare --model FILE --transistor FILE [--cycles 12] [--first 0]\n"
                  "       bhiclk_model nominal --out DIR\n"
                  "       bhiclk_model ringinfo --ring FILE --temp T [--centre 110]\n");
 }

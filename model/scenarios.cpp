@@ -54,7 +54,23 @@ StepResult phase_step(const Tables& tables, const std::string& preload, const Lo
     loop.delay_reference(step);
     loop.run_cycles(cycles + 2);
     result.error_ps = errors_after(loop, at, cycles);
+    result.step = step;
     return result;
+}
+
+// The fb edge of the first compare is already on its way when the delayed
+// ref edge arrives, so that compare moves by exactly the change in the step
+// and one rerun lands on the entry. The loop stays in case a kick or code
+// change ever reaches that edge.
+StepResult phase_step_from(const Tables& tables, const std::string& preload, const LockState& state,
+                           double entry, int cycles, double step) {
+    StepResult result = phase_step(tables, preload, state, step, cycles);
+    for (int pass = 0; pass < 4; ++pass) {
+        const double miss = result.error_ps.front() * 1e-12 - entry;
+        if (std::abs(miss) < 0.05e-12) return result;
+        result = phase_step(tables, preload, state, result.step + miss, cycles);
+    }
+    throw std::runtime_error("step: the model does not reach the entry error");
 }
 
 StepResult frequency_step(const Tables& tables, const std::string& preload, const LockState& state,

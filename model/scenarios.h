@@ -24,10 +24,16 @@ double lock_offset(const Tables& tables, const LockState& state, double temp);
 struct StepResult {
     std::vector<double> error_ps;
     double ring_offset = 0;   // Hz, from lock_offset
+    double step = 0;          // s, ref delay of a phase step
 };
 
 StepResult phase_step(const Tables& tables, const std::string& preload, const LockState& state,
                       double step, int cycles, double kick_scale = 1.0);
+
+// Phase step resized so that entry 0 reads `entry` (t_fb - t_ref, s), as
+// the transistor run measured it; `step` is the first guess
+StepResult phase_step_from(const Tables& tables, const std::string& preload, const LockState& state,
+                           double entry, int cycles, double step);
 StepResult frequency_step(const Tables& tables, const std::string& preload, const LockState& state,
                           double lsb, int cycles);
 

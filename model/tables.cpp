@@ -370,8 +370,8 @@ Tables Tables::load(const std::string& folder) {
         tables.tdc.step();
     }
 
-    // hop
-    {
+    // hop, absent from the loop bench's step tables; a hop then throws
+    if (std::ifstream(folder + "/hop.tbl")) {
         const std::string path = folder + "/hop.tbl";
         const Rows rows = read_rows(path, {"temp_c", "from_band", "to_band", "from_code", "to_code", "moved_ps"});
         for (const auto& row : rows)

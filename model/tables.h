@@ -96,7 +96,8 @@ struct TdcTable {
 // Band hops: hop.tbl (temp_c from_band to_band from_code to_code moved_ps)
 // ------------------------------------------------------------------------------
 // fb phase moved by the transient of a hop, beyond the ideal step between the
-// two settled frequencies, on bias, DAC and ring transistors.
+// two settled frequencies, on bias, DAC and ring transistors. The file may be
+// left out of a folder for runs that make no hop, and a hop then throws.
 
 struct HopTable {
     struct Entry {

@@ -32,6 +32,9 @@ MODEL_TEST(metric_known_answer) {
     // normalised by the transistors' sequence, the second argument
     near(model_error_pct({0, 0}, {100, 100}, 2), 100, 1e-9, "model flat");
     near(model_error_pct({100, 100}, {50, 50}, 2), 100, 1e-9, "model doubled");
+    // from the second entry, the first one left out of both sums
+    near(model_error_pct({900, 270, -100}, {0, 300, -100}, 2, 1), 100 * 30 / std::sqrt(100000.0), 1e-9,
+         "entry left out");
 }
 
 MODEL_TEST(metric_beta_off_by_forty_percent_fails_the_bar) {
@@ -39,11 +42,17 @@ MODEL_TEST(metric_beta_off_by_forty_percent_fails_the_bar) {
     check(model_error_pct(sampled_step(0.25 * 0.6, 12), transistor, 12) > 20, "beta 40 % low passes");
     check(model_error_pct(sampled_step(0.25 * 1.4, 12), transistor, 12) > 20, "beta 40 % high passes");
     check(model_error_pct(sampled_step(0.25 * 1.1, 12), transistor, 12) < 20, "beta 10 % high fails");
+
+    // the entry left out, as the loop bench compares
+    const auto longer = sampled_step(0.25, 13);
+    check(model_error_pct(sampled_step(0.25 * 0.6, 13), longer, 12, 1) > 20, "beta 40 % low passes, entry out");
+    check(model_error_pct(sampled_step(0.25 * 1.4, 13), longer, 12, 1) > 20, "beta 40 % high passes, entry out");
 }
 
 MODEL_TEST(metric_rejects_short_or_empty) {
     throws([] { model_error_pct({1, 2}, {1, 2, 3}, 3); }, "short model");
     throws([] { model_error_pct({1, 2, 3}, {0, 0, 0}, 3); }, "zero reference");
+    throws([] { model_error_pct({1, 2, 3}, {1, 2, 3}, 3, 1); }, "short after the first entry");
 }
 
 MODEL_TEST(series_round_trip_and_garbled) {

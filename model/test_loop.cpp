@@ -113,6 +113,19 @@ MODEL_TEST(known_kick_gives_the_phase_step) {
     near(result.error_ps[2], -56.25, 7, "after two kicks");
 }
 
+MODEL_TEST(phase_step_lands_on_the_entry_error) {
+    const Tables tables = Tables::nominal();
+    Loop probe(tables);
+    LockState state = probe.lock_state();
+    state.fraction = 512;
+    for (double entry : {-327.7e-12, -271.3e-12}) {
+        const auto result = phase_step_from(tables, preload_template(), state, entry, 4, 300e-12);
+        near(result.error_ps[0], entry * 1e12, 0.05, "first compare");
+        // the planned 300 ps step starts near zero error, so the step moves by the entry's own offset
+        near(result.step * 1e12, -entry * 1e12, 6, "step size");
+    }
+}
+
 MODEL_TEST(model_with_beta_off_by_forty_percent_fails_the_bar) {
     const Tables tables = Tables::nominal();
     Loop probe(tables);

@@ -98,6 +98,14 @@ MODEL_TEST(missing_table_fails) {
     throws([&] { Tables::load(folder); }, "missing kick.tbl");
 }
 
+MODEL_TEST(folder_without_hops_loads_and_a_hop_throws) {
+    const std::string folder = saved_nominal("nohop");
+    std::remove((folder + "/hop.tbl").c_str());
+    const Tables tables = Tables::load(folder);
+    throws([&] { tables.hop.moved(3, 4, 27); }, "a hop with no hop table");
+    throws([&] { tables.hop.moved(4, 3, 27); }, "a hop down with no hop table");
+}
+
 MODEL_TEST(garbled_tables_fail) {
     const std::string folder = saved_nominal("garbled");
     write(folder + "/tdc.tbl", "error_ps count early late\n0 8 0 0\n10 nine 0 0\n");
