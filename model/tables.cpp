@@ -204,7 +204,8 @@ double KickTable::moved(double error, double code, double temp) const {
     const Bracket at_temp = bracket(temps, temp);
     const Bracket at_code = bracket(codes, code);
     auto curve = [&](size_t t, size_t c) {
-        return curve_at(curves.at({static_cast<int>(t), static_cast<int>(c)}), error);
+        const auto& points = curves.at({static_cast<int>(t), static_cast<int>(c)});
+        return curve_at(points, error) - curve_at(points, 0);
     };
     return blend(blend(curve(at_temp.low, at_code.low), curve(at_temp.low, at_code.high), at_code.weight),
                  blend(curve(at_temp.high, at_code.low), curve(at_temp.high, at_code.high), at_code.weight),

@@ -60,6 +60,12 @@ RingTable load_ring(const std::string& path);
 // fb phase moved by one PFD pulse, against the PFD input error t_fb - t_ref,
 // taken at the window edges (two codes) and both temperature ends. Beyond the
 // last error the end slope continues, as a clipped V2I keeps its current.
+//
+// Each curve is used relative to its own value at zero error. The bench's
+// edges meet the ring at a phase set by their time, not by the ring as fb
+// does in the loop, and its zero-error reading moved from 16.2 to 1.6 ps when
+// the edges were moved by 0.6 ns (ff, -40 C, band 1, code 125).
+// The transistor lock runs drift by only a few ps a cycle.
 
 struct KickTable {
     std::vector<double> temps;

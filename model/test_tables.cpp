@@ -66,6 +66,18 @@ MODEL_TEST(kick_table_sign_and_gain) {
     near(tables.kick.moved(2000e-12, 110, 27), -(75e-12 + 0.085 * 1700e-12), 1e-15, "end slope continues");
 }
 
+MODEL_TEST(kick_table_taken_from_its_zero_error_point) {
+    const std::string folder = saved_nominal("kick_offset");
+    write(folder + "/kick.tbl",
+          "temp_c code error_ps moved_ps\n"
+          "27 110 -300 91\n27 110 -100 41\n27 110 0 16\n27 110 100 -9\n27 110 300 -59\n");
+    const Tables tables = Tables::load(folder);
+    near(tables.kick.moved(0, 110, 27), 0, 1e-15, "zero error");
+    near(tables.kick.moved(100e-12, 110, 27), -25e-12, 1e-15, "fb late moves earlier");
+    near(tables.kick.moved(-300e-12, 110, 27), 75e-12, 1e-15, "fb early moves later");
+    near(tables.kick.beta(110, 27), 0.25, 1e-9, "beta");
+}
+
 MODEL_TEST(tdc_table_transfer) {
     const Tables tables = Tables::load(saved_nominal("tdc"));
     check(tables.tdc.count_at(0) == 8, "zero error gives 8");
