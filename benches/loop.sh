@@ -6,18 +6,22 @@ set -euo pipefail
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
+corner=${SIGNOFF_CORNER:?}
+temp=${SIGNOFF_TEMP:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 meas=$root/build/meas/bhiclk_meas
+model=$root/build/model/bhiclk_model
 cosim=$root/build/logic/bhiclk_cosim.so
 kitcells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 lock_template=$root/tb/lock_state.preload
 hold_template=$root/tb/hold_state.preload
 
-for file in "$meas" "$cosim" "$kitcells" "$lock_template" "$hold_template"; do
+for file in "$meas" "$model" "$cosim" "$kitcells" "$lock_template" "$hold_template"; do
     [ -f "$file" ] || { echo "loop: missing $file (run make first)" >&2; exit 1; }
 done
+source "$root/benches/model_tables.sh"
 started=$(date +%s)
 cd "$dir"
 
@@ -26,17 +30,18 @@ cd "$dir"
 # ------------------------------------------------------------------------------
 ki=9
 lock_cycles=12            # lock and step runs, reference cycles
-settle_cycles=34          # settling run
+settle_cycles=28          # settling run, inside 40 ps from cycle 9, then 16 held and 3 spare
 hold_after=60             # ns, hold run settled from here
-hold_stop=220             # ns
+hold_stop=180             # ns
 lead=4                    # ns from the snapshot to the first fb edge
 step_ps=300
 settle_error_ps=700
 settle_ref=3              # ns, first ref source edge of the settling run
 
-# Fail on a deck that ngspice could not finish
+# Fail on a deck that ngspice could not finish; FOLDER/seconds gets the run time
 run_spice() {
-    local folder=$1 deck=$2
+    local folder=$1 deck=$2 begun
+    begun=$(date +%s)
     if ! (cd "$folder" && ngspice -b "$deck" > run.log 2>&1); then
         echo "loop: ngspice failed in $dir/$folder" >&2; tail -n 20 "$folder/run.log" >&2; return 1
     fi
@@ -44,6 +49,7 @@ run_spice() {
         echo "loop: ngspice reported an error in $dir/$folder/run.log" >&2
         grep -iE 'error|fatal|too small|cosim_shim' "$folder/run.log" | head -n 5 >&2; return 1
     fi
+    echo "$(( $(date +%s) - begun ))" > "$folder/seconds"
 }
 
 # figure NAME FILE
@@ -69,17 +75,19 @@ analog=(".include $netlist" ".include $root/circuits/divider16.sp" ".include $ki
 logic_model() { echo ".model loop_logic d_cosim simulation=\"$cosim\" sim_args=[\"$1\"] delay=1p"; }
 
 # ------------------------------------------------------------------------------
-# 1  Band fits and the TDC trim code (trim-only TDC bench), side by side
+# 1  Band fits and the TDC bench (transfer and trim code), side by side
 # ------------------------------------------------------------------------------
 deck fit "bhiclk loop fit, oscillator part over bands and codes" "${analog[@]}" \
     ".include $root/benches/loop_fit.sp"
 run_spice fit deck.sp &
 fit_job=$!
 mkdir -p tdc
-(cd "$root" && TDC_MODE=trim SIGNOFF_DIR=$dir/tdc bash benches/tdc.sh > "$dir/tdc/figures.txt" 2> "$dir/tdc/errors.txt") &
+(begun=$(date +%s)
+ cd "$root" && SIGNOFF_DIR=$dir/tdc bash benches/tdc.sh > "$dir/tdc/figures.txt" 2> "$dir/tdc/errors.txt"
+ echo "$(( $(date +%s) - begun ))" > "$dir/tdc/seconds") &
 tdc_job=$!
 wait "$fit_job" || exit 1
-wait "$tdc_job" || { echo "loop: the TDC trim run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
+wait "$tdc_job" || { echo "loop: the TDC run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
 
 "$meas" preset fit/run.log --target-mhz 800 --centre 107 --settle-ref-ns "$settle_ref" \
     --settle-error-ps "$settle_error_ps" --source-rise-ps 100 > preset.txt
@@ -88,8 +96,22 @@ code=$(figure preset_code preset.txt)
 trim=$(figure trim_code tdc/figures.txt)
 
 # ------------------------------------------------------------------------------
-# 2  Hold run at the preset: refined code, snapshot and fb edges
+# 2  Hold run at the preset (refined code, snapshot, fb edges and divider
+#    delays), and beside it the kick table of the model's step
 # ------------------------------------------------------------------------------
+# The kick lanes run at the corner temperature in the preset band and code,
+# about one LSB from the lock code.
+mkdir -p kick
+awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; print "xpump", $0, "chargepump" }' \
+    "$netlist" > kick/model_kick_pump.sp
+[ -s kick/model_kick_pump.sp ] || { echo "loop: no chargepump in the netlist" >&2; exit 1; }
+deck kick "bhiclk loop kick table at the preset" ".include $netlist" ".include $root/circuits/divider16.sp" \
+    ".include $kitcells" ".options klu" \
+    "$(sed -e "s/^\.param code *=.*/.param code = $(figure preset_integer preset.txt)/" \
+           -e "s/^\.param band *=.*/.param band = $band/" -e '/^\.end$/d' "$root/benches/model_kick.sp")"
+run_spice kick deck.sp &
+kick_job=$!
+
 deck op_hold "bhiclk loop operating point at the preset" "${analog[@]}" \
     ".param op_band=$band op_code=$(figure preset_integer preset.txt)" ".include $root/benches/loop_op.sp"
 run_spice op_hold deck.sp
@@ -105,6 +127,8 @@ deck hold "bhiclk loop hold run" "${analog[@]}" "$(logic_model state.preload)" \
     ".param ref_delay=5n hold_after=${hold_after}n hold_stop=${hold_stop}n" \
     ".include ../op_hold/start.ic" ".include outputs.ic" ".include $root/benches/loop_hold.sp"
 run_spice hold deck.sp
+wait "$kick_job" || exit 1
+grep -q "^kick_failures 0" kick/run.log || { echo "loop: the kick run missed a lane, see $dir/kick/run.log" >&2; exit 1; }
 
 "$meas" hold hold/hold.raw --band "$band" --code "$code" --kdac-mhz "$(figure kdac_mhz preset.txt)" \
     --target-mhz 800 --vdd "$vdd" --after "$hold_after" --lead "$lead" --step-ps "$step_ps" \
@@ -161,10 +185,9 @@ deck settle "bhiclk settling run, behavioural ring, divider and buffer" ".includ
     ".include $root/benches/loop_settle.sp" ".ic v(xana.osc)=$(figure settle_start_phase preset.txt)" \
     ".include ../op_lock/start.ic" ".include outputs.ic" ".include $root/benches/loop_run.sp"
 
-jobs_started=$(date +%s)
 pids=()
 for run in settle lock step; do
-    ( begun=$(date +%s); run_spice "$run" deck.sp; echo "$(( $(date +%s) - begun ))" > "$run/seconds" ) &
+    run_spice "$run" deck.sp &
     pids+=($!)
 done
 status=0
@@ -193,13 +216,107 @@ cat figures.txt
 sed 's/^/preset_/; s/^preset_preset_/preset_/' preset.txt
 sed 's/^/hold_/; s/^hold_hold_/hold_/' hold.txt
 echo "tdc_trim_code = $trim"
-echo "trim_offset_sixteenths = $(sed -n 's/^regs.trim_offset //p' lock/state.preload)"
-for run in settle lock step; do
+
+# ------------------------------------------------------------------------------
+# Model against the step run
+# ------------------------------------------------------------------------------
+# The model's tables come from this run alone: the ring from the fits, the
+# kick from the kick lanes, the TDC from the TDC bench and the divider delays
+# from the hold run. A failure leaves model_error_pct out, so its row fails.
+model_tables() {
+    local tables=model/tables fixed dac_k divider latency
+    mkdir -p "$tables"
+    fixed=$(sed -n 's/^fit_fixed //p' fit/run.log)
+    divider=$(sed -n 's/^divider //p' hold/run.log)
+    latency=$(figure latency_ns tdc/figures.txt) || return 1
+    dac_k=$(awk -v b="$band" -v fixed="$fixed" '$1 == "fit" && $2 == b { i[$3] = $5 }
+                END { if (fixed > 0 && i[139] > i[75]) print 64 * fixed / (i[139] - i[75]) }' fit/run.log)
+    [ -n "$fixed" ] && [ -n "$dac_k" ] || { echo "loop: no fixed ring current in fit/run.log" >&2; return 1; }
+    [ -n "$divider" ] || { echo "loop: no divider delays in hold/run.log" >&2; return 1; }
+
+    # A band keeps its fit points only where two codes or more were measured
+    {
+        echo "# ring frequency against control current, loop fits, corner $corner"
+        echo "temp_c band code ictl_ua f_mhz"
+        awk -v t="$temp" -v fixed="$fixed" '
+            $1 == "fit" && NF == 5 && $4 > 0 { n[$2]++; row[$2, n[$2]] = t " " $2 " " $3 " " (fixed + $5) * 1e6 " " 4e-6 / $4 }
+            END { for (b = 0; b < 8; b++) if (n[b] >= 2) for (k = 1; k <= n[b]; k++) print row[b, k] }' fit/run.log
+    } > "$tables/ring.tbl"
+    {
+        echo "# fb moved by one PFD pulse, loop kick run, corner $corner, band $band"
+        echo "temp_c code error_ps moved_ps"
+        kick_rows "$temp" "$(figure preset_integer preset.txt)" kick/run.log
+    } > "$tables/kick.tbl"
+    {
+        echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner $corner"
+        echo "error_ps count early late"
+        tdc_rows tdc/tdc_bench.log
+    } > "$tables/tdc.tbl"
+    read -r div4_s div8_s fb_s <<< "$divider"
+    cat > "$tables/blocks.tbl" <<SCALARS
+# Scalars of the model, loop bench, corner $corner. K, the divider delays,
+# TDC latency and trim code are measured in this run. The spreading times and
+# the bias settling time are model settings.
+corner_temp_c    $temp
+dac_k            $dac_k
+divider_div4_s   $div4_s
+divider_div8_s   $div8_s
+divider_fb_s     $fb_s
+tdc_latency_s    $(awk -v l="$latency" 'BEGIN { print l * 1e-9 }')
+tdc_trim_steps   $trim
+kick_duration_s  5e-9
+hop_duration_s   10e-9
+bias_settle_s    1.3e-6
+SCALARS
+}
+
+# difference A B: entry by entry, A - B, of two "cycle error_ps" series
+difference() {
+    paste <(grep -v '^#' "$1") <(grep -v '^#' "$2") | awk '$1 == $3 { print $1, $2 - $4 }'
+}
+
+# The model is started on the step run's measured entry error, and the first
+# 12 compares are compared, the entry among them as in the metric's own
+# design. The response figure takes the lock run from the step run, and the
+# model's unstepped run from its step, so that it judges the step response
+# alone, apart from either side's lock drift.
+compare_model() {
+    local entry state step
+    entry=$(value step_entry_error_ps)
+    [ -n "$entry" ] || { echo "loop: no step entry error for the model" >&2; return 1; }
+    state=(--tables model/tables --preload "$lock_template" --band "$band" --code "$lock_integer"
+           --fraction "$lock_fraction" --trim "$trim_sixteenths" --ki "$ki" --cycles "$lock_cycles")
+    "$model" step "${state[@]}" --step-ps "$step_ps" --entry-ps "$entry" --series model/step_model.txt \
+        > model/step.txt || return 1
+    "$model" step "${state[@]}" --step-ps "$step_ps" --series model/step_planned.txt > /dev/null || return 1
+    "$model" step "${state[@]}" --step-ps 0 --series model/lock_model.txt > /dev/null || return 1
+    awk 'NR > 1 { print $1, $3 }' step/error.txt > model/step_transistor.txt
+    awk 'NR > 1 { print $1, $3 }' lock/error.txt > model/lock_transistor.txt
+    difference model/step_planned.txt model/lock_model.txt > model/response_model.txt
+    difference model/step_transistor.txt model/lock_transistor.txt > model/response_transistor.txt
+
+    step=$(figure step_ps model/step.txt) || return 1
+    echo "model_step_ps = $step"
+    "$model" compare --model model/step_model.txt --transistor model/step_transistor.txt \
+        --cycles "$lock_cycles" || return 1
+    "$model" compare --model model/response_model.txt --transistor model/response_transistor.txt \
+        --cycles "$lock_cycles" | sed 's/^model_error_pct/model_response_error_pct/'
+}
+
+value() { sed -n "s/^$1 = //p" figures.txt; }
+trim_sixteenths=$(sed -n 's/^regs.trim_offset //p' lock/state.preload)
+echo "trim_offset_sixteenths = $trim_sixteenths"
+if model_tables && compare_model > model/figures.txt; then
+    cat model/figures.txt
+else
+    echo "loop: model comparison failed, model_error_pct left out" >&2
+fi
+
+for run in fit tdc kick hold settle lock step; do
     echo "${run}_run_s = $(cat "$run/seconds")"
 done
 echo "settle_s_per_cycle = $(( $(cat settle/seconds) / settle_cycles ))"
 
-value() { sed -n "s/^$1 = //p" figures.txt; }
 settle_locked=$(value settle_locked)
 lock_count=$(value lock_out_cycles)
 sign=$(value step_correction_sign)
@@ -215,3 +332,8 @@ for pair in static_phase_error_ps:settle_static_phase_error_ps ref_spur_dbc:lock
     if [ -n "$number" ]; then echo "${pair%%:*} = $number"; fi
 done
 echo "run_s = $(( $(date +%s) - started ))"
+
+# CPU of every finished child, ngspice runs and tools
+times > cpu.txt
+awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] }
+               printf "cpu_s = %d\n", sum }' cpu.txt

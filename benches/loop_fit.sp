@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 * One transient steps through band 0 to 7 at codes 75, 107 and 139, one
 * segment each, with the bias enabled and the PFD held off. Each segment
-* echoes "fit band code period current" for bhiclk_meas preset.
+* echoes "fit band code period current" for bhiclk_meas preset. An
+* operating point first echoes "fit_fixed current", the ring's own fixed
+* current, for the model's ring table.
 
 .param fit_start   = 40n
 .param fit_segment = 16n
@@ -74,6 +76,10 @@ xld8  div8 0 0 vddd vddd r_div8 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
+option klu
+op
+let fixed = @m.xana.xring.xnf.msky130_fd_pr__nfet_01v8[id]
+echo fit_fixed $&fixed
 tran 25p $&fit_stop 0 25p
 
 let segment = 0

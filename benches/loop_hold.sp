@@ -3,10 +3,13 @@
 * ------------------------------------------------------------------------------
 * The driver sets ref_delay, hold_after and hold_stop and includes the
 * operating point. Every node is written from hold_after on, for the
-* snapshot that starts the whole loop.
+* snapshot that starts the whole loop. The divider delays after the ring
+* edge, at the lock band and code, are echoed as "divider div4 div8 fb" for
+* the model's tables.
 
 .csparam hold_after = {hold_after}
 .csparam hold_stop  = {hold_stop}
+.csparam vhalf      = {vdd/2}
 .options method=trap
 
 .include loop_io.sp
@@ -40,6 +43,27 @@ rtdcl  late  0 10k
 .control
 set num_threads=1
 set filetype=ascii
+option klu
 tran 25p $&hold_stop $&hold_after 25p
 write hold.raw
+
+* Divider delays, from the ring edge before each output edge
+let tdel = hold_stop - 24n
+let to1 = -1
+let to2 = -1
+let t4 = -1
+let t8 = -1
+let t16 = -1
+meas tran to1 when v(xana.osc)=$&vhalf rise=1 td=$&tdel
+meas tran to2 when v(xana.osc)=$&vhalf rise=2 td=$&tdel
+meas tran t4 when v(div4)=$&vhalf cross=1 td=$&to2
+meas tran t8 when v(div8)=$&vhalf cross=1 td=$&to2
+meas tran t16 when v(fb)=$&vhalf cross=1 td=$&to2
+if to1 > 0 & to2 > 0 & t4 > 0 & t8 > 0 & t16 > 0
+  let period = to2 - to1
+  let d4 = t4 - to1 - period*floor((t4 - to1)/period)
+  let d8 = t8 - to1 - period*floor((t8 - to1)/period)
+  let d16 = t16 - to1 - period*floor((t16 - to1)/period)
+  echo "divider $&d4 $&d8 $&d16"
+end
 .endc

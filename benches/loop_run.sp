@@ -37,6 +37,7 @@ cload clk_out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 25p $&run_stop 0 $&run_step
 wrdata run.dat v(ref) v(refsrc) v(fb) v(clk_out) i(vana) v(code) v(dither) v(band) v(xana.vprop) v(xana.vcm) v(pfd_en)
 rusage totiter traniter time
