@@ -78,12 +78,15 @@ blocks through kit buffer cells. The runs follow in this order.
 1. **Fits.** The oscillator part (bias, pump held off, V2I, DAC, ring and
    divider with the fb loads of the PFD and the TDC front) is swept over
    bands and codes. The band whose 800 MHz code lies nearest the hop-window
-   centre is taken, with its code and 10-bit fraction. The TDC bench's
-   trim-only mode gives the trim code at the corner at the same time.
+   centre is taken, with its code and 10-bit fraction. The TDC bench runs
+   beside the fits and gives the trim code at the corner and the TDC
+   transfer for the model.
 2. **Hold run.** The oscillator part runs with the logic preloaded in hold at
    that code, so the delta-sigma runs. Its frequency refines the code, and
    the ring and divider node voltages are recorded at one instant with the fb
-   edges after it.
+   edges after it. The divider delays are read at the end of the run. The
+   kick lanes of the model bench (benches/model_kick.sp) run beside it at the
+   corner temperature, in the preset band and code.
 3. **Lock, step and settling runs, side by side.** The lock and step runs have
    every block on transistors for 12 reference cycles. They start in lock by
    construction: every register of the logic that reaches an analog block is
@@ -106,6 +109,30 @@ codes at t = 0 and at the first compare. In the sign-off run of this
 version the bench took 27, 24 and 30 minutes at tt, ss and ff (run_s), with
 all three corners and the other benches side by side, against the 20 minutes
 a corner of the CPU budget (pending, loop_runtime).
+
+**Model comparison.** After the three runs, the loop model is run on tables
+made in this run alone: the ring from the fits (with the ring's fixed current
+from an operating point), the kick table from the kick lanes, the TDC
+transfer from the TDC bench, and the divider delays from the hold run. It is
+preloaded with the step run's band, code, fraction and trim, runs eight
+cycles in lock, and is then stepped so that its first compare equals the
+step run's measured entry error. model_error_pct is the rms difference of
+the first 12 compares, the entry among them, as a share of the rms of the
+transistors' 12, and is judged in sign-off. model_response_error_pct is printed beside it
+and gates nothing. It compares the step responses alone, the lock run taken
+from the step run and the model's unstepped run from its own step, so a
+difference between the two figures comes from the lock drift of either
+side. Both series of both figures are kept in the run's model folder.
+
+The settling run holds 28 cycles. It is inside 40 ps from cycle 9 at every
+corner in the sign-off run, so 16 held cycles fit with three to spare before
+the static phase error is averaged. The fits, the hold run and the three loop
+runs use the KLU solver, which left the fit frequencies unchanged to six
+digits and the hold frequency within 0.004 MHz at tt. The hold run ends at
+180 ns. Its frequency then differs from a 220 ns run by 0.05 MHz (0.025 LSB)
+at tt. Shorter fit segments were tried and dropped, because a 12 ns segment
+read 3 ns after a code change moved every fit frequency by about -0.05 % and
+one by -0.6 %.
 
 ## 3 Model and logic bench
 

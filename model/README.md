@@ -29,6 +29,17 @@ each block and how it enters the model.
 The kick and hop spreading times (5 ns and 10 ns) and the bias settling time
 (the 1.3 µs start-up budget) are model settings, not measurements.
 
+Each kick curve is used relative to its own value at zero error, so a PFD
+pulse at zero error moves nothing. The kick bench's edges come from sources,
+so they meet the ring at a phase set by the edge time, whereas fb in the
+loop always rises at the same ring phase. Its zero-error reading is
+therefore not the loop's. It was 51 ps at tt, -40 °C and code 98 in the
+sign-off run against about 3 ps on the other three curves, and a scratch run
+at ff, -40 °C, band 1 and code 125 read 16.2 ps with the edges at 6 ns and
+1.6 ps with them at 6.6 ns, the slope staying at 0.225. Taken as it was,
+the 51 ps offset put the tt model's lock point near +90 ps, where the
+transistor lock run stays within 30 ps of zero.
+
 ## 2 Use
 
 `make model-build` builds build/model/bhiclk_model, the unit tests
@@ -38,9 +49,9 @@ interface is loop.h and scenarios.h. The commands are listed below.
 | Command | Result |
 |---|---|
 | `run --tables DIR [--preload FILE] [--ki N]` | figures of the model bench |
-| `step --tables DIR --series FILE [--step-ps 300] [--cycles 12] [lock options]` | phase-error series after a ref delay, from lock |
+| `step --tables DIR --series FILE [--step-ps 300] [--entry-ps E] [--cycles 12] [lock options]` | phase-error series after a ref delay, from lock |
 | `freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [lock options]` | phase-error series after a ring frequency step |
-| `compare --model FILE --transistor FILE [--cycles 12]` | model_error_pct |
+| `compare --model FILE --transistor FILE [--cycles 12] [--first 0]` | model_error_pct over `cycles` entries from entry `first` |
 | `ringinfo --ring FILE --temp T` | lock band and code, and the neighbour band's code, from the ring table |
 | `nominal --out DIR` | the architecture's target tables, for tests |
 
@@ -52,10 +63,36 @@ template (tb/lock_state.preload) written through Verilator's public signals.
 A series file holds one `cycle error_ps` pair a line, cycle 0 being the first
 compare after the step and the error t_fb − t_ref.
 
-`bash benches/model.sh --tables-only DIR`, run with the sign-off environment
-of a corner, writes the tables of that corner and stops.
+With `--entry-ps`, the model is started from a measured entry error rather
+than from the planned step alone. The model runs eight cycles in lock, and
+the ref delay is then resized until the first compare reads the given entry
+(within 0.05 ps). The fb edge of that compare is already under way when the
+delayed ref edge arrives, so a single rerun lands on it. The loop bench
+passes the step run's measured entry, which includes the entry miss of the
+transistor run (about -28 ps at every corner in the sign-off run), and
+compares the first 12 compares, entry 0 among them, as the metric was
+designed with a model started on the planned step.
 
-## 3 Figures
+`bash benches/model.sh --tables-only DIR`, run with the sign-off environment
+of a corner, writes the tables of that corner and stops. The loop bench
+writes its own smaller set for the step (section 3).
+
+## 3 Loop bench tables
+
+benches/loop.sh makes a smaller table set in its own folder (model/tables),
+only for the step at the corner temperature. The table lists where each
+table comes from.
+
+| Table | Source in the loop bench |
+|---|---|
+| ring.tbl | the fit run, every band at codes 75, 107 and 139, with Ifixed from an operating point added to the DAC and V2I current |
+| kick.tbl | the kick lanes of benches/model_kick.sp at the corner temperature, in the preset band and code |
+| tdc.tbl | the TDC bench at the corner, as in the model bench |
+| blocks.tbl | K from the fit, the divider delays from the hold run, the TDC latency and trim code from the TDC bench |
+
+It has no hop.tbl, so a band change in the step would throw.
+
+## 4 Figures
 
 The model bench prints the loop parameters at the lock state (beta at the
 corner and at both temperature ends, eps, the DAC step, the TDC step and
