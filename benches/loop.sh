@@ -75,8 +75,10 @@ analog=(".include $netlist" ".include $root/circuits/divider16.sp" ".include $ki
 logic_model() { echo ".model loop_logic d_cosim simulation=\"$cosim\" sim_args=[\"$1\"] delay=1p"; }
 
 # ------------------------------------------------------------------------------
-# 1  Band fits and the TDC bench (transfer and trim code), side by side
+# 1  Band fits, with the TDC bench (transfer and trim code) beside them
 # ------------------------------------------------------------------------------
+# The TDC bench is the longest of the early runs and only the loop runs need
+# its trim code, so it goes on beside the hold run too.
 deck fit "bhiclk loop fit, oscillator part over bands and codes" "${analog[@]}" \
     ".include $root/benches/loop_fit.sp"
 run_spice fit deck.sp &
@@ -87,17 +89,15 @@ mkdir -p tdc
  echo "$(( $(date +%s) - begun ))" > "$dir/tdc/seconds") &
 tdc_job=$!
 wait "$fit_job" || exit 1
-wait "$tdc_job" || { echo "loop: the TDC run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
 
 "$meas" preset fit/run.log --target-mhz 800 --centre 107 --settle-ref-ns "$settle_ref" \
     --settle-error-ps "$settle_error_ps" --source-rise-ps 100 > preset.txt
 band=$(figure preset_band preset.txt)
 code=$(figure preset_code preset.txt)
-trim=$(figure trim_code tdc/figures.txt)
 
 # ------------------------------------------------------------------------------
 # 2  Hold run at the preset (refined code, snapshot, fb edges and divider
-#    delays), and beside it the kick table of the model's step
+#    delays), with the kick table of the model's step beside it
 # ------------------------------------------------------------------------------
 # The kick lanes run at the corner temperature in the preset band and code,
 # about one LSB from the lock code.
@@ -129,6 +129,8 @@ deck hold "bhiclk loop hold run" "${analog[@]}" "$(logic_model state.preload)" \
 run_spice hold deck.sp
 wait "$kick_job" || exit 1
 grep -q "^kick_failures 0" kick/run.log || { echo "loop: the kick run missed a lane, see $dir/kick/run.log" >&2; exit 1; }
+wait "$tdc_job" || { echo "loop: the TDC run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
+trim=$(figure trim_code tdc/figures.txt)
 
 "$meas" hold hold/hold.raw --band "$band" --code "$code" --kdac-mhz "$(figure kdac_mhz preset.txt)" \
     --target-mhz 800 --vdd "$vdd" --after "$hold_after" --lead "$lead" --step-ps "$step_ps" \
@@ -207,7 +209,7 @@ measure() {
     sed "s/^/${run}_/" "$run/figures.txt"
 }
 {
-    measure settle --out 'v(fb)' --ratio 1 --cycles 16
+    measure settle --out 'v(fb)' --ratio 1 --cycles 16 --settle-cycles 16
     measure lock --out 'v(clk_out)' --cycles 8 --supply-current 'i(vana)' --entry-planned-ps 0
     measure step --out 'v(clk_out)' --cycles 8 --supply-current 'i(vana)' --entry-planned-ps "-$step_ps" \
         --step-cycles $(( lock_cycles - 1 ))
