@@ -159,9 +159,9 @@ somewhat. The ngspice iteration counts do not depend on the load. They were
 94984 and 78931 in the settling run, and about 97400 and 98400 in the lock
 and step runs both times.
 
-With KLU the hold run's ring starts differently and its snapshot falls one
-fb edge later (71.8 against 68.1 ns at tt), so the lock and step runs start
-from another instant. The lock entry moved from -27.5 to -34.9 ps, the spur
+With KLU the hold run's ring starts differently and its fb edges fall 3.7 ns
+later (snapshot at 71.8 against 68.1 ns at tt), so the lock and step runs
+start from another instant. The lock entry moved from -27.5 to -34.9 ps, the spur
 from -60.0 to -53.0 dBc and the static phase error from 25.1 to 25.3 ps.
 
 The frequency-step comparison of the architecture is not built. It would
