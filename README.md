@@ -126,8 +126,8 @@ scratch run of the bench at tt gave model_error_pct = 8.1 % and
 model_response_error_pct = 5.7 % (model on this run's tables against the
 schematic). On the same tables, a model with every kick scaled by 0.6 or 1.4
 scored 39.4 % and 20.04 %, so a gain 40 % high only just fails the
-specification's 20 %. Left without the entry, the first 12 compares after it
-gave 11.0 %, 53.7 % and 27.3 %.
+specification's 20 %. Over the 12 compares after the entry instead, the
+three models scored 11.0 %, 53.7 % and 27.3 %.
 
 The settling run holds 28 cycles. It is inside 40 ps from cycle 9 at every
 corner in the last sign-off run, so 16 held cycles fit with three to spare
