@@ -62,10 +62,9 @@ RingTable load_ring(const std::string& path);
 // last error the end slope continues, as a clipped V2I keeps its current.
 //
 // Each curve is used relative to its own value at zero error. The bench's
-// edges meet the ring at a phase set by their time, not by the ring as fb
-// does in the loop, and its zero-error reading moved from 16.2 to 1.6 ps when
-// the edges were moved by 0.6 ns (ff, -40 C, band 1, code 125).
-// The transistor lock runs drift by only a few ps a cycle.
+// edges meet the ring at a phase set by their time, while fb in the loop
+// always rises at the same ring phase, so the bench's zero-error reading
+// moves with the edge time and is not the loop's.
 
 struct KickTable {
     std::vector<double> temps;
