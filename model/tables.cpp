@@ -204,7 +204,8 @@ double KickTable::moved(double error, double code, double temp) const {
     const Bracket at_temp = bracket(temps, temp);
     const Bracket at_code = bracket(codes, code);
     auto curve = [&](size_t t, size_t c) {
-        return curve_at(curves.at({static_cast<int>(t), static_cast<int>(c)}), error);
+        const auto& points = curves.at({static_cast<int>(t), static_cast<int>(c)});
+        return curve_at(points, error) - curve_at(points, 0);
     };
     return blend(blend(curve(at_temp.low, at_code.low), curve(at_temp.low, at_code.high), at_code.weight),
                  blend(curve(at_temp.high, at_code.low), curve(at_temp.high, at_code.high), at_code.weight),
@@ -370,8 +371,8 @@ Tables Tables::load(const std::string& folder) {
         tables.tdc.step();
     }
 
-    // hop
-    {
+    // hop, absent from the loop bench's step tables; a hop then throws
+    if (std::ifstream(folder + "/hop.tbl")) {
         const std::string path = folder + "/hop.tbl";
         const Rows rows = read_rows(path, {"temp_c", "from_band", "to_band", "from_code", "to_code", "moved_ps"});
         for (const auto& row : rows)

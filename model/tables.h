@@ -60,6 +60,11 @@ RingTable load_ring(const std::string& path);
 // fb phase moved by one PFD pulse, against the PFD input error t_fb - t_ref,
 // taken at the window edges (two codes) and both temperature ends. Beyond the
 // last error the end slope continues, as a clipped V2I keeps its current.
+//
+// Each curve is used relative to its own value at zero error. The bench's
+// edges meet the ring at a phase set by their time, while fb in the loop
+// always rises at the same ring phase, so the bench's zero-error reading
+// moves with the edge time and is not the loop's.
 
 struct KickTable {
     std::vector<double> temps;
@@ -96,7 +101,8 @@ struct TdcTable {
 // Band hops: hop.tbl (temp_c from_band to_band from_code to_code moved_ps)
 // ------------------------------------------------------------------------------
 // fb phase moved by the transient of a hop, beyond the ideal step between the
-// two settled frequencies, on bias, DAC and ring transistors.
+// two settled frequencies, on bias, DAC and ring transistors. The file may be
+// left out of a folder for runs that make no hop, and a hop then throws.
 
 struct HopTable {
     struct Entry {
