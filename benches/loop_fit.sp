@@ -82,6 +82,8 @@ let fixed = @m.xana.xring.xnf.msky130_fd_pr__nfet_01v8[id]
 echo fit_fixed $&fixed
 tran 25p $&fit_stop 0 25p
 
+* A td inside a rising edge can make meas return a time before td, tens of
+* ps off the crossing, so such an edge is measured again from 100 ps before.
 let segment = 0
 foreach band 0 1 2 3 4 5 6 7
   foreach code 75 107 139
@@ -89,7 +91,21 @@ foreach band 0 1 2 3 4 5 6 7
     let to = fit_start + (segment + 1) * fit_segment
     let period = -1
     let current = -1
-    meas tran period trig v(xana.osc) val=$&vhalf td=$&from rise=1 targ v(xana.osc) val=$&vhalf td=$&from rise=5
+    let tone = -1
+    let tfive = -1
+    meas tran tone when v(xana.osc)=$&vhalf rise=1 td=$&from
+    if tone > 0
+      if tone < from
+        let tagain = tone - 100p
+        meas tran tone when v(xana.osc)=$&vhalf rise=1 td=$&tagain
+      end
+    end
+    meas tran tfive when v(xana.osc)=$&vhalf rise=5 td=$&from
+    if tone > 0
+      if tfive > tone
+        let period = tfive - tone
+      end
+    end
     meas tran current avg i(v.xana.vsense) from=$&from to=$&to
     echo fit $band $code $&period $&current
     let segment = segment + 1
