@@ -61,10 +61,8 @@ RingTable load_ring(const std::string& path);
 // taken at the window edges (two codes) and both temperature ends. Beyond the
 // last error the end slope continues, as a clipped V2I keeps its current.
 //
-// Each curve is used relative to its own value at zero error. The bench's
-// edges meet the ring at a phase set by their time, while fb in the loop
-// always rises at the same ring phase, so the bench's zero-error reading
-// moves with the edge time and is not the loop's.
+// Each curve is used relative to its own value at zero error, so the static
+// kick of the PFD's reset pulse (a few ps) is left out.
 
 struct KickTable {
     std::vector<double> temps;

@@ -30,15 +30,14 @@ The kick and hop spreading times (5 ns and 10 ns) and the bias settling time
 (the 1.3 µs start-up budget) are model settings, not measurements.
 
 Each kick curve is used relative to its own value at zero error, so a PFD
-pulse at zero error moves nothing. The kick bench's edges come from sources,
-so they meet the ring at a phase set by the edge time, whereas fb in the
-loop always rises at the same ring phase. Its zero-error reading is
-therefore not the loop's. It was 51 ps at tt, -40 °C and code 98 in the
-sign-off run against about 3 ps on the other three curves, and a scratch run
-at ff, -40 °C, band 1 and code 125 read 16.2 ps with the edges at 6 ns and
-1.6 ps with them at 6.6 ns, the slope staying at 0.225. Taken as it was,
-the 51 ps offset put the tt model's lock point near +90 ps, where the
-transistor lock run stays within 30 ps of zero.
+pulse at zero error moves nothing in the model. The kick deck misread its
+reference edge when a meas start fell inside that edge, which offset every
+lane of a deck equally (51 ps at tt, -40 °C and code 98 in the sign-off run
+of the previous version, against about 3 ps on the other curves) and put the
+tt model's lock point near +90 ps. The deck now measures such an edge again,
+and a rerun of that deck reads 2.2 ps at zero error. The small static kick
+of the PFD's reset pulse that remains is left out, so the model's static
+phase error omits it.
 
 ## 2 Use
 
