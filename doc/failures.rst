@@ -381,6 +381,18 @@ by block, in the order the loop was brought up.
    loop runs now start every front flop reset through initial conditions,
    as the PFD halves.
 
+5.17 KLU moved the lock runs' start instant
+   With KLU the hold run's ring starts differently and its fb edges fall
+   3.7 ns later (snapshot at 71.8 against 68.1 ns at tt), so the lock and
+   step runs start from another instant. At tt the lock entry moved from
+   -27.5 to -34.9 ps and the spur from -60.0 to -53.0 dBc (scratch runs of
+   the loop bench). From the same start state the two solvers agreed within
+   0.8 ps at every compare, so the eight-cycle spur depends on the start
+   instant by 5 to 12 dB. It stays far inside the -35 and -40 dBc limits.
+   Shorter fit segments (12 ns, read 3 ns after a code change) moved one fit
+   point by -0.6 %, and a hold run ended at 180 ns moved the refined code by
+   0.025 LSB, so both stay as they were.
+
 6 TDC
 =====
 

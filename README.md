@@ -119,59 +119,18 @@ preloaded with the step run's band, code, fraction and trim, runs eight
 cycles in lock, and is then stepped so that its first compare equals the
 step run's measured entry error. model_error_pct is the rms difference of
 the first 12 compares, the entry among them, as a share of the rms of the
-transistors' 12, and is judged in sign-off. model_response_error_pct is
-printed beside it and gates nothing. It compares the step responses alone, the lock run taken
-from the step run and the model's unstepped run from its own step, so a
-difference between the two figures comes from the lock drift of either
-side. Both series of both figures are kept in the run's model folder. A
-scratch run of the bench at tt gave model_error_pct = 8.1 % and
-model_response_error_pct = 5.7 % (model on this run's tables against the
-schematic). On the same tables, a model with every kick scaled by 0.6 or 1.4
-scored 39.4 % and 20.04 %, so a gain 40 % high only just fails the
-specification's 20 %. Over the 12 compares after the entry instead, the
-three models scored 11.0 %, 53.7 % and 27.3 %.
+transistors' 12. model_response_error_pct compares the step responses alone,
+each side's unstepped run subtracted, and gates nothing. Both series of both
+figures are kept in the run's model folder. On the tables of a scratch run
+at tt, a model with every kick scaled by 0.6 or 1.4 scored 39.4 % and
+20.04 %, so a gain 40 % high only just fails the specification's 20 %.
 
-The settling run holds 28 cycles. It is inside 40 ps from cycle 9 at every
-corner in the last sign-off run, so 16 held cycles fit with three to spare
-before the static phase error is averaged. The fits, the hold run, the kick
-lanes and the three loop runs use the KLU solver. On the same start state,
-a lock run with KLU stayed within 0.8 ps of the default solver at every
-compare (spur -60.21 against -59.998 dBc) and took 25 % less time beside it.
-Shorter fit segments were tried and dropped, because a 12 ns segment read
-3 ns after a code change moved every fit frequency by about -0.05 % and one
-by -0.6 %. The same hold run ended at 180 ns moved the refined code by
-0.025 LSB, which was not worth its 40 ns.
-
-The table gives the cost of the bench at tt before and after these changes.
-Both runs are scratch runs on this machine with the sign-off environment,
-one after the other, with other work sharing the cores.
-
-| Run | Before (s) | After (s) |
-|---|---|---|
-| Fits | 124 | 90 |
-| TDC bench (trim only before, transfer and trim after) | 115 | 288 |
-| Kick lanes | | 46 |
-| Hold run | 175 | 110 |
-| Settling run (34 cycles before, 28 after) | 692 | 393 |
-| Lock run | 845 | 573 |
-| Step run | 847 | 564 |
-| Bench, wall (run_s) | 1152 | 872 |
-| Bench, CPU | 2801 | 2072 |
-
-The CPU before is from time(1), since the bench did not print it then. The
-machine was busier during the run before, so the table overstates the saving
-somewhat. The ngspice iteration counts do not depend on the load. They were
-94984 and 78931 in the settling run, and about 97400 and 98400 in the lock
-and step runs both times.
-
-With KLU the hold run's ring starts differently and its fb edges fall 3.7 ns
-later (snapshot at 71.8 against 68.1 ns at tt), so the lock and step runs
-start from another instant. The lock entry moved from -27.5 to -34.9 ps, the spur
-from -60.0 to -53.0 dBc and the static phase error from 25.1 to 25.3 ps.
-
-The frequency-step comparison of the architecture is not built. It would
-need 40 more cycles in the settling run, about 12 CPU-minutes a corner at the
-18 s a cycle measured at tt, which is more than the changes above save.
+The settling run holds 28 cycles, which leaves three to spare after the 16
+held cycles at every corner. The fits, the hold run, the kick lanes and the
+three loop runs use the KLU solver, which cut the lock run by about a
+quarter. The frequency-step comparison of the architecture is not built: it
+needs 40 more settling cycles, about 12 CPU-minutes a corner (pending,
+review_frequency_step).
 
 ## 3 Model and logic bench
 
