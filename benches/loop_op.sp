@@ -5,8 +5,9 @@
 * logic outputs, bias_en among them, are still low at their own operating
 * point.
 
-.param op_band = 0
-.param op_code = 0
+* op_band and op_code come from the driver. A default here would be read
+* after the driver's .param line and win, which left this operating point at
+* band 0 and code 0 while the loop runs started at the preset code.
 .func bitof(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
 
 vana  vdd  0 {vdd}
