@@ -393,6 +393,16 @@ by block, in the order the loop was brought up.
    point by -0.6 %, and a hold run ended at 180 ns moved the refined code by
    0.025 LSB, so both stay as they were.
 
+5.18 Loop runs started the DAC's drivers at code 0
+   The operating-point deck set op_band and op_code to 0 after the driver's
+   .param line, and the later definition won, so the bias, pump, V2I and DAC
+   nodes that start the lock and step runs came from band 0 and code 0. With
+   the first DAC only shared gate nodes were taken, and ictl dipped about
+   6 mV at the start. Once the DAC had its own bit drivers and feed-forward
+   capacitors (1.14), the drivers started at code 0 and switched at t = 0,
+   ictl dipped 52 mV and the ss lock run entered 241 ps early (scratch loop
+   run at ss). The deck now takes both from the driver alone.
+
 6 TDC
 =====
 
