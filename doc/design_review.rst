@@ -101,7 +101,8 @@ taken into the design and its coverage.
      - 300 ps step, rms difference over 24 cycles against the transistors'
        own rms.
      - compare tests in meas and in the model (beta off by 40 % fails); the
-       loop bench's comparison is pending (model_agreement).
+       loop bench compares the model with the step run at every corner
+       (model_agreement).
    * - DR11
      - The transistor loop leaves no room in the CI time.
      - Minor
@@ -152,7 +153,8 @@ taken into the design and its coverage.
      - Serious
      - Also compare a frequency step of about 0.3 LSB over 40 cycles.
      - The model has a 0.3 LSB frequency-step command; its comparison with
-       the settling run is pending (review_frequency_step).
+       the settling run is not built, because its 40 extra settling cycles
+       cost about 12 CPU-minutes a corner (pending, review_frequency_step).
    * - FR1
      - The ten-cycle transistor run was entered 1.1 to 3.4 ns from its planned
        phase, because PWL replays of the register writes in the oscillator
@@ -195,7 +197,8 @@ taken into the design and its coverage.
      - The raw TA offset sigma was about 26 ps, so 9 of 20 mismatch samples
        missed one step after trim.
      - Serious
-     - Latch, detector and front devices sized for matching.
+     - Latch, detector and front devices sized for matching, and a trim
+       dither of four quarter-step offsets in the front.
      - tdc bench, 20 mismatch samples at tt (raw and trimmed offsets).
    * - FR6
      - 37 devices had m=N without mult=N, so the kit drew one unit's
@@ -353,10 +356,12 @@ reverse with fb 10 % fast, and both clear while pfd_en is low.
 stopped and pfd_en low, up and dn stay below 1 mV and vprop returns to vcm.
 
 **TDC at the corners and over mismatch (DR8, DR9, FR5).** The tdc bench gave
-a step of 9.54, 11.36 and 7.99 ps at tt, ss and ff and read the held code
-unchanged 9 to 11 ns after the edge. Over 20 mismatch samples at tt the raw
-offset has a sigma of 3.9 ps (about 26 ps before), and 19 samples read under
-one step after trim, the worst 1.21 LSB (pending, ta_offset_trimmed).
+a step of 8.85, 10.72 and 8.07 ps at tt, ss and ff and read the held code
+unchanged 9 to 11 ns after the edge (tdc bench of the trim-dither change).
+Over 20 mismatch samples at tt the raw offset has a sigma of 5.0 ps (about
+26 ps before the matched TA), and every sample reads under one step after
+trim, the worst 0.54 LSB. Before the trim dither, 19 samples met it and the
+worst read 1.21 LSB (doc/failures.rst, 6.4).
 
 **DAC over mismatch (FR7).** The dac bench over 20 samples at tt gave a worst
 DNL of -0.29 LSB, a worst INL of 0.17 LSB and K of 176 to 184.
