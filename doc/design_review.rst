@@ -315,7 +315,11 @@ D, R and K with it.
 **Kick bench (FR2, FR16).** make kick runs PFD, pump, V2I, DAC and ring in two
 lanes, one of which sees a 100 ps error for one cycle, and takes beta as the
 share of the error that the kick removes. The table gives beta and the ring's
-sensitivity epsilon on the merged design.
+sensitivity epsilon from make kick on the previous version, before the DAC's
+feed-forward capacitors (doc/failures.rst, 1.14) and before the kick deck
+measured a reference edge again when its start fell inside it (7.6). It was
+not rerun on this version. The model bench of this version's sign-off run
+prints beta at each corner from its own kick table (README, section 1).
 
 .. list-table::
    :header-rows: 1
