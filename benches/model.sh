@@ -13,7 +13,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 corner_temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
-jobs=2
+jobs=3
 
 tables=$dir/tables
 if [ "${1:-}" = "--tables-only" ]; then
@@ -144,6 +144,13 @@ awk -v c="$cold_v" -v h="$hot_v" 'BEGIN { exit !(h > 1.05 * c) }' || {
 # ------------------------------------------------------------------------------
 # 1  Ring over bands and codes at both ends and the corner temperature
 # ------------------------------------------------------------------------------
+# The TDC bench, the longest run, needs nothing from the others, so it runs
+# beside them from here and holds one of the three job slots throughout. Its
+# status goes to a file, because run_all's wait -n may reap it.
+rm -f tdc_status
+( if run_tdc; then echo 0; else echo 1; fi > tdc_status ) &
+tdc_job=$!
+
 temps=$(printf "%s\n" -40 "$corner_temp" 125 | sort -gu)
 ring_runs=()
 for temp in $temps; do
@@ -190,8 +197,9 @@ echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
 deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
-# The TDC bench goes first, as the longest run
-run_all tdc "${kick_runs[@]}" hop_out hop_back
+run_all "${kick_runs[@]}" hop_out hop_back
+wait "$tdc_job" 2>/dev/null || true
+[ "$(cat tdc_status 2>/dev/null)" = 0 ] || { echo "model: the TDC bench did not finish" >&2; exit 1; }
 
 {
     echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"
