@@ -75,18 +75,29 @@ analog=(".include $netlist" ".include $root/circuits/divider16.sp" ".include $ki
 logic_model() { echo ".model loop_logic d_cosim simulation=\"$cosim\" sim_args=[\"$1\"] delay=1p"; }
 
 # ------------------------------------------------------------------------------
-# 1  Band fits, with the TDC bench (transfer and trim code) beside them
+# 1  Band fits, with the TDC bench beside them
 # ------------------------------------------------------------------------------
-# The TDC bench is the longest of the early runs and only the loop runs need
-# its trim code, so it goes on beside the hold run too.
+# The loop runs need only the trim code, which the TDC bench's trim-only mode
+# gives in a fraction of the time. The whole TDC bench, for the model's TDC
+# table, is the longest run of the bench and goes on beside everything up to
+# the model comparison.
 deck fit "bhiclk loop fit, oscillator part over bands and codes" "${analog[@]}" \
     ".include $root/benches/loop_fit.sp"
 run_spice fit deck.sp &
 fit_job=$!
-mkdir -p tdc
-(begun=$(date +%s)
- cd "$root" && SIGNOFF_DIR=$dir/tdc bash benches/tdc.sh > "$dir/tdc/figures.txt" 2> "$dir/tdc/errors.txt"
- echo "$(( $(date +%s) - begun ))" > "$dir/tdc/seconds") &
+# tdc_bench FOLDER [MODE]
+tdc_bench() {
+    local begun status=0
+    begun=$(date +%s)
+    mkdir -p "$dir/$1"
+    (cd "$root" && TDC_MODE=${2:-} SIGNOFF_DIR=$dir/$1 bash benches/tdc.sh > "$dir/$1/figures.txt" 2> "$dir/$1/errors.txt") ||
+        status=$?
+    echo "$(( $(date +%s) - begun ))" > "$dir/$1/seconds"
+    return $status
+}
+tdc_bench tdc_trim trim &
+trim_job=$!
+tdc_bench tdc &
 tdc_job=$!
 wait "$fit_job" || exit 1
 
@@ -129,8 +140,8 @@ deck hold "bhiclk loop hold run" "${analog[@]}" "$(logic_model state.preload)" \
 run_spice hold deck.sp
 wait "$kick_job" || exit 1
 grep -q "^kick_failures 0" kick/run.log || { echo "loop: the kick run missed a lane, see $dir/kick/run.log" >&2; exit 1; }
-wait "$tdc_job" || { echo "loop: the TDC run failed" >&2; cat tdc/errors.txt >&2; exit 1; }
-trim=$(figure trim_code tdc/figures.txt)
+wait "$trim_job" || { echo "loop: the TDC trim run failed" >&2; cat tdc_trim/errors.txt >&2; exit 1; }
+trim=$(figure trim_code tdc_trim/figures.txt)
 
 "$meas" hold hold/hold.raw --band "$band" --code "$code" --kdac-mhz "$(figure kdac_mhz preset.txt)" \
     --target-mhz 800 --vdd "$vdd" --after "$hold_after" --lead "$lead" --step-ps "$step_ps" \
@@ -308,13 +319,18 @@ compare_model() {
 value() { sed -n "s/^$1 = //p" figures.txt; }
 trim_sixteenths=$(sed -n 's/^regs.trim_offset //p' lock/state.preload)
 echo "trim_offset_sixteenths = $trim_sixteenths"
-if model_tables && compare_model > model/figures.txt; then
+tdc_status=0
+wait "$tdc_job" || tdc_status=$?
+if [ "$tdc_status" -ne 0 ]; then
+    echo "loop: the TDC bench failed, model_error_pct left out" >&2
+    cat tdc/errors.txt >&2
+elif model_tables && compare_model > model/figures.txt; then
     cat model/figures.txt
 else
     echo "loop: model comparison failed, model_error_pct left out" >&2
 fi
 
-for run in fit tdc kick hold settle lock step; do
+for run in fit tdc_trim tdc kick hold settle lock step; do
     echo "${run}_run_s = $(cat "$run/seconds")"
 done
 echo "settle_s_per_cycle = $(( $(cat settle/seconds) / settle_cycles ))"

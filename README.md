@@ -79,9 +79,10 @@ blocks through kit buffer cells. The runs follow in this order.
 1. **Fits.** The oscillator part (bias, pump held off, V2I, DAC, ring and
    divider with the fb loads of the PFD and the TDC front) is swept over
    bands and codes. The band whose 800 MHz code lies nearest the hop-window
-   centre is taken, with its code and 10-bit fraction. The TDC bench runs
-   beside the fits and gives the trim code at the corner and the TDC
-   transfer for the model.
+   centre is taken, with its code and 10-bit fraction. The TDC bench's
+   trim-only mode gives the trim code at the corner beside the fits, and the
+   whole TDC bench, for the model's TDC table, runs beside every run up to
+   the model comparison.
 2. **Hold run.** The oscillator part runs with the logic preloaded in hold at
    that code, so the delta-sigma runs. Its frequency refines the code, and
    the ring and divider node voltages are recorded at one instant with the fb
