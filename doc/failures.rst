@@ -403,6 +403,17 @@ by block, in the order the loop was brought up.
    ictl dipped 52 mV and the ss lock run entered 241 ps early (scratch loop
    run at ss). The deck now takes both from the driver alone.
 
+5.19 ff settling run at the edge of the lock window (open)
+   In the clean-clone sign-off run of the trim-dither and DAC changes, the ff
+   settling run held fb 26.6 to 40.5 ps ahead of ref over its last 16
+   cycles, two cycles 0.4 and 0.5 ps outside the 40 ps window, so locked read
+   0 at ff. The static error rose from 28.7 to 32.9 ps at ff (25.0 to 28.3
+   at tt, 15.2 to 16.9 at ss). The dithered trim now resolves a quarter step
+   and reads -0.25 step at every corner where the integer average read 0, which
+   moves the lock point about 2 ps toward the edge. The rest of the 33 ps is
+   an asymmetry between the ref and fb paths ahead of the time amplifier,
+   which the trim does not see, and it is not analysed yet.
+
 6 TDC
 =====
 

@@ -37,25 +37,25 @@ listed in signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low_end | 640 MHz or less | 597.2 MHz worst (ff, 125 °C) | osc bench, every corner at -40 and 125 °C, schematic | met |
-| osc_high_end | 960 MHz or more | 1069.5 MHz worst (ss, -40 °C) | osc bench, as above, schematic | met |
+| osc_low_end | 640 MHz or less | 598.3 MHz worst (ff, 125 °C) | osc bench, every corner at -40 and 125 °C, schematic | met |
+| osc_high_end | 960 MHz or more | 1069.3 MHz worst (ss, -40 °C) | osc bench, as above, schematic | met |
 | band_overlap | 30 % or more | 85.2 % worst (ss, 125 °C) | osc bench, as above, schematic | met |
-| tdc_step | 20 ps or less | 9.54, 11.36, 7.99 ps (tt, ss, ff) | tdc bench, schematic | met |
-| ta_offset_trimmed | under 1 LSB | 19 of 20 samples under 1 LSB, worst 1.21 LSB | tdc bench, 20 mismatch samples at tt, schematic | pending |
-| ta_offset_raw (stretch, no limit) | | -5.6 to +11.5 ps over 20 samples, sigma 3.9 ps | tdc bench, 20 mismatch samples at tt, schematic | printed |
-| lock_typical | locked | locked (128 output cycles, entry -27.5 ps) | loop bench, tt, schematic | met |
-| lock_every_corner | locked | locked at tt, ss and ff (128 output cycles in each lock run, entries -27.5, -31.3, -25.7 ps) | loop bench, tt, ss and ff, schematic | met |
-| static_phase_error | 60 ps or less | 25.0, 15.2, 28.7 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
-| ref_spur | -35 dBc or less | -60.3, -53.3, -62.0 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
+| tdc_step | 20 ps or less | 8.85, 10.72, 8.07 ps (tt, ss, ff) | tdc bench, schematic | met |
+| ta_offset_trimmed | under 1 LSB | every sample under 1 LSB, worst 0.54 LSB | tdc bench, 20 mismatch samples at tt, schematic | met |
+| ta_offset_raw (stretch, no limit) | | -7.8 to +10.6 ps over 20 samples, sigma 5.0 ps | tdc bench, 20 mismatch samples at tt, schematic | printed |
+| lock_typical | locked | locked (128 output cycles, entry +2.9 ps) | loop bench, tt, schematic | met |
+| lock_every_corner | locked | locked at tt and ss; 0 at ff, where the settling run reaches -40.5 ps in its last 16 cycles (128 output cycles in each lock run, entries +2.9, -5.2, +4.6 ps) | loop bench, tt, ss and ff, schematic | pending |
+| static_phase_error | 60 ps or less | 28.3, 16.9, 32.9 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
+| ref_spur | -35 dBc or less | -64.4, -49.0, -52.2 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
 | ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, schematic | met |
 | power | 22 mW or less | 3.35 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, schematic | met |
-| model_agreement | 20 % or less | not printed by the loop bench | loop bench | pending |
-| jitter | 15 ps rms or less | deterministic part 3.5 ps (tt); device noise not estimated | model bench | pending |
-| ramp_phase_error | 150 ps or less | 532, 387, 687 ps (tt, ss, ff) | model bench, ramp from each temperature end | pending |
-| ramp_loss_of_lock | no lol | 1 flag at tt, ss and ff | model bench, as above | pending |
+| model_agreement | 20 % or less | 8.5, 15.2, 8.8 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and schematic | met |
+| jitter | 15 ps rms or less | deterministic part 3.4 ps (tt); device noise not estimated | model bench | pending |
+| ramp_phase_error | 150 ps or less | 60.1, 138.9, 136.5 ps (tt, ss, ff) | model bench, ramp from each temperature end | met |
+| ramp_loss_of_lock | no lol | 0 at tt, ss and ff | model bench, as above | met |
 | ramp_band_hops | 1 or more | 2 at tt, ss and ff | model bench, as above | met |
-| cold_start | 30 µs or less | 24.5, 14.1, 18.5 µs (tt, ss, ff) | model bench, cold start with calibration | met |
-| logic_bench | no failure | 0 failures (14 cases around the model, 6 helper tests and the register-level testbench) | logic bench on nominal tables | met |
+| cold_start | 30 µs or less | 23.9, 14.2, 18.2 µs (tt, ss, ff) | model bench, cold start with calibration | met |
+| logic_bench | no failure | 0 failures (16 cases around the model, 8 helper tests and the register-level testbench) | logic bench on nominal tables | met |
 | logic_cal_fail | caught | cal_fail raised for a ring at 0.45 and 2.5 times nominal | logic bench | met |
 | logic_reset | no unknown output | 0 | reset test, Icarus | met |
 | flow rows | see the specification | none | the flow script is not written yet | pending |
