@@ -31,9 +31,10 @@ The table gives each row of the specification with its best figure so far.
 No layout is drawn yet, so every transistor figure is from the schematic with
 the kit's models and estimated wire loads, and every model figure is from the
 C++ model on tables measured on those schematics at the same corner. Unless
-another run is named, the figures come from the clean-clone sign-off run of
-this version (`signoff run signoff/bhiclk.toml`). A row marked pending is
-listed in signoff/pending.
+another run is named, the figures come from a clean-clone sign-off run of
+this design (`signoff run signoff/bhiclk.toml`). Only the loop and model
+benches' run order changed after that run, and single-corner runs of both
+gave the same figures. A row marked pending is listed in signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
