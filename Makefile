@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
+.PHONY: layout layout-netlist layout-signoff all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -109,6 +109,34 @@ kick:
 	(status=0; for run in $(KICK_RUNS); do \
 	  bash benches/prop.sh -t $${run#*:} $${run%:*} kick || status=1; \
 	done; exit $$status) | tee build/prop/kick.txt
+
+# ------------------------------------------------------------------------------
+# Layout of tdc_core
+# ------------------------------------------------------------------------------
+# The GDS, the LVS netlist and the picture are generated here. The picture is
+# committed with this rule as its generator.
+
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/tdc_core.gds
+LAYOUT_LVS := build/layout/tdc_core_lvs.sp
+
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS) doc/tdc_core_layout.png
+
+$(LAYOUT_GDS): layout/tdc_core.py
+	$(PYTHON_EXE) layout/tdc_core.py $@
+
+# tdc_core with its two subcircuits in one file, wire load estimates left out
+layout-netlist: $(LAYOUT_LVS)
+
+$(LAYOUT_LVS): circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp layout/lvs_netlist.awk
+	@mkdir -p $(dir $@)
+	awk -f layout/lvs_netlist.awk circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp > $@
+
+doc/tdc_core_layout.png: $(LAYOUT_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $@
+
+layout-signoff: $(LAYOUT_GDS) $(LAYOUT_LVS)
+	signoff run signoff/tdc_core.toml --only drc,lvs,pex
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

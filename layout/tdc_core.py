@@ -1,0 +1,527 @@
+# ------------------------------------------------------------------------------
+# tdc_core.py   Layout of the time amplifier and arbiter line
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Kit layers (sky130A, GDS layer and datatype)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+# ------------------------------------------------------------------------------
+# Grid and row frame, um
+# ------------------------------------------------------------------------------
+PITCH = 0.46           # column and track pitch
+MARGIN = 0.46          # first column from the cell edge
+RAIL = 0.48            # supply rail height
+TAP_LICON = 0.24       # tap contact centre from the row edge
+GATE_CONTACT = 0.35    # poly contact centre from the diffusion edge
+DIFF_END = 0.145       # diffusion past an end contact centre
+LICON_PITCH = 0.34
+STUB = 0.26            # metal 1 stub and metal 2 track width
+
+
+def grid(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Shapes:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, name, x1, y1, x2, y2):
+        layer = self.layout.layer(*LAYERS[name])
+        self.cell.shapes(layer).insert(db.Box(grid(min(x1, x2)), grid(min(y1, y2)),
+                                              grid(max(x1, x2)), grid(max(y1, y2))))
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, name, text, x, y):
+        layer = self.layout.layer(*LAYERS[name])
+        self.cell.shapes(layer).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+
+def column_x(column):
+    return MARGIN + column * PITCH
+
+
+def gate_reach(length):
+    return math.ceil((length / 2 + 0.055 + 0.085) / PITCH - 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# A device is (column, left, gate, right, w, l, fingers). Fingers alternate
+# left and right terminals, and a terminal column shared by two devices
+# merges their diffusion.
+def mos(column, left, gate, right, w, l=0.15, fingers=1):
+    return (column, left, gate, right, w, l, fingers)
+
+
+def mirror_devices(devices, last_column, nets):
+    mirrored = []
+    for column, left, gate, right, w, l, fingers in devices:
+        span = 2 * gate_reach(l) * fingers
+        end = column + span
+        far = right if fingers % 2 else left
+        mirrored.append(mos(last_column - end, nets.get(far, far), nets.get(gate, gate),
+                            nets.get(left, left) if fingers % 2 else nets.get(right, right),
+                            w, l, fingers))
+    return mirrored
+
+
+# ------------------------------------------------------------------------------
+# Row cell
+# ------------------------------------------------------------------------------
+class Frame:
+    """Vertical positions shared by every cell of one row."""
+
+    def __init__(self, max_wn, max_wp, tracks):
+        self.n_top = 0.75 + max_wn
+        self.n_gate = self.n_top + GATE_CONTACT
+        self.track = [self.n_gate + PITCH * (index + 1) for index in range(tracks)]
+        self.p_gate = self.track[-1] + PITCH
+        self.p_bottom = self.p_gate + GATE_CONTACT
+        self.p_top = self.p_bottom + max_wp
+        self.ntap_bottom = self.p_top + 0.3
+        self.vdd = self.ntap_bottom + 0.205
+        self.height = self.vdd + RAIL / 2
+
+
+class Row:
+    def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
+                 edges=None, drops=None, jumpers=()):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.draw = Shapes(layout, self.cell)
+        self.frame = frame
+        self.columns = columns
+        self.width = (columns + 1) * PITCH
+        self.track_of = {}
+        for index, nets in enumerate(tracks):
+            for net in nets:
+                self.track_of[net] = index
+        self.edges = edges or {}
+        self.drops = drops or {}
+        self.jumpers = jumpers
+        self.terminals = {"n": {}, "p": {}}
+        self.gates = {"n": {}, "p": {}}
+        for column, left, gate, right, w, l, fingers in nmos:
+            self.device("n", column, left, gate, right, w, l, fingers)
+        for column, left, gate, right, w, l, fingers in pmos:
+            self.device("p", column, left, gate, right, w, l, fingers)
+        self.frame_shapes()
+        self.contacts()
+        self.wiring()
+
+    # diffusion, gates and gate contacts
+    def device(self, kind, column, left, gate, right, w, l, fingers):
+        frame = self.frame
+        reach = gate_reach(l)
+        end = column + 2 * reach * fingers
+        assert end < self.columns, f"{self.cell.name}: device past the last column"
+        if kind == "n":
+            y1, y2, contact = frame.n_top - w, frame.n_top, frame.n_gate
+        else:
+            y1, y2, contact = frame.p_bottom, frame.p_bottom + w, frame.p_gate
+        self.draw.box("diff", column_x(column) - DIFF_END, y1, column_x(end) + DIFF_END, y2)
+        for finger in range(fingers + 1):
+            net = left if finger % 2 == 0 else right
+            at = column + 2 * reach * finger
+            held = self.terminals[kind].get(at)
+            if held:
+                assert held[0] == net, f"{self.cell.name}: column {at} holds {held[0]} and {net}"
+                y1, y2 = min(y1, held[1]), max(y2, held[2])
+            self.terminals[kind][at] = (net, y1, y2)
+            if kind == "n":
+                y1, y2 = frame.n_top - w, frame.n_top
+            else:
+                y1, y2 = frame.p_bottom, frame.p_bottom + w
+        for finger in range(fingers):
+            at = column + reach * (2 * finger + 1)
+            assert at not in self.gates[kind], f"{self.cell.name}: two gates in column {at}"
+            self.gates[kind][at] = (gate, l)
+            x = column_x(at)
+            low, high = sorted((y1 - 0.13, y2 + 0.13))
+            self.draw.box("poly", x - l / 2, min(low, contact), x + l / 2, max(high, contact))
+            pad = max(l / 2, 0.135)
+            self.draw.box("poly", x - pad, contact - 0.165, x + pad, contact + 0.165)
+            self.draw.square("licon", x, contact, 0.17)
+            self.draw.box("li", x - 0.085, contact - 0.185, x + 0.085, contact + 0.185)
+
+    # wells, implants, taps and rails
+    def frame_shapes(self):
+        frame, draw, width = self.frame, self.draw, self.width
+        draw.box("nwell", -0.2, frame.p_bottom - 0.3, width + 0.2, frame.height + 0.2)
+        draw.box("psdm", -0.2, -0.2, width + 0.2, 0.6)
+        draw.box("nsdm", -0.2, 0.6, width + 0.2, frame.n_top + 0.2)
+        draw.box("psdm", -0.2, frame.p_bottom - 0.2, width + 0.2, frame.p_top + 0.15)
+        draw.box("nsdm", -0.2, frame.p_top + 0.15, width + 0.2, frame.height + 0.2)
+        draw.box("npc", 0, frame.n_gate - 0.185, width, frame.n_gate + 0.185)
+        draw.box("npc", 0, frame.p_gate - 0.185, width, frame.p_gate + 0.185)
+        # taps and their li run to the row edge, to merge with the next row
+        for rail_y, tap_y1, tap_y2, li_y1, li_y2 in (
+                (TAP_LICON, 0, 0.445, 0, TAP_LICON + 0.165),
+                (frame.vdd, frame.ntap_bottom, frame.height, frame.vdd - 0.165, frame.height)):
+            draw.box("tap", 0, tap_y1, width, tap_y2)
+            draw.box("li", 0, li_y1, width, li_y2)
+            draw.box("met1", 0, rail_y - RAIL / 2, width, rail_y + RAIL / 2)
+            for column in range(self.columns):
+                draw.square("licon", column_x(column), rail_y, 0.17)
+                draw.square("mcon", column_x(column), rail_y, 0.17)
+
+    # source and drain contacts
+    def contacts(self):
+        self.anchors = {"n": {}, "p": {}}
+        for kind in ("n", "p"):
+            for column, (net, y1, y2) in self.terminals[kind].items():
+                count = int((y2 - y1 - 0.12 - 0.17) / LICON_PITCH + 1e-9) + 1
+                first = snap((y1 + y2) / 2 - (count - 1) * LICON_PITCH / 2)
+                centres = [first + index * LICON_PITCH for index in range(count)]
+                x = column_x(column)
+                for y in centres:
+                    self.draw.square("licon", x, y, 0.17)
+                self.draw.box("li", x - 0.085, centres[0] - 0.185, x + 0.085, centres[-1] + 0.185)
+                inner, outer = (centres[-1], centres[0]) if kind == "n" else (centres[0], centres[-1])
+                self.anchors[kind][column] = (net, inner, outer)
+            for column, (net, l) in self.gates[kind].items():
+                contact = self.frame.n_gate if kind == "n" else self.frame.p_gate
+                self.anchors[kind][column] = (net, contact, contact)
+
+    # stubs, tracks and vias
+    def wiring(self):
+        frame, draw = self.frame, self.draw
+        columns_of = {}
+        for kind in ("n", "p"):
+            for column, (net, _, _) in self.anchors[kind].items():
+                if net not in ("vdd", "vss"):
+                    columns_of.setdefault(net, set()).add(column)
+        spans = {}
+        for column in sorted(set(self.anchors["n"]) | set(self.anchors["p"])):
+            n = self.anchors["n"].get(column)
+            p = self.anchors["p"].get(column)
+            ends = []
+            if n and n[0] == "vss":
+                self.stub(column, TAP_LICON, n[2])
+                n = None
+            if p and p[0] == "vdd":
+                self.stub(column, frame.vdd, p[2])
+                p = None
+            if n and p and n[0] == p[0]:
+                net = n[0]
+                routed = self.routed(net, columns_of)
+                self.stub(column, n[1], p[1])
+                if routed:
+                    self.via(column, net, spans)
+                continue
+            if n and p and self.routed(n[0], columns_of) and self.routed(p[0], columns_of):
+                assert self.track_of[p[0]] > self.track_of[n[0]], \
+                    f"{self.cell.name}: column {column} needs {p[0]} above {n[0]}"
+            for side in (n, p):
+                if side and self.routed(side[0], columns_of):
+                    self.stub(column, side[1], frame.track[self.track_of[side[0]]])
+                    self.via(column, side[0], spans)
+        for net, (column, _) in self.drops.items():
+            spans.setdefault(net, []).append(column)
+        for net in self.edges:
+            spans.setdefault(net, [])
+        for column, low, high in self.jumpers:
+            self.stub(column, frame.track[low], frame.track[high])
+            for index in (low, high):
+                self.draw.square("via1", column_x(column), frame.track[index], 0.15)
+                spans.setdefault(self.net_on(index, column), []).append(column)
+        self.tracks(spans)
+
+    def net_on(self, index, column):
+        for net, held in self.track_of.items():
+            if held == index and net in self.edges:
+                return net
+        raise AssertionError(f"{self.cell.name}: no edge net on track {index}")
+
+    def routed(self, net, columns_of):
+        if len(columns_of.get(net, ())) > 1 or net in self.edges or net in self.drops:
+            assert net in self.track_of, f"{self.cell.name}: {net} has no track"
+            return True
+        return False
+
+    def stub(self, column, y1, y2):
+        x = column_x(column)
+        low, high = min(y1, y2), max(y1, y2)
+        self.draw.box("met1", x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
+        for y in (y1, y2):
+            if not any(abs(y - t) < 1e-6 for t in self.frame.track):
+                self.draw.square("mcon", x, y, 0.17)
+
+    def via(self, column, net, spans):
+        self.draw.square("via1", column_x(column), self.frame.track[self.track_of[net]], 0.15)
+        spans.setdefault(net, []).append(column)
+
+    def tracks(self, spans):
+        by_track = {}
+        for net, columns in spans.items():
+            side = self.edges.get(net, "")
+            x1 = column_x(min(columns)) - 0.16 if columns else self.width
+            x2 = column_x(max(columns)) + 0.16 if columns else 0
+            if "L" in side:
+                x1 = 0
+            if "R" in side:
+                x2 = self.width
+            index = self.track_of[net]
+            by_track.setdefault(index, []).append((x1, x2, net))
+            y = self.frame.track[index]
+            self.draw.box("met2", x1, y - STUB / 2, x2, y + STUB / 2)
+        for index, pieces in by_track.items():
+            pieces.sort()
+            for (a1, a2, a), (b1, b2, b) in zip(pieces, pieces[1:]):
+                assert b1 - a2 >= 0.14 - 1e-9, f"{self.cell.name}: {a} and {b} meet on track {index}"
+        for net, (column, upper) in self.drops.items():
+            x, y = column_x(column), self.frame.track[self.track_of[net]]
+            self.draw.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+            self.draw.square("via2", x, y, 0.2)
+            if upper == "met4":
+                self.draw.box("met3", x - 0.2, y - 0.31, x + 0.2, y + 0.31)
+                self.draw.square("via3", x, y, 0.2)
+
+    def drop_point(self, net):
+        column, _ = self.drops[net]
+        return column_x(column), self.frame.track[self.track_of[net]]
+
+
+# ------------------------------------------------------------------------------
+# Arbiter line slice: line buffer, arbiter and register bit
+# ------------------------------------------------------------------------------
+LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=6)
+LINE_TRACKS = [["m", "q", "x", "hold"], ["qb", "d", "y"], ["ret"], ["ain", "aout"], ["br"], ["clk"]]
+
+
+def slice_cell(layout):
+    nmos = [
+        # line buffer
+        mos(0, "m", "ain", "vss", 0.42), mos(2, "vss", "m", "aout", 0.5),
+        # arbiter, dummy output first so both latch halves see one inverter
+        mos(6, "td", "qb", "vss", 0.42), mos(8, "vss", "aout", "ns", 0.5),
+        mos(10, "ns", "qb", "q", 0.84), mos(14, "qb", "q", "nr", 0.84),
+        mos(16, "nr", "br", "vss", 0.5), mos(18, "vss", "q", "d", 0.42),
+        # register bit
+        mos(22, "x", "d", "vss", 0.42), mos(24, "vss", "clk", "n2", 0.84),
+        mos(26, "n2", "x", "y", 0.84), mos(30, "vss", "y", "n3", 0.84),
+        mos(32, "n3", "clk", "hold", 0.84), mos(36, "vss", "hold", "t", 0.5),
+    ]
+    pmos = [
+        mos(0, "m", "ain", "vdd", 0.84), mos(2, "vdd", "m", "aout", 1.0),
+        mos(6, "td", "qb", "vdd", 0.84), mos(8, "vdd", "aout", "q", 0.42),
+        mos(10, "q", "qb", "vdd", 0.42), mos(14, "vdd", "q", "qb", 0.42),
+        mos(16, "qb", "br", "vdd", 0.42), mos(18, "vdd", "q", "d", 0.84),
+        mos(22, "vdd", "d", "n1", 0.84), mos(24, "n1", "clk", "x", 0.84),
+        mos(28, "y", "clk", "vdd", 0.84), mos(30, "vdd", "y", "hold", 0.84),
+        mos(36, "vdd", "hold", "t", 1.0),
+    ]
+    edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR", "clk": "LR"}
+    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges)
+
+
+# ------------------------------------------------------------------------------
+# Line head: late buffers, spine driver, register strobe and clock driver
+# ------------------------------------------------------------------------------
+def driver(column, a, mid, y):
+    # spine drivers, fingers of at most 1 um to fit the row
+    nmos = [mos(column, "vss", a, mid, 0.84), mos(column + 4, "vss", mid, y, 0.625, 0.15, 4)]
+    pmos = [mos(column, "vdd", a, mid, 0.84, 0.15, 2), mos(column + 4, "vdd", mid, y, 1.0, 0.15, 5)]
+    return nmos, pmos
+
+
+def head_cell(layout):
+    nmos, pmos = [], []
+    for stage in range(8):
+        base = 6 * stage
+        a = "late" if stage == 0 else f"b{stage - 1}"
+        nmos += [mos(base, f"m{stage}", a, "vss", 0.42), mos(base + 2, "vss", f"m{stage}", f"b{stage}", 0.5)]
+        pmos += [mos(base, f"m{stage}", a, "vdd", 0.84), mos(base + 2, "vdd", f"m{stage}", f"b{stage}", 1.0)]
+    spine_n, spine_p = driver(48, "b7", "bx", "br")
+    clock_n, clock_p = driver(86, "go", "clkb", "clk")
+    nmos += spine_n + clock_n + [
+        # line ends and inputs, two nands and a nor
+        mos(64, "vss", "ret", "ne", 0.84), mos(66, "ne", "br", "ends", 0.84),
+        mos(70, "ins", "stop", "ni", 0.84), mos(72, "ni", "start", "vss", 0.84),
+        mos(78, "vss", "ends", "go", 0.5), mos(80, "go", "ins", "vss", 0.5),
+    ]
+    pmos += spine_p + clock_p + [
+        mos(64, "vdd", "ret", "ends", 0.84), mos(66, "ends", "br", "vdd", 0.84),
+        mos(70, "vdd", "stop", "ins", 0.84), mos(72, "ins", "start", "vdd", 0.84),
+        mos(76, "no", "ends", "vdd", 1.0, 0.15, 2), mos(80, "no", "ins", "go", 1.0, 0.15, 2),
+    ]
+    tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
+              [f"b{stage}" for stage in range(8)] + ["ends"],
+              ["late", "ret"], ["go", "early"], ["br"], ["stop", "start", "no", "clk"]]
+    edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
+    drops = {"late": (51, "met3"), "early": (93, "met3"), "stop": (70, "met3"), "start": (74, "met3")}
+    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops)
+
+
+def tail_cell(layout):
+    # the last tap turns back on its own track to the strobe in the head
+    tracks = [[], [], ["ret"], ["a15"], [], []]
+    return Row(layout, "tdc_core_tail", LINE, 2, [], [], tracks,
+               {"ret": "L", "a15": "L"}, jumpers=[(0, 2, 3)])
+
+
+# ------------------------------------------------------------------------------
+# Time amplifier
+# ------------------------------------------------------------------------------
+TA = Frame(max_wn=2.1, max_wp=1.5, tracks=8)
+TA_AXIS = 48
+HEAD_AXIS = 72         # head column between the stop and start inputs
+TA_MIRROR = {"stop": "start", "rd1": "sd1", "rd": "sd", "sd": "rd", "q2": "qb1", "qb2": "q1",
+             "ns2": "nr1", "nr2": "ns1", "gq2": "gb1", "gb2": "gq1", "nd2": "nd1", "np2": "np1",
+             "late": "early"}
+
+
+def ta_half():
+    """Stop side: delays of stop, late detector and latch 2."""
+    delay = ([mos(0, "vss", "stop", "rd1", 1.5, 0.3), mos(4, "vss", "rd1", "rd", 1.5, 0.3)],
+             [mos(0, "vdd", "stop", "rd1", 1.5, 0.3, 2), mos(4, "vdd", "rd1", "rd", 1.5, 0.3, 2)])
+    detector = ([mos(10, "vss", "q2", "gq2", 0.42), mos(18, "gb2", "qb2", "vss", 0.42),
+                 mos(26, "vss", "nd2", "late", 0.5)],
+                [mos(10, "qb2", "q2", "gq2", 0.9, 0.6, 2), mos(16, "q2", "qb2", "gb2", 0.9, 0.6, 2),
+                 mos(28, "late", "nd2", "vdd", 1.0)])
+    nor = ([mos(22, "vss", "gq2", "nd2", 0.42), mos(24, "nd2", "gb2", "vss", 0.42)],
+           [mos(22, "vdd", "gq2", "np2", 1.0), mos(24, "np2", "gb2", "nd2", 1.0)])
+    latch = ([mos(32, "vss", "sd", "ns2", 1.26, 0.45), mos(34, "ns2", "qb2", "q2", 2.1, 0.75),
+              mos(40, "qb2", "q2", "nr2", 2.1, 0.75), mos(44, "nr2", "stop", "vss", 1.26, 0.45)],
+             [mos(32, "vdd", "sd", "q2", 0.42), mos(34, "q2", "qb2", "vdd", 0.42),
+              mos(42, "vdd", "q2", "qb2", 0.42), mos(44, "qb2", "stop", "vdd", 0.42)])
+    return [delay, detector, nor, latch]
+
+
+def ta_cell(layout):
+    nmos, pmos = [], []
+    last = 2 * TA_AXIS
+    for index, (left_n, left_p) in enumerate(ta_half()):
+        right_n = mirror_devices(left_n, last, TA_MIRROR)
+        right_p = mirror_devices(left_p, last, TA_MIRROR)
+        if index == 2:
+            # The mirrored nor would put gb1 next to vdd in the series pull-up, so its
+            # inputs are swapped back to the schematic's order on both halves.
+            swap = {"gq1": "gb1", "gb1": "gq1"}
+            right_n = [d[:2] + (swap[d[2]],) + d[3:] for d in right_n]
+            right_p = [d[:2] + (swap[d[2]],) + d[3:] for d in right_p]
+        nmos += left_n + right_n
+        pmos += left_p + right_p
+    tracks = [["stop", "start"], ["rd1", "q2", "qb1", "sd1"], ["qb2", "q1"],
+              ["gq2", "late", "early", "gb1"], ["gb2", "gq1"], ["nd2", "nd1"], ["rd"], ["sd"]]
+    # Both latch outputs drop to their loads at mirrored columns.
+    drops = {"stop": (46, "met3"), "start": (50, "met3"), "late": (27, "met3"), "early": (69, "met3"),
+             "q2": (36, "met4"), "qb2": (42, "met4"), "q1": (54, "met4"), "qb1": (60, "met4")}
+    row = Row(layout, "tdc_core_ta", TA, last + 1, nmos, pmos, tracks, drops=drops)
+    mim_group(row)
+    return row
+
+
+def mim_group(row):
+    """Latch loads below the vss rail, in the cell's own frame."""
+    # The four loads form a 2x2 common-centroid group: q2 and q1 on one diagonal,
+    # qb2 and qb1 on the other, mirrored with the latches about the axis.
+    draw = row.draw
+    size = 3.8
+    left, right = column_x(42), column_x(54)
+    near, far = -0.8 - size / 2, -6.0 - size / 2
+    loads = {"qb2": (left, near), "q1": (right, near), "q2": (left, far), "qb1": (right, far)}
+    draw.box("met3", left - size / 2 - 0.14, far - size / 2 - 0.14, right + size / 2 + 0.14, 0.45)
+    for net, (x, y) in loads.items():
+        draw.box("capm", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        draw.box("met4", x - size / 2 + 0.1, y - size / 2 + 0.1, x + size / 2 - 0.1, y + size / 2 - 0.1)
+        steps = int((size - 0.6) / 0.4 + 1e-9) + 1
+        for i in range(steps):
+            for j in range(steps):
+                draw.square("via3", x - size / 2 + 0.3 + 0.4 * i, y - size / 2 + 0.3 + 0.4 * j, 0.2)
+        strap_x, strap_y = row.drop_point(net)
+        if y == near:
+            draw.box("met4", strap_x - 0.2, y, strap_x + 0.2, strap_y + 0.31)
+        else:
+            draw.box("met4", strap_x - 0.2, y - 0.2, strap_x + 0.2, strap_y + 0.31)
+            draw.box("met4", strap_x - 0.2, y - 0.2, x, y + 0.2)
+    # bottom plate to the vss rail
+    for column in range(38, 60, 4):
+        x = column_x(column)
+        draw.square("via1", x, TAP_LICON, 0.15)
+        draw.square("met2", x, TAP_LICON, 0.37)
+        draw.square("via2", x, TAP_LICON, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+def supply_strap(draw, x, y1, y2):
+    draw.box("met3", x - 0.18, y1 - 0.165, x + 0.18, y2 + 0.165)
+    for y in (y1, y2):
+        draw.square("via1", x, y, 0.15)
+        draw.square("met2", x, y, 0.37)
+        draw.square("via2", x, y, 0.2)
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    head, line_slice, tail, ta = head_cell(layout), slice_cell(layout), tail_cell(layout), ta_cell(layout)
+    top = layout.create_cell("tdc_core")
+    draw = Shapes(layout, top)
+    count = 16
+
+    # arbiter line
+    top.insert(db.CellInstArray(head.cell.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(line_slice.cell.cell_index(), db.Trans(db.Vector(grid(head.width), 0)),
+                                db.Vector(grid(line_slice.width), 0), db.Vector(0, 0), count, 1))
+    tail_x = head.width + count * line_slice.width
+    top.insert(db.CellInstArray(tail.cell.cell_index(), db.Trans(db.Vector(grid(tail_x), 0))))
+
+    # time amplifier, flipped so both rows share the vdd rail
+    ta_x = (HEAD_AXIS - TA_AXIS) * PITCH
+    ta_y = LINE.height + TA.height
+    top.insert(db.CellInstArray(ta.cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(grid(ta_x), grid(ta_y)))))
+
+    # start, stop, early and late between the rows
+    for net in ("start", "stop", "early", "late"):
+        x, y_ta = ta.drop_point(net)
+        x_head, y_head = head.drop_point(net)
+        assert abs(x + ta_x - x_head) < 1e-6, f"{net} drops do not line up"
+        draw.box("met3", x_head - 0.18, y_head - 0.165, x_head + 0.18, ta_y - y_ta + 0.165)
+
+    # vss of the two rows
+    for column in (4, 2 * TA_AXIS - 4):
+        supply_strap(draw, column_x(column) + ta_x, TAP_LICON, ta_y - TAP_LICON)
+
+    # ports
+    draw.label("met1.label", "vdd", 1.0, LINE.vdd)
+    draw.label("met1.label", "vss", 1.0, TAP_LICON)
+    for net, column in (("stop", 2), ("start", 2 * TA_AXIS - 2)):
+        draw.label("met2.label", net, column_x(column) + ta_x, ta_y - TA.track[0])
+    for bit in range(count):
+        x = head.width + bit * line_slice.width + column_x(38)
+        draw.label("met1.label", f"t{bit}", x, LINE.track[0])
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = top.dbbox()
+    print(f"tdc_core: {box.width():.2f} x {box.height():.2f} um, written to {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tdc_core.gds")
