@@ -108,7 +108,7 @@ class Frame:
 
 class Row:
     def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
-                 edges=None, drops=None, jumpers=()):
+                 edges=None, drops=None, jumpers=(), shields=()):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Shapes(layout, self.cell)
@@ -120,8 +120,9 @@ class Row:
             for net in nets:
                 self.track_of[net] = index
         self.edges = edges or {}
-        self.drops = drops or {}
+        self.drops = drops or []
         self.jumpers = jumpers
+        self.shields = shields
         self.terminals = {"n": {}, "p": {}}
         self.gates = {"n": {}, "p": {}}
         for column, left, gate, right, w, l, fingers in nmos:
@@ -239,7 +240,7 @@ class Row:
                 if side and self.routed(side[0], columns_of):
                     self.stub(column, side[1], frame.track[self.track_of[side[0]]])
                     self.via(column, side[0], spans)
-        for net, (column, _) in self.drops.items():
+        for net, column, _ in self.drops:
             spans.setdefault(net, []).append(column)
         for net in self.edges:
             spans.setdefault(net, [])
@@ -249,6 +250,7 @@ class Row:
                 self.draw.square("via1", column_x(column), frame.track[index], 0.15)
                 spans.setdefault(self.net_on(index, column), []).append(column)
         self.tracks(spans)
+        self.shield()
 
     def net_on(self, index, column):
         for net, held in self.track_of.items():
@@ -257,7 +259,8 @@ class Row:
         raise AssertionError(f"{self.cell.name}: no edge net on track {index}")
 
     def routed(self, net, columns_of):
-        if len(columns_of.get(net, ())) > 1 or net in self.edges or net in self.drops:
+        dropped = any(drop[0] == net for drop in self.drops)
+        if len(columns_of.get(net, ())) > 1 or net in self.edges or dropped:
             assert net in self.track_of, f"{self.cell.name}: {net} has no track"
             return True
         return False
@@ -280,19 +283,24 @@ class Row:
             side = self.edges.get(net, "")
             x1 = column_x(min(columns)) - 0.16 if columns else self.width
             x2 = column_x(max(columns)) + 0.16 if columns else 0
+            for name, column, _ in self.drops:
+                if name == net:
+                    x1, x2 = min(x1, column_x(column) - 0.185), max(x2, column_x(column) + 0.185)
             if "L" in side:
                 x1 = 0
             if "R" in side:
                 x2 = self.width
-            index = self.track_of[net]
-            by_track.setdefault(index, []).append((x1, x2, net))
-            y = self.frame.track[index]
-            self.draw.box("met2", x1, y - STUB / 2, x2, y + STUB / 2)
+            by_track.setdefault(self.track_of[net], []).append((x1, x2, net))
+        for index, first, last, _ in self.shields:
+            by_track.setdefault(index, []).append((column_x(first) - 0.16, column_x(last) + 0.16, "vss"))
         for index, pieces in by_track.items():
+            y = self.frame.track[index]
+            for x1, x2, _ in pieces:
+                self.draw.box("met2", x1, y - STUB / 2, x2, y + STUB / 2)
             pieces.sort()
             for (a1, a2, a), (b1, b2, b) in zip(pieces, pieces[1:]):
                 assert b1 - a2 >= 0.14 - 1e-9, f"{self.cell.name}: {a} and {b} meet on track {index}"
-        for net, (column, upper) in self.drops.items():
+        for net, column, upper in self.drops:
             x, y = column_x(column), self.frame.track[self.track_of[net]]
             self.draw.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
             self.draw.square("via2", x, y, 0.2)
@@ -300,16 +308,32 @@ class Row:
                 self.draw.box("met3", x - 0.2, y - 0.31, x + 0.2, y + 0.31)
                 self.draw.square("via3", x, y, 0.2)
 
-    def drop_point(self, net):
-        column, _ = self.drops[net]
-        return column_x(column), self.frame.track[self.track_of[net]]
+    # vss shield tracks, tied to the rail through free columns
+    def shield(self):
+        tied = {}
+        for index, first, last, columns in self.shields:
+            for column in columns:
+                tied[column] = max(tied.get(column, 0), index)
+                self.draw.square("via1", column_x(column), self.frame.track[index], 0.15)
+        for column, index in tied.items():
+            held = self.anchors["p"].get(column)
+            assert column not in self.anchors["n"] and (not held or held[0] == "vdd"), \
+                f"{self.cell.name}: shield tie on a device in {column}"
+            self.stub(column, TAP_LICON, self.frame.track[index])
+
+    def drop_points(self, net):
+        return [(column_x(column), self.frame.track[self.track_of[net]])
+                for name, column, _ in self.drops if name == net]
 
 
 # ------------------------------------------------------------------------------
 # Arbiter line slice: line buffer, arbiter and register bit
 # ------------------------------------------------------------------------------
-LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=6)
-LINE_TRACKS = [["m", "q", "x", "hold"], ["qb", "d", "y"], ["ret"], ["ain", "aout"], ["br"], ["clk"]]
+LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=9)
+# The spine, the tap line and the clock run between vss shields, so that the
+# clock and the late edge do not couple into each other or into the taps.
+LINE_TRACKS = [["m", "q", "x", "hold"], ["qb", "d", "y"], ["clk"], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
+LINE_SHIELDS = [3, 5, 7]
 
 
 def slice_cell(layout):
@@ -335,7 +359,8 @@ def slice_cell(layout):
         mos(36, "vdd", "hold", "t", 1.0),
     ]
     edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR", "clk": "LR"}
-    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges)
+    shields = [(index, 0, 38, (5, 13, 21, 35)) for index in LINE_SHIELDS]
+    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges, shields=shields)
 
 
 # ------------------------------------------------------------------------------
@@ -370,23 +395,24 @@ def head_cell(layout):
     ]
     tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
               [f"b{stage}" for stage in range(8)] + ["ends"],
-              ["late", "ret"], ["go", "early"], ["br"], ["stop", "start", "no", "clk"]]
+              ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
     edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
-    drops = {"late": (51, "met3"), "early": (93, "met3"), "stop": (70, "met3"), "start": (74, "met3")}
-    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops)
+    shields = [(index, 47, 100, (47, 63, 69, 75, 85)) for index in (5, 7)]
+    drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3")]
+    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields)
 
 
 def tail_cell(layout):
     # the last tap turns back on its own track to the strobe in the head
-    tracks = [[], [], ["ret"], ["a15"], [], []]
+    tracks = [[], [], [], [], [], [], ["a15"], [], ["ret"]]
     return Row(layout, "tdc_core_tail", LINE, 2, [], [], tracks,
-               {"ret": "L", "a15": "L"}, jumpers=[(0, 2, 3)])
+               {"ret": "L", "a15": "L"}, jumpers=[(0, 6, 8)])
 
 
 # ------------------------------------------------------------------------------
 # Time amplifier
 # ------------------------------------------------------------------------------
-TA = Frame(max_wn=2.1, max_wp=1.5, tracks=8)
+TA = Frame(max_wn=2.1, max_wp=1.5, tracks=10)
 TA_AXIS = 48
 HEAD_AXIS = 72         # head column between the stop and start inputs
 TA_MIRROR = {"stop": "start", "rd1": "sd1", "rd": "sd", "sd": "rd", "q2": "qb1", "qb2": "q1",
@@ -425,42 +451,49 @@ def ta_cell(layout):
             right_p = [d[:2] + (swap[d[2]],) + d[3:] for d in right_p]
         nmos += left_n + right_n
         pmos += left_p + right_p
-    tracks = [["stop", "start"], ["rd1", "q2", "qb1", "sd1"], ["qb2", "q1"],
-              ["gq2", "late", "early", "gb1"], ["gb2", "gq1"], ["nd2", "nd1"], ["rd"], ["sd"]]
-    # Both latch outputs drop to their loads at mirrored columns.
-    drops = {"stop": (46, "met3"), "start": (50, "met3"), "late": (27, "met3"), "early": (69, "met3"),
-             "q2": (36, "met4"), "qb2": (42, "met4"), "q1": (54, "met4"), "qb1": (60, "met4")}
-    row = Row(layout, "tdc_core_ta", TA, last + 1, nmos, pmos, tracks, drops=drops)
+    tracks = [["stop", "start"], ["rd1", "sd1"], ["q2", "qb1"], ["qb2", "q1"], [],
+              ["gq2", "late", "early", "gq1"], ["gb2", "gb1"], ["nd2", "nd1"], ["rd"], ["sd"]]
+    # Both latch output pairs run between vss shields, so q and qb each see one
+    # shield and their partner, and no input edge couples into one side only.
+    shields = [(1, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87)), (4, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87))]
+    drops = [("stop", 46, "met3"), ("start", 50, "met3"), ("late", 26, "met3"), ("early", 70, "met3")]
+    drops += [(net, column, "met4") for net, column in MIM_UNITS]
+    row = Row(layout, "tdc_core_ta", TA, last + 1, nmos, pmos, tracks, drops=drops, shields=shields)
     mim_group(row)
     return row
 
 
+# Each 3.8 um square load is drawn as two 1.9 x 3.8 um units, so that every latch
+# has its q and qb loads in a common-centroid ABBA group, and the two groups are
+# mirrored with the latches (q2 mirrors qb1, qb2 mirrors q1).
+MIM_UNITS = [("q2", 20), ("qb2", 28), ("qb2", 36), ("q2", 44),
+             ("qb1", 52), ("q1", 60), ("q1", 68), ("qb1", 76)]
+MIM_WIDTH, MIM_LENGTH = 1.9, 3.8
+
+
 def mim_group(row):
     """Latch loads below the vss rail, in the cell's own frame."""
-    # The four loads form a 2x2 common-centroid group: q2 and q1 on one diagonal,
-    # qb2 and qb1 on the other, mirrored with the latches about the axis.
     draw = row.draw
-    size = 3.8
-    left, right = column_x(42), column_x(54)
-    near, far = -0.8 - size / 2, -6.0 - size / 2
-    loads = {"qb2": (left, near), "q1": (right, near), "q2": (left, far), "qb1": (right, far)}
-    draw.box("met3", left - size / 2 - 0.14, far - size / 2 - 0.14, right + size / 2 + 0.14, 0.45)
-    for net, (x, y) in loads.items():
-        draw.box("capm", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        draw.box("met4", x - size / 2 + 0.1, y - size / 2 + 0.1, x + size / 2 - 0.1, y + size / 2 - 0.1)
-        steps = int((size - 0.6) / 0.4 + 1e-9) + 1
-        for i in range(steps):
-            for j in range(steps):
-                draw.square("via3", x - size / 2 + 0.3 + 0.4 * i, y - size / 2 + 0.3 + 0.4 * j, 0.2)
-        strap_x, strap_y = row.drop_point(net)
-        if y == near:
-            draw.box("met4", strap_x - 0.2, y, strap_x + 0.2, strap_y + 0.31)
-        else:
-            draw.box("met4", strap_x - 0.2, y - 0.2, strap_x + 0.2, strap_y + 0.31)
-            draw.box("met4", strap_x - 0.2, y - 0.2, x, y + 0.2)
-    # bottom plate to the vss rail
-    for column in range(38, 60, 4):
+    top = -0.8
+    bottom = top - MIM_LENGTH
+    half = MIM_WIDTH / 2
+    first, last = column_x(MIM_UNITS[0][1]), column_x(MIM_UNITS[-1][1])
+    draw.box("met3", first - half - 0.14, bottom - 0.14, last + half + 0.14, 0.45)
+    for net, column in MIM_UNITS:
         x = column_x(column)
+        draw.box("capm", x - half, bottom, x + half, top)
+        draw.box("met4", x - half + 0.1, bottom + 0.1, x + half - 0.1, top - 0.1)
+        across = int((MIM_WIDTH - 0.6) / 0.4 + 1e-9) + 1
+        along = int((MIM_LENGTH - 0.6) / 0.4 + 1e-9) + 1
+        for i in range(across):
+            for j in range(along):
+                draw.square("via3", x + 0.4 * (i - (across - 1) / 2),
+                            (top + bottom) / 2 + 0.4 * (j - (along - 1) / 2), 0.2)
+        track_y = row.frame.track[row.track_of[net]]
+        draw.box("met4", x - 0.2, top - 0.3, x + 0.2, track_y + 0.31)
+    # bottom plate to the vss rail
+    for (_, left), (_, right) in zip(MIM_UNITS, MIM_UNITS[1:]):
+        x = column_x((left + right) / 2)
         draw.square("via1", x, TAP_LICON, 0.15)
         draw.square("met2", x, TAP_LICON, 0.37)
         draw.square("via2", x, TAP_LICON, 0.2)
@@ -499,8 +532,8 @@ def build(path):
 
     # start, stop, early and late between the rows
     for net in ("start", "stop", "early", "late"):
-        x, y_ta = ta.drop_point(net)
-        x_head, y_head = head.drop_point(net)
+        (x, y_ta), = ta.drop_points(net)
+        (x_head, y_head), = head.drop_points(net)
         assert abs(x + ta_x - x_head) < 1e-6, f"{net} drops do not line up"
         draw.box("met3", x_head - 0.18, y_head - 0.165, x_head + 0.18, ta_y - y_ta + 0.165)
 
