@@ -133,7 +133,7 @@ $(LAYOUT_LVS): circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp layo
 	awk -f layout/lvs_netlist.awk circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp > $@
 
 doc/tdc_core_layout.png: $(LAYOUT_GDS) layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $@
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $@ 100
 
 layout-signoff: $(LAYOUT_GDS) $(LAYOUT_LVS)
 	signoff run signoff/tdc_core.toml --only drc,lvs,pex

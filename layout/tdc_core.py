@@ -106,6 +106,9 @@ class Frame:
         self.height = self.vdd + RAIL / 2
 
 
+# A row holds n devices above the vss rail and p devices below the vdd rail,
+# with a channel of metal 2 tracks between them. Each terminal has a column of
+# its own, and a metal 1 stub takes it to the track of its net.
 class Row:
     def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
                  edges=None, drops=None, jumpers=(), shields=()):
@@ -135,34 +138,31 @@ class Row:
 
     # diffusion, gates and gate contacts
     def device(self, kind, column, left, gate, right, w, l, fingers):
-        frame = self.frame
         reach = gate_reach(l)
         end = column + 2 * reach * fingers
         assert end < self.columns, f"{self.cell.name}: device past the last column"
         if kind == "n":
-            y1, y2, contact = frame.n_top - w, frame.n_top, frame.n_gate
+            y1, y2, contact = self.frame.n_top - w, self.frame.n_top, self.frame.n_gate
         else:
-            y1, y2, contact = frame.p_bottom, frame.p_bottom + w, frame.p_gate
+            y1, y2, contact = self.frame.p_bottom, self.frame.p_bottom + w, self.frame.p_gate
         self.draw.box("diff", column_x(column) - DIFF_END, y1, column_x(end) + DIFF_END, y2)
+
         for finger in range(fingers + 1):
-            net = left if finger % 2 == 0 else right
             at = column + 2 * reach * finger
+            net = left if finger % 2 == 0 else right
+            low, high = y1, y2
             held = self.terminals[kind].get(at)
             if held:
                 assert held[0] == net, f"{self.cell.name}: column {at} holds {held[0]} and {net}"
-                y1, y2 = min(y1, held[1]), max(y2, held[2])
-            self.terminals[kind][at] = (net, y1, y2)
-            if kind == "n":
-                y1, y2 = frame.n_top - w, frame.n_top
-            else:
-                y1, y2 = frame.p_bottom, frame.p_bottom + w
+                low, high = min(low, held[1]), max(high, held[2])
+            self.terminals[kind][at] = (net, low, high)
+
         for finger in range(fingers):
             at = column + reach * (2 * finger + 1)
             assert at not in self.gates[kind], f"{self.cell.name}: two gates in column {at}"
             self.gates[kind][at] = (gate, l)
             x = column_x(at)
-            low, high = sorted((y1 - 0.13, y2 + 0.13))
-            self.draw.box("poly", x - l / 2, min(low, contact), x + l / 2, max(high, contact))
+            self.draw.box("poly", x - l / 2, min(y1 - 0.13, contact), x + l / 2, max(y2 + 0.13, contact))
             pad = max(l / 2, 0.135)
             self.draw.box("poly", x - pad, contact - 0.165, x + pad, contact + 0.165)
             self.draw.square("licon", x, contact, 0.17)
@@ -209,7 +209,7 @@ class Row:
 
     # stubs, tracks and vias
     def wiring(self):
-        frame, draw = self.frame, self.draw
+        frame = self.frame
         columns_of = {}
         for kind in ("n", "p"):
             for column, (net, _, _) in self.anchors[kind].items():
@@ -219,7 +219,6 @@ class Row:
         for column in sorted(set(self.anchors["n"]) | set(self.anchors["p"])):
             n = self.anchors["n"].get(column)
             p = self.anchors["p"].get(column)
-            ends = []
             if n and n[0] == "vss":
                 self.stub(column, TAP_LICON, n[2])
                 n = None
@@ -248,11 +247,11 @@ class Row:
             self.stub(column, frame.track[low], frame.track[high])
             for index in (low, high):
                 self.draw.square("via1", column_x(column), frame.track[index], 0.15)
-                spans.setdefault(self.net_on(index, column), []).append(column)
+                spans.setdefault(self.net_on(index), []).append(column)
         self.tracks(spans)
         self.shield()
 
-    def net_on(self, index, column):
+    def net_on(self, index):
         for net, held in self.track_of.items():
             if held == index and net in self.edges:
                 return net
@@ -327,6 +326,72 @@ class Row:
 
 
 # ------------------------------------------------------------------------------
+# Gates, each an (nmos, pmos) pair of device lists
+# ------------------------------------------------------------------------------
+def span(devices):
+    return max(column + 2 * gate_reach(l) * fingers for column, _, _, _, _, l, fingers in devices)
+
+
+def flipped(gate, column):
+    """The same gate mirrored in place, from its first column."""
+    last = column + max(span(devices) for devices in gate if devices)
+    return tuple(mirror_devices(devices, last, {}) for devices in gate)
+
+
+def combine(*gates):
+    return [d for gate in gates for d in gate[0]], [d for gate in gates for d in gate[1]]
+
+
+def inverter(column, a, y, wn, wp, l=0.15, fingers_n=1, fingers_p=1):
+    return ([mos(column, "vss", a, y, wn, l, fingers_n)], [mos(column, "vdd", a, y, wp, l, fingers_p)])
+
+
+def nand2(column, a, b, y, mid, wn=0.84, wp=0.84, ln=(0.15, 0.15), wn_b=None):
+    """a next to the supply, b next to the output."""
+    second_n = column + 2 * gate_reach(ln[0])
+    return ([mos(column, "vss", a, mid, wn, ln[0]), mos(second_n, mid, b, y, wn_b or wn, ln[1])],
+            [mos(column, "vdd", a, y, wp), mos(column + 2, y, b, "vdd", wp)])
+
+
+def nor2(column, a, b, y, mid, wn, wp, fingers=1):
+    """a next to the supply in the series pull-up."""
+    if fingers == 1:
+        return ([mos(column, "vss", a, y, wn), mos(column + 2, y, b, "vss", wn)],
+                [mos(column, "vdd", a, mid, wp), mos(column + 2, mid, b, y, wp)])
+    return ([mos(column + 2, "vss", a, y, wn), mos(column + 4, y, b, "vss", wn)],
+            [mos(column, mid, a, "vdd", wp, 0.15, 2), mos(column + 4, mid, b, y, wp, 0.15, 2)])
+
+
+def line_buffer(column, a, y, mid):
+    return combine(flipped(inverter(column, a, mid, 0.42, 0.84), column),
+                   inverter(column + 2, mid, y, 0.5, 1.0))
+
+
+def driver(column, a, mid, y):
+    # spine drivers, fingers of at most 1 um to fit the row
+    return combine(inverter(column, a, mid, 0.84, 0.84, fingers_p=2),
+                   inverter(column + 4, mid, y, 0.625, 1.0, fingers_n=4, fingers_p=5))
+
+
+def arbiter(column, s, r, t):
+    # the dummy output inverter comes first so that q and qb carry equal loads
+    return combine(flipped(inverter(column, "qb", "td", 0.42, 0.84), column),
+                   nand2(column + 2, s, "qb", "q", "ns", wn=0.5, wp=0.42, wn_b=0.84),
+                   flipped(nand2(column + 8, r, "q", "qb", "nr", wn=0.5, wp=0.42, wn_b=0.84), column + 8),
+                   inverter(column + 12, "q", t, 0.42, 0.84))
+
+
+def register_bit(column, d, clk, q):
+    input_stage = ([mos(column, "x", d, "vss", 0.42)],
+                   [mos(column, "vdd", d, "n1", 0.84), mos(column + 2, "n1", clk, "x", 0.84)])
+    evaluate = ([mos(column + 2, "vss", clk, "n2", 0.84), mos(column + 4, "n2", "x", "y", 0.84)],
+                [mos(column + 6, "y", clk, "vdd", 0.84)])
+    output_stage = ([mos(column + 8, "vss", "y", "n3", 0.84), mos(column + 10, "n3", clk, "hold", 0.84)],
+                    [mos(column + 8, "vdd", "y", "hold", 0.84)])
+    return combine(input_stage, evaluate, output_stage, inverter(column + 14, "hold", q, 0.5, 1.0))
+
+
+# ------------------------------------------------------------------------------
 # Arbiter line slice: line buffer, arbiter and register bit
 # ------------------------------------------------------------------------------
 LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=9)
@@ -337,27 +402,8 @@ LINE_SHIELDS = [3, 5, 7]
 
 
 def slice_cell(layout):
-    nmos = [
-        # line buffer
-        mos(0, "m", "ain", "vss", 0.42), mos(2, "vss", "m", "aout", 0.5),
-        # arbiter, dummy output first so both latch halves see one inverter
-        mos(6, "td", "qb", "vss", 0.42), mos(8, "vss", "aout", "ns", 0.5),
-        mos(10, "ns", "qb", "q", 0.84), mos(14, "qb", "q", "nr", 0.84),
-        mos(16, "nr", "br", "vss", 0.5), mos(18, "vss", "q", "d", 0.42),
-        # register bit
-        mos(22, "x", "d", "vss", 0.42), mos(24, "vss", "clk", "n2", 0.84),
-        mos(26, "n2", "x", "y", 0.84), mos(30, "vss", "y", "n3", 0.84),
-        mos(32, "n3", "clk", "hold", 0.84), mos(36, "vss", "hold", "t", 0.5),
-    ]
-    pmos = [
-        mos(0, "m", "ain", "vdd", 0.84), mos(2, "vdd", "m", "aout", 1.0),
-        mos(6, "td", "qb", "vdd", 0.84), mos(8, "vdd", "aout", "q", 0.42),
-        mos(10, "q", "qb", "vdd", 0.42), mos(14, "vdd", "q", "qb", 0.42),
-        mos(16, "qb", "br", "vdd", 0.42), mos(18, "vdd", "q", "d", 0.84),
-        mos(22, "vdd", "d", "n1", 0.84), mos(24, "n1", "clk", "x", 0.84),
-        mos(28, "y", "clk", "vdd", 0.84), mos(30, "vdd", "y", "hold", 0.84),
-        mos(36, "vdd", "hold", "t", 1.0),
-    ]
+    nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(6, "aout", "br", "d"),
+                         register_bit(22, "d", "clk", "t"))
     edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR", "clk": "LR"}
     shields = [(index, 0, 38, (5, 13, 21, 35)) for index in LINE_SHIELDS]
     return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges, shields=shields)
@@ -366,33 +412,14 @@ def slice_cell(layout):
 # ------------------------------------------------------------------------------
 # Line head: late buffers, spine driver, register strobe and clock driver
 # ------------------------------------------------------------------------------
-def driver(column, a, mid, y):
-    # spine drivers, fingers of at most 1 um to fit the row
-    nmos = [mos(column, "vss", a, mid, 0.84), mos(column + 4, "vss", mid, y, 0.625, 0.15, 4)]
-    pmos = [mos(column, "vdd", a, mid, 0.84, 0.15, 2), mos(column + 4, "vdd", mid, y, 1.0, 0.15, 5)]
-    return nmos, pmos
-
-
 def head_cell(layout):
-    nmos, pmos = [], []
-    for stage in range(8):
-        base = 6 * stage
-        a = "late" if stage == 0 else f"b{stage - 1}"
-        nmos += [mos(base, f"m{stage}", a, "vss", 0.42), mos(base + 2, "vss", f"m{stage}", f"b{stage}", 0.5)]
-        pmos += [mos(base, f"m{stage}", a, "vdd", 0.84), mos(base + 2, "vdd", f"m{stage}", f"b{stage}", 1.0)]
-    spine_n, spine_p = driver(48, "b7", "bx", "br")
-    clock_n, clock_p = driver(86, "go", "clkb", "clk")
-    nmos += spine_n + clock_n + [
-        # line ends and inputs, two nands and a nor
-        mos(64, "vss", "ret", "ne", 0.84), mos(66, "ne", "br", "ends", 0.84),
-        mos(70, "ins", "stop", "ni", 0.84), mos(72, "ni", "start", "vss", 0.84),
-        mos(78, "vss", "ends", "go", 0.5), mos(80, "go", "ins", "vss", 0.5),
-    ]
-    pmos += spine_p + clock_p + [
-        mos(64, "vdd", "ret", "ends", 0.84), mos(66, "ends", "br", "vdd", 0.84),
-        mos(70, "vdd", "stop", "ins", 0.84), mos(72, "ins", "start", "vdd", 0.84),
-        mos(76, "no", "ends", "vdd", 1.0, 0.15, 2), mos(80, "no", "ins", "go", 1.0, 0.15, 2),
-    ]
+    late_line = [line_buffer(6 * stage, "late" if stage == 0 else f"b{stage - 1}", f"b{stage}", f"m{stage}")
+                 for stage in range(8)]
+    nmos, pmos = combine(*late_line, driver(48, "b7", "bx", "br"),
+                         nand2(64, "ret", "br", "ends", "ne"),
+                         flipped(nand2(70, "start", "stop", "ins", "ni"), 70),
+                         nor2(76, "ends", "ins", "go", "no", 0.5, 1.0, fingers=2),
+                         driver(86, "go", "clkb", "clk"))
     tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
               [f"b{stage}" for stage in range(8)] + ["ends"],
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
@@ -420,37 +447,53 @@ TA_MIRROR = {"stop": "start", "rd1": "sd1", "rd": "sd", "sd": "rd", "q2": "qb1",
              "late": "early"}
 
 
+def ta_delay(column, a, mid, y):
+    return combine(inverter(column, a, mid, 1.5, 1.5, 0.3, fingers_p=2),
+                   inverter(column + 4, mid, y, 1.5, 1.5, 0.3, fingers_p=2))
+
+
+def gated_inverter(column, a, y, supply):
+    return ([mos(column, "vss", a, y, 0.42)], [mos(column, supply, a, y, 0.9, 0.6, 2)])
+
+
+def ta_detector(column, q, qb, done, gq, gb, nd, np):
+    return combine(gated_inverter(column, q, gq, qb),
+                   flipped(gated_inverter(column + 6, qb, gb, q), column + 6),
+                   nor2(column + 12, gq, gb, nd, np, 0.42, 1.0),
+                   ([mos(column + 16, "vss", nd, done, 0.5)], [mos(column + 18, done, nd, "vdd", 1.0)]))
+
+
+def ta_latch(column, s, r, q, qb, ns, nr):
+    # n devices at the schematic's 0.45 and 0.75 um lengths, p devices at minimum
+    sizes = {"wn": 1.26, "wp": 0.42, "ln": (0.45, 0.75), "wn_b": 2.1}
+    return combine(nand2(column, s, qb, q, ns, **sizes),
+                   flipped(nand2(column + 8, r, q, qb, nr, **sizes), column + 8))
+
+
 def ta_half():
     """Stop side: delays of stop, late detector and latch 2."""
-    delay = ([mos(0, "vss", "stop", "rd1", 1.5, 0.3), mos(4, "vss", "rd1", "rd", 1.5, 0.3)],
-             [mos(0, "vdd", "stop", "rd1", 1.5, 0.3, 2), mos(4, "vdd", "rd1", "rd", 1.5, 0.3, 2)])
-    detector = ([mos(10, "vss", "q2", "gq2", 0.42), mos(18, "gb2", "qb2", "vss", 0.42),
-                 mos(26, "vss", "nd2", "late", 0.5)],
-                [mos(10, "qb2", "q2", "gq2", 0.9, 0.6, 2), mos(16, "q2", "qb2", "gb2", 0.9, 0.6, 2),
-                 mos(28, "late", "nd2", "vdd", 1.0)])
-    nor = ([mos(22, "vss", "gq2", "nd2", 0.42), mos(24, "nd2", "gb2", "vss", 0.42)],
-           [mos(22, "vdd", "gq2", "np2", 1.0), mos(24, "np2", "gb2", "nd2", 1.0)])
-    latch = ([mos(32, "vss", "sd", "ns2", 1.26, 0.45), mos(34, "ns2", "qb2", "q2", 2.1, 0.75),
-              mos(40, "qb2", "q2", "nr2", 2.1, 0.75), mos(44, "nr2", "stop", "vss", 1.26, 0.45)],
-             [mos(32, "vdd", "sd", "q2", 0.42), mos(34, "q2", "qb2", "vdd", 0.42),
-              mos(42, "vdd", "q2", "qb2", 0.42), mos(44, "qb2", "stop", "vdd", 0.42)])
-    return [delay, detector, nor, latch]
+    return [ta_delay(0, "stop", "rd1", "rd"),
+            ta_detector(10, "q2", "qb2", "late", "gq2", "gb2", "nd2", "np2"),
+            ta_latch(32, "sd", "stop", "q2", "qb2", "ns2", "nr2")]
 
 
 def ta_cell(layout):
+    # The start side is the stop side mirrored about the axis, with start for stop
+    # and q1 for qb2, so the two latches, their loads and the start and stop
+    # routes are mirror images of each other.
     nmos, pmos = [], []
     last = 2 * TA_AXIS
-    for index, (left_n, left_p) in enumerate(ta_half()):
+    for left_n, left_p in ta_half():
         right_n = mirror_devices(left_n, last, TA_MIRROR)
         right_p = mirror_devices(left_p, last, TA_MIRROR)
-        if index == 2:
-            # The mirrored nor would put gb1 next to vdd in the series pull-up, so its
-            # inputs are swapped back to the schematic's order on both halves.
-            swap = {"gq1": "gb1", "gb1": "gq1"}
-            right_n = [d[:2] + (swap[d[2]],) + d[3:] for d in right_n]
-            right_p = [d[:2] + (swap[d[2]],) + d[3:] for d in right_p]
         nmos += left_n + right_n
         pmos += left_p + right_p
+    # The mirrored nor would put gb1 next to vdd in the series pull-up, so its
+    # inputs go back to the schematic's order on both of its halves.
+    swap = {"gq1": "gb1", "gb1": "gq1"}
+    nor_columns = range(2 * TA_AXIS - 26, 2 * TA_AXIS - 21)
+    nmos = [d[:2] + (swap.get(d[2], d[2]),) + d[3:] if d[0] in nor_columns else d for d in nmos]
+    pmos = [d[:2] + (swap.get(d[2], d[2]),) + d[3:] if d[0] in nor_columns else d for d in pmos]
     tracks = [["stop", "start"], ["rd1", "sd1"], ["q2", "qb1"], ["qb2", "q1"], [],
               ["gq2", "late", "early", "gq1"], ["gb2", "gb1"], ["nd2", "nd1"], ["rd"], ["sd"]]
     # Both latch output pairs run between vss shields, so q and qb each see one
@@ -530,7 +573,7 @@ def build(path):
     ta_y = LINE.height + TA.height
     top.insert(db.CellInstArray(ta.cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(grid(ta_x), grid(ta_y)))))
 
-    # start, stop, early and late between the rows
+    # start, stop, early and late between the rows, on straps mirrored about the axis
     for net in ("start", "stop", "early", "late"):
         (x, y_ta), = ta.drop_points(net)
         (x_head, y_head), = head.drop_points(net)
