@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: layout layout-netlist layout-signoff all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
+.PHONY: layout layout-netlist layout-pieces layout-signoff all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -134,6 +134,11 @@ $(LAYOUT_LVS): circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp layo
 
 doc/tdc_core_layout.png: $(LAYOUT_GDS) layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $@ 100
+
+# one MOS and one slice alone, for DRC on small pieces
+layout-pieces:
+	$(PYTHON_EXE) layout/tdc_core.py build/layout/test_mos.gds mos
+	$(PYTHON_EXE) layout/tdc_core.py build/layout/test_slice.gds slice
 
 layout-signoff: $(LAYOUT_GDS) $(LAYOUT_LVS)
 	signoff run signoff/tdc_core.toml --only drc,lvs,pex

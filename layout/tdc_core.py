@@ -553,6 +553,20 @@ def supply_strap(draw, x, y1, y2):
         draw.square("via2", x, y, 0.2)
 
 
+def test_cell(path, name):
+    """One MOS or one slice alone, for DRC runs on small pieces."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    if name == "mos":
+        frame = Frame(max_wn=0.42, max_wp=0.42, tracks=1)
+        row = Row(layout, "tdc_core_mos", frame, 3, [mos(0, "vss", "a", "y", 0.42)], [], [["a"]],
+                  {"a": "L"})
+    else:
+        row = slice_cell(layout)
+    layout.write(path)
+    print(f"{row.cell.name}: {row.width:.2f} um wide, written to {path}")
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -600,4 +614,7 @@ def build(path):
 
 
 if __name__ == "__main__":
-    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tdc_core.gds")
+    if len(sys.argv) > 2:
+        test_cell(sys.argv[1], sys.argv[2])
+    else:
+        build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tdc_core.gds")
