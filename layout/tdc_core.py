@@ -79,12 +79,11 @@ def mos(column, left, gate, right, w, l=0.15, fingers=1):
 def mirror_devices(devices, last_column, nets):
     mirrored = []
     for column, left, gate, right, w, l, fingers in devices:
-        span = 2 * gate_reach(l) * fingers
-        end = column + span
-        far = right if fingers % 2 else left
-        mirrored.append(mos(last_column - end, nets.get(far, far), nets.get(gate, gate),
-                            nets.get(left, left) if fingers % 2 else nets.get(right, right),
-                            w, l, fingers))
+        end = column + 2 * gate_reach(l) * fingers
+        if fingers % 2:
+            left, right = right, left
+        mirrored.append(mos(last_column - end, nets.get(left, left), nets.get(gate, gate),
+                            nets.get(right, right), w, l, fingers))
     return mirrored
 
 
