@@ -110,7 +110,7 @@ class Frame:
 # its own, and a metal 1 stub takes it to the track of its net.
 class Row:
     def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
-                 edges=None, drops=None, jumpers=(), shields=()):
+                 edges=None, drops=None, jumpers=(), shields=(), extend=None):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Shapes(layout, self.cell)
@@ -125,6 +125,7 @@ class Row:
         self.drops = drops or []
         self.jumpers = jumpers
         self.shields = shields
+        self.extend = extend or {}
         self.terminals = {"n": {}, "p": {}}
         self.gates = {"n": {}, "p": {}}
         for column, left, gate, right, w, l, fingers in nmos:
@@ -242,6 +243,8 @@ class Row:
             spans.setdefault(net, []).append(column)
         for net in self.edges:
             spans.setdefault(net, [])
+        for net, column in self.extend.items():
+            spans[net].append(column)
         for column, low, high in self.jumpers:
             self.stub(column, frame.track[low], frame.track[high])
             for index in (low, high):
@@ -425,7 +428,11 @@ def head_cell(layout):
     edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
     shields = [(index, 47, 100, (47, 63, 69, 75, 85)) for index in (5, 7)]
     drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3")]
-    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields)
+    # The late edge runs back to the first late buffer, so the early track runs
+    # on idle to column 68, where the extracted early and late agree within 0.1 fF.
+    extend = {"early": 68}
+    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields,
+               extend=extend)
 
 
 def tail_cell(layout):
