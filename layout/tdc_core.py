@@ -507,9 +507,9 @@ def ta_cell(layout):
     shields = [(1, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87)), (4, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87))]
     drops = [("stop", 46, "met3"), ("start", 50, "met3"), ("late", 26, "met3"), ("early", 70, "met3")]
     drops += [(net, column, "met4") for net, column in MIM_UNITS]
-    # The detectors and the series nor load q a little more than qb, so the qb
-    # tracks run on idle to columns 5 and 91, where the extracted pairs agree
-    # within 0.1 fF.
+    # The detector and its series nor load q2 a little more than qb2, so the qb2
+    # track and its mirror q1 run on idle to columns 5 and 91, where the
+    # extracted pairs agree within 0.1 fF.
     extend = {"qb2": 5, "q1": 2 * TA_AXIS - 5}
     row = Row(layout, "tdc_core_ta", TA, last + 1, nmos, pmos, tracks, drops=drops, shields=shields,
               extend=extend)
