@@ -110,7 +110,7 @@ class Frame:
 # its own, and a metal 1 stub takes it to the track of its net.
 class Row:
     def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
-                 edges=None, drops=None, jumpers=(), shields=(), extend=None):
+                 edges=None, drops=None, jumpers=(), shields=(), extend=None, narrow=()):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.draw = Shapes(layout, self.cell)
@@ -126,6 +126,7 @@ class Row:
         self.jumpers = jumpers
         self.shields = shields
         self.extend = extend or {}
+        self.narrow = set(narrow)
         self.terminals = {"n": {}, "p": {}}
         self.gates = {"n": {}, "p": {}}
         for column, left, gate, right, w, l, fingers in nmos:
@@ -248,7 +249,7 @@ class Row:
         for column, low, high in self.jumpers:
             self.stub(column, frame.track[low], frame.track[high])
             for index in (low, high):
-                self.draw.square("via1", column_x(column), frame.track[index], 0.15)
+                self.via1(column, frame.track[index])
                 spans.setdefault(self.net_on(index), []).append(column)
         self.tracks(spans)
         self.shield()
@@ -275,8 +276,13 @@ class Row:
                 self.draw.square("mcon", x, y, 0.17)
 
     def via(self, column, net, spans):
-        self.draw.square("via1", column_x(column), self.frame.track[self.track_of[net]], 0.15)
+        self.via1(column, self.frame.track[self.track_of[net]])
         spans.setdefault(net, []).append(column)
+
+    def via1(self, column, y):
+        x = column_x(column)
+        self.draw.square("via1", x, y, 0.15)
+        self.draw.box("met2", x - 0.16, y - STUB / 2, x + 0.16, y + STUB / 2)
 
     def tracks(self, spans):
         by_track = {}
@@ -296,8 +302,9 @@ class Row:
             by_track.setdefault(index, []).append((column_x(first) - 0.16, column_x(last) + 0.16, "vss"))
         for index, pieces in by_track.items():
             y = self.frame.track[index]
-            for x1, x2, _ in pieces:
-                self.draw.box("met2", x1, y - STUB / 2, x2, y + STUB / 2)
+            for x1, x2, net in pieces:
+                half = 0.07 if net in self.narrow else STUB / 2
+                self.draw.box("met2", x1, y - half, x2, y + half)
             pieces.sort()
             for (a1, a2, a), (b1, b2, b) in zip(pieces, pieces[1:]):
                 assert b1 - a2 >= 0.14 - 1e-9, f"{self.cell.name}: {a} and {b} meet on track {index}"
@@ -315,7 +322,7 @@ class Row:
         for index, first, last, columns in self.shields:
             for column in columns:
                 tied[column] = max(tied.get(column, 0), index)
-                self.draw.square("via1", column_x(column), self.frame.track[index], 0.15)
+                self.via1(column, self.frame.track[index])
         for column, index in tied.items():
             held = self.anchors["p"].get(column)
             assert column not in self.anchors["n"] and (not held or held[0] == "vdd"), \
@@ -397,10 +404,12 @@ def register_bit(column, d, clk, q):
 # Arbiter line slice: line buffer, arbiter and register bit
 # ------------------------------------------------------------------------------
 LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=9)
-# The spine, the tap line and the clock run between vss shields, so that the
-# clock and the late edge do not couple into each other or into the taps.
+# A vss shield keeps the register clock off the late spine. The tap line runs
+# narrow with an empty track on each side, because its wire sets the stage
+# delay and so the step; a shield on each side cost it 1.4 fF a tap.
 LINE_TRACKS = [["m", "q", "x", "hold"], ["qb", "d", "y"], ["clk"], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
-LINE_SHIELDS = [3, 5, 7]
+LINE_SHIELDS = [3]
+LINE_NARROW = ["ain", "aout", "early", "a15"]
 
 
 def slice_cell(layout):
@@ -408,7 +417,8 @@ def slice_cell(layout):
                          register_bit(22, "d", "clk", "t"))
     edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR", "clk": "LR"}
     shields = [(index, 0, 38, (5, 13, 21, 35)) for index in LINE_SHIELDS]
-    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges, shields=shields)
+    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges, shields=shields,
+               narrow=LINE_NARROW)
 
 
 # ------------------------------------------------------------------------------
@@ -426,20 +436,20 @@ def head_cell(layout):
               [f"b{stage}" for stage in range(8)] + ["ends"],
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
     edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
-    shields = [(index, 47, 100, (47, 63, 69, 75, 85)) for index in (5, 7)]
+    shields = [(3, 86, 100, (85,))]
     drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3")]
     # The late edge runs back to the first late buffer, so the early track runs
-    # on idle to column 68, where the extracted early and late agree within 0.1 fF.
-    extend = {"early": 68}
+    # on idle to column 46, where the extracted early and late agree within 0.1 fF.
+    extend = {"early": 46}
     return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields,
-               extend=extend)
+               extend=extend, narrow=LINE_NARROW)
 
 
 def tail_cell(layout):
     # the last tap turns back on its own track to the strobe in the head
     tracks = [[], [], [], [], [], [], ["a15"], [], ["ret"]]
     return Row(layout, "tdc_core_tail", LINE, 2, [], [], tracks,
-               {"ret": "L", "a15": "L"}, jumpers=[(0, 6, 8)])
+               {"ret": "L", "a15": "L"}, jumpers=[(0, 6, 8)], narrow=LINE_NARROW)
 
 
 # ------------------------------------------------------------------------------
