@@ -401,24 +401,39 @@ def register_bit(column, d, clk, q):
 
 
 # ------------------------------------------------------------------------------
-# Arbiter line slice: line buffer, arbiter and register bit
+# Arbiter line slice: line buffer and arbiter above, register bit below
 # ------------------------------------------------------------------------------
+# The register bit sits in a second row under the arbiter, flipped to share the
+# vss rail, which halves the slice pitch and so the wire on every tap and on
+# the spine and clock.
 LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=9)
-# A vss shield keeps the register clock off the late spine. The tap line runs
-# narrow with an empty track on each side, because its wire sets the stage
-# delay and so the step; a shield on each side cost it 1.4 fF a tap.
-LINE_TRACKS = [["m", "q", "x", "hold"], ["qb", "d", "y"], ["clk"], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
-LINE_SHIELDS = [3]
+REGISTER = Frame(max_wn=0.84, max_wp=1.0, tracks=3)
+SLICE_COLUMNS = 22
+# The tap line runs narrow with an empty track on each side, because its wire
+# sets the stage delay and so the step.
+LINE_TRACKS = [["m", "q"], ["qb", "d"], [], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
 LINE_NARROW = ["ain", "aout", "early", "a15"]
 
 
-def slice_cell(layout):
-    nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(6, "aout", "br", "d"),
-                         register_bit(22, "d", "clk", "t"))
-    edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR", "clk": "LR"}
-    shields = [(index, 0, 38, (5, 13, 21, 35)) for index in LINE_SHIELDS]
-    return Row(layout, "tdc_core_slice", LINE, 39, nmos, pmos, LINE_TRACKS, edges, shields=shields,
-               narrow=LINE_NARROW)
+class Slice:
+    def __init__(self, layout):
+        nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(6, "aout", "br", "d"))
+        edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR"}
+        upper = Row(layout, "tdc_core_slice_arbiter", LINE, SLICE_COLUMNS, nmos, pmos, LINE_TRACKS,
+                    edges, [("d", SLICE_COLUMNS - 1, "met3")], narrow=LINE_NARROW)
+        nmos, pmos = flipped(register_bit(5, "d", "clk", "t"), 5)
+        lower = Row(layout, "tdc_core_slice_register", REGISTER, SLICE_COLUMNS, nmos, pmos,
+                    [["hold", "x"], ["y", "d"], ["clk"]], {"clk": "LR"}, [("d", SLICE_COLUMNS - 1, "met3")])
+        self.cell = layout.create_cell("tdc_core_slice")
+        self.width = upper.width
+        self.cell.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans()))
+        self.cell.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(0, 0))))
+        draw = Shapes(layout, self.cell)
+        (x, y_upper), = upper.drop_points("d")
+        (_, y_lower), = lower.drop_points("d")
+        draw.box("met3", x - 0.18, -y_lower - 0.165, x + 0.18, y_upper + 0.165)
+        supply_strap(draw, column_x(0), -REGISTER.vdd, LINE.vdd)
+        self.output = (column_x(5), -REGISTER.track[0])
 
 
 # ------------------------------------------------------------------------------
@@ -437,7 +452,8 @@ def head_cell(layout):
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
     edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
     shields = [(3, 86, 100, (85,))]
-    drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3")]
+    drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3"),
+             ("clk", 98, "met3")]
     # The late edge runs back to the first late buffer, so the early track runs
     # on idle to column 46, where the extracted early and late agree within 0.1 fF.
     extend = {"early": 46}
@@ -450,6 +466,12 @@ def tail_cell(layout):
     tracks = [[], [], [], [], [], [], ["a15"], [], ["ret"]]
     return Row(layout, "tdc_core_tail", LINE, 2, [], [], tracks,
                {"ret": "L", "a15": "L"}, jumpers=[(0, 6, 8)], narrow=LINE_NARROW)
+
+
+def clock_tap_cell(layout):
+    # the register clock leaves the head on its own row for the lower row
+    return Row(layout, "tdc_core_clock_tap", REGISTER, 6, [], [], [[], [], ["clk"]], {"clk": "R"},
+               [("clk", 3, "met3")])
 
 
 # ------------------------------------------------------------------------------
@@ -583,7 +605,7 @@ def test_cell(path, name):
         row = Row(layout, "tdc_core_mos", frame, 3, [mos(0, "vss", "a", "y", 0.42)], [], [["a"]],
                   {"a": "L"})
     else:
-        row = slice_cell(layout)
+        row = Slice(layout)
     layout.write(path)
     print(f"{row.cell.name}: {row.width:.2f} um wide, written to {path}")
 
@@ -591,7 +613,8 @@ def test_cell(path, name):
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    head, line_slice, tail, ta = head_cell(layout), slice_cell(layout), tail_cell(layout), ta_cell(layout)
+    head, line_slice, tail, ta = head_cell(layout), Slice(layout), tail_cell(layout), ta_cell(layout)
+    clock_tap = clock_tap_cell(layout)
     top = layout.create_cell("tdc_core")
     draw = Shapes(layout, top)
     count = 16
@@ -602,6 +625,14 @@ def build(path):
                                 db.Vector(grid(line_slice.width), 0), db.Vector(0, 0), count, 1))
     tail_x = head.width + count * line_slice.width
     top.insert(db.CellInstArray(tail.cell.cell_index(), db.Trans(db.Vector(grid(tail_x), 0))))
+
+    # register clock down to the lower row
+    tap_x = head.width - clock_tap.width
+    top.insert(db.CellInstArray(clock_tap.cell.cell_index(), db.Trans(db.Trans.M0, db.Vector(grid(tap_x), 0))))
+    (x_head, y_head), = head.drop_points("clk")
+    (x_tap, y_tap), = clock_tap.drop_points("clk")
+    assert abs(x_tap + tap_x - x_head) < 1e-6, "clock drops do not line up"
+    draw.box("met3", x_head - 0.18, -y_tap - 0.165, x_head + 0.18, y_head + 0.165)
 
     # time amplifier, flipped so both rows share the vdd rail
     ta_x = (HEAD_AXIS - TA_AXIS) * PITCH
@@ -625,8 +656,8 @@ def build(path):
     for net, column in (("stop", 2), ("start", 2 * TA_AXIS - 2)):
         draw.label("met2.label", net, column_x(column) + ta_x, ta_y - TA.track[0])
     for bit in range(count):
-        x = head.width + bit * line_slice.width + column_x(38)
-        draw.label("met1.label", f"t{bit}", x, LINE.track[0])
+        x, y = line_slice.output
+        draw.label("met1.label", f"t{bit}", head.width + bit * line_slice.width + x, y)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
