@@ -450,7 +450,7 @@ def head_cell(layout):
     tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
               [f"b{stage}" for stage in range(8)] + ["ends"],
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
-    edges = {"early": "R", "br": "R", "clk": "R", "ret": "R"}
+    edges = {"early": "R", "br": "R", "ret": "R"}
     shields = [(3, 86, 100, (85,))]
     drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3"),
              ("clk", 98, "met3")]
@@ -469,7 +469,7 @@ def tail_cell(layout):
 
 
 def clock_tap_cell(layout):
-    # the register clock leaves the head on its own row for the lower row
+    # the register clock drops from the head to the lower row here
     return Row(layout, "tdc_core_clock_tap", REGISTER, 6, [], [], [[], [], ["clk"]], {"clk": "R"},
                [("clk", 3, "met3")])
 
