@@ -106,8 +106,13 @@ class Frame:
 
 
 # A row holds n devices above the vss rail and p devices below the vdd rail,
-# with a channel of metal 2 tracks between them. Each terminal has a column of
-# its own, and a metal 1 stub takes it to the track of its net.
+# with a channel of metal 2 tracks between them. Every gate, source and drain
+# has a column of its own in its half, and a metal 1 stub takes it to the
+# track of its net. An n and a p terminal in one column join on one stub when
+# they share a net. Nets in edges run to the cell's left (L) or right (R) edge,
+# drops leave a track for metal 3 or 4, jumpers join two tracks, shields are
+# vss tracks, extend runs a track on idle to a column, and narrow tracks are
+# drawn at the minimum width.
 class Row:
     def __init__(self, layout, name, frame, columns, nmos, pmos, tracks,
                  edges=None, drops=None, jumpers=(), shields=(), extend=None, narrow=()):
