@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: layout layout-netlist layout-pieces layout-signoff all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -115,6 +115,8 @@ kick:
 # ------------------------------------------------------------------------------
 # The GDS, the LVS netlist and the picture are generated here. The picture is
 # committed with this rule as its generator.
+
+.PHONY: layout layout-netlist layout-pieces layout-signoff
 
 PYTHON_EXE ?= python3
 LAYOUT_GDS := build/layout/tdc_core.gds
