@@ -457,11 +457,11 @@ def head_cell(layout):
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
     edges = {"early": "R", "br": "R", "ret": "R"}
     shields = [(3, 86, 100, (85,))]
-    drops = [("late", 50, "met3"), ("early", 94, "met3"), ("stop", 70, "met3"), ("start", 74, "met3"),
+    drops = [("late", 45, "met3"), ("early", 99, "met3"), ("stop", 70, "met3"), ("start", 74, "met3"),
              ("clk", 98, "met3")]
     # The late edge runs back to the first late buffer, so the early track runs
-    # on idle to column 46, where the extracted early and late agree within 0.1 fF.
-    extend = {"early": 46}
+    # on idle to column 53, where the extracted early and late agree within 0.1 fF.
+    extend = {"early": 53}
     return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields,
                extend=extend, narrow=LINE_NARROW)
 
@@ -514,10 +514,12 @@ def ta_latch(column, s, r, q, qb, ns, nr):
 
 
 def ta_half():
-    """Stop side: delays of stop, late detector and latch 2."""
-    return [ta_delay(0, "stop", "rd1", "rd"),
-            ta_detector(10, "q2", "qb2", "late", "gq2", "gb2", "nd2", "np2"),
-            ta_latch(32, "sd", "stop", "q2", "qb2", "ns2", "nr2")]
+    """Stop side: late detector, latch 2 and the delays of stop."""
+    # The delays sit next to the axis, so that rd and sd cross to the other
+    # latch over a few um and add little to the offset time.
+    return [ta_detector(0, "q2", "qb2", "late", "gq2", "gb2", "nd2", "np2"),
+            flipped(ta_latch(22, "sd", "stop", "q2", "qb2", "ns2", "nr2"), 22),
+            ta_delay(38, "stop", "rd1", "rd")]
 
 
 def ta_cell(layout):
@@ -534,20 +536,23 @@ def ta_cell(layout):
     # The mirrored nor would put gb1 next to vdd in the series pull-up, so its
     # inputs go back to the schematic's order on both of its halves.
     swap = {"gq1": "gb1", "gb1": "gq1"}
-    nor_columns = range(2 * TA_AXIS - 26, 2 * TA_AXIS - 21)
+    nor_columns = range(2 * TA_AXIS - 16, 2 * TA_AXIS - 13)
     nmos = [d[:2] + (swap.get(d[2], d[2]),) + d[3:] if d[0] in nor_columns else d for d in nmos]
     pmos = [d[:2] + (swap.get(d[2], d[2]),) + d[3:] if d[0] in nor_columns else d for d in pmos]
     tracks = [["stop", "start"], ["rd1", "sd1"], ["q2", "qb1"], ["qb2", "q1"], [],
               ["gq2", "late", "early", "gq1"], ["gb2", "gb1"], ["nd2", "nd1"], ["rd"], ["sd"]]
     # Both latch output pairs run between vss shields, so q and qb each see one
     # shield and their partner, and no input edge couples into one side only.
-    shields = [(1, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87)), (4, 9, 2 * TA_AXIS - 9, (9, 39, 57, 87))]
-    drops = [("stop", 46, "met3"), ("start", 50, "met3"), ("late", 26, "met3"), ("early", 70, "met3")]
+    left_ties = (5, 21, 37)
+    right_ties = tuple(2 * TA_AXIS - column for column in left_ties)
+    shields = [(index, 0, 38, left_ties) for index in (1, 4)]
+    shields += [(index, 2 * TA_AXIS - 38, 2 * TA_AXIS, right_ties) for index in (1, 4)]
+    drops = [("stop", 46, "met3"), ("start", 50, "met3"), ("late", 21, "met3"), ("early", 75, "met3")]
     drops += [(net, column, "met4") for net, column in MIM_UNITS]
-    # The detector and its series nor load q2 a little more than qb2, so the qb2
-    # track and its mirror q1 run on idle to columns 5 and 91, where the
-    # extracted pairs agree within 0.1 fF.
-    extend = {"qb2": 5, "q1": 2 * TA_AXIS - 5}
+    # The qb2 track reaches the outer load units, so the q2 track and its mirror
+    # qb1 run on idle to columns 42 and 54, where the extracted pairs agree
+    # within 0.1 fF.
+    extend = {"q2": 42, "qb1": 2 * TA_AXIS - 42}
     row = Row(layout, "tdc_core_ta", TA, last + 1, nmos, pmos, tracks, drops=drops, shields=shields,
               extend=extend)
     mim_group(row)
@@ -557,8 +562,8 @@ def ta_cell(layout):
 # Each 3.8 um square load is drawn as two 1.9 x 3.8 um units, so that every latch
 # has its q and qb loads in a common-centroid ABBA group, and the two groups are
 # mirrored with the latches (q2 mirrors qb1, qb2 mirrors q1).
-MIM_UNITS = [("q2", 20), ("qb2", 28), ("qb2", 36), ("q2", 44),
-             ("qb1", 52), ("q1", 60), ("q1", 68), ("qb1", 76)]
+MIM_UNITS = [("qb2", 20), ("q2", 26), ("q2", 32), ("qb2", 38),
+             ("q1", 58), ("qb1", 64), ("qb1", 70), ("q1", 76)]
 MIM_WIDTH, MIM_LENGTH = 1.9, 3.8
 
 
@@ -658,8 +663,9 @@ def build(path):
     # ports
     draw.label("met1.label", "vdd", 1.0, LINE.vdd)
     draw.label("met1.label", "vss", 1.0, TAP_LICON)
-    for net, column in (("stop", 2), ("start", 2 * TA_AXIS - 2)):
-        draw.label("met2.label", net, column_x(column) + ta_x, ta_y - TA.track[0])
+    for net in ("stop", "start"):
+        (x, y), = ta.drop_points(net)
+        draw.label("met2.label", net, x + ta_x, ta_y - y)
     for bit in range(count):
         x, y = line_slice.output
         draw.label("met1.label", f"t{bit}", head.width + bit * line_slice.width + x, y)
