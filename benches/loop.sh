@@ -30,7 +30,7 @@ cd "$dir"
 # ------------------------------------------------------------------------------
 ki=9
 lock_cycles=12            # lock and step runs, reference cycles
-settle_cycles=28          # settling run, inside 40 ps from cycle 9, then 16 held and 3 spare
+settle_cycles=50          # settling run, see the note at the settling deck
 hold_after=60             # ns, hold run settled from here
 hold_stop=220             # ns
 lead=4                    # ns from the snapshot to the first fb edge
@@ -78,9 +78,8 @@ logic_model() { echo ".model loop_logic d_cosim simulation=\"$cosim\" sim_args=[
 # 1  Band fits, with the TDC bench beside them
 # ------------------------------------------------------------------------------
 # The loop runs need only the trim code, which the TDC bench's trim-only mode
-# gives in a fraction of the time. The whole TDC bench, for the model's TDC
-# table, is the longest run of the bench and goes on beside everything up to
-# the model comparison.
+# gives in a fraction of the time. The TDC sweep, for the model's TDC table,
+# goes on beside everything up to the model comparison.
 deck fit "bhiclk loop fit, oscillator part over bands and codes" "${analog[@]}" \
     ".include $root/benches/loop_fit.sp"
 run_spice fit deck.sp &
@@ -97,7 +96,7 @@ tdc_bench() {
 }
 tdc_bench tdc_trim trim &
 trim_job=$!
-tdc_bench tdc &
+tdc_bench tdc sweep &
 tdc_job=$!
 wait "$fit_job" || exit 1
 
@@ -107,8 +106,7 @@ band=$(figure preset_band preset.txt)
 code=$(figure preset_code preset.txt)
 
 # ------------------------------------------------------------------------------
-# 2  Hold run at the preset (refined code, snapshot, fb edges and divider
-#    delays), with the kick table of the model's step beside it
+# 2  Kick table of the model's step and operating point at the preset
 # ------------------------------------------------------------------------------
 # The kick lanes run at the corner temperature in the preset band and code,
 # about one LSB from the lock code.
@@ -128,6 +126,49 @@ deck op_hold "bhiclk loop operating point at the preset" "${analog[@]}" \
 run_spice op_hold deck.sp
 "$meas" ic op_hold/op.raw --at 0 --ic op_hold/start.ic \
     --select xana.xbias.,xana.xpump.,xana.xv2i.,xana.xdac.,xana.vbn,xana.vbp,xana.vcm,xana.vbr,xana.vprop,xana.ictl
+wait "$trim_job" || { echo "loop: the TDC trim run failed" >&2; cat tdc_trim/errors.txt >&2; exit 1; }
+trim=$(figure trim_code tdc_trim/figures.txt)
+
+# ------------------------------------------------------------------------------
+# 3  Settling run from the preset, beside everything that follows
+# ------------------------------------------------------------------------------
+# The settling run replaces the ring, divider and buffer cells with the
+# behavioural ones fitted at this corner, and needs only the fits, the trim
+# code and the operating point at the preset code. The ring's control node
+# at that operating point was within 0.5 mV of its mean over the hold run at
+# every corner, so it holds the behavioural ring's control node.
+# A phase step of 700 ps overshoots by about 30 ps and the integral path
+# takes that back over some 30 cycles (the model at tt, ss and ff), so the
+# run holds 50 cycles and the last 16 are judged.
+awk '/^\.subckt (ring|tspc_div2|outbuf)( |$)/ { skip = 1 } !skip { print } /^\.ends/ { skip = 0 }' \
+    "$netlist" > settle_cells.spice
+loop_cells=(".include $root/circuits/tdc.sp" ".include $root/circuits/bhiclk_analog.sp" ".include $kitcells")
+
+mkdir -p settle
+"$meas" preload "$lock_template" --band "$band" --code "$(figure preset_integer preset.txt)" \
+    --fraction "$(figure preset_fraction preset.txt)" --trim-lsb "$trim" --ki "$ki" > settle/state.preload
+"$meas" outputs --band "$band" --code "$(figure preset_integer preset.txt)" --pfd-en 1 --vdd "$vdd" \
+    > settle/outputs.ic
+ictl_volts=$(sed -n 's/.*v(xana\.ictl)=\([-0-9.eE+]*\).*/\1/p' op_hold/start.ic)
+[ -n "$ictl_volts" ] || { echo "loop: no ictl in op_hold/start.ic" >&2; exit 1; }
+grep -v 'v(xana\.ictl)=' op_hold/start.ic > settle/start.ic
+settle_stop=$(( settle_ref + settle_cycles * 20 + 15 ))
+settle_fits=()
+for name in fit_i0 fit_i1 fit_i2 fit_f0 fit_f1 fit_f2; do
+    settle_fits+=("$name=$(figure $name preset.txt)")
+done
+deck settle "bhiclk settling run, behavioural ring, divider and buffer" ".include ../settle_cells.spice" \
+    "${loop_cells[@]}" "$(logic_model state.preload)" \
+    ".param ${settle_fits[*]} ictl_volts=$ictl_volts start_time=0" \
+    ".param ref_delay=${settle_ref}n run_stop=${settle_stop}n run_step=100p" \
+    ".include $root/benches/loop_settle.sp" ".ic v(xana.osc)=$(figure settle_start_phase preset.txt)" \
+    ".include start.ic" ".include outputs.ic" ".include $root/benches/loop_run.sp"
+run_spice settle deck.sp &
+settle_job=$!
+
+# ------------------------------------------------------------------------------
+# 4  Hold run at the preset (refined code, snapshot, fb edges and divider delays)
+# ------------------------------------------------------------------------------
 
 mkdir -p hold
 "$meas" preload "$lock_template" "$hold_template" --band "$band" --code "$(figure preset_integer preset.txt)" \
@@ -140,8 +181,6 @@ deck hold "bhiclk loop hold run" "${analog[@]}" "$(logic_model state.preload)" \
 run_spice hold deck.sp
 wait "$kick_job" || exit 1
 grep -q "^kick_failures 0" kick/run.log || { echo "loop: the kick run missed a lane, see $dir/kick/run.log" >&2; exit 1; }
-wait "$trim_job" || { echo "loop: the TDC trim run failed" >&2; cat tdc_trim/errors.txt >&2; exit 1; }
-trim=$(figure trim_code tdc_trim/figures.txt)
 
 "$meas" hold hold/hold.raw --band "$band" --code "$code" --kdac-mhz "$(figure kdac_mhz preset.txt)" \
     --target-mhz 800 --vdd "$vdd" --after "$hold_after" --lead "$lead" --step-ps "$step_ps" \
@@ -158,23 +197,13 @@ run_spice op_lock deck.sp
     --select xana.xbias.,xana.xpump.,xana.xv2i.,xana.xdac.,xana.vbn,xana.vbp,xana.vcm,xana.vbr,xana.vprop
 
 # ------------------------------------------------------------------------------
-# 3  Settling, lock and step runs, side by side
+# 5  Lock and step runs, beside the settling run
 # ------------------------------------------------------------------------------
-# The settling run replaces the ring, divider and buffer cells with the
-# behavioural ones fitted at this corner.
-awk '/^\.subckt (ring|tspc_div2|outbuf)( |$)/ { skip = 1 } !skip { print } /^\.ends/ { skip = 0 }' \
-    "$netlist" > settle_cells.spice
-loop_cells=(".include $root/circuits/tdc.sp" ".include $root/circuits/bhiclk_analog.sp" ".include $kitcells")
-
-for run in lock step settle; do
+for run in lock step; do
     mkdir -p "$run"
-    integer=$lock_integer fraction=$lock_fraction
-    if [ "$run" = settle ]; then
-        integer=$(figure preset_integer preset.txt) fraction=$(figure preset_fraction preset.txt)
-    fi
-    "$meas" preload "$lock_template" --band "$band" --code "$integer" --fraction "$fraction" \
+    "$meas" preload "$lock_template" --band "$band" --code "$lock_integer" --fraction "$lock_fraction" \
         --trim-lsb "$trim" --ki "$ki" > "$run/state.preload"
-    "$meas" outputs --band "$band" --code "$integer" --pfd-en 1 --vdd "$vdd" > "$run/outputs.ic"
+    "$meas" outputs --band "$band" --code "$lock_integer" --pfd-en 1 --vdd "$vdd" > "$run/outputs.ic"
 done
 
 lock_stop=$(( lead + lock_cycles * 20 + 15 ))
@@ -186,20 +215,8 @@ for run in lock step; do
         ".include $root/benches/loop_run.sp"
 done
 
-settle_stop=$(( settle_ref + settle_cycles * 20 + 15 ))
-settle_fits=()
-for name in fit_i0 fit_i1 fit_i2 fit_f0 fit_f1 fit_f2; do
-    settle_fits+=("$name=$(figure $name preset.txt)")
-done
-deck settle "bhiclk settling run, behavioural ring, divider and buffer" ".include ../settle_cells.spice" \
-    "${loop_cells[@]}" "$(logic_model state.preload)" \
-    ".param ${settle_fits[*]} ictl_volts=$(figure ictl_volts hold.txt) start_time=0" \
-    ".param ref_delay=${settle_ref}n run_stop=${settle_stop}n run_step=100p" \
-    ".include $root/benches/loop_settle.sp" ".ic v(xana.osc)=$(figure settle_start_phase preset.txt)" \
-    ".include ../op_lock/start.ic" ".include outputs.ic" ".include $root/benches/loop_run.sp"
-
-pids=()
-for run in settle lock step; do
+pids=("$settle_job")
+for run in lock step; do
     run_spice "$run" deck.sp &
     pids+=($!)
 done
@@ -263,7 +280,7 @@ model_tables() {
     {
         echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner $corner"
         echo "error_ps count early late"
-        tdc_rows tdc/tdc_bench.log
+        tdc_rows tdc/tdc_bench.log 0
     } > "$tables/tdc.tbl"
     read -r div4_s div8_s fb_s <<< "$divider"
     cat > "$tables/blocks.tbl" <<SCALARS

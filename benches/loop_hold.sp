@@ -42,6 +42,10 @@ rtdcl  late  0 10k
 
 .control
 set num_threads=1
+* A code model in the circuit makes ngspice lower trtol to 1 for every
+* device. The loop runs keep the default of 7, which the fit and oscillator
+* runs use, and take about 40 % less time.
+set xtrtol=7
 set filetype=ascii
 option klu
 tran 25p $&hold_stop $&hold_after 25p

@@ -35,9 +35,14 @@ cload clk_out 0 100f
 
 .control
 set num_threads=1
+* A code model in the circuit makes ngspice lower trtol to 1 for every
+* device. The loop runs keep the default of 7, which the fit and oscillator
+* runs use, and take about 40 % less time.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option klu
+save v(ref) v(refsrc) v(fb) v(clk_out) i(vana) v(code) v(dither) v(band) v(xana.vprop) v(xana.vcm) v(pfd_en)
 tran 25p $&run_stop 0 $&run_step
 wrdata run.dat v(ref) v(refsrc) v(fb) v(clk_out) i(vana) v(code) v(dither) v(band) v(xana.vprop) v(xana.vcm) v(pfd_en)
 rusage totiter traniter time

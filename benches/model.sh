@@ -13,7 +13,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 corner_temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
-jobs=3
+jobs=4
 
 tables=$dir/tables
 if [ "${1:-}" = "--tables-only" ]; then
@@ -62,10 +62,6 @@ deck() {
 
 run() {
     local name=$1
-    if [ "$name" = tdc ]; then
-        run_tdc
-        return
-    fi
     if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
         echo "model: ngspice failed on $name, see $work/$name.log" >&2
         tail -n 5 "$name.log" >&2
@@ -83,12 +79,13 @@ run() {
     fi
 }
 
-# The TDC bench of the project, run as it is, for its sweep points and trim
+# run_tdc MODE: the TDC bench of the project, its sweep or its trim alone
 run_tdc() {
-    mkdir -p "$work/tdc"
-    if ! (cd "$root" && SIGNOFF_DIR=$work/tdc bash benches/tdc.sh > "$work/tdc/figures.txt" 2> "$work/tdc/errors.txt"); then
-        echo "model: TDC bench failed, see $work/tdc" >&2
-        cat "$work/tdc/errors.txt" >&2
+    local folder=$work/tdc_$1
+    mkdir -p "$folder"
+    if ! (cd "$root" && TDC_MODE=$1 SIGNOFF_DIR=$folder bash benches/tdc.sh > "$folder/figures.txt" 2> "$folder/errors.txt"); then
+        echo "model: TDC bench failed, see $folder" >&2
+        cat "$folder/errors.txt" >&2
         return 1
     fi
 }
@@ -144,12 +141,15 @@ awk -v c="$cold_v" -v h="$hot_v" 'BEGIN { exit !(h > 1.05 * c) }' || {
 # ------------------------------------------------------------------------------
 # 1  Ring over bands and codes at both ends and the corner temperature
 # ------------------------------------------------------------------------------
-# The TDC bench, the longest run, needs nothing from the others, so it runs
-# beside them from here and holds one of the three job slots throughout. Its
-# status goes to a file, because run_all's wait -n may reap it.
-rm -f tdc_status
-( if run_tdc; then echo 0; else echo 1; fi > tdc_status ) &
-tdc_job=$!
+# The TDC sweep and trim, the longest runs, need nothing from the others, so
+# they run beside them from here. Their status goes to files, because
+# run_all's wait -n may reap them.
+tdc_jobs=()
+for mode in sweep trim; do
+    rm -f "tdc_${mode}_status"
+    ( if run_tdc "$mode"; then echo 0; else echo 1; fi > "tdc_${mode}_status" ) &
+    tdc_jobs+=($!)
+done
 
 temps=$(printf "%s\n" -40 "$corner_temp" 125 | sort -gu)
 ring_runs=()
@@ -198,8 +198,10 @@ deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code"
 deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
 run_all "${kick_runs[@]}" hop_out hop_back
-wait "$tdc_job" 2>/dev/null || true
-[ "$(cat tdc_status 2>/dev/null)" = 0 ] || { echo "model: the TDC bench did not finish" >&2; exit 1; }
+for job in "${tdc_jobs[@]}"; do wait "$job" 2>/dev/null || true; done
+for mode in sweep trim; do
+    [ "$(cat "tdc_${mode}_status" 2>/dev/null)" = 0 ] || { echo "model: the TDC $mode run did not finish" >&2; exit 1; }
+done
 
 {
     echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"
@@ -218,13 +220,13 @@ wait "$tdc_job" 2>/dev/null || true
     echo "$corner_temp $hop_band $lock_band $hop_code $lock_code $(value hop_moved_ps hop_back.log)"
 } > "$tables/hop.tbl"
 
-# TDC transfer from the sweep points of the TDC bench, the trim cycles left out
-trim_steps=$(value trim_code tdc/figures.txt)
-latency_ns=$(value latency_ns tdc/figures.txt)
+# TDC transfer from the sweep of the TDC bench
+trim_steps=$(value trim_code tdc_trim/figures.txt)
+latency_ns=$(value latency_ns tdc_sweep/figures.txt)
 {
     echo "# TDC count and flags against t_fb - t_ref, TDC bench, corner ${SIGNOFF_CORNER:-unknown}"
     echo "error_ps count early late"
-    tdc_rows tdc/tdc_bench.log
+    tdc_rows tdc_sweep/tdc_bench.log 0
 } > "$tables/tdc.tbl"
 
 cat > "$tables/blocks.tbl" <<SCALARS

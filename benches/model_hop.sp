@@ -114,6 +114,7 @@ set num_threads=1
 option method=trap
 let fails = 0
 let tstop = switchtime + 48n
+save v(osc)
 tran 20p $&tstop 0 20p
 
 * frequency before, from five periods ending at the switch

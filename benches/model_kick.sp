@@ -142,6 +142,7 @@ xp300 refs  fbp300 enon vbn vbp vcm vbr d0 d1 d2 d3 d4 d5 d6 d7 dith b0 b1 b2 op
 set num_threads=1
 option method=trap
 let tstop = edgetime + 21n
+save v(onone) v(om300) v(om100) v(o0) v(op100) v(op300)
 tran 25p $&tstop 0 25p
 
 * The phase is read 2 ns before the edges and 18 ns after them, over three

@@ -147,6 +147,7 @@ end
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
+save v(osc) i(vidac) v(div4) v(div8) v(fb)
 * A miss halves the frequency estimate and runs again, so the run is long
 * enough for five periods after the start-up.
 * Estimates sit a little below the expected frequency, from the band below

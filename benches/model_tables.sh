@@ -12,9 +12,9 @@ kick_rows() {
         }' "$3"
 }
 
-# tdc_rows LOG: tdc.tbl rows from the sweep points of the TDC bench, the
-# 16 trim cycles at its end left out
+# tdc_rows LOG TRIM: tdc.tbl rows from the sweep points of the TDC bench,
+# the TRIM cycles at its end left out
 tdc_rows() {
-    awk '$1 == "point" && NF == 7 { n++; line[n] = $3 " " $4 " " $6 " " $7 }
-         END { for (i = 1; i <= n - 16; i++) print line[i] }' "$1"
+    awk -v trim="$2" '$1 == "point" && NF == 7 { n++; line[n] = $3 " " $4 " " $6 " " $7 }
+         END { for (i = 1; i <= n - trim; i++) print line[i] }' "$1"
 }

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
+started=$(date +%s)
 root=$(pwd)
 pdk=${PDK_ROOT:-/opt/pdk}
 vdd=${SIGNOFF_VDD:?}
@@ -20,19 +21,26 @@ cd "${SIGNOFF_DIR:?}"
 # same phase of the code staircase and the fitted zero can then be off by a
 # third of a step.
 # TDC_MODE=trim runs one cycle to settle the latches and then the 16 trim
-# cycles alone, and prints the trim code.
+# cycles alone, and prints the trim code. TDC_MODE=sweep runs the whole sweep
+# without the trim cycles, for the model tables of the model and loop benches,
+# which run the trim beside it.
 period=20
+full_sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 5.5) if (t % 11 == 0 || t > -22.01 && t < 22.01) printf "%g ", t }')
+trim_cycles=16
 if [ "${TDC_MODE:-}" = trim ]; then
   mode=trim
   sweep=0
+elif [ "${TDC_MODE:-}" = sweep ]; then
+  mode=sweep
+  sweep=$full_sweep
+  trim_cycles=0
 elif grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
   mode=offset
   sweep=$(awk 'BEGIN { for (t = -22; t <= 22.01; t += 5.5) printf "%g ", t }')
 else
   mode=full
-  sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 5.5) if (t % 11 == 0 || t > -22.01 && t < 22.01) printf "%g ", t }')
+  sweep=$full_sweep
 fi
-trim_cycles=16
 sweep_cycles=$(echo $sweep | wc -w)
 cycles=$((sweep_cycles + trim_cycles))
 
@@ -40,7 +48,7 @@ cycles=$((sweep_cycles + trim_cycles))
 # Sources
 # ------------------------------------------------------------------------------
 # Edges of 100 ps from 200 ohm, as a clock buffer of the logic would give.
-awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v trim_only=$([ $mode = trim ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v ns=$sweep_cycles -v nt=$trim_cycles -v list="$sweep" 'BEGIN {
+awk -v flags=$([ $mode = full ] || [ $mode = sweep ] && echo 1 || echo 0) -v trim_only=$([ $mode = trim ] && echo 1 || echo 0) -v p=$period -v v=$vdd -v ns=$sweep_cycles -v nt=$trim_cycles -v list="$sweep" 'BEGIN {
   n = split(list, d, " ")
   for (k = 0; k < n + nt; k++) delay[k] = (k < n) ? d[k + 1] : 0
   printf "vref ref_src 0 pwl(0 0"
@@ -55,7 +63,7 @@ awk -v flags=$([ $mode = full ] && echo 1 || echo 0) -v trim_only=$([ $mode = tr
     printf " %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", f, f + 0.1, v, f + p / 2, v, f + p / 2 + 0.1
   }
   printf ")\n"
-  t = 2 + n * p - p / 4
+  t = (nt > 0) ? 2 + n * p - p / 4 : 2 + (n + 1) * p
   printf "vtrim trim_src 0 pwl(0 0 %.4fn 0 %.4fn %g)\n", t, t + 0.1, v
   printf ".csparam period=%gn\n.csparam sweep_cycles=%d\n.csparam cycles=%d\n", p, n, n + nt
   printf ".csparam vhalf=%g\n.csparam supply_volts=%g\n.csparam flags=%d\n", v / 2, v, flags
@@ -105,6 +113,8 @@ fi
 figures="step_ps offset_raw_ps offset_trimmed_lsb trim_code latency_ns gain held_ok power_mw"
 if [ $mode = full ]; then
   figures="$figures early_ps late_ps"
+elif [ $mode = sweep ]; then
+  figures="step_ps offset_raw_ps latency_ns gain held_ok power_mw early_ps late_ps"
 elif [ $mode = trim ]; then
   figures="trim_code held_ok"
 fi
@@ -116,3 +126,4 @@ for name in $figures; do
   fi
   echo "$line"
 done
+echo "run_s = $(( $(date +%s) - started ))"

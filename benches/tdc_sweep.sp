@@ -190,7 +190,10 @@ end
 let index = vector(cycles)
 let signal = index lt sweep_cycles
 let trimmed = 1 - signal
-let trim_code = floor(16*mean(trimmed*(code - 8))*cycles/(cycles - sweep_cycles) + 0.5)/16
+let trim_code = 0
+if cycles gt sweep_cycles
+  let trim_code = floor(16*mean(trimmed*(code - 8))*cycles/(cycles - sweep_cycles) + 0.5)/16
+end
 
 if trim_only lt 1
 
@@ -280,7 +283,6 @@ if trim_only gt 0
 else
   let step_ps = 1/slope
   let offset_raw_ps = (8 - intercept)/slope
-  let offset_trimmed_lsb = abs(trim_code + 8 - code_at_zero)
   let latency_ns = latency*1e9
   let power_mw = -supply*supply_volts*1e3
   let step_center_ps = 1/near_slope
@@ -288,9 +290,12 @@ else
   echo step_ps = $&step_ps
   echo step_center_ps = $&step_center_ps
   echo offset_raw_ps = $&offset_raw_ps
-  echo trim_code = $&trim_code
   echo code_at_zero = $&signed_code_at_zero
-  echo offset_trimmed_lsb = $&offset_trimmed_lsb
+  if cycles gt sweep_cycles
+    let offset_trimmed_lsb = abs(trim_code + 8 - code_at_zero)
+    echo trim_code = $&trim_code
+    echo offset_trimmed_lsb = $&offset_trimmed_lsb
+  end
   echo latency_ns = $&latency_ns
   echo gain = $&gain
   echo held_ok = $&held_ok

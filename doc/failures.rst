@@ -403,16 +403,23 @@ by block, in the order the loop was brought up.
    ictl dipped 52 mV and the ss lock run entered 241 ps early (scratch loop
    run at ss). The deck now takes both from the driver alone.
 
-5.19 ff settling run at the edge of the lock window (open)
+5.19 ff settling run at the edge of the lock window
    In the clean-clone sign-off run of the trim-dither and DAC changes, the ff
-   settling run held fb 26.6 to 40.5 ps ahead of ref over its last 16
+   settling run held fb 26.6 to 40.5 ps ahead of ref over its last 16 of 29
    cycles, two cycles 0.4 and 0.5 ps outside the 40 ps window, so locked read
-   0 at ff. The static error rose from 28.7 to 32.9 ps at ff (25.0 to 28.3
-   at tt, 15.2 to 16.9 at ss). The dithered trim now resolves a quarter step
-   and reads -0.25 step at every corner where the integer average read 0, which
-   moves the lock point about 2 ps toward the edge. The rest of the 33 ps is
-   an asymmetry between the ref and fb paths ahead of the time amplifier,
-   which the trim does not see, and it is not analysed yet.
+   0 at ff. The mean of those cycles (32.9 ps at ff, 28.3 at tt, 16.9 at ss)
+   was first read as a static offset of the ref and fb paths. The model,
+   run on the same corner's tables from the same 597 ps entry, has no such
+   offset and still reaches -29 to -31 ps between cycles 17 and 25, and takes
+   that back only over the next 25 cycles. A 700 ps phase step moves the
+   integral path while the error is large, so the phase overshoots by about
+   5 % of the step and the integral path takes it back at its own slow rate.
+   The settling run was simply too short to settle. Against the model the
+   transistor blocks add -6 to -9 ps at tt and ff and +5 ps at ss. The
+   settling run now holds 50 cycles and starts from the operating point at
+   the preset code as soon as the fits and the trim are done, beside the hold
+   run. At ff its last 16 cycles stay within 30.2 ps and locked reads 1
+   (scratch loop run at ff, before the trtol change of 5.20).
 
 6 TDC
 =====

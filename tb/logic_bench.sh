@@ -8,6 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/logic/bench}
 mkdir -p "$out"
 status=0
+started=$(date +%s)
 
 # ------------------------------------------------------------------------------
 # Reset test, Icarus
@@ -65,4 +66,5 @@ if [ -n "$cal_fail_caught" ]; then
   echo "cal_fail_caught = $cal_fail_caught"
 fi
 
+echo "run_s = $(( $(date +%s) - started ))"
 exit $status
