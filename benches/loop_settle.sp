@@ -2,10 +2,11 @@
 * loop_settle.sp   Behavioural ring, divider and buffer for the settling run
 * ------------------------------------------------------------------------------
 * Fitted at the corner by loop.sh, which sets the parameters: ictl_volts (the
-* ring's control node at the operating point of the preset code), fit_i0 to fit_i2 and fit_f0
-* to fit_f2 (three points of frequency against the DAC and V2I current in the
-* preset band) and start_time (0, as the preloaded code drives the DAC from
-* the start). The deck sets the ring phase at t = 0 on node osc.
+* ring's control node at the operating point of the preset code), fit_i0 to
+* fit_i2 and fit_f0 to fit_f2 (three points of frequency against the DAC and
+* V2I current in the preset band) and start_time (0, as the preloaded code
+* drives the DAC from the start). The deck sets the ring phase at t = 0 on
+* node osc.
 
 * ------------------------------------------------------------------------------
 * Ring: phase integrator, one volt a ring cycle on osc

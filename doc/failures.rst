@@ -421,6 +421,21 @@ by block, in the order the loop was brought up.
    run. At ff its last 16 cycles stay within 30.2 ps and locked reads 1
    (scratch loop run at ff, before the trtol change of 5.20).
 
+5.20 Loop runs held at trtol 1 by the code model
+   ngspice lowers trtol from 7 to 1 for the whole circuit once a code model
+   is present ("Reducing trtol to 1 for xspice 'A' devices"). The hold,
+   settling, lock and step runs co-simulate the logic and ran at 1, while the
+   fit and oscillator runs have no code model and ran at 7. The ff lock run
+   took 20551 time points and 826 s of analysis. With set xtrtol=7 it took
+   11646 points and 478 s, and the settling run 605 s against 884 s, each
+   beside three to six other runs. A lock run at 7 after a hold run at 1 was entered 10.6 ps off
+   against 4.6 ps, because the two runs then integrate the ring differently.
+   With every loop run at 7, the ff loop bench gave an entry of +4.5 ps, a
+   settled error of 15.2 ps (20.2 ps at 1), a lock-run spur of -58.1 dBc and
+   model_error_pct of 5.0 % (8.8 % before), in 958 s of wall time with
+   other runs on the machine (scratch loop runs at ff). The TDC bench keeps
+   its own trtol of 1 and reltol of 3e-4 (6.5).
+
 6 TDC
 =====
 

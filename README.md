@@ -81,26 +81,33 @@ blocks through kit buffer cells. The runs follow in this order.
    divider with the fb loads of the PFD and the TDC front) is swept over
    bands and codes. The band whose 800 MHz code lies nearest the hop-window
    centre is taken, with its code and 10-bit fraction. The TDC bench's
-   trim-only mode gives the trim code at the corner beside the fits, and the
-   whole TDC bench, for the model's TDC table, runs beside every run up to
-   the model comparison.
-2. **Hold run.** The oscillator part runs with the logic preloaded in hold at
-   that code, so the delta-sigma runs. Its frequency refines the code, and
-   the ring and divider node voltages are recorded at one instant with the fb
-   edges after it. The divider delays are read at the end of the run. The
-   kick lanes of the model bench (benches/model_kick.sp) run beside it at the
-   corner temperature, in the preset band and code.
-3. **Lock, step and settling runs, side by side.** The lock and step runs have
-   every block on transistors for 12 reference cycles. They start in lock by
+   trim-only mode gives the trim code at the corner beside the fits, and its
+   sweep without the trim cycles, for the model's TDC table, runs beside
+   every run up to the model comparison.
+2. **Settling run.** As soon as the fits and the trim code are known, the
+   settling run starts from the operating point at the preset code and runs
+   beside everything that follows. It has the ring, divider and output
+   buffer behavioural, fitted at the corner, and every other block on
+   transistors, and it is entered with 700 ps of error at the reference pin.
+   It holds 50 cycles. A 700 ps step overshoots by about 5 % of the step,
+   and the integral path takes that back over some 30 cycles (the model at
+   tt, ss and ff), so a shorter run would judge the tail and not the
+   settled loop.
+3. **Hold run.** The oscillator part runs with the logic preloaded in hold at
+   the preset code, so the delta-sigma runs. Its frequency refines the code,
+   and the ring and divider node voltages are recorded at one instant with
+   the fb edges after it. The divider delays are read at the end of the run.
+   The kick lanes of the model bench (benches/model_kick.sp) run beside it at
+   the corner temperature, in the preset band and code.
+4. **Lock and step runs, side by side.** The lock and step runs have every
+   block on transistors for 12 reference cycles. They start in lock by
    construction: every register of the logic that reaches an analog block is
    preloaded at t = 0 through a testbench backdoor in the co-simulation shim
    (tb/lock_state.preload), the ring and divider start from the recorded node
    voltages, the PFD halves and the TDC front's flops start reset through
    initial conditions, and ref is placed from the recorded fb edges. The
    lock run is entered at zero error, and the step run with the reference
-   edge 300 ps late. The settling run has the ring, divider and output buffer
-   behavioural, fitted at the corner, and every other block on transistors,
-   and it is entered with 700 ps of error at the reference pin.
+   edge 300 ps late.
 
 locked is 1 when the settling run holds every fb edge within 40 ps of its ref
 edge over its last 16 cycles, the lock run completes exactly 128 output
@@ -127,10 +134,11 @@ figures are kept in the run's model folder. On the tables of a scratch run
 at tt, a model with every kick scaled by 0.6 or 1.4 scored 39.4 % and
 20.04 %, so a gain 40 % high only just fails the specification's 20 %.
 
-The settling run holds 28 cycles, which leaves three to spare after the 16
-held cycles at every corner. The fits, the hold run, the kick lanes and the
-three loop runs use the KLU solver, which cut the lock run by about a
-quarter. The frequency-step comparison of the architecture is not built: it
+The fits, the hold run, the kick lanes and the three loop runs use the KLU
+solver, which cut the lock run by about a quarter. The hold and loop runs
+co-simulate the logic, and ngspice then lowers trtol to 1 for every device.
+They set it back to the default 7 of the fit and oscillator runs (xtrtol),
+which took the ff lock run from 826 to 478 s (doc/failures.rst, 5.20). The frequency-step comparison of the architecture is not built: it
 needs 40 more settling cycles, about 12 CPU-minutes a corner (pending,
 review_frequency_step).
 
