@@ -403,16 +403,38 @@ by block, in the order the loop was brought up.
    ictl dipped 52 mV and the ss lock run entered 241 ps early (scratch loop
    run at ss). The deck now takes both from the driver alone.
 
-5.19 ff settling run at the edge of the lock window (open)
+5.19 ff settling run at the edge of the lock window
    In the clean-clone sign-off run of the trim-dither and DAC changes, the ff
-   settling run held fb 26.6 to 40.5 ps ahead of ref over its last 16
+   settling run held fb 26.6 to 40.5 ps ahead of ref over its last 16 of 29
    cycles, two cycles 0.4 and 0.5 ps outside the 40 ps window, so locked read
-   0 at ff. The static error rose from 28.7 to 32.9 ps at ff (25.0 to 28.3
-   at tt, 15.2 to 16.9 at ss). The dithered trim now resolves a quarter step
-   and reads -0.25 step at every corner where the integer average read 0, which
-   moves the lock point about 2 ps toward the edge. The rest of the 33 ps is
-   an asymmetry between the ref and fb paths ahead of the time amplifier,
-   which the trim does not see, and it is not analysed yet.
+   0 at ff. The mean of those cycles (32.9 ps at ff, 28.3 at tt, 16.9 at ss)
+   was first read as a static offset of the ref and fb paths. The model,
+   run on the same corner's tables from the same 597 ps entry, has no such
+   offset and still reaches -29 to -31 ps between cycles 17 and 25, and takes
+   that back only over the next 25 cycles. A 700 ps phase step moves the
+   integral path while the error is large, so the phase overshoots by about
+   5 % of the step and the integral path takes it back at its own slow rate.
+   The settling run was simply too short to settle. Against the model the
+   transistor blocks add -6 to -9 ps at tt and ff and +5 ps at ss. The
+   settling run now holds 50 cycles and starts from the operating point at
+   the preset code as soon as the fits and the trim are done, beside the hold
+   run. At ff its last 16 cycles stay within 30.2 ps and locked reads 1
+   (scratch loop run at ff, before the trtol change of 5.20).
+
+5.20 Loop runs held at trtol 1 by the code model
+   ngspice lowers trtol from 7 to 1 for the whole circuit once a code model
+   is present ("Reducing trtol to 1 for xspice 'A' devices"). The hold,
+   settling, lock and step runs co-simulate the logic and ran at 1, while the
+   fit and oscillator runs have no code model and ran at 7. The ff lock run
+   took 20551 time points and 826 s of analysis. With set xtrtol=7 it took
+   11646 points and 478 s, and the settling run 605 s against 884 s, each
+   beside three to six other runs. A lock run at 7 after a hold run at 1 was entered 10.6 ps off
+   against 4.6 ps, because the two runs then integrate the ring differently.
+   With every loop run at 7, the ff loop bench gave an entry of +4.5 ps, a
+   settled error of 15.2 ps (20.2 ps at 1), a lock-run spur of -58.1 dBc and
+   model_error_pct of 5.0 % (8.8 % before), in 958 s of wall time with
+   other runs on the machine (scratch loop runs at ff). The TDC bench keeps
+   its own trtol of 1 and reltol of 3e-4 (6.5).
 
 6 TDC
 =====
