@@ -11,11 +11,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 p
 .ends arbiter_line_inverter
 
 .subckt arbiter_line_buffer a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the previous tap
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal rise and fall
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the next stage and one arbiter
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
-cm  m vss 0.3f $ wire load estimate
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the second stage and the 4.3 fF of m
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=2.26 ps=3.94 $ two fingers, drives the 6 fF tap, the next stage and one arbiter
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.974 pd=3.94 ps=7.88 $ twice n for equal rise and fall
+cm  m vss 4.3f $ wire load estimate
 .ends arbiter_line_buffer
 
 * ------------------------------------------------------------------------------
@@ -36,8 +36,9 @@ xnt  t   q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xpt  t   q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, minimum load on q
 xnd  td  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, balances the load on qb
 xpd  td  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy, balances the load on qb
-cq   q   vss 0.3f $ wire load estimate
-cqb  qb  vss 0.3f $ wire load estimate
+cq   q   vss 4.9f $ wire load estimate, from the extracted layout
+cqb  qb  vss 4.9f $ wire load estimate, from the extracted layout
+ctd  td  vss 1.2f $ wire load estimate, from the extracted layout
 .ends arbiter_line_arbiter
 
 * ------------------------------------------------------------------------------
@@ -57,9 +58,9 @@ xn4 hold clk  n3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xn5 n3   y    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage, stacked n at twice minimum
 xn6 q    hold vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter for one buf_1 and its wire
 xp6 q    hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
-cx  x    vss 0.3f $ wire load estimate
-cy  y    vss 0.3f $ wire load estimate
-ch  hold vss 0.5f $ wire load estimate
+cx  x    vss 1.5f $ wire load estimate, from the extracted layout
+cy  y    vss 1.6f $ wire load estimate, from the extracted layout
+ch  hold vss 1.9f $ wire load estimate, from the extracted layout
 cq  q    vss 3f   $ wire load estimate, route to the logic
 .ends arbiter_line_flop
 
@@ -98,10 +99,10 @@ xb4  b3  b4  vdd vss arbiter_line_buffer
 xb5  b4  b5  vdd vss arbiter_line_buffer
 xb6  b5  b6  vdd vss arbiter_line_buffer
 xb7  b6  b7  vdd vss arbiter_line_buffer
-xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 3
+xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 4
 xdp1 bx  b7  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 16 arbiter inputs and the spine, fan-out about 3.5
-xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 16 arbiter inputs and the 58 fF spine
+xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=0.974 as=1.462 pd=7.88 ps=11.82 $ twice n for equal rise and fall
 
 * arbiters
 xr0  a0  br d0  vdd vss arbiter_line_arbiter
@@ -140,10 +141,10 @@ xop1 no  ends vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd
 xop2 go  ins  no  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 
 * register clock drivers
-xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 3 into the last driver
+xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 4 into the last driver
 xcp1 clkb go  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 64 gates of the register
-xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 64 gates of the register and the 56 fF spine
+xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=0.974 as=1.462 pd=7.88 ps=11.82 $ twice n for equal rise and fall
 
 * output register
 xf0  d0  clk t0  vdd vss arbiter_line_flop
@@ -163,11 +164,53 @@ xf13 d13 clk t13 vdd vss arbiter_line_flop
 xf14 d14 clk t14 vdd vss arbiter_line_flop
 xf15 d15 clk t15 vdd vss arbiter_line_flop
 
-* wire loads
-cbr   br   vss 15f $ wire load estimate, late edge spine over 16 arbiters
-cends ends vss 1f  $ wire load estimate
-cins  ins  vss 1f  $ wire load estimate
-cgo   go   vss 1f  $ wire load estimate
-cclk  clk  vss 10f $ wire load estimate, clock spine over 16 bits
-cclkb clkb vss 1f  $ wire load estimate
+* wire loads, from the extraction of the drawn block
+ca0   a0    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca1   a1    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca2   a2    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca3   a3    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca4   a4    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca5   a5    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca6   a6    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca7   a7    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca8   a8    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca9   a9    vss 6.0f  $ wire load estimate, tap and arbiter input
+ca10  a10   vss 6.0f  $ wire load estimate, tap and arbiter input
+ca11  a11   vss 6.0f  $ wire load estimate, tap and arbiter input
+ca12  a12   vss 6.0f  $ wire load estimate, tap and arbiter input
+ca13  a13   vss 6.0f  $ wire load estimate, tap and arbiter input
+ca14  a14   vss 6.0f  $ wire load estimate, tap and arbiter input
+ca15  a15   vss 36.2f $ wire load estimate, last tap and its return to the strobe
+cb0   b0    vss 3.9f  $ wire load estimate
+cb1   b1    vss 3.9f  $ wire load estimate
+cb2   b2    vss 3.9f  $ wire load estimate
+cb3   b3    vss 3.9f  $ wire load estimate
+cb4   b4    vss 3.9f  $ wire load estimate
+cb5   b5    vss 3.9f  $ wire load estimate
+cb6   b6    vss 3.9f  $ wire load estimate
+cb7   b7    vss 3.9f  $ wire load estimate
+cbx   bx    vss 6.1f  $ wire load estimate
+cbr   br    vss 57.6f $ wire load estimate, late edge spine over 16 arbiters
+cd0   d0    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd1   d1    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd2   d2    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd3   d3    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd4   d4    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd5   d5    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd6   d6    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd7   d7    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd8   d8    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd9   d9    vss 3.0f  $ wire load estimate, arbiter to register bit
+cd10  d10   vss 3.0f  $ wire load estimate, arbiter to register bit
+cd11  d11   vss 3.0f  $ wire load estimate, arbiter to register bit
+cd12  d12   vss 3.0f  $ wire load estimate, arbiter to register bit
+cd13  d13   vss 3.0f  $ wire load estimate, arbiter to register bit
+cd14  d14   vss 3.0f  $ wire load estimate, arbiter to register bit
+cd15  d15   vss 3.0f  $ wire load estimate, arbiter to register bit
+cends ends  vss 4.6f  $ wire load estimate
+cins  ins   vss 5.2f  $ wire load estimate
+cgo   go    vss 4.8f  $ wire load estimate
+cno   no    vss 3.6f  $ wire load estimate
+cclkb clkb  vss 6.7f  $ wire load estimate
+cclk  clk   vss 55.9f $ wire load estimate, clock spine over 16 bits
 .ends arbiter_line

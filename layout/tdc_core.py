@@ -377,14 +377,14 @@ def nor2(column, a, b, y, mid, wn, wp, fingers=1):
 
 
 def line_buffer(column, a, y, mid):
-    return combine(flipped(inverter(column, a, mid, 0.42, 0.84), column),
-                   inverter(column + 2, mid, y, 0.5, 1.0))
+    return combine(flipped(inverter(column, a, mid, 0.84, 1.68), column),
+                   inverter(column + 2, mid, y, 0.84, 1.68, fingers_n=2, fingers_p=2))
 
 
 def driver(column, a, mid, y):
-    # spine drivers, fingers of at most 1 um to fit the row
+    # spine and clock drivers, four fingers a device to fit the row
     return combine(inverter(column, a, mid, 0.84, 0.84, fingers_p=2),
-                   inverter(column + 4, mid, y, 0.625, 1.0, fingers_n=4, fingers_p=5))
+                   inverter(column + 4, mid, y, 0.84, 1.68, fingers_n=4, fingers_p=4))
 
 
 def arbiter(column, s, r, t):
@@ -411,9 +411,9 @@ def register_bit(column, d, clk, q):
 # The register bit sits in a second row under the arbiter, flipped to share the
 # vss rail, which halves the slice pitch and so the wire on every tap and on
 # the spine and clock.
-LINE = Frame(max_wn=0.84, max_wp=1.0, tracks=9)
+LINE = Frame(max_wn=0.84, max_wp=1.68, tracks=9)
 REGISTER = Frame(max_wn=0.84, max_wp=1.0, tracks=3)
-SLICE_COLUMNS = 22
+SLICE_COLUMNS = 24
 # The tap line runs narrow with an empty track on each side, because its wire
 # sets the stage delay and so the step.
 LINE_TRACKS = [["m", "q"], ["qb", "d"], [], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
@@ -422,7 +422,7 @@ LINE_NARROW = ["ain", "aout", "early", "a15"]
 
 class Slice:
     def __init__(self, layout):
-        nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(6, "aout", "br", "d"))
+        nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(8, "aout", "br", "d"))
         edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR"}
         upper = Row(layout, "tdc_core_slice_arbiter", LINE, SLICE_COLUMNS, nmos, pmos, LINE_TRACKS,
                     edges, [("d", SLICE_COLUMNS - 1, "met3")], narrow=LINE_NARROW)
@@ -445,24 +445,24 @@ class Slice:
 # Line head: late buffers, spine driver, register strobe and clock driver
 # ------------------------------------------------------------------------------
 def head_cell(layout):
-    late_line = [line_buffer(6 * stage, "late" if stage == 0 else f"b{stage - 1}", f"b{stage}", f"m{stage}")
+    late_line = [line_buffer(8 * stage, "late" if stage == 0 else f"b{stage - 1}", f"b{stage}", f"m{stage}")
                  for stage in range(8)]
-    nmos, pmos = combine(*late_line, driver(48, "b7", "bx", "br"),
-                         nand2(64, "ret", "br", "ends", "ne"),
-                         flipped(nand2(70, "start", "stop", "ins", "ni"), 70),
-                         nor2(76, "ends", "ins", "go", "no", 0.5, 1.0, fingers=2),
-                         driver(86, "go", "clkb", "clk"))
+    nmos, pmos = combine(*late_line, driver(64, "b7", "bx", "br"),
+                         nand2(80, "ret", "br", "ends", "ne"),
+                         flipped(nand2(86, "start", "stop", "ins", "ni"), 86),
+                         nor2(92, "ends", "ins", "go", "no", 0.5, 1.0, fingers=2),
+                         driver(102, "go", "clkb", "clk"))
     tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
               [f"b{stage}" for stage in range(8)] + ["ends"],
               ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
     edges = {"early": "R", "br": "R", "ret": "R"}
-    shields = [(3, 86, 100, (85,))]
-    drops = [("late", 45, "met3"), ("early", 99, "met3"), ("stop", 70, "met3"), ("start", 74, "met3"),
-             ("clk", 98, "met3")]
+    shields = [(3, 102, 116, (101,))]
+    drops = [("late", 61, "met3"), ("early", 115, "met3"), ("stop", 86, "met3"), ("start", 90, "met3"),
+             ("clk", 114, "met3")]
     # The late edge runs back to the first late buffer, so the early track runs
-    # on idle to column 53, where the extracted early and late agree within 0.1 fF.
-    extend = {"early": 53}
-    return Row(layout, "tdc_core_head", LINE, 101, nmos, pmos, tracks, edges, drops, shields=shields,
+    # on idle to column 44, where the extracted early and late agree within 0.1 fF.
+    extend = {"early": 44}
+    return Row(layout, "tdc_core_head", LINE, 117, nmos, pmos, tracks, edges, drops, shields=shields,
                extend=extend, narrow=LINE_NARROW)
 
 
@@ -482,17 +482,17 @@ def clock_tap_cell(layout):
 # ------------------------------------------------------------------------------
 # Time amplifier
 # ------------------------------------------------------------------------------
-TA = Frame(max_wn=2.1, max_wp=1.5, tracks=10)
+TA = Frame(max_wn=2.1, max_wp=2.1, tracks=10)
 TA_AXIS = 48
-HEAD_AXIS = 72         # head column between the stop and start inputs
+HEAD_AXIS = 88         # head column between the stop and start inputs
 TA_MIRROR = {"stop": "start", "rd1": "sd1", "rd": "sd", "sd": "rd", "q2": "qb1", "qb2": "q1",
              "ns2": "nr1", "nr2": "ns1", "gq2": "gb1", "gb2": "gq1", "nd2": "nd1", "np2": "np1",
              "late": "early"}
 
 
 def ta_delay(column, a, mid, y):
-    return combine(inverter(column, a, mid, 1.5, 1.5, 0.3, fingers_p=2),
-                   inverter(column + 4, mid, y, 1.5, 1.5, 0.3, fingers_p=2))
+    return combine(inverter(column, a, mid, 2.1, 2.1, 0.3, fingers_p=2),
+                   inverter(column + 4, mid, y, 2.1, 2.1, 0.3, fingers_p=2))
 
 
 def gated_inverter(column, a, y, supply):
