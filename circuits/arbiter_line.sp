@@ -36,9 +36,9 @@ xnt  t   q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xpt  t   q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, minimum load on q
 xnd  td  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, balances the load on qb
 xpd  td  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy, balances the load on qb
-cq   q   vss 4.9f $ wire load estimate, from the extracted layout
-cqb  qb  vss 4.9f $ wire load estimate, from the extracted layout
-ctd  td  vss 1.2f $ wire load estimate, from the extracted layout
+cq   q   vss 4.9f $ wire load estimate
+cqb  qb  vss 4.9f $ wire load estimate
+ctd  td  vss 1.2f $ wire load estimate
 .ends arbiter_line_arbiter
 
 * ------------------------------------------------------------------------------
@@ -58,9 +58,9 @@ xn4 hold clk  n3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xn5 n3   y    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage, stacked n at twice minimum
 xn6 q    hold vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter for one buf_1 and its wire
 xp6 q    hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
-cx  x    vss 1.5f $ wire load estimate, from the extracted layout
-cy  y    vss 1.6f $ wire load estimate, from the extracted layout
-ch  hold vss 1.9f $ wire load estimate, from the extracted layout
+cx  x    vss 1.5f $ wire load estimate
+cy  y    vss 1.6f $ wire load estimate
+ch  hold vss 1.9f $ wire load estimate
 cq  q    vss 3f   $ wire load estimate, route to the logic
 .ends arbiter_line_flop
 
@@ -126,7 +126,7 @@ xr15 a15 br d15 vdd vss arbiter_line_arbiter
 * The strobe needs the line end, the late edge and both inputs high, so it
 * fires once per conversion and ignores the glitches of the latches falling
 * back when the inputs drop. The gates and clock drivers behind the last tap
-* leave the last arbiter about 150 ps to decide.
+* leave the last arbiter about 400 ps to decide at tt.
 xsn1 ne   a15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
 xsn2 ends br  ne  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
 xsp1 ends a15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
@@ -164,7 +164,11 @@ xf13 d13 clk t13 vdd vss arbiter_line_flop
 xf14 d14 clk t14 vdd vss arbiter_line_flop
 xf15 d15 clk t15 vdd vss arbiter_line_flop
 
-* wire loads, from the extraction of the drawn block
+* wire loads
+* Every wire load estimate in this file is the capacitance of the same net in
+* the extraction of the drawn tdc_core at these sizes (signoff run of
+* tdc_core.toml, group pex). LVS leaves the estimates out and the extracted
+* wiring takes their place.
 ca0   a0    vss 6.0f  $ wire load estimate, tap and arbiter input
 ca1   a1    vss 6.0f  $ wire load estimate, tap and arbiter input
 ca2   a2    vss 6.0f  $ wire load estimate, tap and arbiter input
