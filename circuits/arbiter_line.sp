@@ -11,11 +11,11 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 p
 .ends arbiter_line_inverter
 
 .subckt arbiter_line_buffer a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the second stage and the 4.3 fF of m
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the second stage and the 3.9 fF of m
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=2.26 ps=3.94 $ two fingers, drives the 6 fF tap, the next stage and one arbiter
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=2.26 ps=3.94 $ two fingers, drives the 5.4 fF tap, the next stage and one arbiter
 xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.974 pd=3.94 ps=7.88 $ twice n for equal rise and fall
-cm  m vss 4.3f $ wire load estimate
+cm  m vss 3.9f $ wire load estimate
 .ends arbiter_line_buffer
 
 * ------------------------------------------------------------------------------
@@ -36,9 +36,9 @@ xnt  t   q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xpt  t   q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, minimum load on q
 xnd  td  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, balances the load on qb
 xpd  td  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy, balances the load on qb
-cq   q   vss 4.9f $ wire load estimate
-cqb  qb  vss 4.9f $ wire load estimate
-ctd  td  vss 1.2f $ wire load estimate
+cq   q   vss 4.6f $ wire load estimate
+cqb  qb  vss 4.5f $ wire load estimate
+ctd  td  vss 1.1f $ wire load estimate
 .ends arbiter_line_arbiter
 
 * ------------------------------------------------------------------------------
@@ -101,7 +101,7 @@ xb6  b5  b6  vdd vss arbiter_line_buffer
 xb7  b6  b7  vdd vss arbiter_line_buffer
 xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 4
 xdp1 bx  b7  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 16 arbiter inputs and the 58 fF spine
+xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 16 arbiter inputs and the 55 fF spine
 xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=0.974 as=1.462 pd=7.88 ps=11.82 $ twice n for equal rise and fall
 
 * arbiters
@@ -123,21 +123,22 @@ xr14 a14 br d14 vdd vss arbiter_line_arbiter
 xr15 a15 br d15 vdd vss arbiter_line_arbiter
 
 * register strobe
-* The strobe needs the line end, the late edge and both inputs high, so it
-* fires once per conversion and ignores the glitches of the latches falling
-* back when the inputs drop. The gates and clock drivers behind the last tap
-* leave the last arbiter about 400 ps to decide at tt.
-xsn1 ne   a15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
-xsn2 ends br  ne  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
-xsp1 ends a15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
-xsp2 ends br  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
+* The strobe needs the late edge and both inputs high, so it fires once per
+* conversion and ignores the glitches of the latches falling back when the
+* inputs drop. It does not wait for the line end. An arbiter whose tap comes
+* after br has already decided when br arrives, so waiting for a15 only added
+* the whole line to the latency of a large negative input. The gates and
+* clock drivers behind br leave the arbiter nearest its threshold about
+* 400 ps to decide at tt.
+xsn  brb  br  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strobe edge from br, light load on the spine
+xsp  brb  br  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
 xin1 ni  start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
 xin2 ins stop  ni  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
 xip1 ins start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
 xip2 ins stop  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
-xon1 go  ends vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
+xon1 go  brb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
 xon2 go  ins  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
-xop1 no  ends vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
+xop1 no  brb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 xop2 go  ins  no  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 
 * register clock drivers
@@ -169,52 +170,52 @@ xf15 d15 clk t15 vdd vss arbiter_line_flop
 * the extraction of the drawn tdc_core at these sizes (signoff run of
 * tdc_core.toml, group pex). LVS leaves the estimates out and the extracted
 * wiring takes their place.
-ca0   a0    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca1   a1    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca2   a2    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca3   a3    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca4   a4    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca5   a5    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca6   a6    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca7   a7    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca8   a8    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca9   a9    vss 6.0f  $ wire load estimate, tap and arbiter input
-ca10  a10   vss 6.0f  $ wire load estimate, tap and arbiter input
-ca11  a11   vss 6.0f  $ wire load estimate, tap and arbiter input
-ca12  a12   vss 6.0f  $ wire load estimate, tap and arbiter input
-ca13  a13   vss 6.0f  $ wire load estimate, tap and arbiter input
-ca14  a14   vss 6.0f  $ wire load estimate, tap and arbiter input
-ca15  a15   vss 36.2f $ wire load estimate, last tap and its return to the strobe
-cb0   b0    vss 3.9f  $ wire load estimate
-cb1   b1    vss 3.9f  $ wire load estimate
-cb2   b2    vss 3.9f  $ wire load estimate
-cb3   b3    vss 3.9f  $ wire load estimate
-cb4   b4    vss 3.9f  $ wire load estimate
-cb5   b5    vss 3.9f  $ wire load estimate
-cb6   b6    vss 3.9f  $ wire load estimate
-cb7   b7    vss 3.9f  $ wire load estimate
-cbx   bx    vss 6.1f  $ wire load estimate
-cbr   br    vss 57.6f $ wire load estimate, late edge spine over 16 arbiters
-cd0   d0    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd1   d1    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd2   d2    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd3   d3    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd4   d4    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd5   d5    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd6   d6    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd7   d7    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd8   d8    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd9   d9    vss 3.0f  $ wire load estimate, arbiter to register bit
-cd10  d10   vss 3.0f  $ wire load estimate, arbiter to register bit
-cd11  d11   vss 3.0f  $ wire load estimate, arbiter to register bit
-cd12  d12   vss 3.0f  $ wire load estimate, arbiter to register bit
-cd13  d13   vss 3.0f  $ wire load estimate, arbiter to register bit
-cd14  d14   vss 3.0f  $ wire load estimate, arbiter to register bit
-cd15  d15   vss 3.0f  $ wire load estimate, arbiter to register bit
-cends ends  vss 4.6f  $ wire load estimate
-cins  ins   vss 5.2f  $ wire load estimate
-cgo   go    vss 4.8f  $ wire load estimate
-cno   no    vss 3.6f  $ wire load estimate
-cclkb clkb  vss 6.7f  $ wire load estimate
-cclk  clk   vss 55.9f $ wire load estimate, clock spine over 16 bits
+ca0   a0    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca1   a1    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca2   a2    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca3   a3    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca4   a4    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca5   a5    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca6   a6    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca7   a7    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca8   a8    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca9   a9    vss 5.4f  $ wire load estimate, tap and arbiter input
+ca10  a10   vss 5.4f  $ wire load estimate, tap and arbiter input
+ca11  a11   vss 5.4f  $ wire load estimate, tap and arbiter input
+ca12  a12   vss 5.4f  $ wire load estimate, tap and arbiter input
+ca13  a13   vss 5.4f  $ wire load estimate, tap and arbiter input
+ca14  a14   vss 5.4f  $ wire load estimate, tap and arbiter input
+ca15  a15   vss 4.0f  $ wire load estimate, last tap and arbiter input
+cb0   b0    vss 3.4f  $ wire load estimate
+cb1   b1    vss 3.4f  $ wire load estimate
+cb2   b2    vss 3.4f  $ wire load estimate
+cb3   b3    vss 3.4f  $ wire load estimate
+cb4   b4    vss 3.4f  $ wire load estimate
+cb5   b5    vss 3.4f  $ wire load estimate
+cb6   b6    vss 3.4f  $ wire load estimate
+cb7   b7    vss 4.0f  $ wire load estimate
+cbx   bx    vss 5.8f  $ wire load estimate
+cbr   br    vss 55.3f $ wire load estimate, late edge spine over 16 arbiters
+cd0   d0    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd1   d1    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd2   d2    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd3   d3    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd4   d4    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd5   d5    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd6   d6    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd7   d7    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd8   d8    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd9   d9    vss 2.9f  $ wire load estimate, arbiter to register bit
+cd10  d10   vss 2.9f  $ wire load estimate, arbiter to register bit
+cd11  d11   vss 2.9f  $ wire load estimate, arbiter to register bit
+cd12  d12   vss 2.9f  $ wire load estimate, arbiter to register bit
+cd13  d13   vss 2.9f  $ wire load estimate, arbiter to register bit
+cd14  d14   vss 2.9f  $ wire load estimate, arbiter to register bit
+cd15  d15   vss 2.9f  $ wire load estimate, arbiter to register bit
+cbrb  brb   vss 4.0f  $ wire load estimate
+cins  ins   vss 4.8f  $ wire load estimate
+cgo   go    vss 4.4f  $ wire load estimate
+cno   no    vss 3.2f  $ wire load estimate
+cclkb clkb  vss 6.1f  $ wire load estimate
+cclk  clk   vss 55.6f $ wire load estimate, clock spine over 16 bits
 .ends arbiter_line

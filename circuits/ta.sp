@@ -6,8 +6,8 @@
 * Inverters
 * ------------------------------------------------------------------------------
 .subckt ta_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the detector output
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the first line buffer and 9 fF of wire
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice n for equal rise and fall
 .ends ta_inverter
 
 * Two long-channel stages give the offset time with half the devices of a

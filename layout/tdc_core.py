@@ -411,19 +411,19 @@ def register_bit(column, d, clk, q):
 # The register bit sits in a second row under the arbiter, flipped to share the
 # vss rail, which halves the slice pitch and so the wire on every tap and on
 # the spine and clock.
-LINE = Frame(max_wn=0.84, max_wp=1.68, tracks=9)
+LINE = Frame(max_wn=0.84, max_wp=1.68, tracks=8)
 REGISTER = Frame(max_wn=0.84, max_wp=1.0, tracks=3)
 SLICE_COLUMNS = 24
 # The tap line runs narrow with an empty track on each side, because its wire
 # sets the stage delay and so the step.
-LINE_TRACKS = [["m", "q"], ["qb", "d"], [], [], ["br"], [], ["ain", "aout"], [], ["ret"]]
-LINE_NARROW = ["ain", "aout", "early", "a15"]
+LINE_TRACKS = [["m", "q"], ["qb", "d"], [], [], ["br"], [], ["ain", "aout"], []]
+LINE_NARROW = ["ain", "aout", "early"]
 
 
 class Slice:
     def __init__(self, layout):
         nmos, pmos = combine(line_buffer(0, "ain", "aout", "m"), arbiter(8, "aout", "br", "d"))
-        edges = {"ain": "L", "aout": "R", "ret": "LR", "br": "LR"}
+        edges = {"ain": "L", "aout": "R", "br": "LR"}
         upper = Row(layout, "tdc_core_slice_arbiter", LINE, SLICE_COLUMNS, nmos, pmos, LINE_TRACKS,
                     edges, [("d", SLICE_COLUMNS - 1, "met3")], narrow=LINE_NARROW)
         nmos, pmos = flipped(register_bit(5, "d", "clk", "t"), 5)
@@ -448,29 +448,22 @@ def head_cell(layout):
     late_line = [line_buffer(8 * stage, "late" if stage == 0 else f"b{stage - 1}", f"b{stage}", f"m{stage}")
                  for stage in range(8)]
     nmos, pmos = combine(*late_line, driver(64, "b7", "bx", "br"),
-                         nand2(80, "ret", "br", "ends", "ne"),
+                         inverter(80, "br", "brb", 0.84, 1.68),
                          flipped(nand2(86, "start", "stop", "ins", "ni"), 86),
-                         nor2(92, "ends", "ins", "go", "no", 0.5, 1.0, fingers=2),
+                         nor2(92, "brb", "ins", "go", "no", 0.5, 1.0, fingers=2),
                          driver(102, "go", "clkb", "clk"))
     tracks = [[f"m{stage}" for stage in range(8)] + ["bx", "ins", "clkb"],
-              [f"b{stage}" for stage in range(8)] + ["ends"],
-              ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], [], ["ret"]]
-    edges = {"early": "R", "br": "R", "ret": "R"}
+              [f"b{stage}" for stage in range(8)] + ["brb"],
+              ["late", "stop", "start", "go", "clk"], ["no"], ["br"], [], ["early"], []]
+    edges = {"early": "R", "br": "R"}
     shields = [(3, 102, 116, (101,))]
     drops = [("late", 61, "met3"), ("early", 115, "met3"), ("stop", 86, "met3"), ("start", 90, "met3"),
              ("clk", 114, "met3")]
     # The late edge runs back to the first late buffer, so the early track runs
-    # on idle to column 44, where the extracted early and late agree within 0.1 fF.
-    extend = {"early": 44}
+    # on idle to column 36, where the extracted early and late agree within 0.1 fF.
+    extend = {"early": 36}
     return Row(layout, "tdc_core_head", LINE, 117, nmos, pmos, tracks, edges, drops, shields=shields,
                extend=extend, narrow=LINE_NARROW)
-
-
-def tail_cell(layout):
-    # the last tap turns back on its own track to the strobe in the head
-    tracks = [[], [], [], [], [], [], ["a15"], [], ["ret"]]
-    return Row(layout, "tdc_core_tail", LINE, 2, [], [], tracks,
-               {"ret": "L", "a15": "L"}, jumpers=[(0, 6, 8)], narrow=LINE_NARROW)
 
 
 def clock_tap_cell(layout):
@@ -503,7 +496,7 @@ def ta_detector(column, q, qb, done, gq, gb, nd, np):
     return combine(gated_inverter(column, q, gq, qb),
                    flipped(gated_inverter(column + 6, qb, gb, q), column + 6),
                    nor2(column + 12, gq, gb, nd, np, 0.42, 1.0),
-                   ([mos(column + 16, "vss", nd, done, 0.5)], [mos(column + 18, done, nd, "vdd", 1.0)]))
+                   ([mos(column + 16, "vss", nd, done, 1.0)], [mos(column + 18, done, nd, "vdd", 2.0)]))
 
 
 def ta_latch(column, s, r, q, qb, ns, nr):
@@ -623,7 +616,7 @@ def test_cell(path, name):
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    head, line_slice, tail, ta = head_cell(layout), Slice(layout), tail_cell(layout), ta_cell(layout)
+    head, line_slice, ta = head_cell(layout), Slice(layout), ta_cell(layout)
     clock_tap = clock_tap_cell(layout)
     top = layout.create_cell("tdc_core")
     draw = Shapes(layout, top)
@@ -633,8 +626,6 @@ def build(path):
     top.insert(db.CellInstArray(head.cell.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(line_slice.cell.cell_index(), db.Trans(db.Vector(grid(head.width), 0)),
                                 db.Vector(grid(line_slice.width), 0), db.Vector(0, 0), count, 1))
-    tail_x = head.width + count * line_slice.width
-    top.insert(db.CellInstArray(tail.cell.cell_index(), db.Trans(db.Vector(grid(tail_x), 0))))
 
     # register clock down to the lower row
     tap_x = head.width - clock_tap.width
