@@ -125,11 +125,10 @@ xr15 a15 br d15 vdd vss arbiter_line_arbiter
 * register strobe
 * The strobe needs the late edge and both inputs high, so it fires once per
 * conversion and ignores the glitches of the latches falling back when the
-* inputs drop. It does not wait for the line end. An arbiter whose tap comes
-* after br has already decided when br arrives, so waiting for a15 only added
-* the whole line to the latency of a large negative input. The gates and
-* clock drivers behind br leave the arbiter nearest its threshold about
-* 400 ps to decide at tt.
+* inputs drop. It does not wait for the line end, because an arbiter whose
+* tap comes after br has already decided when br arrives. The gates and clock
+* drivers behind br leave the arbiter nearest its threshold about 0.5 ns to
+* decide at ss.
 xsn  brb  br  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strobe edge from br, light load on the spine
 xsp  brb  br  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
 xin1 ni  start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
