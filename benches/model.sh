@@ -194,6 +194,18 @@ pump_ports=$(awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; prin
 [ -n "$pump_ports" ] || { echo "model: no chargepump in the netlist" >&2; exit 1; }
 echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 
+# Ring ISF and device noise at the lock band and code. A failed noise run
+# leaves the noise tables out, so the model prints no jitter_ps.
+noise_jobs=()
+rm -f "$tables/isf.tbl" "$tables/node_noise.tbl" "$tables/control_noise.tbl"
+deck pn_isf pn_isf.sp "$corner_temp" "band=$lock_band" "code=$lock_code"
+deck pn_noise pn_noise.sp "$corner_temp" "band=$lock_band" "code=$lock_code"
+for name in pn_isf pn_noise; do
+    rm -f "${name}_status"
+    ( if run "$name"; then echo 0; else echo 1; fi > "${name}_status" ) &
+    noise_jobs+=($!)
+done
+
 deck hop_out model_hop.sp "$corner_temp" "band_a=$lock_band" "code_a=$lock_code" "band_b=$hop_band" "code_b=$hop_code"
 deck hop_back model_hop.sp "$corner_temp" "band_a=$hop_band" "code_a=$hop_code" "band_b=$lock_band" "code_b=$lock_code"
 
@@ -202,6 +214,14 @@ for job in "${tdc_jobs[@]}"; do wait "$job" 2>/dev/null || true; done
 for mode in sweep trim; do
     [ "$(cat "tdc_${mode}_status" 2>/dev/null)" = 0 ] || { echo "model: the TDC $mode run did not finish" >&2; exit 1; }
 done
+
+for job in "${noise_jobs[@]}"; do wait "$job" 2>/dev/null || true; done
+if [ "$(cat pn_isf_status 2>/dev/null)" = 0 ] && [ "$(cat pn_noise_status 2>/dev/null)" = 0 ]; then
+    "$tool" noisetable --isf pn_isf.log --noise pn_noise.log --runs "$work" --out "$tables" ||
+        echo "model: the noise tables could not be made, so jitter_ps is left out" >&2
+else
+    echo "model: a noise run failed, so jitter_ps is left out" >&2
+fi
 
 {
     echo "# fb moved by one PFD pulse, model bench, corner ${SIGNOFF_CORNER:-unknown}, band $lock_band"

@@ -12,7 +12,7 @@
 .param band    = 3
 .param kicks   = 32
 .param spacing = 4
-.param charge  = 4f
+.param charge  = 3f
 .param period  = 1.25n
 .param settle  = 10n
 .param kwidth  = 15p

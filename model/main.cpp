@@ -2,6 +2,7 @@
 // main.cpp   bhiclk_model command line
 // ------------------------------------------------------------------------------
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -14,6 +15,7 @@
 #include "analysis.h"
 #include "equations.h"
 #include "loop.h"
+#include "noise.h"
 #include "scenarios.h"
 #include "tables.h"
 
@@ -78,6 +80,74 @@ LockState lock_state_from(Arguments& arguments, const Loop& probe) {
     if (arguments.has("fraction")) state.fraction = static_cast<int>(arguments.number("fraction"));
     if (arguments.has("trim")) state.trim = static_cast<int>(arguments.number("trim"));
     return state;
+}
+
+// Loop settings of the noise estimate at the lock state
+LoopSettings noise_loop(const Tables& tables, const LockState& state, int ki) {
+    const double T = tables.corner_temp();
+    const double code = state.code + state.fraction / 1024.0;
+    const double Kdac = tables.ring.dac_step(state.band, code, T);
+    LoopSettings loop;
+    loop.beta = tables.kick.beta(code, T);
+    loop.alpha = equations::integral_gain(ki, Kdac, Loop::T_ref, tables.tdc.step(), Loop::f_out);
+    loop.f_ref = Loop::f_ref;
+    loop.f_out = Loop::f_out;
+    loop.kvco = tables.ring.sensitivity(state.band, code, T) * tables.ring.frequency(state.band, code, T) /
+                tables.ring.control_current(state.band, code, T);
+    loop.tdc_step = tables.tdc.step();
+    return loop;
+}
+
+double dbc(double phase_psd) { return 10 * std::log10(phase_psd / 2); }
+
+// Device-noise figures, each an estimate from the ISF and .noise. Missing or
+// unreadable noise tables leave jitter_ps unprinted, never zero.
+void noise_figures(const std::string& folder, const Tables& tables, const LockState& state, int ki,
+                   double deterministic) {
+    NoiseTables noise;
+    try {
+        noise = NoiseTables::load(folder);
+    } catch (const std::exception& error) {
+        std::printf("note: jitter_ps not printed, %s\n", error.what());
+        return;
+    }
+    const LoopSettings loop = noise_loop(tables, state, ki);
+    const NoiseSpectra spectra = phase_noise(noise, loop, 10e3, 25e6, 100);
+
+    const double small = *std::min_element(noise.isf.charge.begin(), noise.isf.charge.end());
+    const double large = *std::max_element(noise.isf.charge.begin(), noise.isf.charge.end());
+    figure("isf_qmax_fc", noise.isf.qmax * 1e15);
+    figure("isf_kick_share_pct", 100 * small / noise.isf.qmax);
+    figure("isf_gamma_rms", noise.isf.gamma_rms());
+    figure("isf_gamma_dc", noise.isf.gamma_dc());
+    if (large > 1.5 * small) figure("isf_linearity", noise.isf.gamma_rms(large) / noise.isf.gamma_rms(small));
+    figure("kvco_mhz_per_ua", loop.kvco * 1e-12);
+
+    // one entry a source, and the control sources together
+    double control = 0, total = 0;
+    std::vector<double> open_total(spectra.frequency.size(), 0.0), closed_total(spectra.frequency.size(), 0.0);
+    for (const auto& source : spectra.sources) {
+        const double rms = integrated_rms(spectra.frequency, spectra.closed.at(source), loop.f_out);
+        figure("jitter_" + source + "_ps", rms * 1e12);
+        if (source != "ring" && source != "tdc" && source != "reference") control += rms * rms;
+        total += rms * rms;
+        for (size_t i = 0; i < spectra.frequency.size(); ++i) {
+            closed_total[i] += spectra.closed.at(source)[i];
+            if (spectra.open.count(source)) open_total[i] += spectra.open.at(source)[i];
+        }
+    }
+    figure("jitter_control_ps", std::sqrt(control) * 1e12);
+
+    const size_t at_1mhz = static_cast<size_t>(
+        std::min_element(spectra.frequency.begin(), spectra.frequency.end(),
+                         [](double a, double b) { return std::abs(std::log(a / 1e6)) < std::abs(std::log(b / 1e6)); }) -
+        spectra.frequency.begin());
+    figure("pn_ring_1mhz_dbc", dbc(open_total[at_1mhz]));
+    figure("pn_1mhz_dbc", dbc(closed_total[at_1mhz]));
+    figure("fom_power_mw", noise.isf.power * 1e3);
+    figure("fom_db", 10 * std::log10(total * noise.isf.power / 1e-3));
+    figure("jitter_ps", std::sqrt(total) * 1e12);
+    figure("jitter_total_ps", std::sqrt(total + deterministic * deterministic) * 1e12);
 }
 
 // ------------------------------------------------------------------------------
@@ -181,7 +251,8 @@ int nominal_command(Arguments& arguments) {
 // Figures of the model bench
 int run_command(Arguments& arguments) {
     const std::clock_t started = std::clock();
-    const Tables tables = Tables::load(arguments.text("tables"));
+    const std::string folder = arguments.text("tables");
+    const Tables tables = Tables::load(folder);
     const std::string preload = arguments.text("preload", "tb/lock_state.preload");
     const int ki = static_cast<int>(arguments.number("ki", 9));
     arguments.check_all_used();
@@ -214,6 +285,9 @@ int run_command(Arguments& arguments) {
     figure("jitter_deterministic_ps", jitter.worst * 1e12);
     figure("jitter_deterministic_fraction", jitter.worst_fraction);
     figure("jitter_static_error_ps", jitter.mean_error * 1e12);
+
+    // device noise, apart from the deterministic part
+    noise_figures(folder, tables, state, ki, jitter.worst);
 
     // cold start at the corner temperature
     const ColdStartResult cold = cold_start(tables, ki, T);
@@ -248,6 +322,53 @@ int run_command(Arguments& arguments) {
     return 0;
 }
 
+// Noise tables of a corner from the logs and raw files of the noise decks
+int noisetable_command(Arguments& arguments) {
+    const std::string isf = arguments.text("isf");
+    const std::string noise = arguments.text("noise");
+    const std::string runs = arguments.text("runs");
+    const std::string out = arguments.text("out");
+    arguments.check_all_used();
+    write_noise_tables(isf, noise, runs, out);
+    return 0;
+}
+
+// Phase noise by source at the output in lock, and of the free-running ring,
+// for the datasheet plot
+int noise_command(Arguments& arguments) {
+    const std::string folder = arguments.text("tables");
+    const std::string out = arguments.text("out");
+    const int ki = static_cast<int>(arguments.number("ki", 9));
+    arguments.check_all_used();
+
+    const Tables tables = Tables::load(folder);
+    const NoiseTables noise = NoiseTables::load(folder);
+    Loop probe(tables);
+    const LoopSettings loop = noise_loop(tables, probe.lock_state(ki), ki);
+    const NoiseSpectra spectra = phase_noise(noise, loop, 10e3, 25e6, 20);
+
+    std::FILE* file = std::fopen(out.c_str(), "w");
+    if (!file) throw std::runtime_error(out + ": cannot be written");
+    std::fprintf(file, "# Phase noise L(f) in dBc/Hz at 800 MHz, model, estimated from the ISF and .noise of the\n"
+                       "# ring and control node (not a periodic noise analysis), written by bhiclk_model noise\n"
+                       "f_hz");
+    for (const auto& source : spectra.sources) std::fprintf(file, " %s", source.c_str());
+    std::fprintf(file, " total ring_free\n");
+    for (size_t i = 0; i < spectra.frequency.size(); ++i) {
+        double total = 0, open = 0;
+        std::fprintf(file, "%.6g", spectra.frequency[i]);
+        for (const auto& source : spectra.sources) {
+            const double value = spectra.closed.at(source)[i];
+            total += value;
+            if (spectra.open.count(source)) open += spectra.open.at(source)[i];
+            std::fprintf(file, " %.3f", dbc(value));
+        }
+        std::fprintf(file, " %.3f %.3f\n", dbc(total), dbc(open));
+    }
+    if (std::fclose(file) != 0) throw std::runtime_error(out + ": write failed");
+    return 0;
+}
+
 void usage() {
     std::fprintf(stderr,
                  "usage: bhiclk_model run --tables DIR [--preload FILE] [--ki N]\n"
@@ -256,7 +377,9 @@ void usage() {
                  "       bhiclk_model freqstep --tables DIR --series FILE [--lsb 0.3] [--cycles 40] [same lock options]\n"
                  "       bhiclk_model compare --model FILE --transistor FILE [--cycles 12] [--first 0]\n"
                  "       bhiclk_model nominal --out DIR\n"
-                 "       bhiclk_model ringinfo --ring FILE --temp T [--centre 110]\n");
+                 "       bhiclk_model ringinfo --ring FILE --temp T [--centre 110]\n"
+                 "       bhiclk_model noisetable --isf LOG --noise LOG --runs DIR --out DIR\n"
+                 "       bhiclk_model noise --tables DIR --out FILE [--ki N]\n");
 }
 
 }  // namespace
@@ -275,6 +398,8 @@ int main(int argc, char** argv) {
         if (command == "compare") return compare_command(arguments);
         if (command == "nominal") return nominal_command(arguments);
         if (command == "ringinfo") return ringinfo_command(arguments);
+        if (command == "noisetable") return noisetable_command(arguments);
+        if (command == "noise") return noise_command(arguments);
         usage();
         return 2;
     } catch (const std::exception& error) {

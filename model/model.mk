@@ -14,7 +14,7 @@ MODEL_RTL      := $(wildcard rtl/*.sv)
 MODEL_VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_INCLUDES := -isystem $(MODEL_VOBJ) -isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd -Imodel
 
-MODEL_LIBRARY := tables preload loop analysis scenarios
+MODEL_LIBRARY := tables preload loop analysis scenarios noise
 MODEL_TESTS   := $(basename $(notdir $(wildcard model/test_*.cpp)))
 MODEL_LIBRARY_OBJECTS := $(MODEL_LIBRARY:%=$(MODEL_BUILD)/obj/%.o)
 MODEL_TEST_OBJECTS    := $(MODEL_TESTS:%=$(MODEL_BUILD)/obj/%.o)
