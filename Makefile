@@ -7,7 +7,7 @@ SHELL    := /bin/bash
 CONFIG   := signoff/bhiclk.toml
 export TMPDIR := /tmp
 
-.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots blocks kick points tuning crossings test unit signoff pending clean
+.PHONY: all meas logic logic-synth logic-bench logic-tables model lock behav plots phase-noise blocks kick points tuning crossings test unit signoff pending clean
 
 all: meas logic model-build
 
@@ -62,6 +62,10 @@ model: all
 
 plots:
 	bash doc/plots.sh
+
+# Phase noise by source at tt from the model bench's tables of a sign-off run
+phase-noise: model-build
+	bash doc/phase_noise.sh
 
 # ------------------------------------------------------------------------------
 # Block benches at tt, outside sign-off

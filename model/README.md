@@ -25,6 +25,8 @@ each block and how it enters the model.
 | PFD, pump and V2I | kick.tbl | fb moved by one PFD pulse against t_fb − t_ref, at both window edges and both temperature ends, spread as a frequency pulse |
 | TDC | tdc.tbl | thermometer count and range flags against t_fb − t_ref, with the tristate memory of the front; the trim count while tdc_trim is high |
 | Band hop | hop.tbl | fb moved by the transient of a hop in each direction, beyond the ideal frequency step |
+| Ring ISF | isf.tbl | phase shift of charge kicks into a stage node over the cycle, for the phase-noise estimate (section 5) |
+| Device noise | node_noise.tbl, control_noise.tbl | current noise into the held stage node and the held control node, for the phase-noise estimate |
 
 The kick and hop spreading times (5 ns and 10 ns) and the bias settling time
 (the 1.3 µs start-up budget) are model settings, not measurements.
@@ -53,6 +55,8 @@ interface is loop.h and scenarios.h. The commands are listed below.
 | `compare --model FILE --transistor FILE [--cycles 12] [--first 0]` | model_error_pct over `cycles` entries from entry `first` |
 | `ringinfo --ring FILE --temp T` | lock band and code, and the neighbour band's code, from the ring table |
 | `nominal --out DIR` | the architecture's target tables, for tests |
+| `noisetable --isf LOG --noise LOG --runs DIR --out DIR` | the three noise tables from the logs and raw files of the noise decks |
+| `noise --tables DIR --out FILE [--ki N]` | L(f) by source in lock and of the free-running ring, for doc/phase_noise.sh |
 
 The lock options are `--band`, `--code`, `--fraction` (10 bits), `--trim`
 (sixteenths of a TDC step) and `--ki`, each defaulting to the lock state that
@@ -98,4 +102,75 @@ corner and at both temperature ends, eps, the DAC step, the TDC step and
 offset, 1/alpha, damping, bandwidth, the delta-sigma phase quantum), the
 deterministic jitter from 10 kHz to 25 MHz over eight fractions with device
 noise absent, the cold start to lock, and the temperature ramp from each
-end. Every figure is from the model.
+end. It then prints the device-noise figures of section 5, or a note in
+their place when a noise table is missing or unreadable. Every figure is from
+the model.
+
+## 5 Phase noise
+
+Phase noise and random jitter are estimates from the ring's impulse
+sensitivity function (ISF) and from .noise at the cycle's bias points. They
+are not a periodic noise analysis, which ngspice does not have, and its
+devices are silent in transient. The model bench runs two decks at the lock
+band and code of the corner, beside the kick runs.
+
+benches/pn_isf.sp runs two lanes of bias, DAC, ring, first divider stage and
+output buffer from the same start. One lane gets 24 trapezoid charge kicks
+into stage node n1, three cycles apart and walking 1/24 of a cycle each time,
+by turns of 3 fC and 6 fC (2.4 % and 4.8 % of the node's charge swing at tt).
+Each kick's shift is read on n1 against the other lane 1.5 to 2.5 cycles
+after the kick, so the slow settling of the AC-coupled taps cancels. The
+charge swing qmax is the integral of the stage's channel current over a
+cycle. The two kick sizes give Gamma_rms apart as a linearity check.
+
+benches/pn_noise.sp takes the node voltages of a free lane at 12 points of
+one cycle. A second lane, with the V2I and the idle charge pump on its
+control node, has n1, n2, n3, the rail and ictl held by sources at each
+point's voltages, which opens the ring. .noise (default solver, 1 kHz to
+1 GHz) reads the current in the n1 source at every point and in the rail
+and ictl sources at every third point, with every device's contribution.
+
+The table lists the sources and how each reaches the output phase.
+
+| Source | Noise taken | To ring phase | Loop |
+|---|---|---|---|
+| ring stages | n1 current, white at 800 MHz, flicker of pfets and nfets apart | ISF, three stages alike | high-pass |
+| ring mirror and Ifixed | ictl current of xpd and xnf, rail current of the starving devices | Kvco | high-pass |
+| DAC, bias, V2I, pump | ictl current by block | Kvco | high-pass |
+| TDC quantization | step^2 / 12 a reference cycle | | integral path |
+| reference | -150 dBc/Hz at 50 MHz, assumed | | low-pass |
+
+For the ring stages, with g = shift / charge,
+S_phi = 3 (mean[g^2 S_white] + mean[g sqrt(S_p)]^2 + mean[g sqrt(S_n)]^2) / (2 pi f)^2,
+the means taken over the cycle. Control current noise S_I gives
+S_phi = Kvco^2 S_I / f^2, with Kvco = eps f / Ictl at the lock code from
+ring.tbl, and the rail current enters one for one because the starving
+devices mirror the diode 21 : 21. The sampled loop updates once a reference
+cycle, beta at once and alpha a cycle later, so the ring's phase reaches the
+output through (z - 1) / (z - 1 + D) with D = beta + alpha / (z - 1).
+L(f) is S_phi / 2, and the jitter is integrated from 10 kHz to 25 MHz.
+
+The charge pump's current noise during its short pulses is left out, since
+the pump conducts for about a hundredth of the cycle. Its Rp and the V2I
+input pair are included. jitter_ps sums the device noise, the TDC
+quantization and the reference. The deterministic part from the logic is
+printed apart as before, and jitter_total_ps adds both. The figure of merit
+uses the power of one ISF lane (bias, DAC, ring, first divider stage and
+output buffer), printed as fom_power_mw, not the whole loop.
+
+The figures are listed below.
+
+| Figure | Meaning |
+|---|---|
+| isf_qmax_fc, isf_kick_share_pct | charge swing of n1, small kick as a share of it |
+| isf_gamma_rms, isf_gamma_dc | rms and mean of Gamma over the cycle |
+| isf_linearity | Gamma_rms of the large kicks over that of the small ones |
+| kvco_mhz_per_ua | ring frequency against ictl at the lock code |
+| jitter_SOURCE_ps | rms jitter of each source in lock, 10 kHz to 25 MHz |
+| jitter_control_ps | mirror, DAC, bias, V2I, pump and other together |
+| pn_ring_1mhz_dbc, pn_1mhz_dbc | L(1 MHz) of the free-running ring and in lock |
+| fom_db, fom_power_mw | 10 log10(sigma^2 P / 1 mW), and the P used |
+| jitter_ps, jitter_total_ps | device-noise estimate, and with the deterministic part |
+
+doc/phase_noise.sh plots L(f) by source at tt from a model bench's tables
+into doc/phase_noise.png.
