@@ -10,11 +10,11 @@
 
 .param code    = 128
 .param band    = 3
-.param kicks   = 32
-.param spacing = 4
+.param kicks   = 24
+.param spacing = 3
 .param charge  = 3f
 .param period  = 1.25n
-.param settle  = 10n
+.param settle  = 8n
 .param kwidth  = 15p
 .param kedge   = 5p
 .csparam vhalf = {vdd/2}
