@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 
@@ -247,4 +248,49 @@ MODEL_TEST(noise_tables_need_clean_deck_logs) {
     write(folder + "/isf.log", isf.str() + "isf_failures 0\n");
     throws([&] { write_noise_tables(folder + "/isf.log", folder + "/noise.log", folder, folder + "/out"); },
            "a noise log without phase points");
+}
+
+// Deck logs and raw files to tables: the node's white and flicker parts by
+// device type, the ring's control noise from the control node and the rail's
+// starving devices together, every other block from the control node alone
+MODEL_TEST(noise_tables_from_deck_output) {
+    const std::string folder = scratch("noise_decks");
+    std::ostringstream isf;
+    isf << "isf_qmax_c = 1.2e-13\nisf_lane_power_w = 0.003\n";
+    for (int i = 0; i < 24; ++i) isf << "isf " << (i % 2 ? "6e-15 " : "3e-15 ") << i / 24.0 << " " << 0.01 * (i % 2 + 1) << "\n";
+    isf << "isf_failures 0\n";
+    write(folder + "/isf.log", isf.str());
+
+    std::ostringstream noise;
+    for (int j = 0; j < 4; ++j) noise << "noise_phase " << j << " " << j / 4.0 << " 0.5 1.1 0 1.1 1.09\n";
+    noise << "noise_failures 0\n";
+    write(folder + "/noise.log", noise.str());
+
+    const std::string pfet = "onoise.m.xheld.xring.x1.xpi.msky130_fd_pr__pfet_01v8";
+    const std::string nfet = "onoise.m.xheld.xring.x1.xni.msky130_fd_pr__nfet_01v8";
+    for (int j = 0; j < 4; ++j)
+        write(folder + "/pn_noise_node" + std::to_string(j),
+              raw_text({{pfet, 5e-11}, {pfet + ".id", 3e-11}, {pfet + ".1overf", 4e-11},
+                        {nfet, 2e-11}, {nfet + ".id", 2e-11}, {nfet + ".1overf", 0.0}}));
+    const std::string starving = "onoise.m.xheld.xring.x2.xps.msky130_fd_pr__pfet_01v8_lvt";
+    write(folder + "/pn_noise_rail0", raw_text({{starving, 1e-11}, {starving + ".id", 1e-11}, {pfet, 7e-11}, {pfet + ".id", 7e-11}}));
+    const std::string diode = "onoise.m.xheld.xring.xpd.msky130_fd_pr__pfet_01v8_lvt";
+    const std::string unit = "onoise.m.xheld.xdac.xu1.msky130_fd_pr__nfet_01v8";
+    write(folder + "/pn_noise_ictl0", raw_text({{diode, 2e-11}, {diode + ".id", 2e-11}, {unit, 3e-11}, {unit + ".1overf", 3e-11}}));
+
+    write_noise_tables(folder + "/isf.log", folder + "/noise.log", folder, folder + "/out");
+    const NoiseTables tables = NoiseTables::load(folder + "/out");
+    near(tables.isf.qmax, 1.2e-13, 1e-20, "qmax");
+    near(tables.isf.gamma_per_charge(0.5), 0.01 / 3e-15, 1e6, "a small kick's Gamma over charge");
+    near(tables.node.at("white_a2hz", 0.25, 1e3) / (9e-22 + 4e-22), 1, 1e-9, "node white");
+    near(tables.node.at("flicker_p_a2hz", 0.25, 1e3) / 16e-22, 1, 1e-9, "node pfet flicker");
+    near(tables.node.at("flicker_n_a2hz", 0.25, 1e3), 0, 1e-30, "node nfet flicker");
+    near(tables.control.mean("ring_a2hz", 1e3) / (1e-22 + 4e-22), 1, 1e-9, "ring from rail and control node");
+    near(tables.control.mean("dac_a2hz", 1e3) / 9e-22, 1, 1e-9, "DAC");
+    near(tables.control.mean("bias_a2hz", 1e3), 0, 1e-30, "bias silent");
+    check(tables.control.phase.size() == 1, "one control phase point");
+
+    std::remove((folder + "/pn_noise_ictl0").c_str());
+    throws([&] { write_noise_tables(folder + "/isf.log", folder + "/noise.log", folder, folder + "/out"); },
+           "a rail run without its control run");
 }

@@ -121,7 +121,11 @@ by turns of 3 fC and 6 fC (2.4 % and 4.8 % of the node's charge swing at tt).
 Each kick's shift is read on n1 against the other lane 1.5 to 2.5 cycles
 after the kick, so the slow settling of the AC-coupled taps cancels. The
 charge swing qmax is the integral of the stage's channel current over a
-cycle. The two kick sizes give Gamma_rms apart as a linearity check.
+cycle. The two kick sizes give Gamma_rms apart as a linearity check. As a
+check of Gamma_dc and qmax together, one run of the deck at tt (schematic)
+with the kicks off and 5 uA of DC current into n1 of the kicked lane
+shortened its period by 0.602 %, against 0.608 % from Gamma_dc · I / (qmax ·
+2 pi f). That run is not part of the bench.
 
 benches/pn_noise.sp takes the node voltages of a free lane at 12 points of
 one cycle. A second lane, with the V2I and the idle charge pump on its
