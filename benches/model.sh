@@ -217,8 +217,13 @@ done
 
 for job in "${noise_jobs[@]}"; do wait "$job" 2>/dev/null || true; done
 if [ "$(cat pn_isf_status 2>/dev/null)" = 0 ] && [ "$(cat pn_noise_status 2>/dev/null)" = 0 ]; then
-    "$tool" noisetable --isf pn_isf.log --noise pn_noise.log --runs "$work" --out "$tables" ||
+    # The raw files of the noise runs hold every device's contribution, about
+    # 120 MB a corner, so they are kept only when the tables fail.
+    if "$tool" noisetable --isf pn_isf.log --noise pn_noise.log --runs "$work" --out "$tables"; then
+        rm -f pn_noise_node* pn_noise_rail* pn_noise_ictl*
+    else
         echo "model: the noise tables could not be made, so jitter_ps is left out" >&2
+    fi
 else
     echo "model: a noise run failed, so jitter_ps is left out" >&2
 fi

@@ -31,7 +31,7 @@
 xbias   en vbn vbp vcm vbr vdd vss bias
 xdac    d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd vss dac8
 xring   ictl vbr b0 b1 b2 osc oscb vdd vss ring
-xdiv1   osc div2 div2b vdd vss tspc_div2
+xdiv1   osc div2 div2b vdd vss tspc_div2                 $ the stage that loads osc
 xout    oscb clk_out vdd vss outbuf
 cload   clk_out vss 100f
 cw_ictl ictl vss 12f
@@ -53,7 +53,7 @@ xbias   en vbn vbp vcm vbr vdd vss bias
 xv2i    vprop vcm vbn ictl vdd vss v2i
 xdac    d0 d1 d2 d3 d4 d5 d6 d7 dith vbr ictl vdd vss dac8
 xring   ictl vbr b0 b1 b2 osc oscb vdd vss ring
-xdiv1   osc div2 div2b vdd vss tspc_div2
+xdiv1   osc div2 div2b vdd vss tspc_div2                 $ the stage that loads osc
 xout    oscb clk_out vdd vss outbuf
 cload   clk_out vss 100f
 cw_ictl ictl  vss 12f
