@@ -82,8 +82,8 @@ taken into the design and its coverage.
      - Delta-sigma on div4 into a separate one-LSB dither cell.
      - Dither cell and div4 delta-sigma active in every closed-loop run of
        the loop bench; the model prints the deterministic jitter over eight
-       fractions (jitter_deterministic_ps); the device-noise part is pending
-       (phase_noise_estimate).
+       fractions (jitter_deterministic_ps) apart from the device-noise
+       estimate (jitter_ps).
    * - DR8
      - A 12 ps step becomes 19 to 23 ps at ss, and damping falls to 0.48.
      - Serious

@@ -560,3 +560,30 @@ by block, in the order the loop was brought up.
    100 ps before the returned time, and so do the first-edge measurements of
    the ring, osc and kick decks and the loop's fit, where the same slip would
    read a frequency up to 0.8 % low.
+
+7.7 Jitter from bias noise (open)
+   The first estimate from the ISF and .noise gives 28.6 ps rms from 10 kHz
+   to 25 MHz at tt against the 15 ps limit (model bench at tt, model on
+   schematic tables). The bias alone gives 27.1 ps. At 1 MHz its noise into
+   ictl is 82 pA/sqrt(Hz) against 17 pA/sqrt(Hz) from the DAC. The flicker
+   and thermal noise of the 10 uA beta multiplier and of the 40 uA vbr diode
+   is mirrored about 7.5 times into the 300 uA of Ifixed and DAC current, at
+   0.4 to 2 MHz where the 1.9 MHz loop removes little of it. A 200 kohm and
+   1.8 pF low-pass on vbr, tried on a copy of the circuits, cut the bias part
+   to 9.9 ps, but the resistor's own noise added 10.8 ps, for 17.2 ps in all.
+   The bias needs less noise at its source (larger devices, less current gain
+   from vbr) or a quieter filter. Open, first attempt.
+
+7.8 First ISF deck slow and drifting
+   Three whole lanes took 3.5 minutes for eight kicks, and a single lane's
+   period drifted by 0.01 to 0.03 ps a cycle, because the output period
+   alternates by about 1 ps with the divide-by-2 state and the tap's coupling
+   capacitor settles with a 3.7 ns time constant. The deck now runs one
+   kicked lane against one reference lane, reads edges on the stage node and
+   keeps only the first divider stage.
+
+7.9 ngspice control-language traps in the noise decks
+   A save before the transient left .noise with no data, a meas avg over one
+   time step failed as out of interval, vectors made in a loop must stay in
+   the transient's plot, and a $var in a file name swallows a following dot
+   or dash.

@@ -51,7 +51,7 @@ gave the same figures. A row marked pending is listed in signoff/pending.
 | ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, schematic | met |
 | power | 22 mW or less | 3.35 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, schematic | met |
 | model_agreement | 20 % or less | 8.5, 15.2, 8.8 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and schematic | met |
-| jitter | 15 ps rms or less | deterministic part 3.4 ps (tt); device noise not estimated | model bench | pending |
+| jitter | 15 ps rms or less | 28.6 ps rms at tt, 27.1 ps of it from the bias through Ifixed and the DAC; deterministic part 3.4 ps apart (estimate from the ISF and .noise) | model bench, tt, model on schematic tables | pending |
 | ramp_phase_error | 150 ps or less | 60.1, 138.9, 136.5 ps (tt, ss, ff) | model bench, ramp from each temperature end | met |
 | ramp_loss_of_lock | no lol | 0 at tt, ss and ff | model bench, as above | met |
 | ramp_band_hops | 1 or more | 2 at tt, ss and ff | model bench, as above | met |
@@ -138,8 +138,9 @@ The fits, the hold run, the kick lanes and the three loop runs use the KLU
 solver, which cut the lock run by about a quarter. The hold and loop runs
 co-simulate the logic, and ngspice then lowers trtol to 1 for every device.
 They set it back to the default 7 of the fit and oscillator runs (xtrtol),
-which took the ff lock run from 826 to 478 s (doc/failures.rst, 5.20). The frequency-step comparison of the architecture is not built: it
-needs 40 more settling cycles, about 12 CPU-minutes a corner (pending,
+which took the ff lock run from 826 to 478 s (doc/failures.rst, 5.20). The
+frequency-step comparison of the architecture is not built: it needs 40 more
+settling cycles, about 12 CPU-minutes a corner (pending,
 review_frequency_step).
 
 ## 3 Model and logic bench
@@ -150,9 +151,13 @@ corner: the ring over bands and codes at the corner and both temperature
 ends, the proportional kick at both window edges and temperature ends, the
 TDC transfer with its flags, the divider delays and the band-hop transient in
 both directions. The model bench prints the cold start through calibration,
-the temperature ramp from each end and the deterministic jitter of the
-delta-sigma and quantization. The jitter row itself waits for the estimate
-from device noise.
+the temperature ramp from each end and the integrated jitter. The jitter is
+an estimate from the ring's impulse sensitivity function and .noise, not a
+periodic-noise analysis: charge kicks into a ring stage give the ISF, .noise
+at twelve points of the cycle gives the stage and control-node noise, and
+the model carries each source through the sampled loop (model/README.md,
+section 5). The deterministic jitter of the delta-sigma and quantization is
+printed apart.
 
 The logic bench (tb/logic_bench.sh) runs the Icarus reset test, the
 register-level testbench and a set of cases that close the logic's loops
