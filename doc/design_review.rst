@@ -107,8 +107,10 @@ taken into the design and its coverage.
      - The transistor loop leaves no room in the CI time.
      - Minor
      - Corners in parallel, 20 minutes a corner, start near lock.
-     - Every bench prints its run time (run_s). The loop bench takes 24 to 29
-       minutes a corner under full load, so the aim is missed and listed
+     - Every bench prints its run time (run_s). The settling run starts
+       beside the hold run, and the co-simulated runs keep the default trtol
+       (doc/failures.rst, 5.20). A scratch loop bench at ff took 958 s beside
+       other runs, and the loop's time in a whole CI run is listed
        (loop_runtime).
    * - DR12
      - Divider stages rated from 400 MHz fail at their own lower range with
@@ -243,8 +245,11 @@ taken into the design and its coverage.
        model, logic and flow benches existed.
      - Serious
      - Short transistor runs side by side with the settling run, and every
-       bench prints its run time.
-     - CI log; run_s of every bench.
+       bench prints its run time. The settling run starts beside the hold
+       run, the co-simulated runs keep the default trtol, the TDC sweep and
+       trim run side by side in the model bench, and the decks save only
+       the vectors they measure.
+     - CI log, which prints its wall and CPU time; run_s of every bench.
    * - FR13
      - The first ring's fixed-code drift D was 1.08 to 1.11, so a ramp at ff
        could stay inside one hop window.

@@ -30,11 +30,13 @@ bias: beta multiplier with start-up (vbn, vbp, vcm) and vbr (beta plus CTAT), wh
 The table gives each row of the specification with its best figure so far.
 No layout is drawn yet, so every transistor figure is from the schematic with
 the kit's models and estimated wire loads, and every model figure is from the
-C++ model on tables measured on those schematics at the same corner. Unless
-another run is named, the figures come from a clean-clone sign-off run of
-this design (`signoff run signoff/bhiclk.toml`). Only the loop and model
-benches' run order changed after that run, and single-corner runs of both
-gave the same figures. A row marked pending is listed in signoff/pending.
+C++ model on tables measured on those schematics at the same corner. The
+oscillator, TDC, model and logic figures come from a clean-clone sign-off run
+(`signoff run signoff/bhiclk.toml`) of the same circuits. The loop figures
+come from single-corner runs of the present loop bench (`signoff sim
+signoff/bhiclk.toml loop --corner X`), whose settling run is longer than in
+that sign-off run, and the jitter from a single-corner run of the present
+model bench at tt. A row marked pending is listed in signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -44,13 +46,13 @@ gave the same figures. A row marked pending is listed in signoff/pending.
 | tdc_step | 20 ps or less | 8.85, 10.72, 8.07 ps (tt, ss, ff) | tdc bench, schematic | met |
 | ta_offset_trimmed | under 1 LSB | every sample under 1 LSB, worst 0.54 LSB | tdc bench, 20 mismatch samples at tt, schematic | met |
 | ta_offset_raw (stretch, no limit) | | -7.8 to +10.6 ps over 20 samples, sigma 5.0 ps | tdc bench, 20 mismatch samples at tt, schematic | printed |
-| lock_typical | locked | locked (128 output cycles, entry +2.9 ps) | loop bench, tt, schematic | met |
-| lock_every_corner | locked | locked at tt and ss; 0 at ff, where the settling run reaches -40.5 ps in its last 16 cycles (128 output cycles in each lock run, entries +2.9, -5.2, +4.6 ps) | loop bench, tt, ss and ff, schematic | pending |
-| static_phase_error | 60 ps or less | 28.3, 16.9, 32.9 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
-| ref_spur | -35 dBc or less | -64.4, -49.0, -52.2 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
+| lock_typical | locked | locked (128 output cycles in the lock run, entry +3.5 ps) | loop bench, tt, schematic | met |
+| lock_every_corner | locked | locked at tt, ss and ff: the settling run holds its last 16 of 50 cycles within 28.4, 24.7 and 24.3 ps, each lock run counts 128 output cycles, entries +3.5, -4.9, +4.5 ps | loop bench, tt, ss and ff, schematic | met |
+| static_phase_error | 60 ps or less | 17.9, 18.0, 15.2 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
+| ref_spur | -35 dBc or less | -61.9, -59.0, -58.1 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
 | ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, schematic | met |
 | power | 22 mW or less | 3.35 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, schematic | met |
-| model_agreement | 20 % or less | 8.5, 15.2, 8.8 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and schematic | met |
+| model_agreement | 20 % or less | 8.1, 14.0, 5.0 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and schematic | met |
 | jitter | 15 ps rms or less | 28.6 ps rms at tt, 27.1 ps of it from the bias through Ifixed and the DAC; deterministic part 3.4 ps apart (estimate from the ISF and .noise) | model bench, tt, model on schematic tables | pending |
 | ramp_phase_error | 150 ps or less | 60.1, 138.9, 136.5 ps (tt, ss, ff) | model bench, ramp from each temperature end | met |
 | ramp_loss_of_lock | no lol | 0 at tt, ss and ff | model bench, as above | met |
@@ -62,7 +64,7 @@ gave the same figures. A row marked pending is listed in signoff/pending.
 | flow rows | see the specification | none | the flow script is not written yet | pending |
 
 Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, from
-the sign-off run's loop folder. Figure 2 (doc/tuning.png) shows the ring
+a single-corner run of the present loop bench. Figure 2 (doc/tuning.png) shows the ring
 frequency of every band at codes 0 to 255 in steps of 32, at tt, ss and ff at
 both temperature ends, from `make tuning` (schematic). doc/plots.sh writes
 both. The crossing runs of every block are in
