@@ -68,8 +68,8 @@ a single-corner run of the present loop bench. Figure 2 (doc/tuning.png) shows t
 frequency of every band at codes 0 to 255 in steps of 32, at tt, ss and ff at
 both temperature ends, from `make tuning` (schematic). doc/plots.sh writes
 both. The crossing runs of every block are in
-doc/crossings.rst, the design-review findings in doc/design_review.rst and the
-design failures in doc/failures.rst.
+doc/crossings.rst, the design-review findings in doc/design_review.rst, the
+design failures in doc/failures.rst and the datasheet in doc/datasheet.rst.
 
 ## 2 Loop bench
 
@@ -249,7 +249,7 @@ The table lists where each part of the design is kept.
 | model/ | C++ loop model around the Verilated logic and its tests |
 | tests/ | logic-bench tables (cases) and planted faults (faults) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, crossing runs and plots |
+| doc/ | datasheet, design review, design failures, crossing runs and plots |
 
 The co-simulation library is built by the project's own shim, not by
 ngspice's vlnggen, because vlnggen's shim mis-maps vectors wider than 32 bits
