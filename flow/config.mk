@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------------------
+# config.mk   ORFS design configuration of bhiclk_ctrl
+# ------------------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME        = bhiclk_ctrl
+export PLATFORM           = sky130hd
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/bhiclk_ctrl.sdc
+
+# The platform's full-adder map builds ripple carries, 1 ns a bit at the slow
+# corner. Without it the adders come from the Kogge-Stone carry map. The
+# mapping period is the div4 period, because the SDC's first clock is ref.
+export ADDER_MAP_FILE         :=
+export ABC_CLOCK_PERIOD_IN_PS  = 2128
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# Slow is ss, 1.60 V, -40 C and fast is ff, 1.95 V, -40 C. Both lie outside
+# the 1.71 to 1.89 V supply range. No Liberty of the kit goes above 100 C.
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 4
+export PLACE_DENSITY    = 0.60
+
+# ------------------------------------------------------------------------------
+# Timing repair
+# ------------------------------------------------------------------------------
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+export SKIP_LAST_GASP     = 1
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
