@@ -8,12 +8,12 @@ current_design bhiclk_ctrl
 # Clocks
 # ------------------------------------------------------------------------------
 # The divider taps are constrained at the top ring frequency of the fast
-# corner, 1.88 GHz (div4 470 MHz, div8 235 MHz, fb 118 MHz halved to the
-# 60 MHz that fb reaches at the top band), which bounds the slow corner too.
+# corner, 1.88 GHz, which bounds the slower corners too. fb is the divider
+# output, a sixteenth of the ring.
 set ref_period  20.000
 set div4_period  2.128
 set div8_period  4.255
-set fb_period   16.667
+set fb_period    8.511
 
 create_clock -name ref_clk  -period $ref_period  [get_ports ref_clk]
 create_clock -name div4_clk -period $div4_period [get_ports div4_clk]

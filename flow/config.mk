@@ -30,10 +30,15 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION = 40
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.60
+# At 40 % utilization and a density of 0.60 detailed routing left 7,000
+# met1 shorts after two passes, from pin access. The padding and the lower
+# density leave room for it.
+export CORE_UTILIZATION                   = 30
+export CORE_ASPECT_RATIO                  = 1
+export CORE_MARGIN                        = 4
+export PLACE_DENSITY                      = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ------------------------------------------------------------------------------
 # Timing repair
@@ -41,6 +46,7 @@ export PLACE_DENSITY    = 0.60
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export SKIP_LAST_GASP     = 1
+export TNS_END_PERCENT    = 5
 
 # ------------------------------------------------------------------------------
 # Reports
