@@ -47,6 +47,8 @@ export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export SKIP_LAST_GASP     = 1
 export TNS_END_PERCENT    = 5
+export PRE_CTS_TCL          = $(FLOW_DIR)/hold_repair.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/hold_repair.tcl
 
 # ------------------------------------------------------------------------------
 # Reports
