@@ -39,6 +39,7 @@ export CORE_MARGIN                        = 4
 export PLACE_DENSITY                      = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL                      = $(FLOW_DIR)/fastroute.tcl
 
 # ------------------------------------------------------------------------------
 # Timing repair
