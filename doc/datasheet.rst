@@ -251,16 +251,18 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - met
    * - flow rows
      - see the specification
-     - not run
+     - route 0, antenna 0, setup -28.35 and -1.94 ns
      - slow, fast
-     - flow bench
+     - flow kept in history, not in this version
      - logic
      - open
 
 The osc, tdc, model and logic figures come from the clean-clone sign-off run
 of the circuits of this version. The loop figures come from single-corner
 runs of the present loop bench, whose settling run holds 50 cycles. The
-jitter comes from a single-corner run of the present model bench at tt.
+jitter comes from a single-corner run of the present model bench at tt. The
+clean-clone sign-off run of this version (commit 542d327) gave the same loop
+and model figures at every corner.
 
 6 TDC offset before and after trim
 ==================================

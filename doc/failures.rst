@@ -348,10 +348,25 @@ by block, in the order the loop was brought up.
    the fit deck stopped with an invalid stop time. The stop time is now a
    .csparam.
 
-5.13 Loop bench still over its time
-   The rebuilt bench takes 24 to 29 minutes a corner under full load, with the
+5.13 Loop bench and CI still over their time (open)
+   The rebuilt bench took 24 to 29 minutes a corner under full load, with the
    lock and step runs at 1.5 to 1.9 minutes a reference cycle, against the 20
-   minutes of the CPU budget. Open.
+   minutes of the CPU budget, and the clean-clone CI of the version before
+   took 4597 s against 60 minutes. The loop runs now keep the default trtol
+   (5.20), the settling run starts beside the hold run, the model bench runs
+   its TDC sweep and trim side by side, and the decks save only what they
+   measure. Alone at ff the loop bench took 958 s and 2680 CPU seconds. In
+   the clean-clone CI run of this version the loop bench took 1693, 1612 and
+   1876 s (tt, ss, ff) beside the three model benches, and the sign-off's
+   spec group took 3997 s. Other runs shared the machine for its first 35
+   minutes, while the TDC mismatch samples ran at 550 to 860 s each against
+   295 s alone, so that figure is high by about 18 minutes against the
+   earlier run, whose loop benches started 15 minutes into the group. Even
+   so, the spec group and the planted faults stay near an hour on eight
+   cores: the 20 mismatch samples of the TDC bench (about 5900 CPU
+   seconds alone at trtol 1 and reltol 3e-4, 6.5), the three loop benches
+   (2264 to 3179 CPU seconds each in that run) and the three model benches,
+   which the planted pump fault runs a second time, take most of it.
 
 5.14 First circuit fault crashed its bench
    A first planted fault halved the ring's Ifixed mirror, which widened the

@@ -36,7 +36,9 @@ oscillator, TDC, model and logic figures come from a clean-clone sign-off run
 come from single-corner runs of the present loop bench (`signoff sim
 signoff/bhiclk.toml loop --corner X`), whose settling run is longer than in
 that sign-off run, and the jitter from a single-corner run of the present
-model bench at tt. A row marked pending is listed in signoff/pending.
+model bench at tt. The clean-clone sign-off run of this version (commit
+542d327) gave the same loop and model figures at every corner. A row marked
+pending is listed in signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -61,7 +63,7 @@ model bench at tt. A row marked pending is listed in signoff/pending.
 | logic_bench | no failure | 0 failures (16 cases around the model, 8 helper tests and the register-level testbench) | logic bench on nominal tables | met |
 | logic_cal_fail | caught | cal_fail raised for a ring at 0.45 and 2.5 times nominal | logic bench | met |
 | logic_reset | no unknown output | 0 | reset test, Icarus | met |
-| flow rows | see the specification | none | the flow script is not written yet | pending |
+| flow rows | see the specification | route 0, antenna 0, hold +0.129 and +0.067 ns, derate 5 %, setup -28.35 ns slow and -1.94 ns fast | signoff sim of the flow kept in history at commit e4e7917, not in this version's tree | pending |
 
 Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, from
 a single-corner run of the present loop bench. Figure 2 (doc/tuning.png) shows the ring
