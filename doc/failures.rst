@@ -366,7 +366,10 @@ by block, in the order the loop was brought up.
    cores: the 20 mismatch samples of the TDC bench (about 5900 CPU
    seconds alone at trtol 1 and reltol 3e-4, 6.5), the three loop benches
    (2264 to 3179 CPU seconds each in that run) and the three model benches,
-   which the planted pump fault runs a second time, take most of it.
+   which the planted pump fault runs a second time, take most of it. That
+   CI run printed 5232 s of wall time and 31172 s of CPU time, which alone
+   is 65 minutes of eight cores, though part of it is the slowdown of the
+   shared machine.
 
 5.14 First circuit fault crashed its bench
    A first planted fault halved the ring's Ifixed mirror, which widened the
