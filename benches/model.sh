@@ -194,13 +194,17 @@ pump_ports=$(awk '$1 == ".subckt" && $2 == "chargepump" { $1 = ""; $2 = ""; prin
 [ -n "$pump_ports" ] || { echo "model: no chargepump in the netlist" >&2; exit 1; }
 echo "xpump $pump_ports chargepump" > model_kick_pump.sp
 
-# Ring ISF and device noise at the lock band and code. A failed noise run
-# leaves the noise tables out, so the model prints no jitter_ps.
+# Ring ISF and device noise at the lock band and code. The jitter row is
+# judged at typical alone, so these two runs, about a sixth of the bench's
+# CPU, are made only there. A failed noise run leaves the noise tables out,
+# so the model prints no jitter_ps.
 noise_jobs=()
+noise_runs=""
+[ "${SIGNOFF_PROCESS:-}" = tt ] && noise_runs="pn_isf pn_noise"
 rm -f "$tables/isf.tbl" "$tables/node_noise.tbl" "$tables/control_noise.tbl"
 deck pn_isf pn_isf.sp "$corner_temp" "band=$lock_band" "code=$lock_code"
 deck pn_noise pn_noise.sp "$corner_temp" "band=$lock_band" "code=$lock_code"
-for name in pn_isf pn_noise; do
+for name in $noise_runs; do
     rm -f "${name}_status"
     ( if run "$name"; then echo 0; else echo 1; fi > "${name}_status" ) &
     noise_jobs+=($!)
@@ -216,7 +220,9 @@ for mode in sweep trim; do
 done
 
 for job in "${noise_jobs[@]}"; do wait "$job" 2>/dev/null || true; done
-if [ "$(cat pn_isf_status 2>/dev/null)" = 0 ] && [ "$(cat pn_noise_status 2>/dev/null)" = 0 ]; then
+if [ -z "$noise_runs" ]; then
+    echo "model: no noise runs at process ${SIGNOFF_PROCESS:-unknown}, so jitter_ps is left out"
+elif [ "$(cat pn_isf_status 2>/dev/null)" = 0 ] && [ "$(cat pn_noise_status 2>/dev/null)" = 0 ]; then
     # The raw files of the noise runs hold every device's contribution, about
     # 120 MB a corner, so they are kept only when the tables fail.
     if "$tool" noisetable --isf pn_isf.log --noise pn_noise.log --runs "$work" --out "$tables"; then

@@ -20,13 +20,17 @@ cd "${SIGNOFF_DIR:?}"
 # an 11 ps pitch apart, because points about one step apart all sample the
 # same phase of the code staircase and the fitted zero can then be off by a
 # third of a step.
-# TDC_MODE=trim runs one cycle to settle the latches and then the 16 trim
-# cycles alone, and prints the trim code. TDC_MODE=sweep runs the whole sweep
+# TDC_MODE=trim runs one cycle to settle the latches and then the trim cycles
+# alone, and prints the trim code. TDC_MODE=sweep runs the whole sweep
 # without the trim cycles, for the model tables of the model and loop benches,
 # which run the trim beside it.
+# The logic averages 16 trim cycles, four of each phase of the front's trim
+# dither. A transient has no noise, so every repeat of a phase reads the same
+# code, and one cycle a phase gives the same 4-bit average. The full run at
+# each corner keeps all 16 and fails if any repeat reads another code.
 period=20
 full_sweep=$(awk 'BEGIN { for (t = -132; t <= 132.01; t += 5.5) if (t % 11 == 0 || t > -22.01 && t < 22.01) printf "%g ", t }')
-trim_cycles=16
+trim_cycles=4
 if [ "${TDC_MODE:-}" = trim ]; then
   mode=trim
   sweep=0
@@ -40,6 +44,7 @@ elif grep -q "MC_MM_SWITCH=1" "${SIGNOFF_HEADER:?}"; then
 else
   mode=full
   sweep=$full_sweep
+  trim_cycles=16
 fi
 sweep_cycles=$(echo $sweep | wc -w)
 cycles=$((sweep_cycles + trim_cycles))
@@ -112,7 +117,7 @@ fi
 
 figures="step_ps offset_raw_ps offset_trimmed_lsb trim_code latency_ns gain held_ok power_mw"
 if [ $mode = full ]; then
-  figures="$figures early_ps late_ps"
+  figures="$figures early_ps late_ps trim_repeat_spread"
 elif [ $mode = sweep ]; then
   figures="step_ps offset_raw_ps latency_ns gain held_ok power_mw early_ps late_ps"
 elif [ $mode = trim ]; then

@@ -195,6 +195,24 @@ if cycles gt sweep_cycles
   let trim_code = floor(16*mean(trimmed*(code - 8))*cycles/(cycles - sweep_cycles) + 0.5)/16
 end
 
+* repeats of each dither phase, which the shorter trim runs stand on
+let repeat_spread = 0
+let k = sweep_cycles + 4
+while k < cycles
+  let j = k - 4
+  let difference = abs(code[k] - code[j])
+  if difference gt repeat_spread
+    let repeat_spread = difference
+  end
+  let k = k + 1
+end
+if cycles - sweep_cycles gt 4
+  if repeat_spread gt 0
+    echo bench_fail a dither phase read $&repeat_spread codes apart between its repeats
+    let failures = failures + 1
+  end
+end
+
 if trim_only lt 1
 
   * straight-line fits over the signal sweep
@@ -303,6 +321,9 @@ else
   if flags gt 0
     echo early_ps = $&early_ps
     echo late_ps = $&late_ps
+  end
+  if cycles - sweep_cycles gt 4
+    echo trim_repeat_spread = $&repeat_spread
   end
   echo power_mw = $&power_mw
 end
