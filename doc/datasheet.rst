@@ -270,6 +270,12 @@ and model figures at every corner.
 The time amplifier's offset is trimmed at start-up by a 16-cycle average
 with a two-bit dither in the front, which resolves a quarter step. The table
 gives the 20 fixed-seed mismatch samples of the tdc bench at tt (schematic).
+A transient has no noise, so the samples run one trim cycle for each dither
+phase, which gives the same 4-bit average as the logic's 16 cycles. The full
+runs at tt, ss and ff keep all 16 cycles and fail if any phase reads a
+different code on a repeat. In the sign-off run of commit 542d327, which ran
+all 16 cycles everywhere, every phase read the same code on all four repeats
+at the three corners and in the 20 samples.
 
 =========================  ====================================
 Figure                     Value
