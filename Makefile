@@ -115,6 +115,42 @@ kick:
 	done; exit $$status) | tee build/prop/kick.txt
 
 # ------------------------------------------------------------------------------
+# Layout of tdc_core
+# ------------------------------------------------------------------------------
+# The GDS, the LVS netlist and the picture are generated here. The picture is
+# committed with this rule as its generator.
+
+.PHONY: layout layout-netlist layout-pieces layout-signoff
+
+PYTHON_EXE    ?= python3
+LAYOUT_CONFIG := signoff/tdc_core.toml
+LAYOUT_GDS    := build/layout/tdc_core.gds
+LAYOUT_LVS    := build/layout/tdc_core_lvs.sp
+
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS) doc/tdc_core_layout.png
+
+$(LAYOUT_GDS): layout/tdc_core.py
+	$(PYTHON_EXE) layout/tdc_core.py $@
+
+# tdc_core with its two subcircuits in one file
+layout-netlist: $(LAYOUT_LVS)
+
+$(LAYOUT_LVS): circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp layout/lvs_netlist.awk
+	@mkdir -p $(dir $@)
+	awk -f layout/lvs_netlist.awk circuits/ta.sp circuits/arbiter_line.sp circuits/tdc_core.sp > $@
+
+doc/tdc_core_layout.png: $(LAYOUT_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) $@ 100
+
+# one MOS and one slice alone, for DRC on small pieces
+layout-pieces:
+	$(PYTHON_EXE) layout/tdc_core.py build/layout/test_mos.gds mos
+	$(PYTHON_EXE) layout/tdc_core.py build/layout/test_slice.gds slice
+
+layout-signoff: $(LAYOUT_GDS) $(LAYOUT_LVS)
+	signoff run $(LAYOUT_CONFIG) --only drc,lvs,pex
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -125,8 +161,14 @@ unit: all
 	$(MAKE) -s preload-check
 	$(MAKE) -s logic-synth
 
-signoff: all
-	signoff run $(CONFIG) | tee build/signoff.log
+# Both configurations simulate the drawn tdc_core, so the layout is built
+# first. The loop configuration runs, then the tdc_core one, and the target
+# fails if either fails.
+signoff: all layout
+	status=0; \
+	signoff run $(CONFIG) | tee build/signoff.log || status=1; \
+	signoff run $(LAYOUT_CONFIG) | tee build/signoff_tdc_core.log || status=1; \
+	exit $$status
 
 test: unit signoff
 

@@ -11,11 +11,10 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 p
 .ends arbiter_line_inverter
 
 .subckt arbiter_line_buffer a y vdd vss
-xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the previous tap
-xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n for equal rise and fall
-xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the next stage and one arbiter
-xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
-cm  m vss 0.3f $ wire load estimate
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the second stage and the 3.9 fF of m
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.244 as=0.487 pd=2.26 ps=3.94 $ two fingers, drives the 5.4 fF tap, the next stage and one arbiter
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.974 pd=3.94 ps=7.88 $ twice n for equal rise and fall
 .ends arbiter_line_buffer
 
 * ------------------------------------------------------------------------------
@@ -36,8 +35,6 @@ xnt  t   q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xpt  t   q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output inverter, minimum load on q
 xnd  td  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, balances the load on qb
 xpd  td  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dummy, balances the load on qb
-cq   q   vss 0.3f $ wire load estimate
-cqb  qb  vss 0.3f $ wire load estimate
 .ends arbiter_line_arbiter
 
 * ------------------------------------------------------------------------------
@@ -57,10 +54,6 @@ xn4 hold clk  n3  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xn5 n3   y    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output stage, stacked n at twice minimum
 xn6 q    hold vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter for one buf_1 and its wire
 xp6 q    hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
-cx  x    vss 0.3f $ wire load estimate
-cy  y    vss 0.3f $ wire load estimate
-ch  hold vss 0.5f $ wire load estimate
-cq  q    vss 3f   $ wire load estimate, route to the logic
 .ends arbiter_line_flop
 
 * ------------------------------------------------------------------------------
@@ -98,10 +91,10 @@ xb4  b3  b4  vdd vss arbiter_line_buffer
 xb5  b4  b5  vdd vss arbiter_line_buffer
 xb6  b5  b6  vdd vss arbiter_line_buffer
 xb7  b6  b7  vdd vss arbiter_line_buffer
-xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 3
+xdn1 bx  b7  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ first driver stage, fan-out 4
 xdp1 bx  b7  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 16 arbiter inputs and the spine, fan-out about 3.5
-xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+xdn2 br  bx  vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 16 arbiter inputs and the 55 fF spine
+xdp2 br  bx  vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=0.974 as=1.462 pd=7.88 ps=11.82 $ twice n for equal rise and fall
 
 * arbiters
 xr0  a0  br d0  vdd vss arbiter_line_arbiter
@@ -122,28 +115,28 @@ xr14 a14 br d14 vdd vss arbiter_line_arbiter
 xr15 a15 br d15 vdd vss arbiter_line_arbiter
 
 * register strobe
-* The strobe needs the line end, the late edge and both inputs high, so it
-* fires once per conversion and ignores the glitches of the latches falling
-* back when the inputs drop. The gates and clock drivers behind the last tap
-* leave the last arbiter about 150 ps to decide.
-xsn1 ne   a15 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
-xsn2 ends br  ne  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends, stacked so twice width
-xsp1 ends a15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
-xsp2 ends br  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the line ends
+* The strobe needs the late edge and both inputs high, so it fires once per
+* conversion and ignores the glitches of the latches falling back when the
+* inputs drop. It does not wait for the line end, because an arbiter whose
+* tap comes after br has already decided when br arrives. The gates and clock
+* drivers behind br leave the arbiter nearest its threshold about 0.5 ns to
+* decide at ss.
+xsn  brb  br  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strobe edge from br, light load on the spine
+xsp  brb  br  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
 xin1 ni  start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
 xin2 ins stop  ni  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs, stacked so twice width
 xip1 ins start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
 xip2 ins stop  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand of the inputs
-xon1 go  ends vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
+xon1 go  brb  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
 xon2 go  ins  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor, parallel pull-downs
-xop1 no  ends vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
+xop1 no  brb  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 xop2 go  ins  no  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ nor, series pull-ups at four times n
 
 * register clock drivers
-xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 3 into the last driver
+xcn1 clkb go  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fan-out 4 into the last driver
 xcp1 clkb go  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n for equal rise and fall
-xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 64 gates of the register
-xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ twice n for equal rise and fall
+xcn2 clk  clkb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.487 as=0.731 pd=3.94 ps=5.62 $ four fingers, drives 64 gates of the register and the 56 fF spine
+xcp2 clk  clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=0.974 as=1.462 pd=7.88 ps=11.82 $ twice n for equal rise and fall
 
 * output register
 xf0  d0  clk t0  vdd vss arbiter_line_flop
@@ -162,12 +155,4 @@ xf12 d12 clk t12 vdd vss arbiter_line_flop
 xf13 d13 clk t13 vdd vss arbiter_line_flop
 xf14 d14 clk t14 vdd vss arbiter_line_flop
 xf15 d15 clk t15 vdd vss arbiter_line_flop
-
-* wire loads
-cbr   br   vss 15f $ wire load estimate, late edge spine over 16 arbiters
-cends ends vss 1f  $ wire load estimate
-cins  ins  vss 1f  $ wire load estimate
-cgo   go   vss 1f  $ wire load estimate
-cclk  clk  vss 10f $ wire load estimate, clock spine over 16 bits
-cclkb clkb vss 1f  $ wire load estimate
 .ends arbiter_line

@@ -6,15 +6,15 @@
 * Inverters
 * ------------------------------------------------------------------------------
 .subckt ta_inverter a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the detector output
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ twice n for equal rise and fall
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives the first line buffer and 9 fF of wire
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ twice n for equal rise and fall
 .ends ta_inverter
 
 * Two long-channel stages give the offset time with half the devices of a
 * minimum-length chain and a quarter of its delay mismatch per stage.
 .subckt ta_delay a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.45 um2 for matching, two stages give 128 ps at tt
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.3  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ twice n for equal rise and fall
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.1  l=0.3  ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 0.63 um2, wide so the drawn wire on sd1 and sd adds little offset time
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.3  ad=0.609 as=1.218 pd=4.78 ps=9.56 $ two fingers, twice n for equal rise and fall
 .ends ta_delay
 
 * ------------------------------------------------------------------------------
@@ -33,10 +33,8 @@ xrs  nr  r  vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.365 as=0.365 pd=3
 xrf  qb  q  nr  vss sky130_fd_pr__nfet_01v8 w=2.1  l=0.75 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ mirror of xnf
 xpr  qb  r  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xps
 xpg  qb  q  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xpf
-xcq  q   vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 29 fF, gain near 7 at tt
+xcq  q   vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 29 fF, with the 16 fF of wire a gain near 8.5 at tt
 xcqb qb  vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ matches xcq
-cq   q   vss 1f $ wire load estimate
-cqb  qb  vss 1f $ wire load estimate
 .ends ta_latch
 
 * ------------------------------------------------------------------------------
@@ -55,9 +53,6 @@ xno2 nd  gb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xpo1 np  gq  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, slow rise is not timed
 xpo2 nd  gb  np  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ series pair, slow rise is not timed
 xout nd done vdd vss ta_inverter
-cgq  gq  vss 0.5f $ wire load estimate
-cgb  gb  vss 0.5f $ wire load estimate
-cnd  nd  vss 0.5f $ wire load estimate
 .ends ta_detector
 
 * ------------------------------------------------------------------------------
@@ -80,8 +75,4 @@ xl2 sd stop q2 qb2 vdd vss ta_latch
 * detectors
 xd1 q1 qb1 early vdd vss ta_detector
 xd2 q2 qb2 late  vdd vss ta_detector
-
-* wire loads
-csd  sd  vss 1f $ wire load estimate
-crd  rd  vss 1f $ wire load estimate
 .ends ta
