@@ -605,3 +605,72 @@ by block, in the order the loop was brought up.
    time step failed as out of interval, vectors made in a loop must stay in
    the transient's plot, and a $var in a file name swallows a following dot
    or dash.
+
+8 Layout
+========
+
+8.1 Off-grid contacts
+   Contact rows centred on a diffusion could fall off the 5 nm grid. Every
+   contact row is now snapped to the grid.
+
+8.2 li slivers where rows meet
+   Tap li that stopped short of the row edge left slivers under the li
+   spacing where two rows abut. Taps and their li now run to the row edge
+   and merge with the next row.
+
+8.3 met2 spacing at a via pad
+   The tap tracks went down to 0.14 um met2, so every via1 needed a wider
+   met2 pad, which broke the spacing to the next track. The narrow tracks
+   now have an empty track on each side.
+
+8.4 Latch loads unbalanced
+   The extracted q and qb of each amplifier latch differed, because the
+   detectors and the series NOR load q more, and a later track reached the
+   outer MIM units from one side alone. Idle track extensions level each
+   pair within 0.1 fF.
+
+8.5 Early and late unequal
+   The late track runs back to the first late buffer, so early was the
+   lighter of the two. The early track is extended on idle metal to match
+   within 0.1 fF.
+
+8.6 Clock coupled into the spine
+   The first drawing ran the spine, tap line and clock between vss shields.
+   One shield between clock and spine stayed, and the tap shields went,
+   because each cost 1.4 fF a tap.
+
+8.7 Step missed on the extraction
+   The line buffers (0.42/0.84 and 0.5/1.0) had been sized for tap wires of
+   0.3 fF, but the extracted taps carry about 6 fF, so the extracted step
+   was 22.45, 27.48 and 19.88 ps (tt, ss, ff) against 20. The estimates of
+   ta.sp, arbiter_line.sp and tdc_core.sp were set to the extracted values,
+   the buffers went to 0.84/1.68 and 1.68/3.36, the spine and clock drivers
+   to 3.36/6.72 and the offset delays to 2.1/4.2, and the block was redrawn.
+   The extracted step is now 11.72, 13.61 and 10.26 ps. The estimates have
+   since left the schematic, as every bench simulates the extraction.
+
+8.8 Mirrored NOR read as different wiring
+   Building the start half as a mirror of the stop half put the other input
+   of the detector NOR next to vdd in its series pull-up, which LVS reads as
+   another circuit. Both halves now keep the schematic's input order. The
+   planted layout fault swaps the strobe NOR's inputs the same way.
+
+8.9 Data lost at ss after the first resize
+   The first resize kept the strobe as a NAND of a15 and br, and the 36 fF
+   return wire of a15 delayed it until the held outputs changed before the
+   next start at ss. The strobe now comes from br alone and the detector
+   output is 1.0/2.0.
+
+8.10 Spur 9 dB higher on the extraction
+   The extracted loop's reference spur is -47.8 dBc at tt and -50.4 dBc at
+   ss, against -61.9 and -59.0 dBc on the schematic of the same circuits.
+   The schematic with the resized circuits gave -59.0 dBc at ss, so the
+   extraction moves it, and the trim code differs (12 sixteenths extracted
+   against 8). The cause is not found, and both rows are met.
+
+8.11 Drawn block judged with an undrawn front
+   The first configuration of the drawn block ran its step row on the whole
+   TDC bench, which also simulates tdc_front, and a row on an analog block
+   must hold on extracted netlists alone, so the row failed with every
+   figure met. The row now comes from a deck of tdc_core alone, with start
+   and stop from kit buffers.
