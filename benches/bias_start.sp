@@ -2,13 +2,12 @@ bhiclk bias start-up after en
 * ------------------------------------------------------------------------------
 * bias_start.sp   Bias settling after en rises
 * ------------------------------------------------------------------------------
-.param code   = 107
+.param code   = 107                                  $ lock point at typical
 .param band   = 4
 .param tenable = 100n
 .param tafter  = 2u
 .csparam vhalf = {vdd/2}
 .csparam vsupply = {vdd}
-.csparam tstart = {tenable}
 .csparam tstop = {tenable + tafter}
 .options method=trap
 
@@ -141,7 +140,8 @@ alter venhold dc = 0
 * ------------------------------------------------------------------------------
 * Start-up transient
 * ------------------------------------------------------------------------------
-* The ring runs as a load and is not measured, so 25 steps a cycle do
+* The ring is a load here and its edges are not measured, so 25 steps a
+* cycle are enough
 let tmax = 50p
 tran $&tmax $&tstop 0 $&tmax
 let en_rise_s = -1
