@@ -579,18 +579,20 @@ by block, in the order the loop was brought up.
    the ring, osc and kick decks and the loop's fit, where the same slip would
    read a frequency up to 0.8 % low.
 
-7.7 Jitter from bias noise (open)
-   The first estimate from the ISF and .noise gives 28.6 ps rms from 10 kHz
+7.7 Jitter from bias noise
+   The first estimate from the ISF and .noise gave 28.6 ps rms from 10 kHz
    to 25 MHz at tt against the 15 ps limit (model bench at tt, model on
-   schematic tables). The bias alone gives 27.1 ps. At 1 MHz its noise into
-   ictl is 82 pA/sqrt(Hz) against 17 pA/sqrt(Hz) from the DAC. The flicker
+   schematic tables). The bias alone gave 27.1 ps. At 1 MHz its noise into
+   ictl was 82 pA/sqrt(Hz) against 17 pA/sqrt(Hz) from the DAC. The flicker
    and thermal noise of the 10 uA beta multiplier and of the 40 uA vbr diode
    is mirrored about 7.5 times into the 300 uA of Ifixed and DAC current, at
    0.4 to 2 MHz where the 1.9 MHz loop removes little of it. A 200 kohm and
    1.8 pF low-pass on vbr, tried on a copy of the circuits, cut the bias part
    to 9.9 ps, but the resistor's own noise added 10.8 ps, for 17.2 ps in all.
-   The bias needs less noise at its source (larger devices, less current gain
-   from vbr) or a quieter filter. Open, first attempt.
+   vbr now leaves the bias through a 50 kHz low-pass (400 kohm and an 8 pF
+   gate capacitor), whose resistor noise falls well below the loop's band,
+   with a bypass that a timer opens 0.5 to 0.9 us after en (7.10). The model
+   bench at tt gives 9.83 ps, 3.92 ps of it from the bias.
 
 7.8 First ISF deck slow and drifting
    Three whole lanes took 3.5 minutes for eight kicks, and a single lane's
@@ -605,6 +607,23 @@ by block, in the order the loop was brought up.
    time step failed as out of interval, vectors made in a loop must stay in
    the transient's plot, and a $var in a file name swallows a following dot
    or dash.
+
+7.10 Filtered vbr never settled at start-up
+   The first filter (200 kohm, 16 pF nfet gate capacitor, a timer of 1.25 uA
+   into an nfet capacitor and a w=2 l=0.5 bypass) left vbr 0.6 to 30 % off
+   3 us after en at tt. The timer capacitor sat in depletion below threshold,
+   so the bypass opened about 0.15 us after en while the 40 uA diode was
+   still charging 16 pF, and the rest decayed with the filter's 3.2 us time
+   constant. The timer capacitor is now a MIM, and the filter capacitor was
+   halved with the resistor doubled, for the same corner.
+
+7.11 Bypass opened early and on a high resistance
+   With 8 pF and 400 kohm the bypass still opened 0.35 us after en at tt with
+   vbrf 0.8 % low, and with its source at 0.85 V the body effect left the
+   w=2 l=0.5 switch at about 5 kohm, so the capacitor closed in slowly. The
+   switch is now w=4 l=0.15, under 1 kohm, and the timer current is halved.
+   The bias outputs settle within 0.2 % in 0.19 to 0.38 us at tt, ss and ff
+   (bias_start bench, schematic), inside the 1.3 us that the logic waits.
 
 8 Layout
 ========
