@@ -162,12 +162,14 @@ unit: all
 	$(MAKE) -s logic-synth
 
 # Both configurations simulate the drawn tdc_core, so the layout is built
-# first. The loop configuration runs, then the tdc_core one, and the target
-# fails if either fails.
+# first. The short tdc_core configuration runs beside the loop one, in its
+# own folder, and its log follows; the target fails if either fails.
 signoff: all layout
 	status=0; \
+	signoff run $(LAYOUT_CONFIG) > build/signoff_tdc_core.log 2>&1 & layout_run=$$!; \
 	signoff run $(CONFIG) | tee build/signoff.log || status=1; \
-	signoff run $(LAYOUT_CONFIG) | tee build/signoff_tdc_core.log || status=1; \
+	wait $$layout_run || status=1; \
+	cat build/signoff_tdc_core.log; \
 	exit $$status
 
 test: unit signoff
