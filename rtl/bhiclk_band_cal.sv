@@ -67,6 +67,7 @@ module bhiclk_band_cal (
   localparam logic [3:0] RETURN       = 4'd9;
   localparam logic [3:0] DONE         = 4'd10;
   localparam logic [3:0] FAIL         = 4'd11;
+  localparam logic [3:0] LAND         = 4'd12;
 
   localparam logic [1:0] PHASE_FIRST   = 2'd0;
   localparam logic [1:0] PHASE_MEASURE = 2'd1;
@@ -88,40 +89,6 @@ module bhiclk_band_cal (
   localparam logic [13:0] RATIO_UP_RESET   = 14'd3476;
   localparam logic [13:0] RATIO_DOWN_RESET = 14'd4827;
   localparam logic [11:0] REFERENCE_RESET  = {8'd129, 4'd0};
-  localparam logic [21:0] FULL_SCALE       = '1;
-
-  // ----------------------------------------------------------------------------
-  // Landing: (K + c) * r - K +- tc * r * (c - c_ref)
-  // ----------------------------------------------------------------------------
-  // c and the result are in accumulator units, and c_ref is the code at which
-  // r was measured, with 4 fraction bits. The last term carries r along the
-  // 800 MHz codes to c, because the band current ratio moves with
-  // temperature. The ratio towards the faster band follows
-  // d ln r = tc * d ln Ictl, with K + c standing for the current over the
-  // drift, and the ratio back follows the opposite sign.
-  function automatic logic [21:0] landing(input logic [9:0]  k_value,
-                                          input logic [21:0] value,
-                                          input logic [13:0] ratio,
-                                          input logic [7:0]  tc,
-                                          input logic [11:0] reference,
-                                          input logic        down);
-    logic [24:0]        base;
-    logic [38:0]        product;
-    logic signed [22:0] drift;
-    logic signed [31:0] drift_tc;
-    logic signed [46:0] follow;
-    logic signed [29:0] result;
-    base     = {1'b0, k_value, 14'd0} + {3'b000, value};
-    product  = 39'(base) * 39'(ratio);
-    drift    = down ? $signed({1'b0, reference, 10'd0}) - $signed({1'b0, value}) :
-                      $signed({1'b0, value}) - $signed({1'b0, reference, 10'd0});
-    drift_tc = (32'(drift) * $signed({24'd0, tc})) >>> 10;
-    follow   = (47'(drift_tc) * $signed({33'd0, ratio})) >>> 12;
-    result   = $signed({3'b000, product[38:12]}) - $signed({6'b000000, k_value, 14'd0}) + 30'(follow);
-    if (result < 0)                                 return '0;
-    else if (result > $signed({8'd0, FULL_SCALE}))  return FULL_SCALE;
-    else                                            return result[21:0];
-  endfunction
 
   // ----------------------------------------------------------------------------
   // Ratio table
@@ -162,6 +129,35 @@ module bhiclk_band_cal (
   );
 
   // ----------------------------------------------------------------------------
+  // Landing
+  // ----------------------------------------------------------------------------
+  // One unit serves the preload of a neighbour band in calibration and the
+  // landing of a hop while tracking. The preload is taken at the calibration
+  // temperature, so it has no temperature term.
+  logic        landing_start;
+  logic [21:0] landing_value;
+  logic [13:0] landing_ratio;
+  logic [11:0] landing_reference;
+  logic [7:0]  landing_tc;
+  logic        landing_down;
+  logic        landing_busy;
+  logic [21:0] landed;
+
+  bhiclk_landing landing (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (landing_start),
+    .k         (k),
+    .value     (landing_value),
+    .ratio     (landing_ratio),
+    .tc        (landing_tc),
+    .reference (landing_reference),
+    .down      (landing_down),
+    .busy      (landing_busy),
+    .landed    (landed)
+  );
+
+  // ----------------------------------------------------------------------------
   // Sequencer state
   // ----------------------------------------------------------------------------
   logic [1:0]  phase;
@@ -187,6 +183,7 @@ module bhiclk_band_cal (
   logic [2:0]  hop_pair;
   logic        hop_down;
   logic [21:0] hop_from;
+  logic        hop_pending;
 
   logic [7:0]  code;
   logic [7:0]  centre;
@@ -206,28 +203,11 @@ module bhiclk_band_cal (
   // that leaves the TDC range is slewed out, not integrated at KI.
   assign hop_gear = (refine_timer != '0);
 
-  // One multiplier serves the preload of a neighbour band in calibration
-  // and the landing of a hop while tracking. The preload is taken at the
-  // calibration temperature, so it has no temperature term.
-  logic [21:0] landing_from;
-  logic [13:0] landing_ratio;
-  logic [11:0] landing_reference;
-  logic [7:0]  landing_tc;
-  logic [21:0] landed;
   logic [2:0]  band_below;
   logic [11:0] reference_low;
   logic [11:0] reference_high;
 
-  assign band_below        = band - 3'd1;
-  assign landing_from      = (state == MEASURE) ? previous_value : accumulator;
-  assign landing_ratio     = (state == MEASURE) ? (going_down ? nominal_down : nominal_up) :
-                             (code < hop_low)   ? ((band == 3'd0) ? nominal_down : ratio_down[band_below]) :
-                             (band == 3'd7)     ? nominal_up : ratio_up[band];
-  assign landing_reference = (code < hop_low)   ? ((band == 3'd0) ? REFERENCE_RESET : reference_down[band_below]) :
-                             (band == 3'd7)     ? REFERENCE_RESET : reference_up[band];
-  assign landing_tc        = (state == MEASURE) ? 8'd0 : hop_tc;
-  assign landed            = landing(k, landing_from, landing_ratio, landing_tc, landing_reference,
-                                     code < hop_low);
+  assign band_below = band - 3'd1;
 
   // A ratio written through the port is taken as the ratio at the code where
   // its hop starts.
@@ -262,6 +242,13 @@ module bhiclk_band_cal (
       hop_pair           <= '0;
       hop_down           <= 1'b0;
       hop_from           <= '0;
+      hop_pending        <= 1'b0;
+      landing_start      <= 1'b0;
+      landing_value      <= '0;
+      landing_ratio      <= '0;
+      landing_reference  <= '0;
+      landing_tc         <= '0;
+      landing_down       <= 1'b0;
       usable             <= '0;
       ratio_up           <= {7{RATIO_UP_RESET}};
       ratio_down         <= {7{RATIO_DOWN_RESET}};
@@ -280,9 +267,10 @@ module bhiclk_band_cal (
       cal_done           <= 1'b0;
       cal_fail           <= 1'b0;
     end else begin
-      divide_start <= 1'b0;
-      load         <= 1'b0;
-      done         <= 1'b0;
+      divide_start  <= 1'b0;
+      landing_start <= 1'b0;
+      load          <= 1'b0;
+      done          <= 1'b0;
 
       // Register port
       if (ratio_write && ratio_select[2:0] != 3'd7) begin
@@ -314,6 +302,7 @@ module bhiclk_band_cal (
             reference_up   <= {7{REFERENCE_RESET}};
             reference_down <= {7{REFERENCE_RESET}};
             refining   <= 1'b0;
+            hop_pending <= 1'b0;
           end
         end
 
@@ -510,6 +499,18 @@ module bhiclk_band_cal (
           end else if (going_down && previous_band == 3'd0) begin
             state <= RETURN;
           end else begin
+            state             <= LAND;
+            landing_start     <= 1'b1;
+            landing_value     <= previous_value;
+            landing_ratio     <= going_down ? nominal_down : nominal_up;
+            landing_reference <= REFERENCE_RESET;
+            landing_tc        <= 8'd0;
+            landing_down      <= going_down;
+          end
+        end
+
+        LAND: begin
+          if (!landing_start && !landing_busy) begin
             state       <= ACQUIRE;
             phase       <= PHASE_MEASURE;
             timer       <= '0;
@@ -546,31 +547,46 @@ module bhiclk_band_cal (
         // Below the window the ring is too fast for its band, so the code
         // moves to the slower band below, and above the window to the band
         // above. An end band or an unusable neighbour keeps the band and
-        // lets the code saturate.
-        if (tracking && hop_enable && holdoff == '0 && code < hop_low &&
-            band != 3'd0 && usable[band_below]) begin
-          load         <= 1'b1;
-          load_band    <= band_below;
-          load_value   <= landed;
-          load_gear    <= 1'b1;
-          hop_pair     <= band_below;
-          hop_down     <= 1'b1;
-          hop_from     <= accumulator;
-          holdoff      <= 5'(HOLDOFF_CYCLES);
-          refine_timer <= 8'(REFINE_CYCLES);
-          refining     <= 1'b0;
+        // lets the code saturate. The landing takes a few cycles, and the
+        // hop then applies it to the code as it was when the window was
+        // left, dropping what the old band integrated meanwhile.
+        if (hop_pending) begin
+          if (!tracking) begin
+            hop_pending <= 1'b0;
+          end else if (!landing_start && !landing_busy) begin
+            hop_pending  <= 1'b0;
+            load         <= 1'b1;
+            load_band    <= hop_down ? hop_pair : hop_pair + 3'd1;
+            load_value   <= landed;
+            load_gear    <= 1'b1;
+            holdoff      <= 5'(HOLDOFF_CYCLES);
+            refine_timer <= 8'(REFINE_CYCLES);
+            refining     <= 1'b0;
+          end
+        end else if (tracking && hop_enable && holdoff == '0 && code < hop_low &&
+                     band != 3'd0 && usable[band_below]) begin
+          hop_pending       <= 1'b1;
+          landing_start     <= 1'b1;
+          landing_value     <= accumulator;
+          landing_ratio     <= ratio_down[band_below];
+          landing_reference <= reference_down[band_below];
+          landing_tc        <= hop_tc;
+          landing_down      <= 1'b1;
+          hop_pair          <= band_below;
+          hop_down          <= 1'b1;
+          hop_from          <= accumulator;
         end else if (tracking && hop_enable && holdoff == '0 && code > hop_high &&
                      band != 3'd7 && usable[band + 3'd1]) begin
-          load         <= 1'b1;
-          load_band    <= band + 3'd1;
-          load_value   <= landed;
-          load_gear    <= 1'b1;
-          hop_pair     <= band;
-          hop_down     <= 1'b0;
-          hop_from     <= accumulator;
-          holdoff      <= 5'(HOLDOFF_CYCLES);
-          refine_timer <= 8'(REFINE_CYCLES);
-          refining     <= 1'b0;
+          hop_pending       <= 1'b1;
+          landing_start     <= 1'b1;
+          landing_value     <= accumulator;
+          landing_ratio     <= ratio_up[band];
+          landing_reference <= reference_up[band];
+          landing_tc        <= hop_tc;
+          landing_down      <= 1'b0;
+          hop_pair          <= band;
+          hop_down          <= 1'b0;
+          hop_from          <= accumulator;
         end else if (!tracking) begin
           refine_timer <= '0;
           refining     <= 1'b0;

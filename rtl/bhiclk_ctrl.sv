@@ -64,6 +64,10 @@ module bhiclk_ctrl (
   logic              bands_write;
   logic [15:0]       write_data;
 
+  logic [15:0]       sampled_t;
+  logic              sampled_early;
+  logic              sampled_late;
+  logic              sampled_trim;
   logic signed [4:0] code;
   logic              range_flag;
   logic signed [9:0] code16;
@@ -87,6 +91,9 @@ module bhiclk_ctrl (
   logic              lol_armed;
   logic              lol_flags;
   logic              ref_lost;
+  logic [1:0]        ref_lost_sync;
+  logic              status_lock;
+  logic              status_lol;
   logic              pfd_enable;
   logic              dsm_run;
 
@@ -176,8 +183,8 @@ module bhiclk_ctrl (
     .status_code      (accumulator[21:14]),
     .status_band      (loop_band),
     .status_geared    (geared),
-    .status_lock      (lock),
-    .status_lol       (lol),
+    .status_lock      (status_lock),
+    .status_lol       (status_lol),
     .status_cal_done  (cal_done),
     .status_cal_fail  (cal_fail),
     .status_trim_done (trim_done)
@@ -189,10 +196,12 @@ module bhiclk_ctrl (
   // The sequencer owns the loop while it runs. Otherwise relock tracks like
   // track but always enters geared, and the accumulator stands still while
   // the offset is trimmed.
+  // A finished calibration hands the loop to track on the edge where the
+  // sequencer lets go, one cycle before CTRL shows it.
   assign tdc_trim   = trim_request || cal_trim;
-  assign loop_mode  = (mode == MODE_TRACK) || (mode == MODE_RELOCK);
+  assign loop_mode  = cal_finished || (mode == MODE_TRACK) || (mode == MODE_RELOCK);
   assign loop_track = loop_mode && !tdc_trim;
-  assign bypass     = (mode == MODE_BYPASS);
+  assign bypass     = !cal_finished && (mode == MODE_BYPASS);
 
   always_comb begin
     if (cal_active) begin
@@ -219,11 +228,29 @@ module bhiclk_ctrl (
   // ----------------------------------------------------------------------------
   // Integral path
   // ----------------------------------------------------------------------------
+  // The TDC code settles up to 5.3 ns after the rising edge of ref, which
+  // leaves too little of the half cycle to decode and integrate it. It is
+  // registered on the falling edge as it arrives, with the trim state of its
+  // conversion, and integrated one reference cycle later.
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      sampled_t     <= 16'h00FF;
+      sampled_early <= 1'b0;
+      sampled_late  <= 1'b0;
+      sampled_trim  <= 1'b0;
+    end else begin
+      sampled_t     <= tdc_t;
+      sampled_early <= tdc_early;
+      sampled_late  <= tdc_late;
+      sampled_trim  <= tdc_trim;
+    end
+  end
+
   bhiclk_tdc_decode decode (
-    .thermometer (tdc_t),
-    .early       (tdc_early),
-    .late        (tdc_late),
-    .trim        (tdc_trim),
+    .thermometer (sampled_t),
+    .early       (sampled_early),
+    .late        (sampled_late),
+    .trim        (sampled_trim),
     .code        (code),
     .range_flag  (range_flag)
   );
@@ -231,7 +258,7 @@ module bhiclk_ctrl (
   bhiclk_trim offset_trim (
     .clk        (ref_clk),
     .rst_n      (ref_rst_n),
-    .trim       (tdc_trim),
+    .trim       (sampled_trim),
     .code       (code),
     .range_flag (range_flag),
     .offset     (trim_offset),
@@ -300,10 +327,19 @@ module bhiclk_ctrl (
   end
 
   // With ref stopped the ref-domain flops hold their last state, so the
-  // watchdog gates lock and pfd_en directly.
+  // watchdog gates lock and pfd_en directly. STATUS reads the flag through
+  // its own synchronizer.
   assign pfd_en = pfd_enable && !ref_lost;
   assign lock   = loop_lock && !ref_lost;
   assign lol    = lol_flags || ref_lost;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) ref_lost_sync <= '0;
+    else            ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+  end
+
+  assign status_lock = loop_lock && !ref_lost_sync[1];
+  assign status_lol  = lol_flags || ref_lost_sync[1];
 
   // ----------------------------------------------------------------------------
   // Code, dither and band into the div4 domain
@@ -340,7 +376,7 @@ module bhiclk_ctrl (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
     .start        (cal_start),
-    .hop_enable   (hop_enable),
+    .hop_enable   (hop_enable || cal_finished),
     .tracking     (loop_track),
     .accumulator  (accumulator),
     .band         (loop_band),

@@ -22,12 +22,15 @@ module bhiclk_dac_drive #(
 
   logic [2:0]      ref_sync;
   logic            strobe;
+  logic [7:0]      code_held;
+  logic [2:0]      band_held;
   logic [BITS-1:0] fraction_held;
   logic            run_held;
-  logic [BITS-1:0] fraction_now;
-  logic            run_now;
   logic [BITS-1:0] phase;
-  logic [BITS:0]   sum;
+  logic [BITS:1]   carry;
+  logic [BITS-1:0] carry_in;
+  logic [BITS-1:0] sum;
+  logic [BITS-1:0] carry_up;
 
   // ----------------------------------------------------------------------------
   // Strobe
@@ -44,44 +47,61 @@ module bhiclk_dac_drive #(
   assign strobe = ref_sync[2] && !ref_sync[1];
 
   // ----------------------------------------------------------------------------
-  // Capture
+  // Capture and update
   // ----------------------------------------------------------------------------
-  // Code, band and the dither of the new fraction all change on the strobe
-  // edge. A dither bit left over from the old fraction would add one LSB to
-  // a carry (or take one from a borrow) until the modulator caught up.
-  assign fraction_now = strobe ? fraction : fraction_held;
-  assign run_now      = strobe ? run      : run_held;
-
+  // The bus is held on the strobe and reaches the outputs one div4 edge
+  // later, which is also the first edge on which the modulator adds the new
+  // fraction. Code, band and dither therefore change together, and the
+  // output flops need no enable.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dac           <= 8'd128;
-      band          <= 3'd4;
+      code_held     <= 8'd128;
+      band_held     <= 3'd4;
       fraction_held <= '0;
       run_held      <= 1'b0;
     end else if (strobe) begin
-      dac           <= code;
-      band          <= band_in;
+      code_held     <= code;
+      band_held     <= band_in;
       fraction_held <= fraction;
       run_held      <= run;
     end
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dac  <= 8'd128;
+      band <= 3'd4;
+    end else begin
+      dac  <= code_held;
+      band <= band_held;
+    end
+  end
+
   // ----------------------------------------------------------------------------
-  // First-order modulator
+  // First-order modulator, carry-save
   // ----------------------------------------------------------------------------
-  assign sum = {1'b0, phase} + {1'b0, fraction_now};
+  // Each bit keeps its carry into the next bit for one cycle, so the longest
+  // path is one full adder and div4 can reach 470 MHz at the slow corner.
+  // With a steady fraction the carry out is the dither of a plain
+  // accumulator, seven cycles late. A new fraction reaches the top bit at
+  // once, and the charge of the old one still in the carries follows within
+  // seven cycles. A stopped modulator is not cleared, because a gate in every
+  // bit would not fit the div4 period at the slow corner. Only its carry out
+  // is gated, so dith is low at once, and it restarts from the phase it had.
+  assign carry_in = {carry[BITS-1:1], 1'b0};
+  assign sum      = phase ^ fraction_held ^ carry_in;
+  assign carry_up = (phase & fraction_held) | (carry_in & (phase | fraction_held));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= '0;
-      dith  <= 1'b0;
-    end else if (run_now) begin
-      phase <= sum[BITS-1:0];
-      dith  <= sum[BITS];
+      carry <= '0;
     end else begin
-      phase <= '0;
-      dith  <= 1'b0;
+      phase <= sum;
+      carry <= {run_held & carry_up[BITS-1], carry_up[BITS-2:0]};
     end
   end
+
+  assign dith = carry[BITS];
 
 endmodule

@@ -22,7 +22,9 @@ module bhiclk_freq_count (
   // Counter on div8
   // ----------------------------------------------------------------------------
   // The Gray code is registered, so exactly one bit moves on each div8 edge
-  // and the ref side reads either the old or the new count.
+  // and the ref side reads either the old or the new count. It is taken from
+  // the registered binary count, one edge behind it, to keep the increment
+  // alone in the cycle.
   assign binary_next = binary + 12'd1;
 
   always_ff @(posedge div8_clk or negedge div8_rst_n) begin
@@ -31,7 +33,7 @@ module bhiclk_freq_count (
       gray   <= '0;
     end else begin
       binary <= binary_next;
-      gray   <= binary_next ^ (binary_next >> 1);
+      gray   <= binary ^ (binary >> 1);
     end
   end
 

@@ -83,6 +83,34 @@ module bhiclk_regs (
   localparam logic [3:0] ADDR_HOPTC   = 4'd15;
 
   // ----------------------------------------------------------------------------
+  // Port
+  // ----------------------------------------------------------------------------
+  // The port is taken on the rising edge of ref and its writes land on the
+  // falling edge, with the logic that reads the registers. A register read
+  // on the falling edge would otherwise leave that logic half a cycle.
+  logic [3:0]  port_addr;
+  logic [15:0] port_wdata;
+  logic        port_we;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      port_addr  <= '0;
+      port_wdata <= '0;
+      port_we    <= 1'b0;
+    end else begin
+      port_addr  <= addr;
+      port_wdata <= wdata;
+      port_we    <= we;
+    end
+  end
+
+  // The ratio table and the usable bands live in the sequencer, which takes
+  // these writes straight from the port stage
+  assign ratio_write = port_we && (port_addr == ADDR_RATIO);
+  assign bands_write = port_we && (port_addr == ADDR_BANDS);
+  assign write_data  = port_wdata;
+
+  // ----------------------------------------------------------------------------
   // Writes
   // ----------------------------------------------------------------------------
   // SLEW resets to 0.12 LSB a cycle (0.24 MHz at a 2.0 MHz LSB), LOCKWIN to
@@ -94,7 +122,7 @@ module bhiclk_regs (
   // the middle of d ln r / d ln Ictl along the 800 MHz codes of the ring
   // bench at tt, ss and ff (median 0.032 over pairs and temperatures, 0.015
   // to 0.045 from the 10th to the 90th percentile).
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode         <= 2'd0;
       ki           <= 4'd9;
@@ -116,15 +144,9 @@ module bhiclk_regs (
       nominal_down <= 14'd4827;
       hop_tc       <= 8'd36;
       ratio_select <= 4'd0;
-      ratio_write  <= 1'b0;
-      bands_write  <= 1'b0;
-      write_data   <= '0;
     end else begin
       lol_clear    <= 1'b0;
       cal_start    <= 1'b0;
-      ratio_write  <= 1'b0;
-      bands_write  <= 1'b0;
-      write_data   <= wdata;
 
       // A finished calibration hands the loop to track with hops on
       if (cal_finished) begin
@@ -132,36 +154,34 @@ module bhiclk_regs (
         hop_enable <= 1'b1;
       end
 
-      if (we) begin
-        case (addr)
+      if (port_we) begin
+        case (port_addr)
           ADDR_CTRL: begin
-            mode       <= wdata[1:0];
-            ki         <= wdata[5:2];
-            acq_gear   <= wdata[10];
-            trim       <= wdata[11];
-            dsm_enable <= wdata[12];
-            cal_start  <= wdata[13];
-            lol_clear  <= wdata[14];
-            hop_enable <= wdata[15];
+            mode       <= port_wdata[1:0];
+            ki         <= port_wdata[5:2];
+            acq_gear   <= port_wdata[10];
+            trim       <= port_wdata[11];
+            dsm_enable <= port_wdata[12];
+            cal_start  <= port_wdata[13];
+            lol_clear  <= port_wdata[14];
+            hop_enable <= port_wdata[15];
           end
           ADDR_PRESET: begin
-            preset_code <= wdata[7:0];
-            preset_band <= wdata[10:8];
+            preset_code <= port_wdata[7:0];
+            preset_band <= port_wdata[10:8];
           end
-          ADDR_PRELOAD: preload     <= wdata[9:0];
-          ADDR_SLEW:    slew        <= wdata[9:0];
-          ADDR_LOCKWIN: lock_window <= wdata[8:0];
-          ADDR_HOPK:    hop_k       <= wdata[9:0];
+          ADDR_PRELOAD: preload     <= port_wdata[9:0];
+          ADDR_SLEW:    slew        <= port_wdata[9:0];
+          ADDR_LOCKWIN: lock_window <= port_wdata[8:0];
+          ADDR_HOPK:    hop_k       <= port_wdata[9:0];
           ADDR_HOPWIN: begin
-            hop_low  <= wdata[7:0];
-            hop_high <= wdata[15:8];
+            hop_low  <= port_wdata[7:0];
+            hop_high <= port_wdata[15:8];
           end
-          ADDR_RSEL:    ratio_select <= wdata[3:0];
-          ADDR_RATIO:   ratio_write  <= 1'b1;
-          ADDR_NOMUP:   nominal_up   <= wdata[13:0];
-          ADDR_NOMDOWN: nominal_down <= wdata[13:0];
-          ADDR_BANDS:   bands_write  <= 1'b1;
-          ADDR_HOPTC:   hop_tc       <= wdata[7:0];
+          ADDR_RSEL:    ratio_select <= port_wdata[3:0];
+          ADDR_NOMUP:   nominal_up   <= port_wdata[13:0];
+          ADDR_NOMDOWN: nominal_down <= port_wdata[13:0];
+          ADDR_HOPTC:   hop_tc       <= port_wdata[7:0];
           default:      ;
         endcase
       end
@@ -170,10 +190,10 @@ module bhiclk_regs (
 
   // The average lands one cycle after the sixteenth code, and a port write
   // in that same cycle loses to it.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                           trim_offset <= '0;
-    else if (trim_load)                   trim_offset <= trim_average;
-    else if (we && addr == ADDR_TRIM)     trim_offset <= wdata[8:0];
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)                                 trim_offset <= '0;
+    else if (trim_load)                         trim_offset <= trim_average;
+    else if (port_we && port_addr == ADDR_TRIM) trim_offset <= port_wdata[8:0];
   end
 
   // ----------------------------------------------------------------------------

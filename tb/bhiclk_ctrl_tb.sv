@@ -137,22 +137,26 @@ module bhiclk_ctrl_tb;
   // ----------------------------------------------------------------------------
   // DAC sum against its div4 target
   // ----------------------------------------------------------------------------
-  // The target is the accumulator as the div4 strobe takes it. The sum of dac
-  // and dith must stay within one LSB of it, and dac, dith and band may move
-  // only on a strobe edge.
+  // The target is the accumulator as the div4 strobe takes it, and it
+  // reaches the outputs on the next div4 edge. The sum of dac and dith must
+  // stay within one LSB of it, and dac and band may move only on that edge.
   logic [21:0] dac_target = '0;
+  logic [21:0] held_target = '0;
   logic [7:0]  last_dac = '0;
   logic [2:0]  last_band = '0;
   bit          strobe_before = 1'b0;
+  bit          update_edge = 1'b0;
   int          off_run = 0;
   int          off_run_max = 0;
   int          off_strobe_changes = 0;
 
   always @(posedge div4_clk) begin
+    update_edge   = strobe_before;
     strobe_before = dut.drive.strobe;
-    if (strobe_before) dac_target = dut.integrator.accumulator;
+    if (update_edge) dac_target = held_target;
+    if (strobe_before) held_target = dut.integrator.accumulator;
     #0.5;
-    if (!strobe_before && (dac != last_dac || band != last_band)) off_strobe_changes++;
+    if (!update_edge && (dac != last_dac || band != last_band)) off_strobe_changes++;
     last_dac  = dac;
     last_band = band;
     if ((23'(dac) + 23'(dith)) * 16384 >= 23'(dac_target) + 23'd16384 ||
@@ -245,9 +249,12 @@ module bhiclk_ctrl_tb;
     tdc_late  = late;
   endtask
 
+  // Returns once the logic has registered the code, so the next falling edge
+  // integrates it
   task automatic set_tdc_after_edge(input int code, input bit early, input bit late);
     @(posedge ref_clk);
     #2 set_tdc(code, early, late);
+    next_cycle();
   endtask
 
   task automatic next_cycle();
@@ -320,7 +327,7 @@ module bhiclk_ctrl_tb;
 
     // Bypass takes dac and band from PRESET
     write_reg(PRESET, 16'h0625);
-    repeat (2) next_cycle();
+    repeat (3) next_cycle();
     check("bypass dac from PRESET",  dac == 8'd37);
     check("bypass band from PRESET", band == 3'd6);
     ok = 1'b1;
@@ -344,23 +351,31 @@ module bhiclk_ctrl_tb;
 
     // Range flags ignored during the offset trim
     set_tdc(2, 0, 1);
-    #1 check("trim ignores a late flag", dut.code == 5'sd2 && !dut.range_flag);
+    next_cycle();
+    check("trim ignores a late flag", dut.code == 5'sd2 && !dut.range_flag);
     set_tdc(-1, 1, 0);
-    #1 check("trim ignores an early flag", dut.code == -5'sd1 && !dut.range_flag);
+    next_cycle();
+    check("trim ignores an early flag", dut.code == -5'sd1 && !dut.range_flag);
     set_tdc(0, 0, 0);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1));
     next_cycle();
     check("tdc_trim clears with CTRL", tdc_trim == 1'b0);
 
-    // Decode, bubble and range flags
+    // Decode, bubble and range flags, from the code registered on the
+    // falling edge
     tdc_t = 16'b0000_0010_1111_1111;
-    #1 check("bubble counts ones (+1)", dut.code == 5'sd1);
+    #1 check("code waits for the falling edge", dut.code == 5'sd0);
+    next_cycle();
+    check("bubble counts ones (+1)", dut.code == 5'sd1);
     set_tdc(-8, 0, 0);
-    #1 check("empty thermometer gives -8", dut.code == -5'sd8);
+    next_cycle();
+    check("empty thermometer gives -8", dut.code == -5'sd8);
     set_tdc(3, 1, 0);
-    #1 check("early forces -8", dut.code == -5'sd8 && dut.range_flag);
+    next_cycle();
+    check("early forces -8", dut.code == -5'sd8 && dut.range_flag);
     set_tdc(-3, 0, 1);
-    #1 check("late forces +8", dut.code == 5'sd8 && dut.range_flag);
+    next_cycle();
+    check("late forces +8", dut.code == 5'sd8 && dut.range_flag);
 
     // KI = 9, no gear: code +4 moves one LSB in 128 cycles
     set_tdc(4, 0, 0);
@@ -368,7 +383,7 @@ module bhiclk_ctrl_tb;
     next_cycle();
     check("bypass loads {PRESET, PRELOAD}", accumulator() == {8'd100, 14'd0});
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1));
-    repeat (127) next_cycle();
+    repeat (128) next_cycle();
     check("KI 9 after 127 cycles", accumulator() == 22'(100 * 16384 + 127 * 128));
     check("pfd_en high in track", pfd_en == 1'b1);
     next_cycle();
@@ -388,11 +403,12 @@ module bhiclk_ctrl_tb;
 
     // Hold freezes the accumulator and lowers pfd_en
     write_reg(CTRL, ctrl_word(HOLD, 3, 0, 0, 1));
+    next_cycle();
     previous = accumulator();
     repeat (10) next_cycle();
     check("hold freezes the accumulator", accumulator() == previous && pfd_en == 1'b0);
     write_reg(CTRL, ctrl_word(TRACK, 3, 0, 0, 1));
-    next_cycle();
+    repeat (2) next_cycle();
     check("track continues from the held value", accumulator() == previous + 22'd16384);
 
     // Saturation at both ends
@@ -529,7 +545,7 @@ module bhiclk_ctrl_tb;
     check("hold: lock low, pfd_en low, accumulator frozen", !lock && !pfd_en && accumulator() == previous);
     set_tdc(0, 0, 1);
     write_reg(CTRL, ctrl_word(RELOCK, 9, 0, 0, 1));
-    next_cycle();
+    repeat (2) next_cycle();
     check("relock enters geared with gear off in CTRL", dut.geared);
     previous = accumulator();
     next_cycle();
@@ -598,10 +614,12 @@ module bhiclk_ctrl_tb;
     // ------------------------------------------------------------------------
     // Delta-sigma
     // ------------------------------------------------------------------------
+    // The count starts once the carries of the new fraction have passed
+    // through all eight bits of the modulator
     foreach (fraction_cases[i]) begin
       set_tdc(0, 0, 0);
       start_loop(TRACK, 128, fraction_cases[i], 9, 0);
-      repeat (2) next_cycle();
+      repeat (4) next_cycle();
       count_dith(512, ones);
       check($sformatf("dither mean of fraction 0x%03h is %0d/256", 10'(fraction_cases[i]),
                       fraction_cases[i] >> 2),
@@ -679,7 +697,9 @@ module bhiclk_ctrl_tb;
     write_reg(PRESET, 16'h0361);
     write_reg(PRELOAD, 16'h0000);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
-    repeat (4) next_cycle();
+    repeat (3) next_cycle();
+    check("no hop before the landing is computed", dut.loop_band == 3'd3);
+    repeat (15) next_cycle();
     check("hop down from code 97 in band 3 lands in band 2",
           dut.loop_band == 3'd2 && accumulator() == 22'(landing(180, 97 * 16384, 4588, 36, 98 * 16, 1)));
     $display("     landed at %0.3f (code 97 * 1.12 about K = 180 gives %0.3f, one code below the edge %0.3f more)",
@@ -693,7 +713,7 @@ module bhiclk_ctrl_tb;
     repeat (16) next_cycle();
     write_reg(PRESET, 16'h03A2);
     write_reg(CTRL, ctrl_word(TRACK, 9, 0, 0, 1, 0, 0, 1));
-    repeat (4) next_cycle();
+    repeat (18) next_cycle();
     check("hop up from code 162 in band 3 lands in band 4",
           dut.loop_band == 3'd4 && accumulator() == 22'(landing(180, 162 * 16384, 3657, 36, 162 * 16, 0)));
 
@@ -779,8 +799,8 @@ module bhiclk_ctrl_tb;
     div8_mode = DIV8_STOPPED;
     set_tdc(0, 0, 1);
     write_reg(CTRL, ctrl_word(BYPASS, 9, 1, 0, 1, 0, 1, 0));
-    next_cycle();
-    cycles = 1;
+    repeat (2) next_cycle();
+    cycles = 2;
     while (!cal_done && !cal_fail && cycles < 3000) begin
       next_cycle();
       cycles++;

@@ -157,22 +157,34 @@ int main(int argc, char **argv) {
     run_div4(logic, 8);
     expect(dac() == 0x9c, "rising ref edge leaves the code");
 
-    // code +3 at KI 9 adds 6 fraction LSB, 1020 + 6 carries
+    // The code is registered on the first falling edge, which integrates the
+    // preloaded zero code, and integrated on the second
     logic.set(REF, false);
     logic.step();
     run_div4(logic, 8);
-    expect(dac() == 0x9d, "first compare with code +3 carries into 0x9d");
-  }
-  {
-    Logic logic(write_file("track_late", track_state));
-    start_inputs(logic, 5);
-    logic.step();
+    expect(dac() == 0x9c, "first falling edge integrates the preloaded zero code");
+
+    // code +3 at KI 9 adds 6 fraction LSB, 1020 + 6 carries
     logic.set(REF, true);
     logic.step();
     run_div4(logic, 8);
     logic.set(REF, false);
     logic.step();
     run_div4(logic, 8);
+    expect(dac() == 0x9d, "first compare with code +3 carries into 0x9d one cycle later");
+  }
+  {
+    Logic logic(write_file("track_late", track_state));
+    start_inputs(logic, 5);
+    logic.step();
+    for (int cycle = 0; cycle < 2; ++cycle) {
+      logic.set(REF, true);
+      logic.step();
+      run_div4(logic, 8);
+      logic.set(REF, false);
+      logic.step();
+      run_div4(logic, 8);
+    }
     expect(dac() == 0x9c, "first compare with code -3 keeps 0x9c");
   }
 
