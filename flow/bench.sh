@@ -93,8 +93,9 @@ fi
 # ------------------------------------------------------------------------------
 # Power at the fast corner
 # ------------------------------------------------------------------------------
-# The final report gives one power table a corner. The fast corner's is the
-# larger, with the divider clocks at their top frequency.
+# The final report gives one power table a corner, from the activity that
+# flow/power_activity.tcl sets. The fast corner's is the larger, with the
+# divider clocks at their top frequency.
 power_w=$(awk '
   /^Corner: / { corner = $2 }
   corner == "fast" && $1 == "Total" && NF >= 5 { print $5; exit }
@@ -121,5 +122,6 @@ figure hold_slack_fast_ns  "${slacks[hold_fast]:-}"
 figure derate_pct          "$derate_pct"
 figure power_mw            "$power_mw"
 echo "run_s = $run_s"
+[ -n "$power_mw" ] && echo "power_mw is the fast corner's (ff, 1.95 V, -40 C, routed and extracted)"
 
 exit $status

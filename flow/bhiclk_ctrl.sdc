@@ -64,10 +64,15 @@ set_output_delay -clock ref_clk -max 2.000 $ref_outputs
 set_output_delay -clock ref_clk -min 0.000 $ref_outputs
 
 # Code, dither and band change together on one div4 edge. Every bit must
-# reach the DAC and the band switches within a quarter of the div4 period.
-set div4_outputs [get_ports {dac[*] dith band[*]}]
-set_output_delay -clock div4_clk -max 0.500 $div4_outputs
-set_output_delay -clock div4_clk -min 0.000 $div4_outputs
+# settle at the DAC and the band switches a quarter of the div4 period
+# before the next edge. The DAC and the switches have no clock of their own,
+# so the budget counts from the div4 edge at the output flops. Counted from
+# div4_clk at the port, the clock tree's 0.7 ns and the flops' 0.8 ns at the
+# slow corner already exceed it.
+set div4_outputs   [get_ports {dac[*] dith band[*]}]
+set div4_reference [get_pins {drive.dac[0]*/CLK}]
+set_output_delay -clock div4_clk -reference_pin $div4_reference -max 0.500 $div4_outputs
+set_output_delay -clock div4_clk -reference_pin $div4_reference -min 0.000 $div4_outputs
 
 # ------------------------------------------------------------------------------
 # Reset
@@ -92,9 +97,10 @@ set strobe_first [get_cells {drive.ref_sync[0]*}]
 set_max_delay -ignore_clock_latency $div4_period -from [get_clocks ref_clk] -to $strobe_first
 set_false_path -hold -from [get_clocks ref_clk] -to $strobe_first
 
-# Code, fraction, band and run from the ref domain, held in div4 on the
-# strobe, which comes two to three div4 periods after they change.
-set strobe_bus [get_cells {drive.code_held* drive.band_held* drive.fraction_held* drive.run_held*}]
+# Code, fraction, band and run from the ref domain, sampled on every div4
+# edge. Only the sample on the strobe, two to three div4 periods after they
+# change, is kept.
+set strobe_bus [get_cells {drive.code_sample* drive.band_sample* drive.fraction_sample* drive.run_sample*}]
 set_max_delay -ignore_clock_latency $div4_period -from [get_clocks ref_clk] -to $strobe_bus
 set_false_path -hold -from [get_clocks ref_clk] -to $strobe_bus
 

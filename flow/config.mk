@@ -52,6 +52,7 @@ export PLACE_DENSITY                      = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL                      = $(FLOW_DIR)/fastroute.tcl
+export IO_CONSTRAINTS                     = $(FLOW_DIR)/io_constraints.tcl
 
 # ------------------------------------------------------------------------------
 # Timing repair

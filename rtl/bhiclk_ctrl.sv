@@ -64,7 +64,8 @@ module bhiclk_ctrl (
   logic              bands_write;
   logic [15:0]       write_data;
 
-  logic [15:0]       sampled_t;
+  logic [3:0][2:0]   tdc_nibble_ones;
+  logic [3:0][2:0]   sampled_ones;
   logic              sampled_early;
   logic              sampled_late;
   logic              sampled_trim;
@@ -230,16 +231,26 @@ module bhiclk_ctrl (
   // ----------------------------------------------------------------------------
   // The TDC code settles up to 5.3 ns after the rising edge of ref, which
   // leaves too little of the half cycle to decode and integrate it. It is
-  // registered on the falling edge as it arrives, with the trim state of its
-  // conversion, and integrated one reference cycle later.
+  // registered on the falling edge as it arrives, as the ones count of each
+  // nibble, with the trim state of its conversion, and integrated one
+  // reference cycle later. The nibble counts take a little of the decode
+  // into the input's spare time, because the whole of it and the add did
+  // not fit one cycle at the slow corner. The counts reset to zero, not to a
+  // zero code, because a set flop is 0.7 ns slower there, and nothing
+  // integrates them before the first sample.
+  always_comb
+    for (int n = 0; n < 4; n++)
+      tdc_nibble_ones[n] = 3'(tdc_t[4 * n]) + 3'(tdc_t[4 * n + 1]) +
+                           3'(tdc_t[4 * n + 2]) + 3'(tdc_t[4 * n + 3]);
+
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      sampled_t     <= 16'h00FF;
+      sampled_ones  <= '0;
       sampled_early <= 1'b0;
       sampled_late  <= 1'b0;
       sampled_trim  <= 1'b0;
     end else begin
-      sampled_t     <= tdc_t;
+      sampled_ones  <= tdc_nibble_ones;
       sampled_early <= tdc_early;
       sampled_late  <= tdc_late;
       sampled_trim  <= tdc_trim;
@@ -247,7 +258,7 @@ module bhiclk_ctrl (
   end
 
   bhiclk_tdc_decode decode (
-    .thermometer (sampled_t),
+    .nibble_ones (sampled_ones),
     .early       (sampled_early),
     .late        (sampled_late),
     .trim        (sampled_trim),
@@ -275,8 +286,9 @@ module bhiclk_ctrl (
     .gear_entry  (acq_gear || (mode == MODE_RELOCK)),
     .lock        (loop_lock),
     .gear_hold   (hop_gear),
-    .code16      (code16),
+    .code        (code),
     .range_flag  (range_flag),
+    .offset      (trim_offset),
     .ki          (ki),
     .slew        (slew),
     .load        (load),

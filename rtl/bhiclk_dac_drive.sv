@@ -22,6 +22,11 @@ module bhiclk_dac_drive #(
 
   logic [2:0]      ref_sync;
   logic            strobe;
+  logic            strobe_delayed;
+  logic [7:0]      code_sample;
+  logic [2:0]      band_sample;
+  logic [BITS-1:0] fraction_sample;
+  logic            run_sample;
   logic [7:0]      code_held;
   logic [2:0]      band_held;
   logic [BITS-1:0] fraction_held;
@@ -36,41 +41,66 @@ module bhiclk_dac_drive #(
   // Strobe
   // ----------------------------------------------------------------------------
   // The ref-domain bus changes on the falling edge of ref. That fall is seen
-  // here through two flops and the bus is taken on the third div4 edge after
-  // it, 2 to 3 div4 periods later. This stays inside the 20 ns between
-  // updates, 1.25 ns clear, down to div4 at 160 MHz (ring at 640 MHz).
+  // here through two flops, and the bus sampled on the third div4 edge after
+  // it, 2 to 3 div4 periods later, is the one kept. This stays inside the
+  // 20 ns between updates, 1.25 ns clear, down to div4 at 160 MHz (ring at
+  // 640 MHz).
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ref_sync <= '0;
-    else        ref_sync <= {ref_sync[1:0], ref_clk};
+    if (!rst_n) begin
+      ref_sync       <= '0;
+      strobe_delayed <= 1'b0;
+    end else begin
+      ref_sync       <= {ref_sync[1:0], ref_clk};
+      strobe_delayed <= strobe;
+    end
   end
 
   assign strobe = ref_sync[2] && !ref_sync[1];
 
   // ----------------------------------------------------------------------------
-  // Capture and update
+  // Sample, hold and update
   // ----------------------------------------------------------------------------
-  // The bus is held on the strobe and reaches the outputs one div4 edge
-  // later, which is also the first edge on which the modulator adds the new
-  // fraction. Code, band and dither therefore change together, and the
-  // output flops need no enable.
+  // The bus is sampled on every div4 edge and the sample taken on the strobe
+  // is held on the next edge, so the hold enable comes straight from a flop.
+  // Its gate and fanout did not fit the div4 period at the slow corner.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_sample     <= 8'd128;
+      band_sample     <= 3'd4;
+      fraction_sample <= '0;
+      run_sample      <= 1'b0;
+    end else begin
+      code_sample     <= code;
+      band_sample     <= band_in;
+      fraction_sample <= fraction;
+      run_sample      <= run;
+    end
+  end
+
+  // The held bus reaches the outputs one div4 edge later, which is also the
+  // first edge on which the modulator adds the new fraction. Code, band and
+  // dither therefore change together, and the output flops need no enable.
+  // They reset to zero, because a set flop is 0.5 ns slower at the slow
+  // corner, and take the held reset values on the first div4 edge. The
+  // bias is off while rst_n is low.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code_held     <= 8'd128;
       band_held     <= 3'd4;
       fraction_held <= '0;
       run_held      <= 1'b0;
-    end else if (strobe) begin
-      code_held     <= code;
-      band_held     <= band_in;
-      fraction_held <= fraction;
-      run_held      <= run;
+    end else if (strobe_delayed) begin
+      code_held     <= code_sample;
+      band_held     <= band_sample;
+      fraction_held <= fraction_sample;
+      run_held      <= run_sample;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dac  <= 8'd128;
-      band <= 3'd4;
+      dac  <= '0;
+      band <= '0;
     end else begin
       dac  <= code_held;
       band <= band_held;

@@ -10,8 +10,9 @@ module bhiclk_integrator (
   input  logic              gear_entry,
   input  logic              lock,
   input  logic              gear_hold,
-  input  logic signed [9:0] code16,
+  input  logic signed [4:0] code,
   input  logic              range_flag,
+  input  logic signed [8:0] offset,
   input  logic [3:0]        ki,
   input  logic [9:0]        slew,
 
@@ -31,6 +32,7 @@ module bhiclk_integrator (
   logic               gear_now;
   logic [3:0]         shift;
   logic signed [23:0] slew_step;
+  logic signed [23:0] offset_step;
   logic signed [23:0] step;
   logic signed [23:0] sum;
   logic [21:0]        integrated;
@@ -38,10 +40,11 @@ module bhiclk_integrator (
   // ----------------------------------------------------------------------------
   // Step
   // ----------------------------------------------------------------------------
-  // The accumulator holds 8 code bits and 14 fraction bits, and code16 is in
-  // sixteenths of a TDC step, so KI = 10 moves one TDC step by 1/1024 LSB.
-  // While geared, a flagged cycle moves the code by the SLEW step (in 1/1024
-  // LSB) with the flag's sign, whatever KI is. In range, KI applies.
+  // The accumulator holds 8 code bits and 14 fraction bits, and the trimmed
+  // code is in sixteenths of a TDC step, so KI = 10 moves one TDC step by
+  // 1/1024 LSB. While geared, a flagged cycle moves the code by the SLEW step
+  // (in 1/1024 LSB) with the flag's sign, whatever KI is. In range, KI
+  // applies.
   assign gear_now = (track && !was_tracking) ? gear_entry : geared;
 
   // KI above 10 would shift below the fraction LSB, so it is clamped to 10
@@ -49,11 +52,19 @@ module bhiclk_integrator (
   assign shift     = (ki > 4'd10) ? 4'd0 : 4'd10 - ki;
   assign slew_step = {10'd0, slew, 4'd0};
 
+  // The trim offset is shifted once, on its own register, and subtracted in
+  // the same add as the code, because a subtraction ahead of the add did not
+  // fit the cycle at the slow corner. A flagged code is not trimmed.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) offset_step <= '0;
+    else        offset_step <= 24'(offset) <<< shift;
+  end
+
   always_comb begin
     if (gear_now && range_flag)
-      step = (code16 < 0) ? -slew_step : (code16 == 0) ? 24'sd0 : slew_step;
+      step = (code < 0) ? -slew_step : (code == 0) ? 24'sd0 : slew_step;
     else
-      step = 24'(code16) <<< shift;
+      step = (24'(code) <<< (shift + 4'd4)) - (range_flag ? 24'sd0 : offset_step);
   end
 
   // ----------------------------------------------------------------------------

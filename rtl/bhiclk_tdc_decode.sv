@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------------------
 
 module bhiclk_tdc_decode (
-  input  logic [15:0]       thermometer,
+  input  logic [3:0][2:0]   nibble_ones,
   input  logic              early,
   input  logic              late,
   input  logic              trim,
@@ -11,13 +11,10 @@ module bhiclk_tdc_decode (
   output logic              range_flag
 );
 
-  // Ones count, blind to bubbles
+  // Ones count, blind to bubbles, from the counts of the four nibbles
   logic [4:0] ones;
 
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 16; i++) ones = ones + 5'(thermometer[i]);
-  end
+  assign ones = 5'(nibble_ones[0]) + 5'(nibble_ones[1]) + 5'(nibble_ones[2]) + 5'(nibble_ones[3]);
 
   // During the offset trim both TDC inputs see ref, while the range detector
   // still watches the real fb, so its flags are ignored. Both flags at once

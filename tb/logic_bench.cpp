@@ -398,6 +398,11 @@ Result geared_slew(const Tables& tables) {
     control.mode = RELOCK;
     bench.loop.write_register(CTRL, ctrl_word(control));
 
+    // The write lands on the falling edge, and pfd_en comes back one cycle
+    // later with the flag memory cleared, so the slew is timed from the
+    // first compare after that
+    bench.loop.run_cycles(1);
+
     std::vector<double> slopes;
     double previous = bench.code();
     bool flagged_all = true;
@@ -432,7 +437,8 @@ Result geared_slew(const Tables& tables) {
                     overshoot < 2.0 && !bench.out().lol;
     result.detail = format("slope %.3f MHz a cycle with flags held, locked %.0f, geared after lock %.0f, ",
                            mean * 1e-6, locked, geared);
-    result.detail += format("overshoot %.2f LSB", overshoot);
+    result.detail += format("overshoot %.2f LSB, flagged throughout %.0f, lol %.0f", overshoot,
+                            static_cast<double>(flagged_all), static_cast<double>(bench.out().lol));
     return result;
 }
 

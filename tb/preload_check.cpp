@@ -221,7 +221,16 @@ int main(int argc, char **argv) {
     start_inputs(logic, 8);
     logic.set(RSTN, false);
     logic.step();
-    expect(dac() == 128 && band() == 4, "without a preload the reset values apply");
+    expect(dac() == 0 && band() == 0, "without a preload the output flops reset to zero");
+
+    // The held code and band reach the outputs on the first div4 edge after
+    // the two-flop reset synchronizer lets go
+    logic.set(RSTN, true);
+    logic.step();
+    run_div4(logic, 2);
+    expect(dac() == 0, "code still zero while the div4 reset synchronizer holds");
+    run_div4(logic, 1);
+    expect(dac() == 128 && band() == 4, "third div4 edge after reset gives code 128 in band 4");
   }
 
   // ----------------------------------------------------------------------------
