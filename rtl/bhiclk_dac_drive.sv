@@ -31,11 +31,11 @@ module bhiclk_dac_drive #(
   logic [2:0]      band_held;
   logic [BITS-1:0] fraction_held;
   logic            run_held;
+  logic [BITS-1:0] fraction_next;
   logic [BITS-1:0] phase;
-  logic [BITS:1]   carry;
-  logic [BITS-1:0] carry_in;
-  logic [BITS-1:0] sum;
+  logic [BITS-1:0] half_sum;
   logic [BITS-1:0] carry_up;
+  logic [BITS-1:0] carry_in;
 
   // ----------------------------------------------------------------------------
   // Strobe
@@ -110,28 +110,33 @@ module bhiclk_dac_drive #(
   // ----------------------------------------------------------------------------
   // First-order modulator, carry-save
   // ----------------------------------------------------------------------------
-  // Each bit keeps its carry into the next bit for one cycle, so the longest
-  // path is one full adder and div4 can reach 470 MHz at the slow corner.
-  // With a steady fraction the carry out is the dither of a plain
-  // accumulator, seven cycles late. A new fraction reaches the top bit at
-  // once, and the charge of the old one still in the carries follows within
-  // seven cycles. A stopped modulator is not cleared, because a gate in every
-  // bit would not fit the div4 period at the slow corner. Only its carry out
-  // is gated, so dith is low at once, and it restarts from the phase it had.
-  assign carry_in = {carry[BITS-1:1], 1'b0};
-  assign sum      = phase ^ fraction_held ^ carry_in;
-  assign carry_up = (phase & fraction_held) | (carry_in & (phase | fraction_held));
+  // Each bit keeps its carry into the next bit for one cycle, so no carry
+  // ripples and div4 can reach 470 MHz at the slow corner. With a steady
+  // fraction the carry out is the dither of a plain accumulator, seven cycles
+  // late. A new fraction reaches the top bit at once, and the charge of the
+  // old one still in the carries follows within seven cycles.
+  //
+  // The carries are kept as half sums, each the incoming carry XOR the
+  // fraction bit of the next update, so a phase bit needs one XOR a cycle.
+  // The carry out of a bit is then its old phase where the half sum is set,
+  // and its fraction bit where it is not. A stopped modulator is not cleared,
+  // because a gate in every bit would not fit the div4 period at the slow
+  // corner. Only its carry out is gated, so dith is low at once, and it
+  // restarts from the phase it had.
+  assign fraction_next = strobe_delayed ? fraction_sample : fraction_held;
+  assign carry_up      = (half_sum & phase) | (~half_sum & fraction_held);
+  assign carry_in      = {carry_up[BITS-2:0], 1'b0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= '0;
-      carry <= '0;
+      phase    <= '0;
+      half_sum <= '0;
+      dith     <= 1'b0;
     end else begin
-      phase <= sum;
-      carry <= {run_held & carry_up[BITS-1], carry_up[BITS-2:0]};
+      phase    <= phase ^ half_sum;
+      half_sum <= fraction_next ^ carry_in;
+      dith     <= run_held & carry_up[BITS-1];
     end
   end
-
-  assign dith = carry[BITS];
 
 endmodule
