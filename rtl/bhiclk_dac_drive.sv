@@ -31,7 +31,10 @@ module bhiclk_dac_drive #(
   logic [2:0]      band_held;
   logic [BITS-1:0] fraction_held;
   logic            run_held;
-  logic [BITS-1:0] fraction_next;
+  logic [7:0]      code_in_use;
+  logic [2:0]      band_in_use;
+  logic [BITS-1:0] fraction_in_use;
+  logic            run_in_use;
   logic [BITS-1:0] phase;
   logic [BITS-1:0] half_sum;
   logic [BITS-1:0] carry_up;
@@ -77,12 +80,6 @@ module bhiclk_dac_drive #(
     end
   end
 
-  // The held bus reaches the outputs one div4 edge later, which is also the
-  // first edge on which the modulator adds the new fraction. Code, band and
-  // dither therefore change together, and the output flops need no enable.
-  // They reset to zero, because a set flop is 0.5 ns slower at the slow
-  // corner, and take the held reset values on the first div4 edge. The
-  // bias is off while rst_n is low.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code_held     <= 8'd128;
@@ -97,13 +94,28 @@ module bhiclk_dac_drive #(
     end
   end
 
+  // The held bus passes one more flop on its way out and reaches the outputs
+  // two div4 edges after it is held, which is also the first edge on which
+  // the modulator adds the new fraction. Code, band and dither therefore
+  // change together, and no flop after the hold needs an enable. The output
+  // flops reset to zero, because a set flop is 0.5 ns slower at the slow
+  // corner, and take the held reset values within three div4 edges. The
+  // bias is off while rst_n is low.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dac  <= '0;
-      band <= '0;
+      code_in_use     <= 8'd128;
+      band_in_use     <= 3'd4;
+      fraction_in_use <= '0;
+      run_in_use      <= 1'b0;
+      dac             <= '0;
+      band            <= '0;
     end else begin
-      dac  <= code_held;
-      band <= band_held;
+      code_in_use     <= code_held;
+      band_in_use     <= band_held;
+      fraction_in_use <= fraction_held;
+      run_in_use      <= run_held;
+      dac             <= code_in_use;
+      band            <= band_in_use;
     end
   end
 
@@ -123,9 +135,8 @@ module bhiclk_dac_drive #(
   // because a gate in every bit would not fit the div4 period at the slow
   // corner. Only its carry out is gated, so dith is low at once, and it
   // restarts from the phase it had.
-  assign fraction_next = strobe_delayed ? fraction_sample : fraction_held;
-  assign carry_up      = (half_sum & phase) | (~half_sum & fraction_held);
-  assign carry_in      = {carry_up[BITS-2:0], 1'b0};
+  assign carry_up = (half_sum & phase) | (~half_sum & fraction_in_use);
+  assign carry_in = {carry_up[BITS-2:0], 1'b0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -134,8 +145,8 @@ module bhiclk_dac_drive #(
       dith     <= 1'b0;
     end else begin
       phase    <= phase ^ half_sum;
-      half_sum <= fraction_next ^ carry_in;
-      dith     <= run_held & carry_up[BITS-1];
+      half_sum <= fraction_held ^ carry_in;
+      dith     <= run_in_use & carry_up[BITS-1];
     end
   end
 

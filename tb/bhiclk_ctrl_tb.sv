@@ -138,25 +138,29 @@ module bhiclk_ctrl_tb;
   // DAC sum against its div4 target
   // ----------------------------------------------------------------------------
   // The target is the accumulator as the div4 strobe samples it, and it
-  // reaches the outputs two div4 edges later. The sum of dac and dith must
+  // reaches the outputs three div4 edges later. The sum of dac and dith must
   // stay within one LSB of it, and dac and band may move only on that edge.
   logic [21:0] dac_target = '0;
   logic [21:0] sampled_target = '0;
   logic [21:0] held_target = '0;
+  logic [21:0] used_target = '0;
   logic [7:0]  last_dac = '0;
   logic [2:0]  last_band = '0;
   bit          strobe_before = 1'b0;
   bit          hold_edge = 1'b0;
+  bit          use_edge = 1'b0;
   bit          update_edge = 1'b0;
   int          off_run = 0;
   int          off_run_max = 0;
   int          off_strobe_changes = 0;
 
   always @(posedge div4_clk) begin
-    update_edge   = hold_edge;
+    update_edge   = use_edge;
+    use_edge      = hold_edge;
     hold_edge     = strobe_before;
     strobe_before = dut.drive.strobe;
-    if (update_edge) dac_target = held_target;
+    if (update_edge) dac_target = used_target;
+    if (use_edge) used_target = held_target;
     if (hold_edge) held_target = sampled_target;
     if (strobe_before) sampled_target = dut.integrator.accumulator;
     #0.5;
