@@ -37,6 +37,7 @@ module bhiclk_dac_drive #(
   logic            run_in_use;
   logic [BITS-1:0] phase;
   logic [BITS-1:0] half_sum;
+  logic [BITS-1:1] carry;
   logic [BITS-1:0] carry_up;
   logic [BITS-1:0] carry_in;
 
@@ -128,24 +129,25 @@ module bhiclk_dac_drive #(
   // late. A new fraction reaches the top bit at once, and the charge of the
   // old one still in the carries follows within seven cycles.
   //
-  // The carries are kept as half sums, each the incoming carry XOR the
-  // fraction bit of the next update, so a phase bit needs one XOR a cycle.
-  // The carry out of a bit is then its old phase where the half sum is set,
-  // and its fraction bit where it is not. A stopped modulator is not cleared,
-  // because a gate in every bit would not fit the div4 period at the slow
-  // corner. Only its carry out is gated, so dith is low at once, and it
-  // restarts from the phase it had.
-  assign carry_up = (half_sum & phase) | (~half_sum & fraction_in_use);
-  assign carry_in = {carry_up[BITS-2:0], 1'b0};
+  // Each carry is also kept as a half sum, the carry XOR the fraction bit of
+  // the next update, so a phase bit needs one XOR a cycle and the longest
+  // path is one majority gate and one XOR. A stopped modulator is not
+  // cleared, because a gate in every bit would not fit the div4 period at
+  // the slow corner. Only its carry out is gated, so dith is low at once,
+  // and it restarts from the phase it had.
+  assign carry_up = (phase & fraction_in_use) | (carry_in & (phase | fraction_in_use));
+  assign carry_in = {carry, 1'b0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase    <= '0;
+      carry    <= '0;
       half_sum <= '0;
       dith     <= 1'b0;
     end else begin
       phase    <= phase ^ half_sum;
-      half_sum <= fraction_held ^ carry_in;
+      carry    <= carry_up[BITS-2:0];
+      half_sum <= fraction_held ^ {carry_up[BITS-2:0], 1'b0};
       dith     <= run_in_use & carry_up[BITS-1];
     end
   end
