@@ -44,7 +44,9 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ------------------------------------------------------------------------------
 # At 40 % utilization and a density of 0.60 detailed routing left 7,000
 # met1 shorts after two passes, from pin access. The padding and the lower
-# density leave room for it.
+# density leave room for it. Below 35 % and 0.50 the first pass still ended
+# with about 2,000 violations, mostly on met1, and the div4 wires grew, so
+# the smaller die is kept.
 export CORE_UTILIZATION                   = 35
 export CORE_ASPECT_RATIO                  = 1
 export CORE_MARGIN                        = 4

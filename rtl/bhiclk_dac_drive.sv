@@ -23,6 +23,7 @@ module bhiclk_dac_drive #(
   logic [2:0]      ref_sync;
   logic            strobe;
   logic            strobe_delayed;
+  logic            strobe_copy;
   logic [7:0]      code_sample;
   logic [2:0]      band_sample;
   logic [BITS-1:0] fraction_sample;
@@ -67,6 +68,9 @@ module bhiclk_dac_drive #(
   // The bus is sampled on every div4 edge and the sample taken on the strobe
   // is held on the next edge, so the hold enable comes straight from a flop.
   // Its gate and fanout did not fit the div4 period at the slow corner.
+  // A second copy of the delayed strobe, without a reset so that synthesis
+  // keeps it apart, takes the fraction and run. An unknown enable holds in
+  // simulation, and the copy is known from the first div4 edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code_sample     <= 8'd128;
@@ -87,13 +91,20 @@ module bhiclk_dac_drive #(
       band_held     <= 3'd4;
       fraction_held <= '0;
       run_held      <= 1'b0;
-    end else if (strobe_delayed) begin
-      code_held     <= code_sample;
-      band_held     <= band_sample;
-      fraction_held <= fraction_sample;
-      run_held      <= run_sample;
+    end else begin
+      if (strobe_delayed) begin
+        code_held <= code_sample;
+        band_held <= band_sample;
+      end
+      if (strobe_copy) begin
+        fraction_held <= fraction_sample;
+        run_held      <= run_sample;
+      end
     end
   end
+
+  always_ff @(posedge clk)
+    strobe_copy <= strobe;
 
   // The held bus passes one more flop on its way out and reaches the outputs
   // two div4 edges after it is held, which is also the first edge on which
