@@ -15,15 +15,15 @@ export SDC_FILE           = $(FLOW_DIR)/bhiclk_ctrl.sdc
 # The platform's full-adder map builds ripple carries, 1 ns a bit at the slow
 # corner. Without it the adders come from the Kogge-Stone carry map. ABC maps
 # for the half reference period, the shortest budget of the ref domain. The
-# div4 logic is one gate deep and needs no mapping target, and mapping the
+# div4 logic is two gates deep and needs no mapping target, and mapping the
 # whole design for the div4 period grew it to 12,500 cells.
 export ADDER_MAP_FILE         :=
 export ABC_CLOCK_PERIOD_IN_PS  = 10000
 
 # The majority, three-input XOR and non-inverting mux cells fall in 0.8 to
 # 1.1 ns at the slow corner, about half the div4 period, so the modulator's
-# full adders and the strobe's capture muxes are built from two-input and
-# inverting cells.
+# full adders and the hold muxes are built from two-input and inverting
+# cells.
 export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__maj3_2 sky130_fd_sc_hd__maj3_4 \
                          sky130_fd_sc_hd__xor3_1 sky130_fd_sc_hd__xor3_2 sky130_fd_sc_hd__xor3_4 \
                          sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__xnor3_2 sky130_fd_sc_hd__xnor3_4 \
