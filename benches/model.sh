@@ -13,7 +13,10 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 corner_temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
-jobs=4
+# At most three ngspice runs at once, the background TDC and noise runs
+# among them, because the three corners' model benches run beside the loop
+# benches and a kick run holds about 1.4 GB
+jobs=3
 
 tables=$dir/tables
 if [ "${1:-}" = "--tables-only" ]; then

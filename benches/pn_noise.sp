@@ -232,7 +232,6 @@ end
 * vectors stay in tran1. The stage node is read at every point, the rail and
 * control node, whose noise acts through the cycle's mean, at every
 * controlstep-th point.
-let run = 0
 let j = 0
 while j < count
   setplot tran1
@@ -255,13 +254,13 @@ while j < count
   end
   foreach kind $kinds
     noise v(s$kind) vnin dec 5 1k 1g 1
-    setplot tran1
-    let run = run + 1
-    let spectra = 2*run - 1
-    set plotnumber = "$&spectra"
-    setplot noise$plotnumber
+    * Each pair of noise plots holds every device's contribution, over 4 GB
+    * for the whole cycle, so the pair is written and dropped at once. The
+    * integrated plot is current after noise, and the spectra are next.
+    destroy $curplot
     set file = "pn_noise_$kind"
     write $file$jn
+    destroy $curplot
   end
   setplot tran1
   let j = j + 1
