@@ -345,6 +345,25 @@ the DAC (doc/failures.rst, 7.7).
 10 Layout
 =========
 
-No block is drawn in this version. The time amplifier and arbiter line are
-the first to be drawn, and their extracted figures will stand beside the
-schematic ones in section 5.
+The time amplifier and arbiter line (tdc_core) are drawn by layout/tdc_core.py
+with klayout.db on the kit's layers, and every bench of both sign-off
+configurations simulates their extracted netlist. The arbiter line is one
+slice (buffer pair, arbiter and register bit) stepped 16 times with straight
+tracks, the two amplifier latches are mirrored so that their loads match, and
+the MIM loads stand symmetrically about them. The other blocks are not drawn.
+The table gives the checks of the drawn block (make layout, then the tdc_core
+configuration of the sign-off run named in section 5).
+
+=============================  ==========================================
+Check                          Result
+=============================  ==========================================
+DRC, KLayout deck and Magic    no error
+LVS                            match, 530 devices and 20 ports
+Extraction                     724.9 fF of wiring, capacitance only
+Area                           238.7 x 31.1 µm, 7428.9 µm²
+Planted fault                  swapped strobe NOR inputs, caught by LVS
+=============================  ==========================================
+
+.. figure:: tdc_core_layout.png
+
+   tdc_core, drawn by layout/tdc_core.py (picture written by make layout).

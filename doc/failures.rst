@@ -693,3 +693,58 @@ by block, in the order the loop was brought up.
    must hold on extracted netlists alone, so the row failed with every
    figure met. The row now comes from a deck of tdc_core alone, with start
    and stop from kit buffers.
+
+9 Logic flow
+============
+
+These notes come from the flow kept in history (commits e4e7917 and
+f404ff2), which is not in this version's tree.
+
+9.1 Setup out of reach in the first flow
+   The first flow missed setup by 28.35 ns at slow, on the three wide
+   multiplies of the hop landing in one half cycle, and by 1.94 ns at fast,
+   because the TDC code settles 5.3 ns after the rising ref edge and left
+   under 5 ns to decode, trim and integrate. The retimed logic computes the
+   landing two bits a cycle (12 cycles a hop) and registers the TDC code on
+   the falling edge as four nibble counts.
+
+9.2 Ripple adders from the full-adder map
+   The platform's full-adder map builds ripple carries of about 1 ns a bit at
+   the slow corner. The map is not used.
+
+9.3 Mapping period
+   With no ABC period, and then with the div4 period for the whole design,
+   synthesis gave 12,500 cells. The mapping period is now half the ref
+   period.
+
+9.4 Repair on unreachable paths
+   Timing repair spent 22 minutes on paths that no sizing could close. A
+   hold-only repair stood in for it until the logic was retimed.
+
+9.5 Detailed-route shorts
+   At 40 % utilization and 0.60 density, detailed routing left 7,000 met1
+   shorts after two passes, from pin access. Cell padding and 25 to 35 %
+   utilization still end the first pass with 2,000 to 3,700 violations.
+
+9.6 div4 modulator
+   The 8-bit adder on div4 missed by 7.4 ns at the slow corner, at 1 ns a
+   majority cell. A carry-save modulator without majority, 3-input XOR and
+   mux cells still misses by 0.22 ns, because a flop and one full adder do
+   not fit 2.128 ns at ss, 1.60 V, -40 C. Open.
+
+9.7 Strobe capture and half-cycle register paths
+   The strobe gate, its 20 loads and a mux missed by 1.05 ns, and paths from
+   the register block missed by up to 7.5 ns before the clock tree. The bus
+   is now sampled on every div4 edge and held from a flop, and register
+   writes land on the falling edge.
+
+9.8 Output budget from the port
+   0.7 ns of clock tree and 0.8 ns of clock-to-output exceed the 1.53 ns left
+   at the port at the slow corner, so the output budget is counted from the
+   output flops, which reset to 0 because a set flop is 0.5 ns slower.
+
+9.9 Logic power
+   Default activity gave 445 mW. With 0.1 toggles a ref cycle on data and 0.5
+   a div4 cycle on the modulator, the synthesised netlist gives 17.4 mW at
+   the fast corner, mostly flop internal power, far over the 0.5 mW budget.
+   Open.
