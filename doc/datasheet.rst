@@ -23,8 +23,8 @@ temperature stays within the band-hop window.
 
 Every figure in this datasheet names its run and says whether it comes from
 the C++ model, the schematic (kit models, junction areas and estimated wire
-loads) or an extracted layout. No block is drawn in this version, so no
-figure comes from an extracted layout.
+loads) or an extracted layout. The time amplifier and arbiter line
+(tdc_core) are drawn, and every bench simulates their extraction.
 
 2 Pins
 ======
@@ -84,7 +84,9 @@ cold-start time is printed by the model bench at every corner.
 ====  ==========================  ===========================================
 Step  Name                        Action
 ====  ==========================  ===========================================
-1     bias settling               1.3 µs with bias_en high
+1     bias settling               1.3 µs with bias_en high; the bias
+                                  outputs settle within 0.2 % in 0.19 to
+                                  0.38 µs (bias_start bench, schematic)
 2     TA offset trim              16-cycle average of the TDC with both
                                   inputs from ref, kept with 4 fraction bits
 3     band search                 binary search on band with the DAC at the
@@ -97,8 +99,8 @@ Step  Name                        Action
                                   ±40 ps, lol armed
 ====  ==========================  ===========================================
 
-The cold start to lock takes 23.9, 14.2 and 18.2 µs at tt, ss and ff (model
-bench, model on schematic tables).
+The cold start to lock takes 24.4, 14.3 and 18.4 µs at tt, ss and ff (model
+bench of the sign-off run named in section 5).
 
 5 Characteristics
 =================
@@ -118,7 +120,7 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - Status
    * - osc_low_end
      - 640 MHz or less
-     - 598.3 MHz
+     - 598.4 MHz
      - ff, 125 °C
      - osc bench, sign-off run
      - schematic
@@ -139,74 +141,74 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - met
    * - tdc_step
      - 20 ps or less
-     - 8.85, 10.72, 8.07 ps
+     - 11.72, 13.61, 10.26 ps
      - tt, ss, ff
      - tdc bench, sign-off run
-     - schematic
+     - extracted tdc_core
      - met
    * - ta_offset_trimmed
      - under 1 LSB
-     - worst 0.54 LSB of 20 samples
+     - worst 0.55 LSB of 20 samples
      - tt
      - tdc bench, mismatch samples
-     - schematic
+     - extracted tdc_core
      - met
    * - lock_typical
      - locked
      - locked, 128 output cycles
      - tt
      - loop bench
-     - schematic
+     - extracted tdc_core
      - met
    * - lock_every_corner
      - locked
      - locked
      - tt, ss, ff
      - loop bench
-     - schematic
+     - extracted tdc_core
      - met
    * - static_phase_error
      - 60 ps or less
-     - 17.9, 18.0, 15.2 ps
+     - 15.0, 15.2, 20.5 ps
      - tt, ss, ff
      - loop bench, settling run
-     - schematic, behavioural ring and divider
+     - extracted tdc_core, behavioural ring and divider
      - met
    * - ref_spur
      - -35 dBc or less
-     - -61.9, -59.0, -58.1 dBc
+     - -55.8, -56.3, -63.8 dBc
      - tt, ss, ff
      - loop bench, lock run
-     - schematic
+     - extracted tdc_core
      - met
    * - power
      - 22 mW or less
-     - 3.35 mW, analog supply
+     - 3.52 mW, analog supply
      - tt
      - loop bench, lock run
-     - schematic
+     - extracted tdc_core
      - met
    * - model_agreement
      - 20 % or less
-     - 8.1, 14.0, 5.0 %
+     - 8.8, 16.2, 6.4 %
      - tt, ss, ff
      - loop bench, step run
-     - model and schematic
+     - model and extracted tdc_core
      - met
    * - jitter
      - 15 ps rms or less
-     - 28.6 ps rms
+     - 10.1 ps rms
      - tt
      - model bench
      - model
-     - open
+     - met
    * - ramp_phase_error
      - 150 ps or less
-     - 60.1, 138.9, 136.5 ps
+     - 52.6, 148.7, 155.2 ps
      - tt, ss, ff
      - model bench
      - model
-     - met
+     - open at ff
    * - ramp_loss_of_lock
      - no lol
      - 0
@@ -223,7 +225,7 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - met
    * - cold_start
      - 30 µs or less
-     - 23.9, 14.2, 18.2 µs
+     - 24.4, 14.3, 18.4 µs
      - tt, ss, ff
      - model bench
      - model
@@ -251,26 +253,27 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - met
    * - flow rows
      - see the specification
-     - route 0, antenna 0, setup -28.35 and -1.94 ns
+     - retimed logic: slow setup -0.22 ns after global routing, detailed routing not finished
      - slow, fast
      - flow kept in history, not in this version
      - logic
      - open
 
-The osc, tdc, model and logic figures come from the clean-clone sign-off run
-of the circuits of this version. The loop figures come from single-corner
-runs of the present loop bench, whose settling run holds 50 cycles. The
-jitter comes from a single-corner run of the present model bench at tt. The
-clean-clone sign-off run of this version (commit 542d327) gave the same loop
-and model figures at every corner.
+Every figure comes from the clean-clone sign-off run of commit be63b88
+(`make test`, both configurations), whose circuits and benches are those of
+this version. The drawn block's own configuration ended SIGNOFF PASS in that
+run, with a step of 10.96, 13.02 and 10.14 ps at tt, ss and ff from a deck of
+tdc_core alone.
 
 6 TDC offset before and after trim
 ==================================
 
 The time amplifier's offset is trimmed at start-up by a 16-cycle average
 with a two-bit dither in the front, which resolves a quarter step. The table
-gives the 20 fixed-seed mismatch samples of the tdc bench at tt (schematic).
-A transient has no noise, so the samples run one trim cycle for each dither
+gives the 20 fixed-seed mismatch samples of the tdc bench at tt and the
+nominal runs at tt, ss and ff, all on the extracted tdc_core. The drawn
+amplifier has a systematic offset of about -9 ps, which the trim takes with
+a code of about one step (doc/failures.rst, 8.12). A transient has no noise, so the samples run one trim cycle for each dither
 phase, which gives the same 4-bit average as the logic's 16 cycles. The full
 runs at tt, ss and ff keep all 16 cycles and fail if any phase reads a
 different code on a repeat. In the sign-off run of commit 542d327, which ran
@@ -280,10 +283,26 @@ at the three corners and in the 20 samples.
 =========================  ====================================
 Figure                     Value
 =========================  ====================================
-raw offset                 -7.8 to +10.6 ps, sigma 5.0 ps
-trimmed offset             every sample under 1 LSB, worst 0.54
-trim code, nominal         -0.25 step at tt, ss and ff
+raw offset                 -19.7 to +0.8 ps, mean -10.6, sigma 5.0 ps
+trimmed offset             every sample under 1 LSB, worst 0.55
+raw offset, nominal        -8.8, -10.9, -7.8 ps at tt, ss, ff
+trim code, nominal         1, 0.75, 1 step at tt, ss, ff
 =========================  ====================================
+
+The next table compares the TDC on the schematic of the same circuits without
+wiring (single-corner runs of the tdc bench with --schematic) and on the
+extracted tdc_core (tdc bench of the sign-off run), at tt, ss and ff.
+
+==============  ========================  ========================
+Figure          Schematic, no wiring      Extracted
+==============  ========================  ========================
+step            6.08, 7.32, 5.47 ps       11.72, 13.61, 10.26 ps
+gain            8.72, 10.04, 7.38         7.75, 8.85, 6.73
+raw offset      -2.1, -1.1, 0.0 ps        -8.8, -10.9, -7.8 ps
+trimmed offset  0.17, 0.11, 0.50 LSB      0.11, 0.03, 0.22 LSB
+latency         2.33, 3.37, 1.72 ns       3.85, 5.37, 2.84 ns
+power           0.22, 0.21, 0.23 mW       0.36, 0.34, 0.39 mW
+==============  ========================  ========================
 
 7 Tuning curves
 ===============
@@ -299,8 +318,8 @@ Figure 1 shows the ring frequency of every band at codes 0 to 255 in steps of
 ================
 
 Figure 2 shows the settling run, the lock run and the step run at tt
-(single-corner run of the loop bench, schematic, the settling run with the
-behavioural ring and divider fitted at the corner).
+(loop bench of the sign-off run named in section 5, extracted tdc_core, the
+settling run with the behavioural ring and divider fitted at the corner).
 
 .. figure:: lock_transient.png
 
@@ -314,29 +333,29 @@ and .noise, not a periodic-noise analysis. Charge kicks into a ring stage give
 the ISF (Gamma_rms 1.24, Gamma_dc 0.77), .noise at twelve points of the cycle
 gives the stage and control-node noise, and the model carries each source
 through the sampled loop. The table gives the integrated jitter from 10 kHz
-to 25 MHz at tt by source (model bench, model on schematic tables).
+to 25 MHz at tt by source (model bench of the sign-off run named in section 5).
 
 ======================  ============
 Source                  ps rms
 ======================  ============
-bias                    27.14
-DAC                     5.76
-ring mirror and Ifixed  5.21
-ring stages (ISF)       3.60
-V2I                     2.71
+DAC                     5.80
+ring mirror and Ifixed  5.24
+bias                    4.48
+ring stages (ISF)       3.62
+V2I                     2.70
 charge pump             0.81
-TDC quantization        0.41
+TDC quantization        0.47
 reference               0.28
-all sources             28.61
-deterministic (apart)   3.35
+all sources             10.13
+deterministic (apart)   3.31
 ======================  ============
 
-The phase noise at 1 MHz is -83.2 dBc/Hz in lock and -78.2 dBc/Hz for the
+The phase noise at 1 MHz is -93.4 dBc/Hz in lock and -88.2 dBc/Hz for the
 free-running ring. The jitter-power figure of merit 10 log(σ² · P / 1 mW) is
--206.5 dB with P = 2.76 mW, the power of the bias, DAC, ring, first divider
-stage and output buffer in the ISF run. The jitter row is not met, because
-the bias noise is mirrored about 7.5 times into the ring's fixed current and
-the DAC (doc/failures.rst, 7.7).
+-215.5 dB with P = 2.76 mW, the power of the bias, DAC, ring, first divider
+stage and output buffer in the ISF run. vbr leaves the bias through a 50 kHz
+low-pass, which took the bias part from 27.1 to 4.5 ps (doc/failures.rst,
+7.7).
 
 .. figure:: phase_noise.png
 

@@ -250,6 +250,7 @@ taken into the design and its coverage.
        trim run side by side in the model bench, and the decks save only
        the vectors they measure. Trim runs outside the full TDC runs take
        one cycle a dither phase, and the noise runs are made at tt alone.
+       The clean-clone CI of commit be63b88 took 3373 s.
      - CI log, which prints its wall and CPU time; run_s of every bench.
    * - FR13
      - The first ring's fixed-code drift D was 1.08 to 1.11, so a ramp at ff

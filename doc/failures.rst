@@ -348,28 +348,31 @@ by block, in the order the loop was brought up.
    the fit deck stopped with an invalid stop time. The stop time is now a
    .csparam.
 
-5.13 Loop bench and CI still over their time (open)
+5.13 Loop bench and CI over their time
    The rebuilt bench took 24 to 29 minutes a corner under full load, with the
    lock and step runs at 1.5 to 1.9 minutes a reference cycle, against the 20
-   minutes of the CPU budget, and the clean-clone CI of the version before
-   took 4597 s against 60 minutes. The loop runs now keep the default trtol
+   minutes of the CPU budget, and the clean-clone CI of an earlier version
+   took 4597 s against 60 minutes. The loop runs keep the default trtol
    (5.20), the settling run starts beside the hold run, the model bench runs
    its TDC sweep and trim side by side, and the decks save only what they
-   measure. Alone at ff the loop bench took 958 s and 2680 CPU seconds. In
-   the clean-clone CI run of this version the loop bench took 1693, 1612 and
-   1876 s (tt, ss, ff) beside the three model benches, and the sign-off's
-   spec group took 3997 s. Other runs shared the machine for its first 35
-   minutes, while the TDC mismatch samples ran at 550 to 860 s each against
-   295 s alone, so that figure is high by about 18 minutes against the
-   earlier run, whose loop benches started 15 minutes into the group. Even
-   so, the spec group and the planted faults stay near an hour on eight
-   cores: the 20 mismatch samples of the TDC bench (about 5900 CPU
-   seconds alone at trtol 1 and reltol 3e-4, 6.5), the three loop benches
-   (2264 to 3179 CPU seconds each in that run) and the three model benches,
-   which the planted pump fault runs a second time, take most of it. That
-   CI run printed 5232 s of wall time and 31172 s of CPU time, which alone
-   is 65 minutes of eight cores, though part of it is the slowdown of the
-   shared machine.
+   measure. The official CI of the version before this one took 3601 s.
+   About half of the CPU goes into TDC conversions, some 10 s each on the
+   transistor TDC, so the trim runs outside the full TDC runs now take one
+   cycle a dither phase (6.6), and the ISF and .noise runs are made at tt
+   alone, where the jitter row is judged. A period of 10 ns in place of 20
+   ns saved nothing, and trtol 7 with reltol 1e-4 saved a quarter but moved
+   a sample's raw offset by 2 ps. The clean-clone CI run of the next version
+   (with the drawn tdc_core and the vbr filter) took 3731 s of wall time and
+   24449 s of CPU time, against 5232 s and 31172 s, the spec group 2678 s and
+   the faults 873 s. The loop benches started 20 minutes into the spec group
+   and ran beside the three model benches, whose TDC sweep is their longest
+   run. In that run the kernel stopped two ngspice runs for want of memory
+   (5.21), so the ff loop bench gave no figure and its full run would have
+   added CPU time. With the memory mended, the clean-clone CI run of commit
+   be63b88 took 3373 s of wall time and 21302 s of CPU time, the spec group
+   2367 s and the faults 900 s, every run complete. The loop bench alone
+   still takes 1405 to 1672 s a corner beside the model benches (pending,
+   loop_runtime).
 
 5.14 First circuit fault crashed its bench
    A first planted fault halved the ring's Ifixed mirror, which widened the
@@ -454,6 +457,15 @@ by block, in the order the loop was brought up.
    other runs on the machine (scratch loop runs at ff). The TDC bench keeps
    its own trtol of 1 and reltol of 3e-4 (6.5).
 
+5.21 Runs stopped for want of memory
+   In the clean-clone CI run the three loop benches and the three model
+   benches ran side by side, about 27 ngspice runs on 8 cores and 23 GB, and
+   the kernel stopped the noise run of the tt model bench (3.2 GB) and then
+   the ff loop bench's kick run (1.3 GB). The noise deck kept both plots of
+   every noise run, with each device's contribution, and reached 4.4 GB. It
+   now writes and drops each pair at once and peaks at 0.67 GB with the same
+   output files, and the model bench runs at most three ngspice processes.
+
 6 TDC
 =====
 
@@ -501,6 +513,19 @@ by block, in the order the loop was brought up.
    integration error like any input. At 3e-4 and 1e-4 the same pair agreed
    within 0.4 ps, so the TDC bench runs at 3e-4. The loop runs keep the
    default, so their conversions carry 2 to 4.5 ps of this scatter.
+
+6.6 Trim runs longer than their information
+   Every TDC run that trims ran the logic's 16 cycles, four of each dither
+   phase, so the 20 mismatch samples alone took about 5900 CPU seconds. In
+   the sign-off run of commit 542d327 every phase read the same code on all
+   four repeats at tt, ss and ff and in all 20 samples, with the amplified
+   interval within 2.2 ps between repeats, because a transient has no noise.
+   The samples and the trim runs of the model and loop benches now run one
+   cycle a phase, which gives the same 4-bit average, and the full runs at
+   each corner keep the 16 cycles and fail if a repeat reads another code.
+   Samples 1 to 4 of the extracted TDC gave the same trimmed offsets as 16
+   cycles. On the schematic a sample took 215 s with four runs on the
+   machine, where the 16-cycle run took 313 s with six.
 
 7 Model
 =======
@@ -748,3 +773,11 @@ f404ff2), which is not in this version's tree.
    a div4 cycle on the modulator, the synthesised netlist gives 17.4 mW at
    the fast corner, mostly flop internal power, far over the 0.5 mW budget.
    Open.
+
+8.12 Systematic offset of the drawn amplifier (open)
+   The extracted TDC reads a raw offset of -8.8, -10.9 and -7.8 ps at tt, ss
+   and ff, and -10.6 ps mean over the 20 samples (sigma 5.0 ps), where the
+   schematic of the first circuits read +1.8 ps. The drawing leaves start and
+   stop unequal by about a step ahead of the latches. The trim takes it, with
+   a code of one step at tt and ff, but the routes of start and stop are not
+   yet matched.

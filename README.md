@@ -28,45 +28,64 @@ bias: beta multiplier with start-up (vbn, vbp, vcm) and vbr (beta plus CTAT), wh
 ## 1 Results
 
 The table gives each row of the specification with its best figure so far.
-No layout is drawn yet, so every transistor figure is from the schematic with
-the kit's models and estimated wire loads, and every model figure is from the
-C++ model on tables measured on those schematics at the same corner. The
-oscillator, TDC, model and logic figures come from a clean-clone sign-off run
-(`signoff run signoff/bhiclk.toml`) of the same circuits. The loop figures
-come from single-corner runs of the present loop bench (`signoff sim
-signoff/bhiclk.toml loop --corner X`), whose settling run is longer than in
-that sign-off run, and the jitter from a single-corner run of the present
-model bench at tt. The clean-clone sign-off run of this version (commit
-542d327) gave the same loop and model figures at every corner. A row marked
-pending is listed in signoff/pending.
+The time amplifier and arbiter line (tdc_core) are drawn, and every bench
+simulates their extracted netlist. Every other transistor figure is from the
+schematic with the kit's models and estimated wire loads, and every model
+figure is from the C++ model on tables measured on those circuits at the same
+corner. All figures come from the clean-clone sign-off run of commit be63b88
+(`make test`, both configurations), which this version changes only in
+documents and the pending list. A row marked pending is listed in
+signoff/pending.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| osc_low_end | 640 MHz or less | 598.3 MHz worst (ff, 125 °C) | osc bench, every corner at -40 and 125 °C, schematic | met |
+| osc_low_end | 640 MHz or less | 598.4 MHz worst (ff, 125 °C) | osc bench, every corner at -40 and 125 °C, schematic | met |
 | osc_high_end | 960 MHz or more | 1069.3 MHz worst (ss, -40 °C) | osc bench, as above, schematic | met |
 | band_overlap | 30 % or more | 85.2 % worst (ss, 125 °C) | osc bench, as above, schematic | met |
-| tdc_step | 20 ps or less | 8.85, 10.72, 8.07 ps (tt, ss, ff) | tdc bench, schematic | met |
-| ta_offset_trimmed | under 1 LSB | every sample under 1 LSB, worst 0.54 LSB | tdc bench, 20 mismatch samples at tt, schematic | met |
-| ta_offset_raw (stretch, no limit) | | -7.8 to +10.6 ps over 20 samples, sigma 5.0 ps | tdc bench, 20 mismatch samples at tt, schematic | printed |
-| lock_typical | locked | locked (128 output cycles in the lock run, entry +3.5 ps) | loop bench, tt, schematic | met |
-| lock_every_corner | locked | locked at tt, ss and ff: the settling run holds its last 16 of 50 cycles within 28.4, 24.7 and 24.3 ps, each lock run counts 128 output cycles, entries +3.5, -4.9, +4.5 ps | loop bench, tt, ss and ff, schematic | met |
-| static_phase_error | 60 ps or less | 17.9, 18.0, 15.2 ps (tt, ss, ff), after trim | loop bench, settling run, schematic with behavioural ring and divider | met |
-| ref_spur | -35 dBc or less | -61.9, -59.0, -58.1 dBc (tt, ss, ff) | loop bench, lock run, schematic | met |
-| ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, schematic | met |
-| power | 22 mW or less | 3.35 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, schematic | met |
-| model_agreement | 20 % or less | 8.1, 14.0, 5.0 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and schematic | met |
-| jitter | 15 ps rms or less | 28.6 ps rms at tt, 27.1 ps of it from the bias through Ifixed and the DAC; deterministic part 3.4 ps apart (estimate from the ISF and .noise) | model bench, tt, model on schematic tables | pending |
-| ramp_phase_error | 150 ps or less | 60.1, 138.9, 136.5 ps (tt, ss, ff) | model bench, ramp from each temperature end | met |
+| tdc_step | 20 ps or less | 11.72, 13.61, 10.26 ps (tt, ss, ff) | tdc bench, extracted tdc_core | met |
+| ta_offset_trimmed | under 1 LSB | every sample under 1 LSB, worst 0.55 LSB | tdc bench, 20 mismatch samples at tt, extracted tdc_core | met |
+| ta_offset_raw (stretch, no limit) | | -19.7 to +0.8 ps over 20 samples, mean -10.6 ps, sigma 5.0 ps | tdc bench, 20 mismatch samples at tt, extracted tdc_core | printed |
+| lock_typical | locked | locked (128 output cycles in the lock run, entry +3.7 ps) | loop bench, tt, extracted tdc_core | met |
+| lock_every_corner | locked | locked at tt, ss and ff: the settling run holds its last 16 of 50 cycles within 19.2, 20.4 and 27.6 ps, each lock run counts 128 output cycles, entries +3.7, -5.1, +6.0 ps | loop bench, tt, ss and ff, extracted tdc_core | met |
+| static_phase_error | 60 ps or less | 15.0, 15.2, 20.5 ps (tt, ss, ff), after trim | loop bench, settling run, extracted tdc_core with behavioural ring and divider | met |
+| ref_spur | -35 dBc or less | -55.8, -56.3, -63.8 dBc (tt, ss, ff) | loop bench, lock run, extracted tdc_core | met |
+| ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, extracted tdc_core | met |
+| power | 22 mW or less | 3.52 mW, analog supply (the logic's share waits for the flow's power report) | loop bench, lock run, tt, extracted tdc_core | met |
+| model_agreement | 20 % or less | 8.8, 16.2, 6.4 % (tt, ss, ff) | loop bench, model on the run's own tables against the step run, model and extracted tdc_core | met |
+| jitter | 15 ps rms or less | 10.1 ps rms at tt, 4.5 ps of it from the bias; deterministic part 3.3 ps apart (estimate from the ISF and .noise) | model bench, tt, model on tables of the schematic and extracted tdc_core | met |
+| jitter_stretch | 12 ps rms or less | as above | model bench, tt | met |
+| ramp_phase_error | 150 ps or less | 52.6, 148.7, 155.2 ps (tt, ss, ff) | model bench, ramp from each temperature end | pending at ff |
 | ramp_loss_of_lock | no lol | 0 at tt, ss and ff | model bench, as above | met |
 | ramp_band_hops | 1 or more | 2 at tt, ss and ff | model bench, as above | met |
-| cold_start | 30 µs or less | 23.9, 14.2, 18.2 µs (tt, ss, ff) | model bench, cold start with calibration | met |
+| cold_start | 30 µs or less | 24.4, 14.3, 18.4 µs (tt, ss, ff) | model bench, cold start with calibration | met |
 | logic_bench | no failure | 0 failures (16 cases around the model, 8 helper tests and the register-level testbench) | logic bench on nominal tables | met |
 | logic_cal_fail | caught | cal_fail raised for a ring at 0.45 and 2.5 times nominal | logic bench | met |
 | logic_reset | no unknown output | 0 | reset test, Icarus | met |
-| flow rows | see the specification | route 0, antenna 0, hold +0.129 and +0.067 ns, derate 5 %, setup -28.35 ns slow and -1.94 ns fast | signoff sim of the flow kept in history at commit e4e7917, not in this version's tree | pending |
+| flow rows | see the specification | no flow bench in this version; the retimed logic kept in history (commit f404ff2) misses slow setup by 0.22 ns after global routing, and its detailed routing did not finish | flow kept in history, not in this version's tree | pending |
+
+The drawn block has its own configuration, signoff/tdc_core.toml, which ends
+SIGNOFF PASS in the same run: no DRC error in the kit's KLayout deck or in
+Magic, LVS match, 724.9 fF of extracted wiring, 7428.9 µm², and a step of
+10.96, 13.02 and 10.14 ps (tt, ss, ff) from a deck of the block alone.
+
+The table compares the TDC on the schematic of the same circuits without
+wiring (`signoff sim signoff/bhiclk.toml tdc --schematic` at each corner,
+single-corner runs of this version) and on the extracted tdc_core (tdc bench
+of the sign-off run). The wiring nearly doubles the step and adds about 60 % to the latency,
+and the drawn amplifier carries a systematic offset near -9 ps, which the
+trim takes (doc/failures.rst, 8.12).
+
+| Figure, tt / ss / ff | Schematic, no wiring | Extracted |
+|---|---|---|
+| step | 6.08 / 7.32 / 5.47 ps | 11.72 / 13.61 / 10.26 ps |
+| gain | 8.72 / 10.04 / 7.38 | 7.75 / 8.85 / 6.73 |
+| raw offset | -2.1 / -1.1 / 0.0 ps | -8.8 / -10.9 / -7.8 ps |
+| trimmed offset | 0.17 / 0.11 / 0.50 LSB | 0.11 / 0.03 / 0.22 LSB |
+| latency | 2.33 / 3.37 / 1.72 ns | 3.85 / 5.37 / 2.84 ns |
+| power | 0.22 / 0.21 / 0.23 mW | 0.36 / 0.34 / 0.39 mW |
 
 Figure 1 (doc/lock_transient.png) shows the three closed-loop runs at tt, from
-a single-corner run of the present loop bench. Figure 2 (doc/tuning.png) shows the ring
+the loop bench of that sign-off run. Figure 2 (doc/tuning.png) shows the ring
 frequency of every band at codes 0 to 255 in steps of 32, at tt, ss and ff at
 both temperature ends, from `make tuning` (schematic). doc/plots.sh writes
 both. The crossing runs of every block are in
@@ -150,8 +169,8 @@ review_frequency_step).
 ## 3 Model and logic bench
 
 model/ is an event-driven loop simulator built around the Verilated logic.
-Its blocks are tables that benches/model.sh measures on the schematics at the
-corner: the ring over bands and codes at the corner and both temperature
+Its blocks are tables that benches/model.sh measures at the corner, on the
+extracted tdc_core and the schematics of the other blocks: the ring over bands and codes at the corner and both temperature
 ends, the proportional kick at both window edges and temperature ends, the
 TDC transfer with its flags, the divider delays and the band-hop transient in
 both directions. The model bench prints the cold start through calibration,
@@ -160,7 +179,8 @@ an estimate from the ring's impulse sensitivity function and .noise, not a
 periodic-noise analysis: charge kicks into a ring stage give the ISF, .noise
 at twelve points of the cycle gives the stage and control-node noise, and
 the model carries each source through the sampled loop (model/README.md,
-section 5). The deterministic jitter of the delta-sigma and quantization is
+section 5). These two runs are made at tt alone, where the jitter row is
+judged. The deterministic jitter of the delta-sigma and quantization is
 printed apart.
 
 The logic bench (tb/logic_bench.sh) runs the Icarus reset test, the
@@ -209,9 +229,11 @@ STATUS reads geared during that time.
 
 Two commands cover the work. `make lock` builds the logic, the measurement
 code and the model and runs the closed loop at the typical corner. `make test`
-builds everything, runs the unit tests, the logic testbench, the preload
-check and the synthesis check, and then runs `signoff run
-signoff/bhiclk.toml` whole.
+builds everything and draws tdc_core (`make layout`), runs the unit tests,
+the logic testbench, the preload check and the synthesis check, and then
+runs `signoff run` whole on both configurations: signoff/bhiclk.toml, the
+loop with the extracted tdc_core, and signoff/tdc_core.toml, the drawn block
+alone (DRC, LVS, extraction and its step).
 
 ```
 make lock
@@ -221,7 +243,8 @@ make test
 The project needs `signoff`, the sign-off tool installed on this machine
 (`signoff help` describes it). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list, signoff/pending, which CI prints.
+the pending list, signoff/pending, which CI prints. CI passes only when each
+configuration ends PASS or OPEN.
 
 Longer runs are make targets outside sign-off, and their results are recorded
 in doc/. The table lists them.
@@ -234,6 +257,7 @@ in doc/. The table lists them.
 | `make crossings` | every block's shortest bench at the crossings (doc/crossings.rst) |
 | `make blocks` | the proportional-path, divider, output-buffer and flag decks at tt |
 | `make logic-bench` | the logic bench alone |
+| `make layout` | the GDS and LVS netlist of tdc_core under build/layout, and doc/tdc_core_layout.png |
 | `make tuning` | the ring over every band and nine codes at tt, ss and ff, both temperature ends |
 | `make plots` | the figures of section 1 from the sign-off run and `make tuning` |
 
@@ -243,7 +267,8 @@ The table lists where each part of the design is kept.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, with junction areas and estimated wire loads |
+| circuits/ | one SPICE subcircuit a block, with junction areas and estimated wire loads (tdc_core's wiring comes from its extraction) |
+| layout/ | the klayout.db script that draws tdc_core, its LVS netlist rule and picture |
 | benches/ | ngspice decks and bench scripts (osc, tdc, loop, model and dac run under sign-off) |
 | rtl/ | SystemVerilog of bhiclk_ctrl, one module a file |
 | tb/ | logic testbench, reset test, logic bench, the d_cosim wrapper, shim and preload lists |
