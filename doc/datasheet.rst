@@ -277,7 +277,9 @@ figure. A row marked open is listed in signoff/pending with its reason.
      - met
    * - static_phase_error
      - 60 ps or less
-     - 15.1, 14.3, 20.2 ps
+     - 15.1, 14.3, 20.2 ps, with the behavioural divider; the shipped
+       divider's own fb edge adds an offset, fb leading ref, which the trim
+       does not take and these figures leave out
      - tt, ss, ff
      - loop bench, settling run
      - extracted tdc_core, behavioural ring and divider

@@ -47,7 +47,7 @@ pending list. A row marked pending is listed in signoff/pending.
 | ta_offset_raw (stretch, no limit) | | -19.7 to +0.8 ps over 20 samples, mean -10.6 ps, sigma 5.0 ps | tdc bench, 20 mismatch samples at tt, extracted tdc_core | printed |
 | lock_typical | locked | locked (128 output cycles in the lock run, entry +1.9 ps) | loop bench, tt, extracted tdc_core | met |
 | lock_every_corner | locked | locked at tt, ss and ff: the settling run holds its last 16 of 50 cycles within 31.7, 20.5 and 28.6 ps, each lock run counts 128 output cycles, entries +1.9, -5.1, +4.5 ps | loop bench, tt, ss and ff, extracted tdc_core | met |
-| static_phase_error | 60 ps or less | 15.1, 14.3, 20.2 ps (tt, ss, ff), after trim | loop bench, settling run, extracted tdc_core with behavioural ring and divider | met |
+| static_phase_error | 60 ps or less | 15.1, 14.3, 20.2 ps (tt, ss, ff), after trim, with the behavioural divider; the shipped divider's own fb edge adds an offset, fb leading ref, which the trim does not take and these figures leave out | loop bench, settling run, extracted tdc_core with behavioural ring and divider | met |
 | ref_spur | -35 dBc or less | -43.1, -54.0, -53.1 dBc (tt, ss, ff) | loop bench, lock run, extracted tdc_core | met |
 | ref_spur_stretch | -40 dBc or less | as above | loop bench, lock run, extracted tdc_core | met |
 | power | 22 mW or less | 4.97 mW: analog supply 3.52, interface buffer cells 0.012, logic 1.43 (flow bench, routed logic, tt Liberty, activity from a trace of the logic in lock) | loop bench, lock run, tt, extracted tdc_core, and flow bench | met |
@@ -144,7 +144,11 @@ edge over its last 16 cycles, the lock run completes exactly 128 output
 cycles in its last eight, and the step run's first correction has the right
 sign with no cycle slip. static_phase_error_ps comes from the settling run
 after trim, ref_spur_dbc and power_mw from the lock run, and beta from the
-step run's first correction. Each figure is also printed under its run's name
+step run's first correction. The settling run's divider is behavioural, so
+static_phase_error_ps leaves out the offset that the shipped divider's own fb
+edge adds, fb leading ref, which the trim does not take because it feeds ref
+to both TDC inputs; no run of the project measures the settled phase with the
+transistor divider. Each figure is also printed under its run's name
 (settle_, lock_, step_), with the planned and measured entry errors and the
 codes at t = 0 and at the first compare. The bench prints its wall time
 (run_s), the seconds of each run and the CPU seconds of every run it started
